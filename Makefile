@@ -1,0 +1,43 @@
+# RAJAH-BALUN build.
+#   make netlist   the five leaves: xschem/NAME.sch -> build/xschem/NAME.spice (.subckt NAME)
+#   make all       everything that is built
+#   make test      the tests
+
+PDK_ROOT ?= $(error PDK_ROOT is not set)
+XSCHEM   ?= xschem
+XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+LEAVES   := rb_cg rb_cs rb_mirror rb_bias rb_load
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+# Each leaf's ports, in order: the .subckt line the core (spice/rajah_balun.spice) expects.
+# The schematics order them by the pins' sim_pinnumber; the netlist rule checks the result.
+PORTS_rb_cg     := IN GCG GCAS OUTP DCG VSS
+PORTS_rb_cs     := GCS GCAS OUTN BLD X VSS
+PORTS_rb_mirror := IREF VBN VBC VDD VSS
+PORTS_rb_bias   := IN VBN VBC GCG GCS GCAS VSS
+PORTS_rb_load   := VDD OUTP OUTN BLD VSS
+
+.PHONY: all test netlist
+.DELETE_ON_ERROR:
+
+all: netlist
+
+test: netlist
+
+netlist: $(NETLISTS)
+
+# top_is_subckt wraps the netlist in .subckt NAME ... .ends. xschem wants $HOME/.xschem
+# (CI has an empty HOME); undo_type memory keeps parallel runs (make -j) from sharing undo
+# files, which makes some of them exit 1 with no netlist. xschem exits 0 when a symbol is
+# missing, so the netlist is checked: no missing symbol, and the ports in order.
+build/xschem/%.spice: xschem/%.sch Makefile
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	@rm -f $@
+	$(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< </dev/null
+	@if grep -q 'IS MISSING' $@; then \
+	  echo "$@: xschem could not find a symbol:"; grep 'IS MISSING' $@; rm -f $@; exit 1; fi
+	@grep -qxF '.subckt $* $(PORTS_$*)' $@ || { \
+	  echo "$@: expected '.subckt $* $(PORTS_$*)', got:"; grep -i '^\.subckt' $@; \
+	  rm -f $@; exit 1; }

@@ -1,0 +1,71 @@
+* RAJAH-BALUN ac bench: gain, phase error, imbalance and S11 over 0.1-1.2 GHz
+*
+* Prints (worst over 0.1-1.2 GHz unless stated):
+*   gain_db          least 20log10 |V(OUTP) - V(OUTN)| / |V(IN)|, from the input pin
+*   phase_error_deg  largest 180 - |arg(V(OUTP)/V(OUTN))|, degrees (the principal
+*                    argument lies in (-180, 180], so no unwrapping is needed)
+*   imbalance_db     largest |20log10 |V(OUTP)/V(OUTN)||
+*   s11_db           largest 20log10 |S11|, S11 = 2 V(IN)/V(SRC) - 1 behind the rig's 50 ohm
+*   c_load_ff        one rb_mixer_in at 1 GHz, on a spare copy biased at the operating V(OUTN)
+*   alpha            |V(GCS)/V(IN)| at 1 GHz, the coupling divider of the balance condition
+*   vout_dc, voutn_dc  operating-point V(OUTP), V(OUTN)
+*   imbalance_dcr0p5_db, imbalance_dcr4_db  imbalance_db again at choke DCR 0.5 and 4 ohm
+.include ../spice/rajah_balun.spice
+.include ../build/xschem/rb_cg.spice
+.include ../build/xschem/rb_cs.spice
+.include ../build/xschem/rb_mirror.spice
+.include ../build/xschem/rb_bias.spice
+.include ../build/xschem/rb_load.spice
+.include rig.spice
+
+VDD vdd 0 {vdd}
+xdut in outp outn iref vdd 0 rajah_balun
+xrig src in outp outn xdut.bld iref vdd 0 rb_rig
+VSRC src 0 dc 0 ac 1
+
+* Spare mixer input, isolated from the LNA: VCL holds it at the operating V(OUTN) (set
+* below from the operating point) and drives it with 1 V ac; C = -Im I(VCL) / (2 pi f).
+VCL cl 0 dc 0 ac 1
+xcl cl 0 rb_mixer_in
+
+.control
+set num_threads=1
+
+op
+let vout_dc = v(outp)
+let voutn_dc = v(outn)
+print vout_dc voutn_dc
+alter vcl dc = voutn_dc
+
+* The band itself, 10 MHz steps, both edges included.
+ac lin 111 100e6 1.2e9
+let rout = v(outp)/v(outn)
+let gain_v = db((v(outp) - v(outn))/v(in))
+let phase_v = 180 - abs(ph(rout))*180/pi
+let imb_v = abs(db(rout))
+let s11_v = db(2*v(in)/v(src) - 1)
+let gain_db = vecmin(gain_v)
+let phase_error_deg = vecmax(phase_v)
+let imbalance_db = vecmax(imb_v)
+let s11_db = vecmax(s11_v)
+print gain_db phase_error_deg imbalance_db s11_db
+
+* One point at 1 GHz.
+ac lin 1 1e9 1e9
+let c_load_ff = -imag(i(vcl))/(2*pi*real(frequency))*1e15
+let alpha = abs(v(xdut.gcs)/v(in))
+print c_load_ff alpha
+
+* Choke DCR sweep (the rig's default is 2 ohm); reset keeps this run's mismatch draw.
+alterparam dcr = 0.5
+reset
+ac lin 111 100e6 1.2e9
+let imbalance_dcr0p5_db = vecmax(abs(db(v(outp)/v(outn))))
+print imbalance_dcr0p5_db
+alterparam dcr = 4
+reset
+ac lin 111 100e6 1.2e9
+let imbalance_dcr4_db = vecmax(abs(db(v(outp)/v(outn))))
+print imbalance_dcr4_db
+.endc
+.end

@@ -1,0 +1,30 @@
+* RAJAH-BALUN bench rig: what surrounds the core on every bench.
+* Include after the core; instantiate `xrig` once in a deck:
+*    xrig SRC IN OUTP OUTN VDD VSS rb_rig    (the deck drives SRC; rb_rig holds
+*    Rs at 290 K, the choke, the reference current and the mixer loads)
+* Bench parameters (override with .param in the deck before use):
+*   dcr  choke DC resistance (ohm), default 2
+.param dcr=2
+
+* Passive-mixer input on one node: two nfet_01v8 switches (I and Q) held off, gate at
+* VSS, with junction areas; 2 x W = 150 um gives 149 fF at 1.25 V and 1 GHz (tt).
+.subckt rb_mixer_in RF VSS
+XSWI RF VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0
+XSWQ RF VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0
+.ends rb_mixer_in
+
+* Source, choke and reference around the DUT.
+*   SRC: source EMF node (the deck drives it, DC 0); Rs = 50 ohm held at 290 K so that NF
+*   is referred to T0 at every corner.
+*   Choke: 470 nH, DCR {dcr} in series, 8.86 kohm across it (Q = 30 at 100 MHz).
+*   IREF: 100 uA from the VDD supply node, so VDD's current holds it (power counted once).
+.subckt rb_rig SRC IN OUTP OUTN BLD IREF VDD VSS
+RS    SRC IN 50 temp=16.85
+LCH   IN LCHX 470n
+RDCR  LCHX VSS {dcr}
+RP    IN VSS 8.86k
+IREF0 VDD IREF 100u
+XMOP  OUTP VSS rb_mixer_in
+XMON  OUTN VSS rb_mixer_in
+XMOB  BLD  VSS rb_mixer_in
+.ends rb_rig
