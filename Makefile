@@ -1,7 +1,10 @@
 # RAJAH-BALUN build.
+#   make           the leaves' netlists, then the whole LNA at the typical corner: every bench
+#                  once through signoff, printing its figures (schematic view)
 #   make netlist   the five leaves: xschem/NAME.sch -> build/xschem/NAME.spice (.subckt NAME)
-#   make all       everything that is built
-#   make test      the tests
+#   make test      what CI runs: the netlists, the measurement tests, `signoff run` on every
+#                  configuration in signoff/, then the pending list
+# `signoff` (installed on the machine) is the project's sign-off; only SIGNOFF PASS signs off.
 
 PDK_ROOT ?= $(error PDK_ROOT is not set)
 XSCHEM   ?= xschem
@@ -18,12 +21,26 @@ PORTS_rb_mirror := IREF VBN VBC VDD VSS
 PORTS_rb_bias   := IN VBN VBC GCG GCS GCAS VSS
 PORTS_rb_load   := VDD OUTP OUTN BLD VSS
 
-.PHONY: all test netlist
+.PHONY: all test netlist typical signoff
 .DELETE_ON_ERROR:
 
-all: netlist
+BENCHES  := ac noise sp tran twotone
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlist
+all: typical
+
+# The whole LNA at tt, one bench at a time (signoff sim also runs the ac bench's mismatch
+# samples, since a row holds ac at 30 samples).
+typical: netlist
+	@for b in $(BENCHES); do signoff sim signoff/rajah_balun.toml $$b --corner tt || exit 1; done
+
+test: netlist signoff
+	@echo "== signoff/pending (rows and parts not met or not built yet)"
+	@cat signoff/pending
+
+# Every configuration, whole. signoff exits 0 on PASS and OPEN, non-zero on FAIL or ERROR.
+signoff: netlist
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 netlist: $(NETLISTS)
 

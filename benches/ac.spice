@@ -9,6 +9,8 @@
 *   c_load_ff        one rb_mixer_in at 1 GHz, on a spare copy biased at the operating V(OUTN)
 *   alpha            |V(GCS)/V(IN)| at 1 GHz, the coupling divider of the balance condition
 *   vout_dc, voutn_dc  operating-point V(OUTP), V(OUTN)
+*   bld_outn_mv      operating-point V(BLD) - V(OUTN) in mV: the split's DC error (review R4),
+*                    nonzero only with mismatch (this bench runs the 30 samples)
 *   imbalance_dcr0p5_db, imbalance_dcr4_db  imbalance_db again at choke DCR 0.5 and 4 ohm
 .include ../spice/rajah_balun.spice
 .include ../build/xschem/rb_cg.spice
@@ -34,7 +36,8 @@ set num_threads=1
 op
 let vout_dc = v(outp)
 let voutn_dc = v(outn)
-print vout_dc voutn_dc
+let bld_outn_mv = 1000*(v(xdut.bld) - v(outn))
+print vout_dc voutn_dc bld_outn_mv
 alter vcl dc = voutn_dc
 
 * The band itself, 10 MHz steps, both edges included.

@@ -1,7 +1,8 @@
 * RAJAH-BALUN bench rig: what surrounds the core on every bench.
-* Include after the core; instantiate `xrig` once in a deck:
-*    xrig SRC IN OUTP OUTN VDD VSS rb_rig    (the deck drives SRC; rb_rig holds
-*    Rs at 290 K, the choke, the reference current and the mixer loads)
+* Include after the core; instantiate `xrig` once in a deck, beside `xdut ... rajah_balun`:
+*    xrig src in outp outn xdut.bld iref vdd 0 rb_rig
+* (the deck drives SRC; rb_rig holds Rs, the choke, the reference current and the mixer
+* loads; BLD is the core's inner node xdut.bld, which carries the bleed's dummy mixer input)
 * Bench parameters (override with .param in the deck before use):
 *   dcr  choke DC resistance (ohm), default 2
 .param dcr=2
@@ -14,8 +15,10 @@ XSWQ RF VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=30 ad=21.75 as=23.2 
 .ends rb_mixer_in
 
 * Source, choke and reference around the DUT.
-*   SRC: source EMF node (the deck drives it, DC 0); Rs = 50 ohm held at 290 K so that NF
-*   is referred to T0 at every corner.
+*   SRC: source EMF node (the deck drives it, DC 0); Rs = 50 ohm. temp=16.85 asks for 290 K,
+*   but ngspice-45 with signoff's ngbehavior=hsa makes this resistor's noise that of 317 K at
+*   every corner (seen in the noise deck's check line); the noise deck therefore removes Rs's
+*   own noise and refers F to T0 = 290 K itself, whatever Rs is simulated at.
 *   Choke: 470 nH, DCR {dcr} in series, 8.86 kohm across it (Q = 30 at 100 MHz).
 *   IREF: 100 uA from the VDD supply node, so VDD's current holds it (power counted once).
 .subckt rb_rig SRC IN OUTP OUTN BLD IREF VDD VSS

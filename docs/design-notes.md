@@ -1,0 +1,83 @@
+# RAJAH-BALUN design notes
+
+Each design failure met, with its cause and fix. Figures are schematic-view simulations
+(ngspice-45, SKY130 models through `signoff`), with the run that made them named.
+
+## 1. The first cut's NF at 0.1 GHz was 6.4 dB: flicker noise
+
+*Seen:* first cut, every device at L = 0.15 um (CG 14 units of 8 um, CS 37 units, cascodes
+W 48 um), R_L 265 ohm: NF 6.45 dB at 0.1 GHz, 4.46 dB at 1 GHz, tt (a sizing deck on the hand
+netlists, before the benches existed; helper bench `noise` on the same sizes: 6.24 dB).
+*Cause:* flicker noise of M_CS and of the split cascodes M_L and M_B, whose corners lie at
+0.2-0.5 GHz at L = 0.15 um in this kit (fnoimod = 1: drain flicker noise goes as I_D/L^2). At
+0.1 GHz the flicker terms added about 1.2 to F - 1. The plan's NF budget had no flicker term.
+The CG device's own noise is cancelled and stays near 1 % of the output noise.
+*Fix:* the input devices at L = 0.18 um (flicker 1.4x lower for 1.4x the gate capacitance; L
+0.25 and 0.3 were tried and cost S11, -12 and -10.5 dB at 1.2 GHz, and NF at the top of the
+band), the three cascodes at L = 0.5 um and narrow (W 32 um, gm about 5 mS): about half of each
+cascode's channel noise reaches OUTN, and its flicker noise falls as 1/L^2; R_L raised to
+334 ohm (load term 2 Rs/R_L). NF at 0.1 GHz, tt: 6.45 -> 4.89 dB (`signoff run
+signoff/rajah_balun.toml`, tt; 4.18 dB at 1 GHz).
+
+Three recorded attempts at the NF row at 0.1 GHz, tt, on the sizing deck (`nf` at 0.1 GHz;
+that deck reads about 0.14 dB high since its source resistor made noise at 317 K, see 6):
+
+| Attempt | Change | NF 0.1 / 0.65 / 1.2 GHz (dB) | S11 at 1.2 GHz |
+|---|---|---|---|
+| 1 | cascodes L 0.3, W 32 um | 5.85 / 4.56 / 4.51 | -17.0 dB |
+| 2 | cascodes L 0.5, W 24 um; inputs L 0.2 and 0.3 | 5.16-5.21 / 4.44-4.80 / 4.58-5.22 | -14.2 to -10.5 dB |
+| 3 | inputs L 0.18 (6 um fingers), cascodes L 0.5 W 20-24 um, R_L 334 ohm | 4.79 / 4.11 / 4.30 | -12.8 dB |
+
+The row is met at tt, ss_cold and ff_cold and still missed at ss_hot (5.13 dB) and ss_hot_rlow
+(5.49 dB), both at 0.1 GHz: it stays in `signoff/pending` for the corners stage. What is left
+at ss_hot_rlow, 1 GHz (noise bench, R7): M_CS 33 % of the output noise, M_L 10 %, the four
+output R_L segments 14 %, M_B 3.5 %, the source 33 %.
+
+## 2. ngspice ignores MF on the kit's MIM capacitor
+
+*Seen:* the first hand netlist wrote the bypass capacitors as `MF=6`; the simulated C_G was
+1.8 pF, not 10.9 pF. *Cause:* `sky130_fd_pr__cap_mim_m3_1` has no MF parameter and ngspice
+drops it without a word; only `m` multiplies. *Fix:* the xschem symbol writes `MF=@MF m=@MF`,
+so the schematics give 10.9 pF (C_G), 5.5 pF (C_CAS) and 12 pF (C_c). Found by comparing the
+xschem netlists with the hand ones.
+
+## 3. A 7 um nfet of two fingers carries a fifth of the current
+
+*Seen:* the first mirror replica (nfet_01v8, W 7 um, nf 2, L 0.15) set VBN 0.13 V too high and
+the LNA drew 14 mA. *Cause:* in this kit's model bins, W = 6-7 um with nf = 2 gives 1.0-2.7
+uA/um where every other layout of the same finger width gives 14.5 uA/um (a sweep of finger
+width 2-7 um against nf 1-32). *Fix:* every device has nf >= 2 and a total W of 8 um or more,
+or nf = 1 (the cascode replica); the replica and the input devices share one finger (6 um,
+L 0.18), and the same sweep at L 0.18 gives equal density for W 12/nf 2, 144/24 and 468/78.
+
+## 4. The coupling divider fell to 0.85
+
+*Seen:* with the CS at L 0.18 the ac bench printed alpha = 0.846 with C_c = 6 pF.
+*Cause:* C_in,CS (Cgs plus Miller Cgd) grew to about 1.1 pF, so C_c < 10 C_in,CS (review R3).
+*Fix:* C_c doubled to two 55 x 55 um MIM units (12 pF), M_CS re-sized for the balance at the
+new alpha (33 units): alpha 0.93 at tt, 0.923-0.941 over the corners.
+
+## 5. The CS lost its headroom at ss_hot_rlow: 1.77 dB of imbalance
+
+*Seen:* `signoff run`, first corners: imbalance 1.77 dB at ss_hot_rlow, M_CS 39 mV from triode
+(X = 0.20 V), every other corner under 0.4 dB. *Cause:* the cascode gates sit I_REF R_M above
+VBN; at res low R_M is 14 % short while the slow, hot cascodes need more Vgs, so X falls; the
+CS's output conductance then takes a larger share of its signal current against the narrow
+cascodes (2 gm_c / (2 gm_c + gds_CS) fell from 0.85 to 0.80). *Fix:* R_M from 7.0 to 7.3 um
+and the cascodes from W 24 to 32 um (less Vgs, more gm against gds_CS), M_CS re-balanced:
+imbalance at ss_hot_rlow 1.77 -> 0.46 dB, headroom 143 mV there, 162 mV at ss_hot (`signoff
+run`). Left for the corners stage: X still follows R_M rather than a device's Vgs.
+
+## 6. The source resistor's noise temperature
+
+*Seen:* the noise bench's check line: the rig's Rs, written with `temp=16.85`, makes the noise
+of 317 K at every corner under signoff (ngspice-45, ngbehavior=hsa). *Fix:* the noise deck
+removes Rs's own noise and refers F to T0 = 290 K itself:
+F = 1 + (N_out - N_Rs) / (G^2 4 k T0 Rs).
+
+## 7. The two-tone slope at the first sizing
+
+*Seen:* twotone at tt, first sizing with C_c 12 pF: im3_slope 3.37 (both sides), so iip3_dbm
+was withheld and the row failed, though the extrapolated IIP3 was +0.6 to +1.7 dBm. After the
+changes of 5 the slope is 2.87 at tt and 2.91-3.27 over the corners, and IIP3 is -1.1 dBm at
+worst (ss_hot_rlow). *Cause:* not established yet; see the linearity note below.
