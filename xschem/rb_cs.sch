@@ -6,8 +6,8 @@ S {}
 E {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MCS
 L=0.18
-W=396
-nf=66
+W=390
+nf=65
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 550 0 0 1 {name=l10 sig_type=std_logic lab=VSS}
 T {M_L, M_B: identical cascodes, gates on GCAS, sources on X: they split M_CS's
 current equally, half to OUTN and half to BLD. Same W, L and fingers as M_CGC
 in rb_cg, so the three cascode drains carry equal capacitance.
-L 0.5 and narrow: low gm (about 4.5 mS) since about half of each one's channel
+L 0.5 and narrow: low gm (about 5 mS) since about half of each one's channel
 noise reaches OUTN, and long L since its flicker noise falls as 1/L^2; the
 Vdsat that costs (about 0.4 V) still fits under OUTN at ss_hot.} 1060 -240 0 0 0.3 0.3 {}
 T {M_CS: W_CS = 2 (1 + eta) / alpha CG units (eta = gmb/gm of M_CG, alpha the

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 420 -210 2 0 {name=RM
-L=7.3
+L=7.6
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

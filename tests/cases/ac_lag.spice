@@ -1,0 +1,40 @@
+* Known-answer fixture for benches/ac.spice: ideal elements in place of the core.
+* Run by tests/test_benches.py with tests/cases/known_load.toml and the rig's mixer inputs
+* replaced by tests/cases/mixer_cv.spice, C(V) = 100 fF (1 + V / 2.5 V).
+*
+* IN:   a noiseless 20 mS (VCCS) to VSS, and 10 mA of DC pushed into IN. IN's DC level is
+*       then 10 mA over Rs (SRC at 0 V), 20 mS, 8.86 kohm and the choke's DCR in parallel:
+*       DCR 2 ohm: 18.515 mV;  0.5 ohm: 4.902 mV;  4 ohm: 34.469 mV.
+* OUTP = 1.2 + 4 v(IN) + 50 v(IN)^2: small-signal gain A = 4 + 100 V_IN,dc, so the choke's
+*       DCR moves it: A = 5.8515 (2 ohm), 4.4902 (0.5 ohm), 7.4469 (4 ohm).
+* OUTN = 1.25 - 2 v(LAG), LAG = v(IN) through 1 kohm and 23.386 fF (pole fp = 6.8055 GHz,
+*       so atan(f/fp) = 10 deg at 1.2 GHz).
+* BLD  = OUTN + 7 mV.   GCS = 0.25 v(IN).   IREF: its 100 uA to VSS through 0 V.
+*
+* Hand answers (deck figure: value, why):
+*   vout_dc          1.29120 V   1.2 + 4 x 18.515m + 50 x 18.515m^2
+*   voutn_dc         1.21297 V   1.25 - 2 x 18.515m
+*   bld_outn_mv      +7
+*   gain_db          17.840 dB   least of 20log|A + 2/(1 + jf/fp)|, at 1.2 GHz
+*   phase_error_deg  10.000      OUTP/OUTN = -(A/2)(1 + jf/fp): arg = -180 + atan(f/fp),
+*                                so 180 - |arg| = atan(f/fp), largest at 1.2 GHz
+*   imbalance_db     9.458 dB    20log(A/2) + 20log|1 + jf/fp|, largest at 1.2 GHz
+*                                (20log(5.8515/2) = 9.3247, + 0.1330)
+*   s11_db           -21.500 dB  Zin = 50 || 8.86k || (2 + j 2 pi f 470n), worst at 0.1 GHz
+*   c_load_ff        148.519     100 (1 + 1.21297/2.5): the spare copy at V(OUTN)
+*   alpha            0.25
+*   imbalance_dcr0p5_db  7.158 dB,  imbalance_dcr4_db  11.552 dB (A above at 0.5 and 4 ohm)
+.subckt rajah_balun IN OUTP OUTN IREF VDD VSS
+GIN  in vss in vss 20m
+IIN  vss in 10m
+BOP  outp vss V = 1.2 + 4*v(in) + 50*v(in)*v(in)
+ELA  la vss in vss 1
+RLA  la lag 1k
+CLA  lag vss 23.386f
+EON  outn n2 lag vss -2
+VON  n2 vss 1.25
+EBL  bld n3 outn vss 1
+VBL  n3 vss 7m
+EGC  gcs vss in vss 0.25
+VIR  iref vss 0
+.ends rajah_balun

@@ -1,0 +1,35 @@
+* Known-answer fixture for benches/ac.spice, the other order from ac_lag.spice: the worst
+* gain, phase and imbalance at 0.1 GHz and the worst S11 at 1.2 GHz, OUTP the smaller.
+* Run by tests/test_benches.py with tests/cases/known_load.toml and mixer_cv.spice,
+* C(V) = 100 fF (1 + V / 2.5 V).
+*
+* IN:   a noiseless 20 mS (VCCS) and 1.5 pF to VSS; no DC into IN, so the DCR moves nothing.
+* OUTP = 1.2 + 2 v(HP), HP = v(IN) through 4.3728 pF into 1 kohm (high pass, fp =
+*       36.397 MHz: lead 90 - atan(f/fp) = 20 deg at 0.1 GHz, 1.74 deg at 1.2 GHz).
+* OUTN = 0.9 - 4 v(IN).   BLD = OUTN - 7 mV.   GCS = -0.5 v(IN).
+*
+* Hand answers:
+*   vout_dc 1.2, voutn_dc 0.9, bld_outn_mv -7
+*   gain_db          15.271 dB   least 20log|2 H + 4|, H = jf/fp / (1 + jf/fp), at 0.1 GHz
+*                    (|H| = sin 70 deg = 0.93969, arg H = 20 deg)
+*   phase_error_deg  20.000      OUTP/OUTN = -H/2: arg = 20 - 180, 180 - 160 = 20, at 0.1 GHz
+*   imbalance_db     6.5609 dB   |20log(|H|/2)|, largest where |H| is least: 0.1 GHz
+*   s11_db           -11.532 dB  Zin = 50 || 1/(j w 1.5p) || 8.86k || choke, at 1.2 GHz
+*   c_load_ff        136.0       100 (1 + 0.9/2.5)
+*   alpha            0.5         |V(GCS)/V(IN)|
+*   imbalance_dcr0p5_db = imbalance_dcr4_db = imbalance_db
+.subckt rajah_balun IN OUTP OUTN IREF VDD VSS
+GIN  in vss in vss 20m
+CIN  in vss 1.5p
+EHA  ha vss in vss 1
+CHP  ha hp 4.3728p
+RHP  hp vss 1k
+EOP  outp n1 hp vss 2
+VOP  n1 vss 1.2
+EON  outn n2 in vss -4
+VON  n2 vss 0.9
+EBL  bld n3 outn vss 1
+VBL  n3 vss -7m
+EGC  gcs vss in vss -0.5
+VIR  iref vss 0
+.ends rajah_balun

@@ -1,0 +1,595 @@
+"""Known-answer tests of the arithmetic in the five bench decks (benches/*.spice).
+
+Each case runs one real deck, unchanged, through `signoff sim` at tt, with the core
+`rajah_balun` replaced by a hand-written fixture of ideal elements (tests/cases/*.spice,
+each with its hand answer and derivation in its comments); tests/cases/known.toml keeps
+the rig's passive-mixer loads, tests/cases/known_load.toml replaces them too. The hand
+answers below are those derivations in code: the rig's Rs, choke (470 nH, 2 ohm DCR,
+8.86 kohm across) and the fixture's element values, nothing measured by a deck. The
+exception is tran's headroom: each device's Vdsat is read by a separate operating point
+(tests/cases/vdsat_probe.spice) and the deck must combine it with the hand Vds.
+
+Run from the project root: python3 -m pytest tests/test_benches.py
+"""
+import functools
+import math
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+OUT = ROOT / "build" / "tests"
+
+# The rig (benches/rig.spice) and the run's conditions
+RS = 50.0          # source resistor, ohm
+LCH = 470e-9       # choke, H
+DCR = 2.0          # choke DC resistance, ohm (the rig's default)
+RP = 8.86e3        # resistor across the choke, ohm
+T = 300.15         # circuit temperature at tt (27 C), K: the noise temperature of the
+                   # choke's resistors and of the fixtures' noisy resistors
+T0 = 290.0         # noise-figure reference, K
+CB = 1e-6          # sp deck's port DC blocks, F
+
+
+# ---------------------------------------------------------------- running a deck
+
+class Run:
+    """One `signoff sim` of one or more benches at tt."""
+
+    def __init__(self, cmd, proc, out):
+        self.cmd = " ".join(cmd)
+        self.rc = proc.returncode
+        self.stdout = proc.stdout + proc.stderr
+        self.out = out
+
+    def line(self, bench):
+        """signoff's summary line for a bench ('BENCH tt: ...'), or ''."""
+        for ln in self.stdout.splitlines():
+            if ln.startswith(f"{bench} tt: "):
+                return ln[len(bench) + 5:]
+        return ""
+
+    def log(self, bench):
+        path = self.out / "spec" / bench / "tt" / "run.log"
+        return path.read_text(errors="replace") if path.exists() else ""
+
+    def figures(self, bench):
+        """Every `name = number` that signoff judged, at the log's full precision."""
+        names = re.findall(r"(?:^|, )([A-Za-z_]\w*)=", self.line(bench))
+        full = dict(re.findall(r"^([A-Za-z_]\w*) = (\S+)\s*$", self.log(bench), re.M))
+        return {n: float(full[n]) for n in names if n in full}
+
+    def echoes(self, bench):
+        return self.log(bench)
+
+
+@functools.lru_cache(maxsize=None)
+def sim(fixture, benches, config="known", mixer=None):
+    """Runs `signoff sim tests/cases/CONFIG.toml BENCHES --corner tt` on a fixture
+    (a file name in tests/cases, or an absolute path)."""
+    path = pathlib.Path(fixture)
+    if not path.is_absolute():
+        path = CASES / fixture
+    tag = f"{config}.{path.stem}.{'_'.join(benches.split())}" + (f".{mixer}" if mixer else "")
+    out = OUT / tag
+    cmd = ["signoff", "sim", f"tests/cases/{config}.toml", *benches.split(), "--corner", "tt",
+           "-D", f"fixture={path}", "--out", str(out)]
+    if mixer:
+        cmd += ["-D", f"mixer={CASES / mixer}.spice"]
+    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    return Run(cmd, proc, out)
+
+
+def compare(run, bench, want, tol):
+    """Every figure in `want` against the deck's, within tol[name] (absolute); also that
+    the deck printed no figure beyond those expected. Fails with the whole table."""
+    got = run.figures(bench)
+    rows, bad = [], False
+    for name, value in want.items():
+        g = got.get(name)
+        ok = value is not None and g is not None and abs(g - value) <= tol[name]
+        ok = ok or (value is None and g is None)
+        bad |= not ok
+        rows.append(f"  {'ok ' if ok else 'BAD'} {name:22s} hand {value!s:>22s}  deck {g!s:>22s}"
+                    f"  tol {tol.get(name)}")
+    extra = sorted(set(got) - set(want))
+    if extra:
+        bad = True
+        rows.append(f"  BAD figures not expected: {extra}")
+    print(f"{run.cmd}\n" + "\n".join(rows))
+    assert run.rc == 0 and not bad, (f"{run.cmd}\nrc={run.rc}\n{run.stdout}\n" + "\n".join(rows))
+    return got
+
+
+def assert_no_figure(run, bench, reason):
+    """A garbled input must end in an error or print no figure, never a number."""
+    got = run.figures(bench)
+    print(f"{run.cmd}\nrc={run.rc}\n{run.stdout}")
+    assert run.rc != 0 or not got, (f"{reason}: the run gave figures {got}\n{run.cmd}\n"
+                                    f"{run.stdout}")
+    assert not got, f"{reason}: figures printed despite the error: {got}\n{run.stdout}"
+
+
+# ---------------------------------------------------------------- hand formulas
+
+BAND = np.linspace(100e6, 1.2e9, 111)            # ac and noise decks: lin 111 100e6 1.2e9
+SP_BAND = 10e6 * 10 ** (np.arange(151) / 50)     # sp deck: dec 50 10e6 10e9
+
+
+def db(x):
+    return 20 * np.log10(np.abs(x))
+
+
+def y_choke(f, dcr=DCR):
+    return 1 / (dcr + 2j * np.pi * f * LCH)
+
+
+def y_pin(f, g, c=0.0, dcr=DCR):
+    """Admittance at IN that the source sees: fixture (g, c) and the rig's choke and RP."""
+    return g + 2j * np.pi * f * c + 1 / RP + y_choke(f, dcr)
+
+
+def z_node(f, g, c=0.0, dcr=DCR):
+    """Impedance from IN to VSS with the source's Rs in place (SRC at ac ground)."""
+    return 1 / (1 / RS + y_pin(f, g, c, dcr))
+
+
+def s11_db(f, g, c=0.0):
+    zin = 1 / y_pin(f, g, c)
+    return db((zin - RS) / (zin + RS))
+
+
+def v_in_dc(i0, g, dcr):
+    """IN's DC level with i0 pushed into IN: Rs (SRC at 0 V), the fixture's g, RP, DCR."""
+    return i0 / (1 / RS + g + 1 / RP + 1 / dcr)
+
+
+def lowpass(f, fp):
+    return 1 / (1 + 1j * f / fp)
+
+
+def highpass(f, fp):
+    return (1j * f / fp) / (1 + 1j * f / fp)
+
+
+# ---------------------------------------------------------------- ac
+
+def ac_hand(outp, outn, i0, g, c_in, alpha, bld_mv, outp_dc, outn_dc, mixer_c):
+    """outp(f, v0) and outn(f) give each output over v(IN) at IN's DC level v0 (OUTP's
+    gain may depend on it), i0 the DC pushed into IN, g and c_in the fixture at IN."""
+    want = {}
+    vdc = {d: v_in_dc(i0, g, d) for d in (DCR, 0.5, 4.0)}
+    v0 = vdc[DCR]
+    want["vout_dc"] = outp_dc(v0)
+    want["voutn_dc"] = outn_dc(v0)
+    want["bld_outn_mv"] = bld_mv
+    p, n = outp(BAND, v0), outn(BAND)
+    r = p / n
+    want["gain_db"] = db(p - n).min()
+    want["phase_error_deg"] = (180 - np.abs(np.degrees(np.angle(r)))).max()
+    want["imbalance_db"] = np.abs(db(r)).max()
+    want["s11_db"] = s11_db(BAND, g, c_in).max()
+    want["c_load_ff"] = mixer_c(want["voutn_dc"])
+    want["alpha"] = alpha
+    want["imbalance_dcr0p5_db"] = np.abs(db(outp(BAND, vdc[0.5]) / n)).max()
+    want["imbalance_dcr4_db"] = np.abs(db(outp(BAND, vdc[4.0]) / n)).max()
+    return {k: float(v) for k, v in want.items()}
+
+
+def mixer_cv(v):
+    """tests/cases/mixer_cv.spice: C(V) = 100 fF (1 + V / 2.5 V), in fF."""
+    return 100 * (1 + v / 2.5)
+
+
+AC_TOL = {"vout_dc": 1e-5, "voutn_dc": 1e-5, "bld_outn_mv": 1e-3, "gain_db": 2e-3,
+          "phase_error_deg": 2e-3, "imbalance_db": 2e-3, "s11_db": 2e-3, "c_load_ff": 0.01,
+          "alpha": 1e-5, "imbalance_dcr0p5_db": 2e-3, "imbalance_dcr4_db": 2e-3}
+
+
+def test_ac_lag_on_outn():
+    """ac_lag.spice: OUTP = 1.2 + 4 v + 50 v^2, OUTN = 1.25 - 2 v / (1 + j f/fp) with
+    10 deg at 1.2 GHz, 10 mA into IN (so A moves with the DCR), GCS = 0.25 v(IN)."""
+    fp = 1.2e9 / math.tan(math.radians(10))
+    want = ac_hand(outp=lambda f, v0: (4 + 100 * v0) * np.ones_like(f),
+                   outn=lambda f: -2 * lowpass(f, fp),
+                   i0=10e-3, g=20e-3, c_in=0.0, alpha=0.25, bld_mv=7.0,
+                   outp_dc=lambda v0: 1.2 + 4 * v0 + 50 * v0 ** 2,
+                   outn_dc=lambda v0: 1.25 - 2 * v0, mixer_c=mixer_cv)
+    # the figures this case stands on, as a guard on the hand formulas themselves
+    assert abs(want["phase_error_deg"] - 10) < 1e-9
+    assert want["imbalance_dcr0p5_db"] < want["imbalance_db"] < want["imbalance_dcr4_db"]
+    run = sim("ac_lag.spice", "ac", config="known_load", mixer="mixer_cv")
+    compare(run, "ac", want, AC_TOL)
+
+
+def test_ac_lead_on_outp():
+    """ac_lead.spice: the other order: OUTP = 1.2 + 2 v jf/fp / (1 + jf/fp) with 20 deg lead
+    at 0.1 GHz, OUTN = 0.9 - 4 v, 1.5 pF at IN (S11 worst at 1.2 GHz), GCS = -0.5 v(IN),
+    BLD 7 mV below OUTN, no DC into IN (the DCR moves nothing)."""
+    fp = 0.1e9 / math.tan(math.radians(70))
+    want = ac_hand(outp=lambda f, v0: 2 * highpass(f, fp),
+                   outn=lambda f: -4 * np.ones_like(f),
+                   i0=0.0, g=20e-3, c_in=1.5e-12, alpha=0.5, bld_mv=-7.0,
+                   outp_dc=lambda v0: 1.2, outn_dc=lambda v0: 0.9, mixer_c=mixer_cv)
+    assert abs(want["phase_error_deg"] - 20) < 1e-9
+    run = sim("ac_lead.spice", "ac", config="known_load", mixer="mixer_cv")
+    got = compare(run, "ac", want, AC_TOL)
+    # worst points at the other band edge from test_ac_lag_on_outn
+    assert got["gain_db"] < float(db(2 * highpass(1.2e9, fp) + 4)) - 0.1
+    assert got["s11_db"] > float(s11_db(100e6, 20e-3, 1.5e-12)) + 1
+
+
+# ---------------------------------------------------------------- noise
+
+def nf_hand(f, r2, shape):
+    """NF in dB: noiseless 50 ohm at IN (a VCCS); sensed node IN + v(m), where m is R2 (at
+    T) against C or L to VSS, so that R2's noise reaches the output through `shape`; the
+    rig's RP and DCR make noise at T; Rs's own noise is removed by the deck.
+    F = 1 + [(|Z|^2/RP + DCR |Z Ych|^2) + R2 |shape|^2] T / (|Z/Rs|^2 T0 Rs), Z = IN to
+    VSS with Rs, Ych the choke branch's admittance."""
+    z = z_node(f, 20e-3)
+    n = T * (np.abs(z) ** 2 / RP + DCR * np.abs(z * y_choke(f)) ** 2 + r2 * np.abs(shape) ** 2)
+    return 10 * np.log10(1 + n / (np.abs(z / RS) ** 2 * T0 * RS))
+
+
+NOISE_TOL = {k: 2e-3 for k in ("nf_db", "nf_0p1g_db", "nf_1g_db", "nf_1p2g_db")}
+
+
+def noise_want(shape_fn):
+    nf = nf_hand(BAND, 10.0, shape_fn(BAND))
+    return {"nf_db": float(nf.max()), "nf_0p1g_db": float(nf[0]),
+            "nf_1p2g_db": float(nf[-1]),
+            "nf_1g_db": float(nf_hand(1e9, 10.0, shape_fn(1e9)))}
+
+
+def source_temperature(run):
+    m = re.search(r"check: source resistor noise temperature in \.noise (\S+) K", run.log("noise"))
+    return float(m.group(1)) if m else None
+
+
+def contributions(run):
+    """The deck's 'contrib: NAME SHARE %' lines (text, not figures)."""
+    return {n: float(v) for n, v in re.findall(r"^contrib: (\S+) (\S+) %$", run.log("noise"),
+                                                re.M)}
+
+
+def shares_hand(shape, trs):
+    """Shares (%) of the output noise at 1 GHz, Rs simulated at trs kelvin."""
+    z = z_node(1e9, 20e-3)
+    n = {"xrig.rs": trs * abs(z) ** 2 / RS, "xrig.rp": T * abs(z) ** 2 / RP,
+         "xrig.rdcr": T * DCR * abs(z * y_choke(1e9)) ** 2,
+         "xdut.r2": T * 10.0 * abs(shape) ** 2}
+    total = sum(n.values())
+    return {k: 100 * v / total for k, v in n.items()}
+
+
+def test_noise_lowpass_worst_at_0p1g():
+    """noise_lowpass.spice: 10 ohm's noise through a 300 MHz low pass: NF worst at 0.1 GHz;
+    the deck's contributor lines at 1 GHz give each generator's share."""
+    want = noise_want(lambda f: lowpass(f, 300e6))
+    assert want["nf_db"] == want["nf_0p1g_db"] > want["nf_1p2g_db"] + 1
+    run = sim("noise_lowpass.spice", "noise")
+    compare(run, "noise", want, NOISE_TOL)
+    trs = source_temperature(run)
+    assert trs is not None and 250 < trs < 350, run.log("noise")[-2000:]
+    got = contributions(run)
+    hand = shares_hand(lowpass(1e9, 300e6), trs)
+    print("shares at 1 GHz, hand:", {k: round(v, 2) for k, v in hand.items()}, "deck:", got)
+    assert list(got)[:3] == sorted(hand, key=hand.get, reverse=True)[:3]
+    for name, share in hand.items():
+        assert abs(got[name] - share) <= 0.051, (name, got, hand)
+    assert all(v == 0 for k, v in got.items() if k not in hand)
+
+
+def test_noise_highpass_worst_at_1p2g():
+    """noise_highpass.spice: the same through a 300 MHz high pass: NF worst at 1.2 GHz."""
+    want = noise_want(lambda f: highpass(f, 300e6))
+    assert want["nf_db"] == want["nf_1p2g_db"] > want["nf_0p1g_db"] + 1
+    run = sim("noise_highpass.spice", "noise")
+    compare(run, "noise", want, NOISE_TOL)
+    # the deck's echo of Rs's simulated noise temperature is read, not judged: it must be
+    # a temperature, whatever ngspice makes of temp=16.85
+    trs = source_temperature(run)
+    assert trs is not None and 250 < trs < 350, run.log("noise")[-2000:]
+
+
+# ---------------------------------------------------------------- sp
+
+def sp_hand(a, b, ro, gr, fr=None, c_in=0.0, f=SP_BAND):
+    """Mixed-mode two-port (port 1 on IN, 50 ohm; port d = OUTP - OUTN, 100 ohm) of a
+    fixture with a noiseless 20 mS (and c_in) at IN, OUTP = +a v(IN) and OUTN = -b v(IN) each behind
+    ro, and gr (v(OUTP) - v(OUTN)) (through a low pass at fr if given) pushed into IN; the
+    rig's choke and RP at IN; the deck's 1 uF blocks in series with each port. The
+    common mode does not reach port 1 or d, so the d block stands alone:
+    Y = [[Yin, -gr H], [-(a+b)/(2 ro), 1/(2 ro)]], blocks added in Z (2 in series on d),
+    S = R^-1/2 (Z - R)(Z + R)^-1 R^1/2 with R = diag(50, 100). Returns K, |Delta|, S_d1."""
+    ks, ds, sd1 = [], [], []
+    for fi in np.atleast_1d(f):
+        w = 2 * np.pi * fi
+        h = 1 if fr is None else 1 / (1 + 1j * fi / fr)
+        y = np.array([[y_pin(fi, 20e-3, c_in), -gr * h],
+                      [-(a + b) / (2 * ro), 1 / (2 * ro)]], dtype=complex)
+        z = np.linalg.inv(y) + np.diag([1, 2]) / (1j * w * CB)
+        r = np.diag([50.0, 100.0])
+        rh, rih = np.sqrt(r), np.diag(1 / np.sqrt([50.0, 100.0]))
+        s = rih @ (z - r) @ np.linalg.inv(z + r) @ rh
+        d = np.linalg.det(s)
+        # Rollett K from the two-port's Y (normalised), which is the same number as the
+        # S form the deck uses: K = (2 Re y11 Re y22 - Re y12 y21) / |y12 y21|
+        yn = np.linalg.inv(z) * np.sqrt(np.outer([50.0, 100.0], [50.0, 100.0]))
+        p = yn[0, 1] * yn[1, 0]
+        ks.append((2 * yn[0, 0].real * yn[1, 1].real - p.real) / abs(p))
+        ds.append(abs(d))
+        sd1.append(s[1, 0])
+    return np.array(ks), np.array(ds), np.array(sd1)
+
+
+SP_TOL_REL = 1e-3
+
+
+def sp_case(fixture, a, b, ro, gr, fr=None, c_in=0.0):
+    k, d, _ = sp_hand(a, b, ro, gr, fr, c_in)
+    _, _, sd1 = sp_hand(a, b, ro, gr, fr, c_in, f=1e9)
+    want = {"vout_dc": 1.2, "k_min": float(k.min()), "delta_max": float(d.max()),
+            "s21d_db": float(db(sd1[0]))}
+    tol = {"vout_dc": 1e-6, "k_min": SP_TOL_REL * want["k_min"],
+           "delta_max": SP_TOL_REL * want["delta_max"], "s21d_db": 2e-3}
+    run = sim(fixture, "sp", config="known_load", mixer="mixer_open")
+    compare(run, "sp", want, tol)
+    return k, d
+
+
+def test_sp_k_below_one():
+    """sp_k_below_1.spice: a = 3, b = 1, ro = 100, gr = +6 mS: K least at 10 GHz, below 1
+    (paper: K = Re y11 / p - 1, y11 = 50 (20 mS + 1/RP) = 1.00564, p = 100 gr = 0.6:
+    0.6761); |Delta| largest at 10 MHz, where the choke mismatches port 1."""
+    k, d = sp_case("sp_k_below_1.spice", 3, 1, 100, 6e-3)
+    assert k.argmin() == len(k) - 1 and d.argmax() == 0 and k.min() < 1
+    assert abs(k[-1] - ((50 * (20e-3 + 1 / RP)) / 0.6 - 1)) < 1e-4
+
+
+def test_sp_reverse_lowpass():
+    """sp_reverse_lowpass.spice: the other sign and order: a = b = 2, gr = -8 mS through a
+    30 MHz low pass, 1 pF at IN: K least near 16 MHz and above 1, far above it at 10 GHz;
+    |Delta| largest at 10 GHz, where the 1 pF mismatches port 1."""
+    k, d = sp_case("sp_reverse_lowpass.spice", 2, 2, 100, -8e-3, fr=30e6, c_in=1e-12)
+    assert k.argmin() < 20 and k.min() > 1 and k[-1] > 100 * k.min()
+    assert d.argmax() == len(d) - 1 and d.max() > d[0] + 0.05
+
+
+# ---------------------------------------------------------------- tran
+
+def tran_amp_in():
+    """Amplitude of v(IN) at 1 GHz: EMF sqrt(8 x 50 x 1 uW) = 20 mV over Rs and the
+    fixture's noiseless 20 mS with the choke and RP."""
+    return 20e-3 * abs(z_node(1e9, 20e-3)) / RS
+
+
+def vdsat_probe(run):
+    f = run.figures("vdsat")
+    return f
+
+
+def tran_case(fixture, gain, i_vdd_dc, outp_dc, heads, worst, bld_mv):
+    """heads(vin_dc, amp) gives each device's least Vds over the window (V)."""
+    run = sim(fixture, "tran vdsat")
+    probe = run.figures("vdsat")
+    assert run.rc == 0 and len(probe) == 6, run.stdout
+    vin_dc, amp = probe["vin_dc"], tran_amp_in()
+    vds = heads(vin_dc, amp)
+    h = {d: vds[d] - probe[f"vdsat_{d}"] for d in vds}
+    want = {"gain_db": gain, "power_mw": 1e3 * 1.8 * (i_vdd_dc(vin_dc) + 100e-6),
+            "headroom_mv": 1e3 * min(h.values()), "bld_outn_mv": bld_mv,
+            "vout_dc": outp_dc(vin_dc)}
+    tol = {"gain_db": 2e-3, "power_mw": 1e-3, "headroom_mv": 0.05, "bld_outn_mv": 1e-3,
+           "vout_dc": 1e-5}
+    compare(run, "tran", want, tol)
+    assert min(h, key=h.get) == worst
+    m = re.search(r"1 GHz amplitude at IN: (\S+) mV; headroom set by (\w+)", run.log("tran"))
+    assert m and m.group(2).lower() == "x" + worst.lower(), run.log("tran")[-1500:]
+    assert abs(float(m.group(1)) - 1e3 * amp) < 0.01
+    return h
+
+
+def test_tran_xmb_in_triode():
+    """tran_xmb_triode.spice: M_B pushed into triode, the last device the deck tries:
+    headroom negative, set by XMB. Gain |4 + 2/(1 + j tan 30 deg)| = |5.5 - j0.866|."""
+    cos30 = math.cos(math.radians(30))
+
+    def heads(vdc, amp):
+        lag = amp * cos30                  # OUTN's lagged copy of v(IN)
+        return {"mcg": 0.8,                # DCG tracks IN + 0.8 V
+                "mcgc": 0.4 + 3 * vdc - 3 * amp,        # OUTP - DCG = 0.4 + 3 v(IN)
+                "mcs": 1.0,                               # X = 1.0 V
+                "ml": 0.25 - 2 * vdc - 2 * lag,           # OUTN - X
+                "mb": 0.257 - 2 * vdc - 2 * lag}          # BLD - X, BLD = OUTN + 7 mV
+    h = tran_case("tran_xmb_triode.spice", gain=20 * math.log10(abs(5.5 - 0.5j * math.sqrt(3))),
+                  i_vdd_dc=lambda vdc: 5e-3 + 0.1 * vdc, outp_dc=lambda vdc: 1.2 + 4 * vdc,
+                  heads=heads, worst="mb", bld_mv=7.0)
+    assert h["mb"] < -0.05
+
+
+def test_tran_xmcg_limits():
+    """tran_xmcg_limits.spice: the other way round: the first device the deck tries, XMCG,
+    sets a positive headroom; gain |2/(1 + j) + 4| = |5 - j|."""
+    def heads(vdc, amp):
+        lag = amp * math.cos(math.radians(45))
+        return {"mcg": 0.3 - vdc - amp,                    # DCG = 0.3 V, source at IN
+                "mcgc": 0.9 + 2 * vdc - 2 * lag,           # OUTP - DCG, OUTP = 1.2 + 2 lag
+                "mcs": 0.5,                                # X = 0.5 V
+                "ml": 0.75 - 4 * vdc - 4 * amp,            # OUTN - X, OUTN = 1.25 - 4 v(IN)
+                "mb": 0.743 - 4 * vdc - 4 * amp}           # BLD = OUTN - 7 mV
+    h = tran_case("tran_xmcg_limits.spice", gain=20 * math.log10(abs(5 - 1j)),
+                  i_vdd_dc=lambda vdc: 3e-3 - 0.05 * vdc, outp_dc=lambda vdc: 1.2 + 2 * vdc,
+                  heads=heads, worst="mcg", bld_mv=-7.0)
+    assert h["mcg"] > 0.05
+
+
+# ---------------------------------------------------------------- twotone
+
+def twotone_hand(a1, a3, a5=0.0, post=None, w=None):
+    """Output bins of y = a1 u + a3 u^3 + a5 w^5 (then the post filter), with u = v(IN)
+    and w = w(f) v(IN), for two tones of equal EMF. For x = Re(x1 e^ja + x2 e^jb):
+      x^3 at a:      x1 (3/4 |x1|^2 + 3/2 |x2|^2);   at 2a-b: 3/4 x1^2 x2*
+      x^5 at a:      x1 (5/8 |x1|^4 + 15/4 |x1|^2 |x2|^2 + 15/8 |x2|^4)
+          at 2a-b:   x1^2 x2* (5/4 |x1|^2 + 15/8 |x2|^2)
+    and the same with 1 and 2 swapped. Returns the deck's figures."""
+    f1, f2 = 1.0e9, 1.1e9
+    post = post or (lambda f: 1.0)
+    w = w or (lambda f: 1.0)
+    lev = {}
+    for pin in (-25, -31):
+        emf = math.sqrt(400e-3 * 10 ** (pin / 10))
+        u1, u2 = z_node(f1, 20e-3) / RS * emf, z_node(f2, 20e-3) / RS * emf
+        w1, w2 = w(f1) * u1, w(f2) * u2
+
+        def fund(x1, x2, y1, y2):
+            return (a1 * x1 + a3 * x1 * (0.75 * abs(x1) ** 2 + 1.5 * abs(x2) ** 2)
+                    + a5 * y1 * (5 / 8 * abs(y1) ** 4 + 15 / 4 * abs(y1) ** 2 * abs(y2) ** 2
+                                 + 15 / 8 * abs(y2) ** 4))
+
+        def im3(x1, x2, y1, y2):
+            return (a3 * 0.75 * x1 ** 2 * np.conj(x2)
+                    + a5 * y1 ** 2 * np.conj(y2) * (5 / 4 * abs(y1) ** 2 + 15 / 8 * abs(y2) ** 2))
+
+        a09 = abs(im3(u1, u2, w1, w2) * post(0.9e9))
+        a10 = abs(fund(u1, u2, w1, w2) * post(1.0e9))
+        a11 = abs(fund(u2, u1, w2, w1) * post(1.1e9))
+        a12 = abs(im3(u2, u1, w2, w1) * post(1.2e9))
+        lo, hi = pin + 10 * math.log10(a10 / a09), pin + 10 * math.log10(a11 / a12)
+        lev[pin] = (min(lo, hi), lo, hi, db(a09), db(a12))
+    slo = (lev[-25][3] - lev[-31][3]) / 6
+    shi = (lev[-25][4] - lev[-31][4]) / 6
+    want = {"iip3_m25_dbm": lev[-25][0], "iip3_m31_dbm": lev[-31][0],
+            "im3_slope": shi if abs(shi - 3) > abs(slo - 3) else slo}
+    gate = abs(slo - 3) <= 0.3 and abs(shi - 3) <= 0.3
+    want["iip3_dbm"] = min(lev[-25][0], lev[-31][0]) if gate else None
+    return {k: (None if v is None else float(v)) for k, v in want.items()}, lev, (slo, shi)
+
+
+TT_TOL = {"iip3_m25_dbm": 0.01, "iip3_m31_dbm": 0.01, "im3_slope": 0.005, "iip3_dbm": 0.01}
+
+
+def resonator(f0, q=10, r=50.0):
+    """R from a copy of v(IN) into L || C to VSS, resonant at f0 with Q = r / (w0 L)."""
+    w0 = 2 * math.pi * f0
+    lr = r / (q * w0)
+    cr = 1 / (w0 ** 2 * lr)
+    return lambda f: 1 / (1 + r * (1 / (2j * math.pi * f * lr) + 2j * math.pi * f * cr))
+
+
+def test_twotone_compressive_lowpass():
+    """twotone_cubic_lowpass.spice: y = 5 u - 200 u^3 through a 1 GHz low pass: the low
+    side (1.0 with 0.9 GHz) is the lower; the fundamental compresses, so -25 dBm is the
+    lower level; the slope is 3 on both sides and iip3_dbm is printed."""
+    want, lev, _ = twotone_hand(5, -200, post=lambda f: lowpass(f, 1e9))
+    assert lev[-25][1] < lev[-25][2] - 0.3 and want["iip3_dbm"] == want["iip3_m25_dbm"]
+    compare(sim("twotone_cubic_lowpass.spice", "twotone"), "twotone", want, TT_TOL)
+
+
+def test_twotone_expansive_highpass():
+    """twotone_cubic_highpass.spice: the other order: y = 5 u + 200 u^3 through a 1 GHz
+    high pass: the high side and the -31 dBm level are the lower."""
+    want, lev, _ = twotone_hand(5, 200, post=lambda f: highpass(f, 1e9))
+    assert lev[-31][2] < lev[-31][1] - 0.3 and want["iip3_dbm"] == want["iip3_m31_dbm"]
+    compare(sim("twotone_cubic_highpass.spice", "twotone"), "twotone", want, TT_TOL)
+
+
+def test_twotone_quintic_low_side_off():
+    """twotone_quintic_f1.spice: y = 5 u - 200 u^3 - 5e5 w^5, w = v(IN) through a Q = 10
+    resonator at 1.0 GHz: the low side's slope leaves 3 +/- 0.3, the high side's stays
+    in: im3_slope is the low side's, and iip3_dbm is not printed."""
+    want, _, (slo, shi) = twotone_hand(5, -200, a5=-5e5, w=resonator(1.0e9))
+    assert abs(slo - 3) > 0.4 and abs(shi - 3) < 0.25 and want["iip3_dbm"] is None
+    compare(sim("twotone_quintic_f1.spice", "twotone"), "twotone", want, TT_TOL)
+
+
+def test_twotone_quintic_high_side_off():
+    """twotone_quintic_f2.spice: the mirror image, resonator at 1.1 GHz: the high side's
+    slope is off, im3_slope is the high side's, iip3_dbm is not printed."""
+    want, _, (slo, shi) = twotone_hand(5, -200, a5=-5e5, w=resonator(1.1e9))
+    assert abs(shi - 3) > 0.4 and abs(slo - 3) < 0.25 and want["iip3_dbm"] is None
+    compare(sim("twotone_quintic_f2.spice", "twotone"), "twotone", want, TT_TOL)
+
+
+# ---------------------------------------------------------------- missing or garbled input
+
+def garbled(tmp_path, source, name, drop=(), subst=()):
+    """A copy of a fixture with the lines starting with `drop` removed and `subst`
+    (old, new) replacements made, written to tmp_path."""
+    text = (CASES / source).read_text()
+    lines = [ln for ln in text.splitlines() if not ln.startswith(tuple(drop))] if drop else \
+        text.splitlines()
+    text = "\n".join(lines) + "\n"
+    for old, new in subst:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_missing_outn_port(tmp_path):
+    """The core without its OUTN port: the run must stop, with no figure."""
+    path = garbled(tmp_path, "ac_lag.spice", "no_outn.spice",
+                   subst=[(".subckt rajah_balun IN OUTP OUTN IREF VDD VSS",
+                           ".subckt rajah_balun IN OUTP IREF VDD VSS")])
+    assert_no_figure(sim(str(path), "ac"), "ac", "core without OUTN")
+
+
+def test_missing_gcs_node(tmp_path):
+    """The core without the node GCS: ac's alpha must not come out."""
+    path = garbled(tmp_path, "ac_lag.spice", "no_gcs.spice", drop=["EGC"])
+    assert_no_figure(sim(str(path), "ac"), "ac", "core without GCS")
+
+
+@pytest.mark.xfail(strict=False, reason=(
+    "ac.spice reads v(xdut.bld) with the rig wired to xdut.bld; a core without a node BLD "
+    "makes ngspice create a new, floating top-level node of that name (0 V at the operating "
+    "point), so the deck prints bld_outn_mv = -1000 x V(OUTN) (here -1213 mV) and every "
+    "other figure as usual, with no error"))
+def test_missing_bld_node(tmp_path):
+    """The core without the node BLD: the split's figure must not come out."""
+    path = garbled(tmp_path, "ac_lag.spice", "no_bld.spice", drop=["EBL", "VBL"])
+    assert_no_figure(sim(str(path), "ac"), "ac", "core without BLD")
+
+
+def test_missing_device_xmb(tmp_path):
+    """The core without XMB: tran's headroom must not come out. (The deck's `let vq =
+    @m...xmb...[vdsat]` fails and leaves vq at XML's Vdsat; ngspice's error voids the run.)"""
+    path = garbled(tmp_path, "tran_xmb_triode.spice", "no_xmb.spice", drop=["XMB"])
+    assert_no_figure(sim(str(path), "tran"), "tran", "core without XMB")
+
+
+def test_noise_outputs_without_gain(tmp_path):
+    """A core whose outputs do not follow IN (gain 0): no NF may come out."""
+    path = garbled(tmp_path, "noise_lowpass.spice", "no_gain.spice",
+                   subst=[("EOP  outp n1 s vss 3", "EOP  outp n1 s vss 0"),
+                          ("EON  outn n2 s vss -1", "EON  outn n2 s vss 0")])
+    assert_no_figure(sim(str(path), "noise"), "noise", "outputs without gain")
+
+
+def test_twotone_linear_core_gives_no_iip3(tmp_path):
+    """A linear core (y = 5 u): IM3 is the simulator's floor, which does not grow as u^3,
+    so the slope gate must hold iip3_dbm back. The per-level figures and im3_slope are
+    printed whatever the slope (they are not the row's figure)."""
+    path = garbled(tmp_path, "twotone_cubic_lowpass.spice", "linear.spice",
+                   subst=[("V = 5*v(in) - 200*v(in)*v(in)*v(in)", "V = 5*v(in)")])
+    run = sim(str(path), "twotone")
+    got = run.figures("twotone")
+    print(f"{run.cmd}\nrc={run.rc}\n{run.stdout}")
+    assert run.rc == 0 and "im3_slope" in got, run.stdout
+    assert abs(got["im3_slope"] - 3) > 0.3 and "iip3_dbm" not in got, got
+
+
+def test_broken_include(tmp_path):
+    """A core whose netlist includes a file that is not there: no run, no figure."""
+    path = garbled(tmp_path, "noise_lowpass.spice", "broken_include.spice",
+                   subst=[(".subckt rajah_balun IN OUTP OUTN IREF VDD VSS",
+                           ".subckt rajah_balun IN OUTP OUTN IREF VDD VSS\n"
+                           ".include no_such_file.spice")])
+    assert_no_figure(sim(str(path), "noise"), "noise", "broken include")

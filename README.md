@@ -45,21 +45,21 @@ is extracted yet; the core is not drawn.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| function_tt: tran gain, 1 GHz tone at -30 dBm | >= 13 dB | 21.65 dB | tt | schematic | met |
-| function: the same at every corner | >= 13 dB | 18.97 dB | ss_hot_rlow | schematic | met |
-| gain (ac, 0.1-1.2 GHz) | >= 13 dB | 18.69 dB | ss_hot_rlow | schematic | met |
-| phase_error | <= 6 deg | 1.81 deg | ss_hot | schematic | met |
-| imbalance | <= 1.0 dB | 0.465 dB | ss_hot_rlow | schematic | met |
-| imbalance_mismatch (30 samples) | <= 1.0 dB | 0.397 dB | tt, sample 5 | schematic | met |
-| s11 | <= -8 dB | -13.59 dB | ss_hot_rlow | schematic | met |
-| nf (.noise, 0.1-1.2 GHz) | <= 5.0 dB | 5.494 dB (4.888 at tt) | ss_hot_rlow, 0.1 GHz | schematic | pending |
-| iip3 (1.0 and 1.1 GHz) | >= -10 dBm | -1.10 dBm | ss_hot_rlow | schematic | met |
-| power (tt) | <= 23 mW | 8.21 mW | tt | schematic | met |
-| k_factor (10 MHz-10 GHz) | >= 1 | 189.5 | ss_hot | schematic | met |
-| delta (10 MHz-10 GHz) | <= 1 | 0.583 | ss_hot | schematic | met |
+| function_tt: tran gain, 1 GHz tone at -30 dBm | >= 13 dB | 21.64 dB | tt | schematic | met |
+| function: the same at every corner | >= 13 dB | 19.02 dB | ss_hot_rlow | schematic | met |
+| gain (ac, 0.1-1.2 GHz) | >= 13 dB | 18.73 dB | ss_hot_rlow | schematic | met |
+| phase_error | <= 6 deg | 1.85 deg | ss_hot | schematic | met |
+| imbalance | <= 1.0 dB | 0.462 dB | ss_hot_rlow | schematic | met |
+| imbalance_mismatch (30 samples) | <= 1.0 dB | 0.317 dB | tt, sample 5 | schematic | met |
+| s11 | <= -8 dB | -13.73 dB | ss_hot_rlow | schematic | met |
+| nf (.noise, 0.1-1.2 GHz) | <= 5.0 dB | 5.506 dB (4.900 at tt) | ss_hot_rlow, 0.1 GHz | schematic | pending |
+| iip3 (1.0 and 1.1 GHz) | >= -10 dBm | -0.86 dBm | ss_hot | schematic | met |
+| power (tt) | <= 23 mW | 8.14 mW | tt | schematic | met |
+| k_factor (10 MHz-10 GHz) | >= 1 | 173.0 | ss_hot | schematic | met |
+| delta (10 MHz-10 GHz) | <= 1 | 0.579 | ss_hot | schematic | met |
 | model_nf | <= 0.5 dB | not built | | model | pending |
-| power_stretch (gates nothing) | <= 12 mW | 8.21 mW | tt | schematic | met |
-| nf_stretch (gates nothing) | <= 3.8 dB | 5.494 dB | ss_hot_rlow | schematic | missed |
+| power_stretch (gates nothing) | <= 12 mW | 8.14 mW | tt | schematic | met |
+| nf_stretch (gates nothing) | <= 3.8 dB | 5.506 dB | ss_hot_rlow | schematic | missed |
 
 What is not met or not built yet, with reasons, is in `signoff/pending`, which CI prints. The
 design review's findings and their runs are in `docs/review.md` and `doc/design_review.rst`;
@@ -87,5 +87,5 @@ of about 150 fF on OUTP, OUTN and BLD, 100 uA into IREF from VDD).
 - `xschem/` the leaves; `spice/` the core; `benches/` the rig and the decks
 - `signoff/` the configuration, the locked limits (a copy, unchanged) and the pending list
 - `tests/faults/` planted faults, applied by signoff to a copy (`bleed_double`: M_B drawn with
-  twice M_L's width; the imbalance row catches it, 2.61 dB at ss_hot_rlow)
+  twice M_L's width; the imbalance row catches it, 2.69 dB at ss_hot_rlow)
 - `docs/`, `doc/` review tables and design notes

@@ -63,10 +63,13 @@ new alpha (33 units): alpha 0.93 at tt, 0.923-0.941 over the corners.
 (X = 0.20 V), every other corner under 0.4 dB. *Cause:* the cascode gates sit I_REF R_M above
 VBN; at res low R_M is 14 % short while the slow, hot cascodes need more Vgs, so X falls; the
 CS's output conductance then takes a larger share of its signal current against the narrow
-cascodes (2 gm_c / (2 gm_c + gds_CS) fell from 0.85 to 0.80). *Fix:* R_M from 7.0 to 7.3 um
-and the cascodes from W 24 to 32 um (less Vgs, more gm against gds_CS), M_CS re-balanced:
-imbalance at ss_hot_rlow 1.77 -> 0.46 dB, headroom 143 mV there, 162 mV at ss_hot (`signoff
-run`). Left for the corners stage: X still follows R_M rather than a device's Vgs.
+cascodes (2 gm_c / (2 gm_c + gds_CS) fell from 0.85 to 0.80). *Fix:* R_M from 7.0 to 7.3 um and the cascodes from W 24 to 32 um (less Vgs, more gm against
+gds_CS), M_CS re-balanced (33 units): imbalance at ss_hot_rlow 1.77 -> 0.46 dB (`signoff run`).
+R_M then went to 7.6 um and M_CS to W 390 um, 65 fingers, for the two-tone slope (note 7).
+Final figures (`signoff run`): imbalance 0.46 dB at ss_hot_rlow, headroom 167 mV there (M_CS)
+and 140 mV at ss_hot (M_L). Left for the corners stage: X still follows R_M rather than a
+device's Vgs, so the window between M_CS's and the cascodes' saturation edges moves with the
+resistor corner.
 
 ## 6. The source resistor's noise temperature
 
@@ -77,7 +80,22 @@ F = 1 + (N_out - N_Rs) / (G^2 4 k T0 Rs).
 
 ## 7. The two-tone slope at the first sizing
 
-*Seen:* twotone at tt, first sizing with C_c 12 pF: im3_slope 3.37 (both sides), so iip3_dbm
-was withheld and the row failed, though the extrapolated IIP3 was +0.6 to +1.7 dBm. After the
-changes of 5 the slope is 2.87 at tt and 2.91-3.27 over the corners, and IIP3 is -1.1 dBm at
-worst (ss_hot_rlow). *Cause:* not established yet; see the linearity note below.
+*Seen:* twotone at tt, sizing with C_c 12 pF and W 24 cascodes: im3_slope 3.37 on both sides
+between -31 and -25 dBm per tone, so iip3_dbm was withheld and the row failed, though the
+extrapolated IIP3 was +0.6 to +1.7 dBm. *Cause* (runs on a copy at tt, multi-level two-tone and
+devices replaced one at a time by their linear small-signal model at the same operating point):
+the slope was 3.01 from -49 to -37 dBm and rose above it, so the excess is real higher-order
+distortion, not numerical floor. M_CS's stack dominates: with M_CS linear IIP3 rose from +2.2 to
++5.3 dBm and the slope fell to 3.05; M_CG's distortion is cancelled at the differential output.
+The term is not M_CS's own gm3 (it sits just below its gm3 null, gm3/gm about +16 /V^2) but its
+drain node X: the narrow cascodes present about 85 ohm there, X swung 59 mV per tone at -25 dBm,
+and with only 0.33 V of Vds M_CS's Vds-dependent current compresses faster than cubic
+(gm3/gm of the stack about -139 /V^2, its fifth-order term of the same sign); the cascodes'
+smaller cubic of the opposite sign offsets part of it at low level. *Fix:* more Vds for M_CS
+and a lower impedance at X: the cascodes at W 32 um and R_M at 7.6 um (note 5), M_CS W 390 um.
+The slope is now 2.88 (tt), 3.18 (ss_hot), 3.29 (ss_hot_rlow), 3.25 (ss_cold), 2.91 (ff_cold),
+IIP3 -0.86 dBm at worst (`signoff run`). The window is thin at ss_hot_rlow (0.01 to the gate
+of 3.3): R_M from 7.3 to 8.0 um, R_L 300 ohm, cascodes W 40 um or inputs at L 0.2 all left it
+at 3.24-3.30 there while moving the other corners both ways (ss_cold 3.35 at R_M 8.0). Wider
+cascodes cost NF (half of each one's channel noise reaches OUTN); that trade is for the corners
+stage.
