@@ -2,8 +2,9 @@
 #   make           the leaves' netlists, then the whole LNA at the typical corner: every bench
 #                  once through signoff, printing its figures (schematic view)
 #   make netlist   the five leaves: xschem/NAME.sch -> build/xschem/NAME.spice (.subckt NAME)
-#   make test      what CI runs: the netlists, the measurement tests, `signoff run` on every
-#                  configuration in signoff/, then the pending list
+#   make test      what CI runs: the netlists, the known-answer tests of the benches' own
+#                  arithmetic (pytest), `signoff run` on every configuration in signoff/,
+#                  then the pending list
 # `signoff` (installed on the machine) is the project's sign-off; only SIGNOFF PASS signs off.
 
 PDK_ROOT ?= $(error PDK_ROOT is not set)
@@ -21,7 +22,7 @@ PORTS_rb_mirror := IREF VBN VBC VDD VSS
 PORTS_rb_bias   := IN VBN VBC GCG GCS GCAS VSS
 PORTS_rb_load   := VDD OUTP OUTN BLD VSS
 
-.PHONY: all test netlist typical signoff
+.PHONY: all test netlist typical signoff benchtests
 .DELETE_ON_ERROR:
 
 BENCHES  := ac noise sp tran twotone
@@ -34,9 +35,15 @@ all: typical
 typical: netlist
 	@for b in $(BENCHES); do signoff sim signoff/rajah_balun.toml $$b --corner tt || exit 1; done
 
-test: netlist signoff
+PYTHON ?= python3
+
+test: netlist benchtests signoff
 	@echo "== signoff/pending (rows and parts not met or not built yet)"
 	@cat signoff/pending
+
+# Known-answer tests of the decks' own arithmetic, on hand-written ideal cores (tests/cases).
+benchtests: netlist
+	$(PYTHON) -m pytest -q tests/test_benches.py
 
 # Every configuration, whole. signoff exits 0 on PASS and OPEN, non-zero on FAIL or ERROR.
 signoff: netlist

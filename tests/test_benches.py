@@ -9,7 +9,10 @@ answers below are those derivations in code: the rig's Rs, choke (470 nH, 2 ohm 
 exception is tran's headroom: each device's Vdsat is read by a separate operating point
 (tests/cases/vdsat_probe.spice) and the deck must combine it with the hand Vds.
 
-Run from the project root: python3 -m pytest tests/test_benches.py
+Needs signoff, ngspice, the SKY130 kit and the leaves' netlists in build/xschem/ (`make
+netlist`), which the decks include; python3 with pytest and numpy. Run from anywhere:
+    python3 -m pytest tests/test_benches.py
+Each run's deck and log stay in build/tests/NAME/ (emptied by the next run of that case).
 """
 import functools
 import math
@@ -62,9 +65,6 @@ class Run:
         names = re.findall(r"(?:^|, )([A-Za-z_]\w*)=", self.line(bench))
         full = dict(re.findall(r"^([A-Za-z_]\w*) = (\S+)\s*$", self.log(bench), re.M))
         return {n: float(full[n]) for n in names if n in full}
-
-    def echoes(self, bench):
-        return self.log(bench)
 
 
 @functools.lru_cache(maxsize=None)
@@ -301,9 +301,9 @@ def test_noise_highpass_worst_at_1p2g():
 
 def sp_hand(a, b, ro, gr, fr=None, c_in=0.0, f=SP_BAND):
     """Mixed-mode two-port (port 1 on IN, 50 ohm; port d = OUTP - OUTN, 100 ohm) of a
-    fixture with a noiseless 20 mS (and c_in) at IN, OUTP = +a v(IN) and OUTN = -b v(IN) each behind
-    ro, and gr (v(OUTP) - v(OUTN)) (through a low pass at fr if given) pushed into IN; the
-    rig's choke and RP at IN; the deck's 1 uF blocks in series with each port. The
+    fixture with a noiseless 20 mS (and c_in) at IN, OUTP = +a v(IN) and OUTN = -b v(IN)
+    each behind ro, and gr (v(OUTP) - v(OUTN)) (through a low pass at fr if given) pushed
+    into IN; the rig's choke and RP at IN; the deck's 1 uF blocks in series with each port. The
     common mode does not reach port 1 or d, so the d block stands alone:
     Y = [[Yin, -gr H], [-(a+b)/(2 ro), 1/(2 ro)]], blocks added in Z (2 in series on d),
     S = R^-1/2 (Z - R)(Z + R)^-1 R^1/2 with R = diag(50, 100). Returns K, |Delta|, S_d1."""
@@ -367,11 +367,6 @@ def tran_amp_in():
     """Amplitude of v(IN) at 1 GHz: EMF sqrt(8 x 50 x 1 uW) = 20 mV over Rs and the
     fixture's noiseless 20 mS with the choke and RP."""
     return 20e-3 * abs(z_node(1e9, 20e-3)) / RS
-
-
-def vdsat_probe(run):
-    f = run.figures("vdsat")
-    return f
 
 
 def tran_case(fixture, gain, i_vdd_dc, outp_dc, heads, worst, bld_mv):
@@ -547,11 +542,6 @@ def test_missing_gcs_node(tmp_path):
     assert_no_figure(sim(str(path), "ac"), "ac", "core without GCS")
 
 
-@pytest.mark.xfail(strict=False, reason=(
-    "ac.spice reads v(xdut.bld) with the rig wired to xdut.bld; a core without a node BLD "
-    "makes ngspice create a new, floating top-level node of that name (0 V at the operating "
-    "point), so the deck prints bld_outn_mv = -1000 x V(OUTN) (here -1213 mV) and every "
-    "other figure as usual, with no error"))
 def test_missing_bld_node(tmp_path):
     """The core without the node BLD: the split's figure must not come out."""
     path = garbled(tmp_path, "ac_lag.spice", "no_bld.spice", drop=["EBL", "VBL"])

@@ -16,7 +16,7 @@
 *   leave K alone), so K = (1.005643 - 0.6)/0.6 = 0.67607 at 10 GHz, the least
 *   (Re y11 falls with frequency).
 * |Delta| = |det S| from the same two-port with the blocks: 0.29625 at 10 MHz, the most
-* (the choke, 29.5 ohm there, mismatches port 1); 0.1544 at 10 GHz is the least.
+* (the choke, 29.5 ohm there, mismatches port 1), 0.25029 at 10 GHz, the least.
 * S_d1 at 1 GHz: s21d_db = 1.3955 dB.
 .subckt rajah_balun IN OUTP OUTN IREF VDD VSS
 GIN  in vss in vss 20m

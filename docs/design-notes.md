@@ -95,7 +95,7 @@ smaller cubic of the opposite sign offsets part of it at low level. *Fix:* more 
 and a lower impedance at X: the cascodes at W 32 um and R_M at 7.6 um (note 5), M_CS W 390 um.
 The slope is now 2.88 (tt), 3.18 (ss_hot), 3.29 (ss_hot_rlow), 3.25 (ss_cold), 2.91 (ff_cold),
 IIP3 -0.86 dBm at worst (`signoff run`). The window is thin at ss_hot_rlow (0.01 to the gate
-of 3.3): R_M from 7.3 to 8.0 um, R_L 300 ohm, cascodes W 40 um or inputs at L 0.2 all left it
+of 3.3): R_M from 7.3 to 8.0 um, R_L about 315 ohm, cascodes W 40 um or inputs at L 0.2 all left it
 at 3.24-3.30 there while moving the other corners both ways (ss_cold 3.35 at R_M 8.0). Wider
 cascodes cost NF (half of each one's channel noise reaches OUTN); that trade is for the corners
 stage.
