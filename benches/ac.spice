@@ -9,6 +9,7 @@
 *   c_load_ff        one rb_mixer_in at 1 GHz, on a spare copy biased at the operating V(OUTN)
 *   alpha            |V(GCS)/V(IN)| at 1 GHz, the coupling divider of the balance condition
 *   vout_dc, voutn_dc  operating-point V(OUTP), V(OUTN)
+*   viref_dc         operating-point V(IREF), the reference input's voltage (its compliance)
 *   bld_outn_mv      operating-point V(BLD) - V(OUTN) in mV: the split's DC error (review R4),
 *                    nonzero only with mismatch (this bench runs the 30 samples)
 *   imbalance_dcr0p5_db, imbalance_dcr4_db  imbalance_db again at choke DCR 0.5 and 4 ohm
@@ -44,7 +45,8 @@ if abs(v(xdut.bld) - v(outn)) gt 0.2
   let bld_outn_mv = bld_is_not_the_core_node
 end
 let bld_outn_mv = 1000*(v(xdut.bld) - v(outn))
-print vout_dc voutn_dc bld_outn_mv
+let viref_dc = v(iref)
+print vout_dc voutn_dc bld_outn_mv viref_dc
 alter vcl dc = voutn_dc
 
 * The band itself, 10 MHz steps, both edges included.

@@ -158,7 +158,7 @@ def highpass(f, fp):
 
 # ---------------------------------------------------------------- ac
 
-def ac_hand(outp, outn, i0, g, c_in, alpha, bld_mv, outp_dc, outn_dc, mixer_c):
+def ac_hand(outp, outn, i0, g, c_in, alpha, bld_mv, outp_dc, outn_dc, mixer_c, viref):
     """outp(f, v0) and outn(f) give each output over v(IN) at IN's DC level v0 (OUTP's
     gain may depend on it), i0 the DC pushed into IN, g and c_in the fixture at IN."""
     want = {}
@@ -167,6 +167,7 @@ def ac_hand(outp, outn, i0, g, c_in, alpha, bld_mv, outp_dc, outn_dc, mixer_c):
     want["vout_dc"] = outp_dc(v0)
     want["voutn_dc"] = outn_dc(v0)
     want["bld_outn_mv"] = bld_mv
+    want["viref_dc"] = viref
     p, n = outp(BAND, v0), outn(BAND)
     r = p / n
     want["gain_db"] = db(p - n).min()
@@ -185,7 +186,7 @@ def mixer_cv(v):
     return 100 * (1 + v / 2.5)
 
 
-AC_TOL = {"vout_dc": 1e-5, "voutn_dc": 1e-5, "bld_outn_mv": 1e-3, "gain_db": 2e-3,
+AC_TOL = {"vout_dc": 1e-5, "voutn_dc": 1e-5, "bld_outn_mv": 1e-3, "viref_dc": 1e-5, "gain_db": 2e-3,
           "phase_error_deg": 2e-3, "imbalance_db": 2e-3, "s11_db": 2e-3, "c_load_ff": 0.01,
           "alpha": 1e-5, "imbalance_dcr0p5_db": 2e-3, "imbalance_dcr4_db": 2e-3}
 
@@ -198,7 +199,7 @@ def test_ac_lag_on_outn():
                    outn=lambda f: -2 * lowpass(f, fp),
                    i0=10e-3, g=20e-3, c_in=0.0, alpha=0.25, bld_mv=7.0,
                    outp_dc=lambda v0: 1.2 + 4 * v0 + 50 * v0 ** 2,
-                   outn_dc=lambda v0: 1.25 - 2 * v0, mixer_c=mixer_cv)
+                   outn_dc=lambda v0: 1.25 - 2 * v0, mixer_c=mixer_cv, viref=0.9)
     # the figures this case stands on, as a guard on the hand formulas themselves
     assert abs(want["phase_error_deg"] - 10) < 1e-9
     assert want["imbalance_dcr0p5_db"] < want["imbalance_db"] < want["imbalance_dcr4_db"]
@@ -214,7 +215,8 @@ def test_ac_lead_on_outp():
     want = ac_hand(outp=lambda f, v0: 2 * highpass(f, fp),
                    outn=lambda f: -4 * np.ones_like(f),
                    i0=0.0, g=20e-3, c_in=1.5e-12, alpha=0.5, bld_mv=-7.0,
-                   outp_dc=lambda v0: 1.2, outn_dc=lambda v0: 0.9, mixer_c=mixer_cv)
+                   outp_dc=lambda v0: 1.2, outn_dc=lambda v0: 0.9, mixer_c=mixer_cv,
+                   viref=1.4)
     assert abs(want["phase_error_deg"] - 20) < 1e-9
     run = sim("ac_lead.spice", "ac", config="known_load", mixer="mixer_cv")
     got = compare(run, "ac", want, AC_TOL)

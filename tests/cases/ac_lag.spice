@@ -9,12 +9,13 @@
 *       DCR moves it: A = 5.8515 (2 ohm), 4.4902 (0.5 ohm), 7.4469 (4 ohm).
 * OUTN = 1.25 - 2 v(LAG), LAG = v(IN) through 1 kohm and 23.386 fF (pole fp = 6.8055 GHz,
 *       so atan(f/fp) = 10 deg at 1.2 GHz).
-* BLD  = OUTN + 7 mV.   GCS = 0.25 v(IN).   IREF: its 100 uA to VSS through 0 V.
+* BLD  = OUTN + 7 mV.   GCS = 0.25 v(IN).   IREF held at 0.9 V (viref_dc = 0.9).
 *
 * Hand answers (deck figure: value, why):
 *   vout_dc          1.29120 V   1.2 + 4 x 18.515m + 50 x 18.515m^2
 *   voutn_dc         1.21297 V   1.25 - 2 x 18.515m
 *   bld_outn_mv      +7
+*   viref_dc         0.9
 *   gain_db          17.840 dB   least of 20log|A + 2/(1 + jf/fp)|, at 1.2 GHz
 *   phase_error_deg  10.000      OUTP/OUTN = -(A/2)(1 + jf/fp): arg = -180 + atan(f/fp),
 *                                so 180 - |arg| = atan(f/fp), largest at 1.2 GHz
@@ -36,5 +37,5 @@ VON  n2 vss 1.25
 EBL  bld n3 outn vss 1
 VBL  n3 vss 7m
 EGC  gcs vss in vss 0.25
-VIR  iref vss 0
+VIR  iref vss 0.9
 .ends rajah_balun

@@ -6,10 +6,10 @@
 * IN:   a noiseless 20 mS (VCCS) and 1.5 pF to VSS; no DC into IN, so the DCR moves nothing.
 * OUTP = 1.2 + 2 v(HP), HP = v(IN) through 4.3728 pF into 1 kohm (high pass, fp =
 *       36.397 MHz: lead 90 - atan(f/fp) = 20 deg at 0.1 GHz, 1.74 deg at 1.2 GHz).
-* OUTN = 0.9 - 4 v(IN).   BLD = OUTN - 7 mV.   GCS = -0.5 v(IN).
+* OUTN = 0.9 - 4 v(IN).   BLD = OUTN - 7 mV.   GCS = -0.5 v(IN).   IREF held at 1.4 V.
 *
 * Hand answers:
-*   vout_dc 1.2, voutn_dc 0.9, bld_outn_mv -7
+*   vout_dc 1.2, voutn_dc 0.9, bld_outn_mv -7, viref_dc 1.4
 *   gain_db          15.271 dB   least 20log|2 H + 4|, H = jf/fp / (1 + jf/fp), at 0.1 GHz
 *                    (|H| = sin 70 deg = 0.93969, arg H = 20 deg)
 *   phase_error_deg  20.000      OUTP/OUTN = -H/2: arg = 20 - 180, 180 - 160 = 20, at 0.1 GHz
@@ -31,5 +31,5 @@ VON  n2 vss 0.9
 EBL  bld n3 outn vss 1
 VBL  n3 vss -7m
 EGC  gcs vss in vss -0.5
-VIR  iref vss 0
+VIR  iref vss 1.4
 .ends rajah_balun

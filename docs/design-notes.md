@@ -99,3 +99,14 @@ of 3.3): R_M from 7.3 to 8.0 um, R_L about 315 ohm, cascodes W 40 um or inputs a
 at 3.24-3.30 there while moving the other corners both ways (ss_cold 3.35 at R_M 8.0). Wider
 cascodes cost NF (half of each one's channel noise reaches OUTN); that trade is for the corners
 stage.
+
+## 8. Open: the reference input sits above VDD at the slow corners
+
+*Seen:* the ac bench's `viref_dc` (`signoff sim signoff/rajah_balun.toml ac --corner C`):
+V(IREF) = 1.634 V at tt, 1.742 V at ss_hot and 1.738 V at ss_cold (VDD 1.71 V), 1.507 V at
+ss_hot_rlow, 1.762 V at ff_cold (VDD 1.89 V). The bench's ideal 100 uA source follows it; a
+real reference current from VDD cannot. *Cause:* IREF enters at the cascode-gate line, VBC =
+VBN + I_REF R_M, and the narrow L 0.5 cascodes (chosen for NF, note 1) need about 1.2-1.3 V of
+Vgs above X. *Not fixed yet:* the fix trades against NF and the two-tone window (wider
+cascodes, or a VBC made by a second branch referred to VDD through a replica of R_L); it stands
+in `signoff/pending` (iref_compliance) for the corners stage.
