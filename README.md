@@ -74,8 +74,10 @@ machine: the last line of `signoff run` is its verdict, and only `SIGNOFF PASS` 
 
 - Main job: `make` netlists the five leaves from xschem into `build/xschem/` and runs every
   bench once at the typical corner, printing its figures.
-- Tests: `make test` builds from source, runs `signoff run` on every configuration in
-  `signoff/` and prints `signoff/pending`. CI (`.ci/run`) installs what is missing and calls it.
+- Tests: `make test` builds from source, runs the known-answer tests of the benches' own
+  arithmetic (`tests/test_benches.py`, pytest and numpy), then `signoff run` on every
+  configuration in `signoff/`, and prints `signoff/pending`. CI (`.ci/run`) installs what is
+  missing (Debian packages, and pytest and numpy in a venv under `build/`) and calls it.
 
 While working: `signoff sim signoff/rajah_balun.toml BENCH --corner tt` runs one bench at one
 corner (benches: ac, noise, sp, tran, twotone in `benches/`, around the rig `benches/rig.spice`:
@@ -86,6 +88,9 @@ of about 150 fF on OUTP, OUTN and BLD, 100 uA into IREF from VDD).
 
 - `xschem/` the leaves; `spice/` the core; `benches/` the rig and the decks
 - `signoff/` the configuration, the locked limits (a copy, unchanged) and the pending list
+- `tests/test_benches.py` and `tests/cases/`: each bench deck, unchanged, run through
+  `signoff sim` on hand-written ideal cores whose figures are worked out on paper (both orders
+  where a deck picks a worst, and missing or garbled cores, which must give no figure)
 - `tests/faults/` planted faults, applied by signoff to a copy (`bleed_double`: M_B drawn with
   twice M_L's width; the imbalance row catches it, 2.69 dB at ss_hot_rlow)
 - `docs/`, `doc/` review tables and design notes
