@@ -38,10 +38,11 @@ op
 let vout_dc = v(outp)
 let voutn_dc = v(outn)
 * The rig's dummy mixer input is wired to xdut.bld; a core without that node leaves a new,
-* floating top-level node of the name at about 0 V, and no figure may come out then: BLD must
-* sit by OUTN (equal loads and currents), so a gap over 200 mV stops the run with an error.
-if abs(v(xdut.bld) - v(outn)) gt 0.2
-  echo "Error: V(xdut.bld) is not within 200 mV of V(OUTN): BLD is not the core's bleed node"
+* floating top-level node of the name, held near 0 V by the mixer switches' junctions, and no
+* figure may come out then. The core's BLD hangs from VDD through R_L (about 1.2 V at tt), so
+* V(xdut.bld) under a quarter of VDD stops the run with an error.
+if v(xdut.bld) lt 0.25*v(vdd)
+  echo "Error: V(xdut.bld) is under a quarter of VDD: BLD is not the core's bleed node"
   let bld_outn_mv = bld_is_not_the_core_node
 end
 let bld_outn_mv = 1000*(v(xdut.bld) - v(outn))
