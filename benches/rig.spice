@@ -8,7 +8,8 @@
 .param dcr=2
 
 * Passive-mixer input on one node: two nfet_01v8 switches (I and Q) held off, gate at
-* VSS, with junction areas; 2 x W = 150 um gives 149 fF at 1.25 V and 1 GHz (tt).
+* VSS, with junction areas; two switches of W = 150 um each give 149 fF at 1.25 V and 1 GHz
+* (tt); the ac bench prints c_load_ff at the operating V(OUTN) of each corner (138-163 fF).
 .subckt rb_mixer_in RF VSS
 XSWI RF VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0
 XSWQ RF VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 nrd=0.001933 nrs=0.001933 sa=0 sb=0 sd=0

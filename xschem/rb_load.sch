@@ -37,7 +37,8 @@ mult=1}
 T {rb_load: the three equal loads R_L
 Each R_L is two res_high_po_2p85 segments in parallel (six equal segments, placed as
 one common centroid). OUTP and OUTN carry the signal; BLD is the bleed return of M_B.
-All three equal: M_L and M_B see the same drain voltage and impedance, so the split is even.} -320 -560 0 0 0.35 0.35 {}
+All three equal: M_L and M_B see the same drain voltage and impedance, so the split is even.
+VSS: the resistors' body terminal (the substrate under the poly), a port for that alone.} -320 -560 0 0 0.35 0.35 {}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -200 -260 0 0 {name=p2 lab=OUTP sim_pinnumber=2}
 C {devices/iopin.sym} -200 -220 0 0 {name=p3 lab=OUTN sim_pinnumber=3}
