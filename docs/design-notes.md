@@ -7,7 +7,7 @@ Each design failure met, with its cause and fix. Figures are schematic-view simu
 
 *Seen:* first cut, every device at L = 0.15 um (CG 14 units of 8 um, CS 37 units, cascodes
 W 48 um), R_L 265 ohm: NF 6.45 dB at 0.1 GHz, 4.46 dB at 1 GHz, tt (a sizing deck on the hand
-netlists, before the benches existed; helper bench `noise` on the same sizes: 6.24 dB).
+netlists, before the benches existed; the `noise` bench on the same sizes: 6.24 dB).
 *Cause:* flicker noise of M_CS and of the split cascodes M_L and M_B, whose corners lie at
 0.2-0.5 GHz at L = 0.15 um in this kit (fnoimod = 1: drain flicker noise goes as I_D/L^2). At
 0.1 GHz the flicker terms added about 1.2 to F - 1. The plan's NF budget had no flicker term.
