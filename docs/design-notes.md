@@ -16,7 +16,7 @@ The CG device's own noise is cancelled and stays near 1 % of the output noise.
 0.25 and 0.3 were tried and cost S11, -12 and -10.5 dB at 1.2 GHz, and NF at the top of the
 band), the three cascodes at L = 0.5 um and narrow (W 32 um, gm about 5 mS): about half of each
 cascode's channel noise reaches OUTN, and its flicker noise falls as 1/L^2; R_L raised to
-334 ohm (load term 2 Rs/R_L). NF at 0.1 GHz, tt: 6.45 -> 4.89 dB (`signoff run
+334 ohm (load term 2 Rs/R_L). NF at 0.1 GHz, tt: 6.45 -> 4.90 dB (`signoff run
 signoff/rajah_balun.toml`, tt; 4.18 dB at 1 GHz).
 
 Three recorded attempts at the NF row at 0.1 GHz, tt, on the sizing deck (`nf` at 0.1 GHz;
@@ -28,8 +28,11 @@ that deck reads about 0.14 dB high since its source resistor made noise at 317 K
 | 2 | cascodes L 0.5, W 24 um; inputs L 0.2 and 0.3 | 5.16-5.21 / 4.44-4.80 / 4.58-5.22 | -14.2 to -10.5 dB |
 | 3 | inputs L 0.18 (6 um fingers), cascodes L 0.5 W 20-24 um, R_L 334 ohm | 4.79 / 4.11 / 4.30 | -12.8 dB |
 
-The row is met at tt, ss_cold and ff_cold and still missed at ss_hot (5.13 dB) and ss_hot_rlow
-(5.49 dB), both at 0.1 GHz: it stays in `signoff/pending` for the corners stage. What is left
+The row is met at tt, ss_cold and ff_cold and still missed at ss_hot (5.12 dB) and ss_hot_rlow
+(5.51 dB), both at 0.1 GHz: it stays in `signoff/pending` for the corners stage. Runs at
+all five corners on copies of the final sizing (`signoff run --only spec`), NF at ss_hot_rlow:
+R_M 8.0 um 5.50 dB; R_L about 315 ohm 5.55; cascodes W 40 um 5.58; inputs at L 0.2 5.57;
+cascodes at L 0.4 5.60: none reaches 5.0 there. What is left
 at ss_hot_rlow, 1 GHz (noise bench, R7): M_CS 33 % of the output noise, M_L 10 %, the four
 output R_L segments 14 %, M_B 3.5 %, the source 33 %.
 
