@@ -253,6 +253,17 @@ def source_temperature(run):
     return float(m.group(1)) if m else None
 
 
+def noise_case(fixture, want):
+    """Run the noise deck on a fixture, compare its NF figures, and return the run and Rs's
+    simulated noise temperature. The deck's echo of that temperature is read, not judged:
+    it must be a temperature, whatever ngspice makes of temp=16.85."""
+    run = sim(fixture, "noise")
+    compare(run, "noise", want, NOISE_TOL)
+    trs = source_temperature(run)
+    assert trs is not None and 250 < trs < 350, run.log("noise")[-2000:]
+    return run, trs
+
+
 def contributions(run):
     """The deck's 'contrib: NAME SHARE %' lines (text, not figures)."""
     return {n: float(v) for n, v in re.findall(r"^contrib: (\S+) (\S+) %$", run.log("noise"),
@@ -274,10 +285,7 @@ def test_noise_lowpass_worst_at_0p1g():
     the deck's contributor lines at 1 GHz give each generator's share."""
     want = noise_want(lambda f: lowpass(f, 300e6))
     assert want["nf_db"] == want["nf_0p1g_db"] > want["nf_1p2g_db"] + 1
-    run = sim("noise_lowpass.spice", "noise")
-    compare(run, "noise", want, NOISE_TOL)
-    trs = source_temperature(run)
-    assert trs is not None and 250 < trs < 350, run.log("noise")[-2000:]
+    run, trs = noise_case("noise_lowpass.spice", want)
     got = contributions(run)
     hand = shares_hand(lowpass(1e9, 300e6), trs)
     print("shares at 1 GHz, hand:", {k: round(v, 2) for k, v in hand.items()}, "deck:", got)
@@ -291,12 +299,7 @@ def test_noise_highpass_worst_at_1p2g():
     """noise_highpass.spice: the same through a 300 MHz high pass: NF worst at 1.2 GHz."""
     want = noise_want(lambda f: highpass(f, 300e6))
     assert want["nf_db"] == want["nf_1p2g_db"] > want["nf_0p1g_db"] + 1
-    run = sim("noise_highpass.spice", "noise")
-    compare(run, "noise", want, NOISE_TOL)
-    # the deck's echo of Rs's simulated noise temperature is read, not judged: it must be
-    # a temperature, whatever ngspice makes of temp=16.85
-    trs = source_temperature(run)
-    assert trs is not None and 250 < trs < 350, run.log("noise")[-2000:]
+    noise_case("noise_highpass.spice", want)
 
 
 # ---------------------------------------------------------------- sp

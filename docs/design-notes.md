@@ -113,3 +113,13 @@ VBN + I_REF R_M, and the narrow L 0.5 cascodes (chosen for NF, note 1) need abou
 Vgs above X. *Not fixed yet:* the fix trades against NF and the two-tone window (wider
 cascodes, or a VBC made by a second branch referred to VDD through a replica of R_L); it stands
 in `signoff/pending` (iref_compliance) for the corners stage.
+
+## 9. The ac bench gave figures for a core without BLD
+
+*Seen:* a known-answer case of `tests/test_benches.py`: a core with no node BLD still printed
+every ac figure. *Cause:* the rig is wired to `xdut.bld`; with no such node in the core, ngspice
+makes a new floating top-level node of that name, held near 0 V by the dummy mixer's junctions.
+A first fix, stopping the run when V(BLD) - V(OUTN) exceeded 200 mV, voided the runs under the
+planted fault bleed_double (its real split error is larger), so the fault was no longer caught.
+*Fix:* the deck stops with an error when V(xdut.bld) is under a quarter of VDD (the core's BLD
+hangs from VDD through R_L, about 1.2 V at tt); the case passes and the fault is caught again.
