@@ -18,8 +18,8 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 # The schematics order them by the pins' sim_pinnumber; the netlist rule checks the result.
 PORTS_rb_cg     := IN GCG GCAS OUTP DCG VSS
 PORTS_rb_cs     := GCS GCAS OUTN BLD X VSS
-PORTS_rb_mirror := IREF VBN VBC VDD VSS
-PORTS_rb_bias   := IN VBN VBC GCG GCS GCAS VSS
+PORTS_rb_mirror := IREF VBN VBC VBS VDD VSS
+PORTS_rb_bias   := IN VBN VBC VBS GCG GCS GCAS VSS
 PORTS_rb_load   := VDD OUTP OUTN BLD VSS
 
 .PHONY: all test netlist typical signoff benchtests

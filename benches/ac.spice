@@ -9,9 +9,14 @@
 *   c_load_ff        one rb_mixer_in at 1 GHz, on a spare copy biased at the operating V(OUTN)
 *   alpha            |V(GCS)/V(IN)| at 1 GHz, the coupling divider of the balance condition
 *   vout_dc, voutn_dc  operating-point V(OUTP), V(OUTN)
-*   viref_dc         operating-point V(IREF), the reference input's voltage (its compliance)
+*   vout_diff_mv     operating-point 1000 (V(OUTP) - V(OUTN)): the two output levels that the
+*                    mixer's switches see
+*   viref_margin_v   operating-point V(VDD) - V(IREF): the room left to the reference source
 *   bld_outn_mv      operating-point V(BLD) - V(OUTN) in mV: the split's DC error (review R4),
 *                    nonzero only with mismatch (this bench runs the 30 samples)
+*   c_outp_ff, c_outn_ff, c_bld_ff  capacitance of each node to ground at 1 GHz, Im(Y)/omega,
+*                    Y the node's admittance with the source quiet and the mixer loads on
+*   c_outp_outn_ff   c_outp_ff - c_outn_ff
 *   imbalance_dcr0p5_db, imbalance_dcr4_db  imbalance_db again at choke DCR 0.5 and 4 ohm
 .include ../spice/rajah_balun.spice
 .include ../build/xschem/rb_cg.spice
@@ -31,6 +36,11 @@ VSRC src 0 dc 0 ac 1
 VCL cl 0 dc 0 ac 1
 xcl cl 0 rb_mixer_in
 
+* Test currents for the node capacitances, off until their own run
+ICP 0 outp dc 0 ac 0
+ICN 0 outn dc 0 ac 0
+ICB 0 xdut.bld dc 0 ac 0
+
 .control
 set num_threads=1
 
@@ -46,8 +56,15 @@ if v(xdut.bld) lt 0.25*v(vdd)
   let bld_outn_mv = bld_is_not_the_core_node
 end
 let bld_outn_mv = 1000*(v(xdut.bld) - v(outn))
-let viref_dc = v(iref)
-print vout_dc voutn_dc bld_outn_mv viref_dc
+* IREF feeds a diode-connected device, so it sits at a gate voltage. Near 0 V it is shorted
+* or open, and above VDD no source from VDD can hold it: no margin may come out then.
+if (v(iref) lt 0.1) | (v(iref) gt v(vdd) + 0.1)
+  echo "Error: V(IREF) is not a diode's gate voltage: the reference input is shorted or open"
+  let viref_margin_v = iref_is_not_fed
+end
+let vout_diff_mv = 1000*(v(outp) - v(outn))
+let viref_margin_v = v(vdd) - v(iref)
+print vout_dc voutn_dc vout_diff_mv viref_margin_v bld_outn_mv
 alter vcl dc = voutn_dc
 
 * The band itself, 10 MHz steps, both edges included.
@@ -68,6 +85,44 @@ ac lin 1 1e9 1e9
 let c_load_ff = -imag(i(vcl))/(2*pi*real(frequency))*1e15
 let alpha = abs(v(xdut.gcs)/v(in))
 print c_load_ff alpha
+
+* Node capacitances at 1 GHz: 1 A into one node at a time, the source quiet. Y = 1 A / V.
+* Each ac run makes a plot of its own, so C(OUTP) crosses to the next one as a variable.
+* A node held by an ideal source answers with no voltage, so its C is not defined: the run
+* stops with an error when |V| is under 1 nV.
+alter vsrc ac = 0
+alter vcl ac = 0
+alter @icp[acmag] = 1
+ac lin 1 1e9 1e9
+if abs(v(outp)) lt 1e-9
+  echo "Error: OUTP does not answer a test current: its capacitance is not defined"
+  let c_outp_ff = outp_has_no_impedance
+end
+let c_outp_ff = imag(1/v(outp))/(2*pi*real(frequency))*1e15
+print c_outp_ff
+set c_outp = "$&c_outp_ff"
+alter @icp[acmag] = 0
+alter @icn[acmag] = 1
+ac lin 1 1e9 1e9
+if abs(v(outn)) lt 1e-9
+  echo "Error: OUTN does not answer a test current: its capacitance is not defined"
+  let c_outn_ff = outn_has_no_impedance
+end
+let c_outn_ff = imag(1/v(outn))/(2*pi*real(frequency))*1e15
+print c_outn_ff
+let c_outp_outn_ff = $c_outp - c_outn_ff
+print c_outp_outn_ff
+alter @icn[acmag] = 0
+alter @icb[acmag] = 1
+ac lin 1 1e9 1e9
+if abs(v(xdut.bld)) lt 1e-9
+  echo "Error: BLD does not answer a test current: its capacitance is not defined"
+  let c_bld_ff = bld_has_no_impedance
+end
+let c_bld_ff = imag(1/v(xdut.bld))/(2*pi*real(frequency))*1e15
+print c_bld_ff
+alter @icb[acmag] = 0
+alter vsrc ac = 1
 
 * Choke DCR sweep (the rig's default is 2 ohm); reset keeps this run's mismatch draw.
 alterparam dcr = 0.5

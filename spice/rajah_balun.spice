@@ -12,8 +12,8 @@
 .subckt rajah_balun IN OUTP OUTN IREF VDD VSS
 xcg    IN GCG GCAS OUTP DCG VSS        rb_cg
 xcs    GCS GCAS OUTN BLD X VSS         rb_cs
-xmir   IREF VBN VBC VDD VSS            rb_mirror
-xbias  IN VBN VBC GCG GCS GCAS VSS     rb_bias
+xmir   IREF VBN VBC VBS VDD VSS        rb_mirror
+xbias  IN VBN VBC VBS GCG GCS GCAS VSS rb_bias
 xload  VDD OUTP OUTN BLD VSS           rb_load
 xwires IN GCS X DCG OUTP OUTN BLD VSS  rb_wires
 .ends rajah_balun

@@ -1,4 +1,4 @@
-"""Known-answer tests of the arithmetic in the five bench decks (benches/*.spice).
+"""Known-answer tests of the arithmetic in the bench decks (benches/*.spice).
 
 Each case runs one real deck, unchanged, through `signoff sim` at tt, with the core
 `rajah_balun` replaced by a hand-written fixture of ideal elements (tests/cases/*.spice,
@@ -29,6 +29,7 @@ OUT = ROOT / "build" / "tests"
 
 # The rig (benches/rig.spice) and the run's conditions
 RS = 50.0          # source resistor, ohm
+VDD = 1.8          # supply at tt, V
 LCH = 470e-9       # choke, H
 DCR = 2.0          # choke DC resistance, ohm (the rig's default)
 RP = 8.86e3        # resistor across the choke, ohm
@@ -158,16 +159,18 @@ def highpass(f, fp):
 
 # ---------------------------------------------------------------- ac
 
-def ac_hand(outp, outn, i0, g, c_in, alpha, bld_mv, outp_dc, outn_dc, mixer_c, viref):
+def ac_hand(outp, outn, i0, g, c_in, alpha, bld_mv, outp_dc, outn_dc, mixer_c, viref, c_fix):
     """outp(f, v0) and outn(f) give each output over v(IN) at IN's DC level v0 (OUTP's
-    gain may depend on it), i0 the DC pushed into IN, g and c_in the fixture at IN."""
+    gain may depend on it), i0 the DC pushed into IN, g and c_in the fixture at IN, viref
+    the fixture's V(IREF), c_fix its own capacitance on OUTP, OUTN and BLD (F)."""
     want = {}
     vdc = {d: v_in_dc(i0, g, d) for d in (DCR, 0.5, 4.0)}
     v0 = vdc[DCR]
     want["vout_dc"] = outp_dc(v0)
     want["voutn_dc"] = outn_dc(v0)
+    want["vout_diff_mv"] = 1e3 * (want["vout_dc"] - want["voutn_dc"])
+    want["viref_margin_v"] = VDD - viref
     want["bld_outn_mv"] = bld_mv
-    want["viref_dc"] = viref
     p, n = outp(BAND, v0), outn(BAND)
     r = p / n
     want["gain_db"] = db(p - n).min()
@@ -176,6 +179,10 @@ def ac_hand(outp, outn, i0, g, c_in, alpha, bld_mv, outp_dc, outn_dc, mixer_c, v
     want["s11_db"] = s11_db(BAND, g, c_in).max()
     want["c_load_ff"] = mixer_c(want["voutn_dc"])
     want["alpha"] = alpha
+    v_node = (want["vout_dc"], want["voutn_dc"], want["voutn_dc"] + 1e-3 * bld_mv)
+    for name, c, v in zip(("c_outp_ff", "c_outn_ff", "c_bld_ff"), c_fix, v_node):
+        want[name] = 1e15 * c + mixer_c(v)
+    want["c_outp_outn_ff"] = want["c_outp_ff"] - want["c_outn_ff"]
     want["imbalance_dcr0p5_db"] = np.abs(db(outp(BAND, vdc[0.5]) / n)).max()
     want["imbalance_dcr4_db"] = np.abs(db(outp(BAND, vdc[4.0]) / n)).max()
     return {k: float(v) for k, v in want.items()}
@@ -186,23 +193,28 @@ def mixer_cv(v):
     return 100 * (1 + v / 2.5)
 
 
-AC_TOL = {"vout_dc": 1e-5, "voutn_dc": 1e-5, "bld_outn_mv": 1e-3, "viref_dc": 1e-5, "gain_db": 2e-3,
-          "phase_error_deg": 2e-3, "imbalance_db": 2e-3, "s11_db": 2e-3, "c_load_ff": 0.01,
-          "alpha": 1e-5, "imbalance_dcr0p5_db": 2e-3, "imbalance_dcr4_db": 2e-3}
+AC_TOL = {"vout_dc": 1e-5, "voutn_dc": 1e-5, "vout_diff_mv": 1e-2, "viref_margin_v": 1e-5,
+          "bld_outn_mv": 1e-3, "gain_db": 2e-3, "phase_error_deg": 2e-3, "imbalance_db": 2e-3,
+          "s11_db": 2e-3, "c_load_ff": 0.01, "alpha": 1e-5, "c_outp_ff": 0.01,
+          "c_outn_ff": 0.01, "c_bld_ff": 0.01, "c_outp_outn_ff": 0.01,
+          "imbalance_dcr0p5_db": 2e-3, "imbalance_dcr4_db": 2e-3}
 
 
 def test_ac_lag_on_outn():
     """ac_lag.spice: OUTP = 1.2 + 4 v + 50 v^2, OUTN = 1.25 - 2 v / (1 + j f/fp) with
-    10 deg at 1.2 GHz, 10 mA into IN (so A moves with the DCR), GCS = 0.25 v(IN)."""
+    10 deg at 1.2 GHz, 10 mA into IN (so A moves with the DCR), GCS = 0.25 v(IN), IREF at
+    0.9 V, 40/10/25 fF of the fixture's own on OUTP/OUTN/BLD (OUTP the larger)."""
     fp = 1.2e9 / math.tan(math.radians(10))
     want = ac_hand(outp=lambda f, v0: (4 + 100 * v0) * np.ones_like(f),
                    outn=lambda f: -2 * lowpass(f, fp),
                    i0=10e-3, g=20e-3, c_in=0.0, alpha=0.25, bld_mv=7.0,
                    outp_dc=lambda v0: 1.2 + 4 * v0 + 50 * v0 ** 2,
-                   outn_dc=lambda v0: 1.25 - 2 * v0, mixer_c=mixer_cv, viref=0.9)
+                   outn_dc=lambda v0: 1.25 - 2 * v0, mixer_c=mixer_cv, viref=0.9,
+                   c_fix=(40e-15, 10e-15, 25e-15))
     # the figures this case stands on, as a guard on the hand formulas themselves
     assert abs(want["phase_error_deg"] - 10) < 1e-9
     assert want["imbalance_dcr0p5_db"] < want["imbalance_db"] < want["imbalance_dcr4_db"]
+    assert want["c_outp_outn_ff"] > 30 and want["vout_diff_mv"] > 0
     run = sim("ac_lag.spice", "ac", config="known_load", mixer="mixer_cv")
     compare(run, "ac", want, AC_TOL)
 
@@ -210,14 +222,16 @@ def test_ac_lag_on_outn():
 def test_ac_lead_on_outp():
     """ac_lead.spice: the other order: OUTP = 1.2 + 2 v jf/fp / (1 + jf/fp) with 20 deg lead
     at 0.1 GHz, OUTN = 0.9 - 4 v, 1.5 pF at IN (S11 worst at 1.2 GHz), GCS = -0.5 v(IN),
-    BLD 7 mV below OUTN, no DC into IN (the DCR moves nothing)."""
+    BLD 7 mV below OUTN, no DC into IN (the DCR moves nothing), IREF at 1.4 V, 10/40/25 fF
+    of the fixture's own on OUTP/OUTN/BLD (OUTN the larger)."""
     fp = 0.1e9 / math.tan(math.radians(70))
     want = ac_hand(outp=lambda f, v0: 2 * highpass(f, fp),
                    outn=lambda f: -4 * np.ones_like(f),
                    i0=0.0, g=20e-3, c_in=1.5e-12, alpha=0.5, bld_mv=-7.0,
                    outp_dc=lambda v0: 1.2, outn_dc=lambda v0: 0.9, mixer_c=mixer_cv,
-                   viref=1.4)
+                   viref=1.4, c_fix=(10e-15, 40e-15, 25e-15))
     assert abs(want["phase_error_deg"] - 20) < 1e-9
+    assert want["c_outp_outn_ff"] < -15 and want["viref_margin_v"] < 0.5
     run = sim("ac_lead.spice", "ac", config="known_load", mixer="mixer_cv")
     got = compare(run, "ac", want, AC_TOL)
     # worst points at the other band edge from test_ac_lag_on_outn
@@ -516,6 +530,66 @@ def test_twotone_quintic_high_side_off():
     compare(sim("twotone_quintic_f2.spice", "twotone"), "twotone", want, TT_TOL)
 
 
+# ---------------------------------------------------------------- startup
+
+T_RAMP = 1e-6      # startup deck: VDD ramp, s
+T_REF = 29.9e-6    # its reference time for the final values, s
+T_STEP = 30e-6     # its 5 uA step of the reference current, s
+
+
+def ramp_lowpass_settle(tau):
+    """Last time a ramp 0 -> A over T_RAMP through a first-order low pass tau is 1 % off its
+    value at T_REF: for t > T_RAMP, y = A [1 - k e^(-t/tau)], k = (tau/T)(e^(T/tau) - 1)."""
+    k = tau / T_RAMP * (math.exp(T_RAMP / tau) - 1)
+    y_ref = 1 - k * math.exp(-T_REF / tau)
+    # |y(t) - y_ref| = k (e^(-t/tau) - e^(-T_REF/tau)) = 0.01 y_ref
+    return -tau * math.log(0.01 * y_ref / k + math.exp(-T_REF / tau))
+
+
+def second_order_step(zeta, fn=1e6):
+    """Overshoot (%) and 2 % settling time (s) of 1/(s^2/wn^2 + 2 zeta s/wn + 1)."""
+    wn = 2 * math.pi * fn
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    t = np.linspace(0, 20e-6, 2_000_001)
+    y = 1 - np.exp(-zeta * wn * t) * (np.cos(wd * t) + zeta / math.sqrt(1 - zeta ** 2)
+                                       * np.sin(wd * t))
+    late = t[np.abs(y - 1) > 0.02]
+    return 100 * (y.max() - 1), float(late.max())
+
+
+STARTUP_TOL = {"settle_ns": 12, "vbn_final_v": 1e-6, "step_overshoot_pct": 0.03,
+               "step_settle_ns": 12}
+
+
+def startup_case(fixture, taus, zeta):
+    """taus: the first-order time constants of VBC, VBS, OUTP and OUTN (s); VBN starts
+    settled (its reference current flows from t = 0) and follows the step through a second
+    order at 1 MHz. The deck reports the last sample out of band, up to 10 ns early, and the
+    step rises over 1 ns."""
+    settle = {name: ramp_lowpass_settle(tau) for name, tau in taus.items()}
+    overshoot, step_settle = second_order_step(zeta)
+    want = {"settle_ns": 1e9 * max(settle.values()) - 5, "vbn_final_v": 0.8,
+            "step_overshoot_pct": overshoot, "step_settle_ns": 1e9 * step_settle - 5}
+    got = compare(sim(fixture, "startup"), "startup", want, STARTUP_TOL)
+    return settle, got
+
+
+def test_startup_outn_slowest():
+    """startup_outn_slow.spice: OUTN (tau 2 us) sets the start-up time; VBN's step through a
+    second order at zeta 0.5 overshoots by 16.3 %."""
+    settle, _ = startup_case("startup_outn_slow.spice",
+                             {"vbc": 0.5e-6, "vbs": 0.3e-6, "outp": 0.8e-6, "outn": 2.0e-6}, 0.5)
+    assert max(settle, key=settle.get) == "outn"
+
+
+def test_startup_vbc_slowest():
+    """startup_vbc_slow.spice: the other order, VBC (tau 1.6 us) the slowest and OUTN fast;
+    zeta 0.7, overshoot 4.6 %."""
+    settle, _ = startup_case("startup_vbc_slow.spice",
+                             {"vbc": 1.6e-6, "vbs": 0.3e-6, "outp": 0.8e-6, "outn": 0.5e-6}, 0.7)
+    assert max(settle, key=settle.get) == "vbc"
+
+
 # ---------------------------------------------------------------- missing or garbled input
 
 def garbled(tmp_path, source, name, drop=(), subst=()):
@@ -551,6 +625,31 @@ def test_missing_bld_node(tmp_path):
     """The core without the node BLD: the split's figure must not come out."""
     path = garbled(tmp_path, "ac_lag.spice", "no_bld.spice", drop=["EBL", "VBL"])
     assert_no_figure(sim(str(path), "ac"), "ac", "core without BLD")
+
+
+def test_outn_held_by_a_source(tmp_path):
+    """OUTN driven by an ideal source, with no impedance: its capacitance is not defined, so
+    the ac run must stop, with no figure."""
+    path = garbled(tmp_path, "ac_lag.spice", "outn_ideal.spice",
+                   subst=[("RON  on outn 1m", "VRON on outn 0")])
+    assert_no_figure(sim(str(path), "ac", config="known_load", mixer="mixer_cv"), "ac",
+                     "OUTN held by an ideal source")
+
+
+def test_iref_open(tmp_path):
+    """The core's IREF connected to nothing: the reference current has no path, and no
+    figure may come out (not a margin to a node pushed far above VDD)."""
+    path = garbled(tmp_path, "ac_lag.spice", "iref_open.spice", drop=["VIR"])
+    assert_no_figure(sim(str(path), "ac", config="known_load", mixer="mixer_cv"), "ac",
+                     "IREF open")
+
+
+def test_startup_vbn_ignores_the_reference(tmp_path):
+    """A VBN that does not follow the reference current: the step's figures have nothing to
+    measure, and the run must stop with no figure."""
+    path = garbled(tmp_path, "startup_outn_slow.spice", "vbn_deaf.spice",
+                   subst=[("HVB  vraw n0 VIR 3000", "HVB  vraw n0 VIR 0")])
+    assert_no_figure(sim(str(path), "startup"), "startup", "VBN deaf to the reference")
 
 
 def test_missing_device_xmb(tmp_path):

@@ -4,19 +4,132 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 420 -210 2 0 {name=RM
-L=7.6
-model=res_high_po_0p35
+T {rb_mirror: replica bias from IREF} -320 -700 0 0 0.35 0.35 {}
+C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=IREF sim_pinnumber=1}
+C {devices/opin.sym} -120 -260 0 0 {name=p2 lab=VBN sim_pinnumber=2}
+C {devices/opin.sym} -120 -220 0 0 {name=p3 lab=VBC sim_pinnumber=3}
+C {devices/opin.sym} -120 -180 0 0 {name=p4 lab=VBS sim_pinnumber=4}
+C {devices/iopin.sym} -120 -140 0 0 {name=p5 lab=VDD sim_pinnumber=5}
+C {devices/iopin.sym} -120 -100 0 0 {name=p6 lab=VSS sim_pinnumber=6}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=MRC
+L=0.18
+W=48
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 160 -210 2 0 {name=RF
+}
+C {devices/lab_pin.sym} 120 -330 0 1 {name=l1 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 80 -300 0 0 {name=l2 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 120 -270 0 1 {name=l3 sig_type=std_logic lab=NR}
+C {devices/lab_pin.sym} 120 -300 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -160 0 0 {name=MR
+L=0.18
+W=7.2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -190 0 1 {name=l5 sig_type=std_logic lab=NR}
+C {devices/lab_pin.sym} 80 -160 0 0 {name=l6 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 120 -130 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 -160 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 -460 0 0 {name=RF
 L=5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 0 {name=MRC
+C {devices/lab_pin.sym} 100 -490 0 1 {name=l9 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 100 -430 0 1 {name=l10 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 80 -460 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -560 0 0 {name=MPD
 L=0.5
-W=2.67
+W=320
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -590 0 1 {name=l12 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 -560 0 0 {name=l13 sig_type=std_logic lab=NP}
+C {devices/lab_pin.sym} 420 -530 0 1 {name=l14 sig_type=std_logic lab=NP}
+C {devices/lab_pin.sym} 420 -560 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MNC
+L=0.18
+W=48
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l16 sig_type=std_logic lab=NP}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l17 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l18 sig_type=std_logic lab=NN}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -160 0 0 {name=MN
+L=0.18
+W=7.2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -190 0 1 {name=l20 sig_type=std_logic lab=NN}
+C {devices/lab_pin.sym} 380 -160 0 0 {name=l21 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 420 -130 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 -160 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -560 0 0 {name=MPC
+L=0.5
+W=160
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -590 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 680 -560 0 0 {name=l25 sig_type=std_logic lab=NP}
+C {devices/lab_pin.sym} 720 -530 0 1 {name=l26 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 720 -560 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MBC
+L=0.5
+W=1.07
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,7 +141,29 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MR
+C {devices/lab_pin.sym} 720 -330 0 1 {name=l28 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=l29 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 720 -270 0 1 {name=l30 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 720 -300 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -560 0 0 {name=MPR
+L=0.5
+W=80
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -590 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 980 -560 0 0 {name=l33 sig_type=std_logic lab=NP}
+C {devices/lab_pin.sym} 1020 -530 0 1 {name=l34 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 1020 -560 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MBR
 L=0.18
 W=12
 nf=2
@@ -42,48 +177,105 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {rb_mirror: wide-swing cascode bias from IREF
-M_R is a replica of one CG unit and M_RC of the CG cascode: VBN biases the input
-devices' gates (M_CG, M_CS through rb_bias), VBC the cascode gates (GCAS).
-VBC - VBN = I_REF R_M. VDD: a port of the cell, no device on it yet.} -320 -560 0 0 0.35 0.35 {}
-C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=IREF sim_pinnumber=1}
-C {devices/opin.sym} -120 -300 0 0 {name=p2 lab=VBN sim_pinnumber=2}
-C {devices/opin.sym} -120 -260 0 0 {name=p3 lab=VBC sim_pinnumber=3}
-C {devices/iopin.sym} -120 -220 0 0 {name=p4 lab=VDD sim_pinnumber=4}
-C {devices/iopin.sym} -120 -180 0 0 {name=p5 lab=VSS sim_pinnumber=5}
-N 420 -240 420 -280 {lab=IREF}
-C {devices/lab_pin.sym} 420 -280 0 1 {name=l1 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 440 -210 0 1 {name=l2 sig_type=std_logic lab=VSS}
-N 420 -180 420 -165 {lab=VBN}
-N 420 -165 420 -150 {lab=VBN}
-N 420 -165 480 -165 {lab=VBN}
-C {devices/lab_pin.sym} 480 -165 0 1 {name=l3 sig_type=std_logic lab=VBN}
-N 380 -120 340 -120 {lab=IREF}
-C {devices/lab_pin.sym} 340 -120 0 0 {name=l4 sig_type=std_logic lab=IREF}
-N 420 -120 550 -120 {lab=VSS}
-C {devices/lab_pin.sym} 550 -120 0 1 {name=l5 sig_type=std_logic lab=VSS}
-N 420 -90 420 -60 {lab=NR}
-N 420 -60 420 -30 {lab=NR}
-N 420 -60 480 -60 {lab=NR}
-C {devices/lab_pin.sym} 480 -60 0 1 {name=l6 sig_type=std_logic lab=NR}
-N 380 0 340 0 {lab=VBN}
-C {devices/lab_pin.sym} 340 0 0 0 {name=l7 sig_type=std_logic lab=VBN}
-N 420 30 420 70 {lab=VSS}
-C {devices/lab_pin.sym} 420 70 0 1 {name=l8 sig_type=std_logic lab=VSS}
-N 420 0 550 0 {lab=VSS}
-C {devices/lab_pin.sym} 550 0 0 1 {name=l9 sig_type=std_logic lab=VSS}
-N 160 -240 160 -280 {lab=IREF}
-C {devices/lab_pin.sym} 160 -280 0 1 {name=l10 sig_type=std_logic lab=IREF}
-N 160 -180 160 -140 {lab=VBC}
-C {devices/lab_pin.sym} 160 -140 0 1 {name=l11 sig_type=std_logic lab=VBC}
-C {devices/lab_pin.sym} 180 -210 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {R_M: carries I_REF from the IREF node (M_RC's gate) to VBN (M_RC's drain,
-M_R's gate): I_REF R_M sets VBC - VBN, the cascode gates' bias above the input
-devices' gate bias, and so the Vds of M_R and M_CG (VBC less a cascode's Vgs).} 700 -300 0 0 0.3 0.3 {}
-T {M_RC: cascode replica, L 0.5, W = W_CGC / (CG units), at M_CGC's current density, so NR
-sits near DCG and M_R copies M_CG at about the same Vds.} 700 -160 0 0 0.3 0.3 {}
-T {M_R: one CG unit, the replica: I_REF through it sets the current density of
-M_CG and M_CS (gates on VBN through rb_bias).} 700 -40 0 0 0.3 0.3 {}
-T {R_F: carries no DC current; isolates
-the IREF node from the cascode-bias
-line and its bypass (C_CAS in rb_bias).} -60 -130 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1020 -330 0 1 {name=l36 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l37 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 1020 -270 0 1 {name=l38 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 1020 -300 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 850 -160 0 0 {name=RC
+L=3.78
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 850 -190 0 1 {name=l40 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 850 -130 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 830 -160 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -420 0 0 {name=MSU
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -450 0 1 {name=l43 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 980 -420 0 0 {name=l44 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1020 -390 0 1 {name=l45 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 1020 -420 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -560 0 0 {name=MPS
+L=0.5
+W=240
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -590 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1280 -560 0 0 {name=l48 sig_type=std_logic lab=NP}
+C {devices/lab_pin.sym} 1320 -530 0 1 {name=l49 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} 1320 -560 0 1 {name=l50 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=MSC
+L=0.18
+W=36
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -330 0 1 {name=l51 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l52 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 1320 -270 0 1 {name=l53 sig_type=std_logic lab=NS}
+C {devices/lab_pin.sym} 1320 -300 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -160 0 0 {name=MS
+L=0.18
+W=12
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -190 0 1 {name=l55 sig_type=std_logic lab=NS}
+C {devices/lab_pin.sym} 1280 -160 0 0 {name=l56 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} 1320 -130 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 -160 0 1 {name=l58 sig_type=std_logic lab=VSS}
+T {Reference leg. M_R: two M_CG fingers at I_REF, so
+the CG runs at 13.9 uA/um. IREF is its gate
+(the diode node), so V(IREF) = VBN. M_RC: 12.5 uA
+per 6 um finger, like M_NC, M_SC and M_BR, so that
+NR, NN and NS all sit at NB. R_F: no DC current} -320 -260 0 0 0.3 0.3 {}
+T {Copy of I_REF into the pfet diode M_PD; the pfet
+copies feed the VBC leg (50 uA), the VBR leg (25 uA)
+and the VBS leg (75 uA). L 0.5, 80 um fingers,
+low density: M_PC keeps VBC's headroom at ss_hot} 240 -740 0 0 0.3 0.3 {}
+T {VBC = NB + Vgs of M_BC, a replica of M_L at its
+density, so X = NB. VBR = NB + Vgs of M_BR.
+R_C: NB about 0.3 V at tt, the most that leaves
+M_PC saturated at ss_hot (VBC under VDD - 0.15)} 560 -100 0 0 0.3 0.3 {}
+T {M_SU: start-up. Conducts only while IREF is
+above VBR by a threshold, which happens only
+with every leg dead; then I_REF lifts VBR} 1080 -460 0 0 0.3 0.3 {}
+T {VBS leg. M_S: two M_CS fingers at 75 uA,
+so M_CS runs at 6.25 uA/um} 1380 -180 0 0 0.3 0.3 {}

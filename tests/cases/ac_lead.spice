@@ -7,15 +7,21 @@
 * OUTP = 1.2 + 2 v(HP), HP = v(IN) through 4.3728 pF into 1 kohm (high pass, fp =
 *       36.397 MHz: lead 90 - atan(f/fp) = 20 deg at 0.1 GHz, 1.74 deg at 1.2 GHz).
 * OUTN = 0.9 - 4 v(IN).   BLD = OUTN - 7 mV.   GCS = -0.5 v(IN).   IREF held at 1.4 V.
+* OUTP, OUTN and BLD each through 1 mohm, with 10 fF, 40 fF and 25 fF of their own (the
+* other order from ac_lag.spice: OUTN the larger).
 *
 * Hand answers:
-*   vout_dc 1.2, voutn_dc 0.9, bld_outn_mv -7, viref_dc 1.4
+*   vout_dc 1.2, voutn_dc 0.9, bld_outn_mv -7, vout_diff_mv +300, viref_margin_v 0.4
 *   gain_db          15.271 dB   least 20log|2 H + 4|, H = jf/fp / (1 + jf/fp), at 0.1 GHz
 *                    (|H| = sin 70 deg = 0.93969, arg H = 20 deg)
 *   phase_error_deg  20.000      OUTP/OUTN = -H/2: arg = 20 - 180, 180 - 160 = 20, at 0.1 GHz
 *   imbalance_db     6.5609 dB   |20log(|H|/2)|, largest where |H| is least: 0.1 GHz
 *   s11_db           -11.532 dB  Zin = 50 || 1/(j w 1.5p) || 8.86k || choke, at 1.2 GHz
 *   c_load_ff        136.0       100 (1 + 0.9/2.5)
+*   c_outp_ff        158.0       10 + 100 (1 + 1.2/2.5)
+*   c_outn_ff        176.0       40 + 100 (1 + 0.9/2.5)
+*   c_bld_ff         160.72      25 + 100 (1 + 0.893/2.5)
+*   c_outp_outn_ff   -18.0       OUTN the larger
 *   alpha            0.5         |V(GCS)/V(IN)|
 *   imbalance_dcr0p5_db = imbalance_dcr4_db = imbalance_db
 .subckt rajah_balun IN OUTP OUTN IREF VDD VSS
@@ -24,12 +30,18 @@ CIN  in vss 1.5p
 EHA  ha vss in vss 1
 CHP  ha hp 4.3728p
 RHP  hp vss 1k
-EOP  outp n1 hp vss 2
+EOP  op n1 hp vss 2
 VOP  n1 vss 1.2
-EON  outn n2 in vss -4
+ROP  op outp 1m
+COP  outp vss 10f
+EON  on n2 in vss -4
 VON  n2 vss 0.9
-EBL  bld n3 outn vss 1
+RON  on outn 1m
+CON  outn vss 40f
+EBL  bl n3 outn vss 1
 VBL  n3 vss -7m
+RBL  bl bld 1m
+CBL  bld vss 25f
 EGC  gcs vss in vss -0.5
 VIR  iref vss 1.4
 .ends rajah_balun

@@ -1,7 +1,8 @@
-# Known-answer runs of the five bench decks on hand-written fixtures (tests/test_benches.py).
+# Known-answer runs of the bench decks on hand-written fixtures (tests/test_benches.py).
 # The decks are the real ones, unchanged; signoff drops each deck's own rajah_balun and
 # uses the fixture named by `fixture` (a path: -D fixture=tests/cases/NAME.spice). The
-# rig's mixer loads stay; tests/cases/known_load.toml replaces them too. No [[spec]] rows:
+# rig's reference source is an ideal 100 uA here (tests/cases/iref_ideal.spice); the rig's
+# mixer loads stay, and tests/cases/known_load.toml replaces them too. No [[spec]] rows:
 # the tests judge the printed figures, and no row asks for mismatch samples.
 kind = "models"
 kit = "sky130"
@@ -21,6 +22,10 @@ temp = 27
 [library]
 cells = ["rajah_balun"]
 schematic = "$fixture"
+
+[[cell]]
+name = "rb_iref"
+schematic = "tests/cases/iref_ideal.spice"
 
 # As in signoff/rajah_balun.toml
 [spice]
@@ -45,6 +50,10 @@ deck = "benches/tran.spice"
 [[bench]]
 name = "twotone"
 deck = "benches/twotone.spice"
+
+[[bench]]
+name = "startup"
+deck = "benches/startup.spice"
 
 # The operating point of the five signal-path devices, for tran's headroom
 [[bench]]
