@@ -25,7 +25,7 @@ PORTS_rb_load   := VDD OUTP OUTN BLD VSS
 .PHONY: all test netlist typical signoff benchtests
 .DELETE_ON_ERROR:
 
-BENCHES  := ac noise sp tran twotone
+BENCHES  := ac noise sp tran twotone startup
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: typical

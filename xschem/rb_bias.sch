@@ -63,8 +63,9 @@ C {devices/lab_pin.sym} 1000 10 0 1 {name=l14 sig_type=std_logic lab=GCAS}
 C {devices/lab_pin.sym} 1000 70 0 1 {name=l15 sig_type=std_logic lab=VSS}
 T {R_BG, C_G: VBN to the CG gate;
 10.9 pF holds it at AC ground} 0 110 0 0 0.3 0.3 {}
-T {R_BS: VBS to the CS gate, large: R_BS (C_c + C_in,CS)^2
->= 1e-18 ohm F^2 keeps its noise small at 0.1 GHz.
+T {R_BS: VBS to the CS gate, 44 kohm: R_BS (C_c + C_in,CS)^2
+>= 1e-18 ohm F^2 keeps its noise small at 0.1 GHz, and
+the bias settles within 5.5 us (87 kohm took 10 us).
 C_c: 12 pF, alpha about 0.92. Top plate on GCS,
 bottom plate (and its parasitic) on IN} 450 110 0 0 0.3 0.3 {}
 T {R_BC, C_CAS: VBC to the

@@ -103,16 +103,15 @@ at 3.24-3.30 there while moving the other corners both ways (ss_cold 3.35 at R_M
 cascodes cost NF (half of each one's channel noise reaches OUTN); that trade is for the corners
 stage.
 
-## 8. Open: the reference input sits above VDD at the slow corners
+## 8. The reference input sat above VDD at the slow corners
 
 *Seen:* the ac bench's `viref_dc` (`signoff sim signoff/rajah_balun.toml ac --corner C`):
 V(IREF) = 1.634 V at tt, 1.742 V at ss_hot and 1.738 V at ss_cold (VDD 1.71 V), 1.507 V at
 ss_hot_rlow, 1.762 V at ff_cold (VDD 1.89 V). The bench's ideal 100 uA source follows it; a
-real reference current from VDD cannot. *Cause:* IREF enters at the cascode-gate line, VBC =
+real reference current from VDD cannot. *Cause:* IREF entered at the cascode-gate line, VBC =
 VBN + I_REF R_M, and the narrow L 0.5 cascodes (chosen for NF, note 1) need about 1.2-1.3 V of
-Vgs above X. *Not fixed yet:* the fix trades against NF and the two-tone window (wider
-cascodes, or a VBC made by a second branch referred to VDD through a replica of R_L); it stands
-in `signoff/pending` (iref_compliance) for the corners stage.
+Vgs above X. *Fix:* a wide-swing mirror with its own VBC leg (note 10). IREF is now the
+reference leg's diode node and sits at VBN; the rig feeds it from a pfet_01v8 mirror off VDD.
 
 ## 9. The ac bench gave figures for a core without BLD
 
@@ -123,3 +122,127 @@ A first fix, stopping the run when V(BLD) - V(OUTN) exceeded 200 mV, voided the 
 planted fault bleed_double (its real split error is larger), so the fault was no longer caught.
 *Fix:* the deck stops with an error when V(xdut.bld) is under a quarter of VDD (the core's BLD
 hangs from VDD through R_L, about 1.2 V at tt); the case passes and the fault is caught again.
+
+## 10. The new mirror: VBC under VDD, and a dead state at ss_cold
+
+The mirror is a wide-swing cascode mirror. IREF drives M_R (two fingers of M_CG) through its
+cascode M_RC, and M_R's gate is IREF itself, so V(IREF) = VBN. An nfet copy M_N feeds a pfet
+diode, whose copies feed three legs: VBC (M_BC, a replica of M_L at its density, on R_C), VBR
+(M_BR on the same R_C, the gate line of the replica cascodes) and VBS (M_S, two fingers of
+M_CS, under its cascode M_SC). X and DCG sit at NB, the top of R_C.
+
+*Seen:* the first cut took the cascode gates of the reference legs from VBC and set R_C for the
+old X of 0.46-0.61 V. VBC = X + Vgs(M_L) was then 1.64-1.80 V, above VDD at ss_hot, where the
+VBC leg's pfet had nothing left, and M_RC, a copy of M_L, needed 0.35-0.46 V between VBN
+(0.83 V) and X and was 110 mV into triode at ss_hot. A later cut came up at ss_cold in a
+second operating point, every leg at about 1 uA and IREF at VDD.
+*Cause:* M_L and M_B are narrow for NF (gm about 5 mS), so their Vgs at 1.4 mA is 1.14-1.19 V,
+and a VBC fed from VDD must stay a pfet Vdsat plus 50 mV under VDD: at ss_hot that caps X at
+about 0.38 V. R_C also tracks R_L, so X is highest at ss_hot, where VBC has least room. The
+dead state: M_N is cascoded from VBR so that it copies I_REF exactly, and with VBR at 0 V no
+leg carries current.
+*Fix:* R_C 3.78 um (NB 0.33 V at tt), the most that leaves M_PC 60 mV of headroom at ss_hot,
+with the pfets at about 0.3 uA/um (80 um fingers) so that M_PC needs little. The replica
+cascodes M_RC, M_NC and M_SC run at 2 uA/um from VBR = NB + Vgs(M_BR), so they need about
+0.1 V and still hold NR, NN and NS at NB. The start-up device M_SU, an nfet diode from IREF to
+VBR, conducts only while IREF is a threshold above VBR, that is with every leg dead, and then
+I_REF lifts VBR; in operation it leaks 9 nA (ss_hot). Final figures (`signoff sim
+signoff/rajah_balun.toml ac noise sp tran twotone startup --corner tt,ss_hot,ss_hot_rlow,ss_cold,ff_cold`,
+schematic view): X 0.31-0.38 V, V(IREF) = VBN = 0.83-0.88 V, `viref_margin_v` 0.83 V at worst
+(ss_cold), the least headroom of a mirror device 60 mV (M_PC at ss_hot, an operating-point
+run of every device), start-up within 1 % in 3.5-5.5 us (`settle_ns`), VBN's overshoot after
+a 5 % step of I_REF 6.2 % at ff_cold and under 0.1 % elsewhere. The mirror draws about
+340 uA (IREF, the copy and the three legs), over the plan's 0.2 mA: power is 8.3 mW at tt.
+
+## 11. Equal output levels (D6): the CS at the lower density
+
+*Seen:* V(OUTP) - V(OUTN) = 145 mV at tt and 167 mV at ss_hot on the first circuit, since M_L
+and M_B carried I_CS/2 = 1.61 mA against the CG's 1.18 mA.
+*Choice:* I_CS/2 = I_CG by running M_CS at a lower current density than M_CG, from a VBS leg
+of its own. M_CS's width is held by S11 (its gate capacitance is most of IN's), so the CG
+takes the higher density: 29 fingers of 3.6 um at 13.9 uA/um (two of them are M_R), against
+M_CS's 75 fingers of 6 um at 6.25 uA/um. I_CG went from 1.18 to 1.41 mA and I_CS from 3.23
+to 2.85 mA. The other way, the CG at the CS side's current and density, cannot balance: its
+(gm + gmb) is then (1 + eta)/2 of M_CS's gm, while balance allows alpha f of it (f = 0.43 is
+the share of M_CS's signal that M_L passes), so OUTP is about 1.3 times louder once the CG's
+own output loss is counted. A run with the CG at 192 um and 8.3 uA/um (copies of the leaves,
+ac and noise benches at every corner) gave:
+
+| Way | Imbalance, worst | NF at ss_hot_rlow | V(OUTP) - V(OUTN) | I_CG, I_CS (tt) |
+|---|---|---|---|---|
+| CS at the lower density (taken) | 0.30 dB (ss_hot_rlow) | 5.37 dB | -9.2 to +9.7 mV | 1.41, 2.85 mA |
+| CG at the CS side's current | 2.28 dB (ss_hot_rlow) | 5.42 dB | +21 to +39 mV | 1.62, 3.25 mA |
+
+The gm ratio of the two densities drifts with temperature as expected: the imbalance is
+0.07 dB at tt and 0.30 dB at ss_hot_rlow, where OUTP is the louder; over the 30
+mismatch samples at tt it reaches 0.63 dB. V(OUTP) - V(OUTN) has a sigma of 28 mV over those
+samples (the replicas M_R and M_S are 7.2 and 12 um wide).
+
+## 12. NF at the hot corners (D1): three attempts
+
+What limits NF at ss_hot_rlow and 1 GHz is, in F - 1 of about 2.3: M_CS about 1.0 (this kit's
+excess noise factor at L 0.18 is 1.9-2.0 at these densities), M_L and M_B about 0.45 (X's
+capacitance and M_CS's output conductance make each pass more than half its channel noise),
+the four R_L segments on OUTP and OUTN about 0.5. At 0.1 GHz flicker noise of M_CS and the
+cascodes adds about 0.3. The attempts, each at all five corners with the noise and ac benches
+(schematic view; attempts 1-3 on copies of the leaves with their sizes, the last row the
+final run of note 10); NF in dB at 0.1 / 1 / 1.2 GHz, contributors as shares of the output
+noise at 1 GHz and ss_hot_rlow:
+
+| Circuit | ss_hot_rlow | tt | ss_hot, ss_cold, ff_cold (worst) | Imbalance, S11 (worst) | Contributors at 1 GHz |
+|---|---|---|---|---|---|
+| First circuit | 5.51 / 5.11 / 5.23 | 4.90 / 4.18 / 4.25 | 5.12, 4.32, 4.47 | 0.46, -13.7 dB | M_CS 33.1, Rs 32.8, M_L 9.5, R_L 3.4-3.6 each, M_B 3.5 % |
+| 1: new mirror, equal currents (CS 385 um), R_L 334 to 400 ohm (output pole at 2.0 GHz), C_D | 5.45 / 5.11 / 5.25 | 4.80 / 4.16 / 4.25 | 5.11, 4.23, 4.33 | 0.37, -12.3 dB | Rs 32.7, M_CS 31.8, M_L 11.5, M_B 3.5, R_L 3.3-3.4 each % |
+| 2: M_CS 492 um at 5.6 uA/um, C_D 114 fF | 5.32 / 5.13 / 5.31 | 4.68 / 4.21 / 4.34 | 5.04, 4.09, 4.16 | 0.16, -12.3 dB | M_CS 32.7, Rs 32.6, M_L 10.5, M_B 3.5, R_L 3.2-3.3 each % |
+| 3: both input devices at L 0.15 (CS 583 um) | 5.08 / 4.88 / 5.08 | 4.58 / 4.05 / 4.20 | 4.74, 3.98, 4.25 | 0.88, -11.2 dB | Rs 34.5, M_CS 29.0, M_L 12.5, R_L 3.2-3.4 each, M_CGC 3.2 % |
+| Final: 2 at 6.25 uA/um (note 13), R_BS 43 um (note 14) | 5.37 / 5.10 / 5.25 | 4.75 / 4.21 / 4.32 | 5.07, 4.15, 4.23 | 0.30, -12.8 dB | M_CS 33.1, Rs 32.9, M_L 10.2, M_B 3.6, R_L 3.1-3.3 each % |
+
+R_L could not go higher: the output pole, with the mixer input and M_CGC's drain (198 fF at
+tt), is at 2.0 GHz. A wider M_CS at lower density cuts its flicker noise and excess noise but
+moves the worst point to 1.2 GHz through IN's and X's capacitance. Attempt 3 comes closest,
+but at L 0.15 and X near 0.3 V M_CS's output conductance varies from 2.7 to 7.1 mS over the
+corners, so the share of its signal that reaches OUTN drifts, and the imbalance reaches
+0.88 dB before mismatch; L 0.16 and 0.17 gave 5.19 and 5.29 dB with 0.84 and 0.47 dB. Wider
+cascodes (W 48, lifting X by 0.1 V under the same VBC) and shorter ones (L 0.35) cost 0.1-0.15
+dB; narrower ones (W 24) lower X and the headroom, and lose balance over the corners. NF
+stays above 5.0 dB at ss_hot_rlow (5.37) and ss_hot (5.07), so the row stays pending; the
+4.8 dB budget is not reached at any hot corner.
+
+## 13. The two-tone slope with the lower X
+
+*Seen:* attempt 2's sizes (note 12) with the existing two-tone deck (-25 and -31 dBm per tone):
+`im3_slope` 3.36 at tt, so `iip3_dbm` was withheld. *Cause:* X fell from 0.46 to about 0.31 V
+at tt (note 10), and M_CS at 5.6 uA/um sits further from its gm3 null, so the fifth-order
+term of X's swing is a larger share of IM3. A higher X helped tt (3.16 with X 0.1 V higher)
+but is capped at ss_hot by VBC's room, and at ss_hot a better IIP3 raised the slope (3.37 with
+W 40 cascodes). *Fix:* M_CS at 6.25 uA/um (the VBS leg's 75 uA into two 6 um fingers) and
+M_PC at a lower density, which lifts X by 35 mV: slope 3.28 (tt), 3.28 (ss_hot), 3.25
+(ss_hot_rlow), 3.24 (ss_cold), 2.88 (ff_cold), IIP3 -1.46 dBm at worst (ss_hot), at a cost of
+0.05 dB of NF at ss_hot_rlow. The window is thin at tt and ss_hot (0.02); these levels lie
+above the cubic region (review D3).
+
+## 14. Start-up took 10 us
+
+*Seen:* the startup bench's first run: 6.0-10.0 us to 1 % (`settle_ns`), 9.97 us at ss_hot.
+*Cause:* OUTN waits for GCS, charged from VBS through R_BS (86 um, 87 kohm) into C_c, about
+1.1 us, and OUTN is within 1 % only once GCS is within about 0.6 mV. *Fix:* R_BS 43 um
+(44 kohm at tt): 3.5-5.5 us. R_BS (C_c + C_in,CS)^2 is still about 7e-18 ohm F^2, seven times
+review R6's bound, and NF at 0.1 GHz rose by 0.01 dB.
+
+## 15. Choke DC resistance (R2)
+
+The ac bench's imbalance at DCR 0.5, 2 and 4 ohm (final run of note 10):
+
+| Corner | 0.5 ohm | 2 ohm | 4 ohm | Spread |
+|---|---|---|---|---|
+| tt | 0.091 | 0.068 | 0.201 | 0.13 dB |
+| ss_hot | 0.333 | 0.250 | 0.145 | 0.19 dB |
+| ss_hot_rlow | 0.377 | 0.304 | 0.210 | 0.17 dB |
+| ss_cold | 0.189 | 0.067 | 0.144 | 0.12 dB |
+| ff_cold | 0.046 | 0.116 | 0.285 | 0.24 dB |
+
+The spread is above the 0.1 dB trigger at every corner. A bias tap of the CG's own, with the
+drop in its replica, was not built: the replica's source would have to sit on IN to see the
+choke's actual drop, so its current (50-100 uA) would flow through the choke and its pfet
+copy's noise current into the input pin (about 0.06 in F - 1), while a fixed on-chip
+resistor in the replica only moves the curve and leaves the spread.
