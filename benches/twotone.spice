@@ -1,28 +1,4 @@
-* RAJAH-BALUN twotone bench: IIP3 from two tones at 1.0 and 1.1 GHz, -25 and -31 dBm per tone
-*
-* Two transients from the operating point, one for each input level (equal available power
-* per tone). The tones' envelope rises as a raised cosine over the first 5 ns, so the choke
-* takes no DC offset current and the C_c x R_b network is not kicked. Every product falls on
-* the 100 MHz grid, whose period is 10 ns. The spectra are DFTs of the output
-* V(OUTP)-V(OUTN), linearised on a 1 ps grid, over two whole periods, 30-50 ns, at 0.9, 1.0,
-* 1.1 and 1.2 GHz, with a Hann window over those 20 ns. The window matters: the tones
-* rectify in the CG device, and IN's DC level then settles through the choke's L/R (about
-* 20 ns), a slow drift of a few tenths of a mV in the output that a plain (rectangular)
-* 20 ns DFT leaks into the IM3 bins as a 1/k tail (on the first-cut sizes,
-* 1.4 dB on IM3 at -31 dBm over 20-40 ns).
-* The Hann window falls as 1/k^3 and is still exact on the grid: over two periods its nulls
-* sit every 50 MHz from 100 MHz on, so no product leaks into another. Steps at most 2 ps,
-* reltol 1e-5.
-*
-* IIP3 (dBm) = Pin + (P_fund_out - P_IM3_out)/2, the lower of the two sides
-* (1.0 GHz with 0.9 GHz, 1.1 GHz with 1.2 GHz), at each level. im3_slope is the change of the
-* IM3 output level over the 6 dB input step, divided by 6, on the side farther from 3.
-*
-* Prints
-*   iip3_m25_dbm, iip3_m31_dbm   IIP3 at each level
-*   im3_slope                    should be 3
-*   iip3_dbm                     the lower of the two levels, only when im3_slope is 3 +/- 0.3
-*                                on both sides (else nothing, so the row fails)
+* RAJAH-BALUN twotone bench: IIP3 from two tones at 1.0 and 1.1 GHz inside the cubic region
 
 .include ../spice/rajah_balun.spice
 .include ../build/xschem/rb_cg.spice
@@ -32,6 +8,13 @@
 .include ../build/xschem/rb_load.spice
 .include rig.spice
 
+* Available power per tone (dBm). The two measuring levels sit 6 dB apart and at least 30 dB
+* under the specification's least IIP3, so fifth-order terms stay out. The floor level only
+* shows that the run's numerical floor lies far below the lower level's IM3.
+.param level_upper=-40
+.param level_lower={level_upper-6}
+.param level_floor={level_lower-10}
+
 .param f1=1.0e9
 .param f2=1.1e9
 .param tramp=5n
@@ -40,28 +23,42 @@ VDD vdd 0 {vdd}
 xdut in outp outn iref vdd 0 rajah_balun
 xrig src in outp outn xdut.bld iref vdd 0 rb_rig
 
-* Per-tone EMF amplitude as a node voltage, set from the control block for each level.
+* The levels reach the control block as the DC values of three idle sources.
+VUPPER upper 0 {level_upper}
+VLOWER lower 0 {level_lower}
+VFLOOR floor 0 {level_floor}
+
+* Per-tone EMF amplitude, set from the control block for each level
 VAMP amp 0 DC 0
-* Two-tone EMF on SRC, 0 V at DC; raised-cosine envelope over tramp.
+* Two-tone EMF on SRC, 0 V at DC. The raised-cosine envelope keeps a DC offset current out
+* of the choke and leaves the C_c x R_b network unkicked.
 BSRC src 0 V = v(amp)*(sin(2*pi*{f1}*time) + sin(2*pi*{f2}*time))
 + * (time < {tramp} ? 0.5-0.5*cos(pi*time/{tramp}) : 1)
 
 .control
 set num_threads=1
-* Tighter than the configuration's reltol=1e-4, set here so that it holds for both runs
+* At ss_hot, 2 ps steps leave an erratic numerical product near -135 dBV at the tones'
+* IM3 frequencies when the upper level is near -40 dBm; 0.5 ps moves IIP3 by less than
+* 0.02 dB against 0.25 ps. A tighter vntol raises the floor, so it stays at 1e-7.
 option reltol=1e-5 abstol=1e-13 vntol=1e-7
 save v(in) v(outp) v(outn)
 
-foreach lev -25 -31
-  * EMF amplitude for this available power per tone: A = sqrt(8 x 50 x P)
-  let pin = $lev
-  let a = sqrt(400*1e-3*10^(pin/10))
-  alter vamp dc = $&a
-  * 50 ns, kept from 30 ns; 1 ps output grid, at most 2 ps a step
-  tran 1p 50n 30n 2p
+let level_upper = @vupper[dc]
+let level_lower = @vlower[dc]
+let level_floor = @vfloor[dc]
+
+foreach role upper lower floor
+  let pin = level_$role
+  * EMF amplitude for this available power into 50 ohm: A = sqrt(8 x 50 x P)
+  let amplitude = sqrt(400*1e-3*10^(pin/10))
+  alter vamp dc = $&amplitude
+  tran 1p 50n 30n 0.5p
   linearize v(in) v(outp) v(outn)
 
-  * Window: two whole 10 ns periods of the 100 MHz grid; trapezoid weights times Hann
+  * Hann window over two whole periods of the 100 MHz grid, 30-50 ns, with trapezoid
+  * weights. The tones rectify in the CG device and IN then settles through the choke's
+  * L/R (about 20 ns); the Hann window keeps that drift out of the IM3 bins and still has
+  * its nulls on the grid.
   let t0 = 30e-9
   let t1 = 50e-9
   let dt = 1e-12
@@ -80,8 +77,7 @@ foreach lev -25 -31
     quit 1
   end
 
-  * Output amplitudes (volts) at the tones and the IM3 products, by DFT; dividing by the
-  * window's sum makes each an on-grid sine's amplitude
+  * Output amplitudes (V) at the tones and the IM3 products
   let vd = v(outp) - v(outn)
   let w = 2*pi*0.9e9
   let a09 = abs(2*mean(wt*vd*cos(w*time))/wsum + j(2*mean(wt*vd*sin(w*time))/wsum))
@@ -93,48 +89,74 @@ foreach lev -25 -31
   let w = 2*pi*1.2e9
   let a12 = abs(2*mean(wt*vd*cos(w*time))/wsum + j(2*mean(wt*vd*sin(w*time))/wsum))
 
-  * IIP3 on each side; the level keeps the lower
-  let ip_lo = pin + 10*log10(a10/a09)
-  let ip_hi = pin + 10*log10(a11/a12)
-  let ip = ip_lo
-  if ip_hi lt ip
-    let ip = ip_hi
+  * IIP3 on each side, the level keeping the lower
+  let ip_low = pin + 10*log10(a10/a09)
+  let ip_high = pin + 10*log10(a11/a12)
+  let ip = ip_low
+  if ip_high lt ip
+    let ip = ip_high
   end
-  let im_lo_db = 20*log10(a09)
-  let im_hi_db = 20*log10(a12)
+  let im3_low_db = 20*log10(a09)
+  let im3_high_db = 20*log10(a12)
   let gain_db = 20*log10(a10/i10)
-  echo "at $lev dBm per tone: IIP3 low side $&ip_lo, high side $&ip_hi dBm; IM3 $&im_lo_db, $&im_hi_db dBV; gain at 1 GHz $&gain_db dB"
-  if pin gt -28
-    set ip_m25 = "$&ip"
-    set im_lo_m25 = "$&im_lo_db"
-    set im_hi_m25 = "$&im_hi_db"
-  else
-    set ip_m31 = "$&ip"
-    set im_lo_m31 = "$&im_lo_db"
-    set im_hi_m31 = "$&im_hi_db"
-  end
+  echo "at $&pin dBm per tone: IIP3 low side $&ip_low, high side $&ip_high dBm; IM3 $&im3_low_db, $&im3_high_db dBV; gain at 1 GHz $&gain_db dB"
+  set iip3_$role = "$&ip"
+  set im3_low_$role = "$&im3_low_db"
+  set im3_high_$role = "$&im3_high_db"
+  destroy
 end
 
-let iip3_m25_dbm = $ip_m25
-let iip3_m31_dbm = $ip_m31
-let slope_lo = ($im_lo_m25 - $im_lo_m31)/6
-let slope_hi = ($im_hi_m25 - $im_hi_m31)/6
-let im3_slope = slope_lo
-if abs(slope_hi - 3) gt abs(slope_lo - 3)
-  let im3_slope = slope_hi
+* IM3 slopes (dB per dB) over the 6 dB step, and from the lower level to the floor level.
+* Each keeps the side farther from 3; the floor margin keeps the smaller drop.
+let iip3_upper_dbm = $iip3_upper
+let iip3_lower_dbm = $iip3_lower
+let step = level_upper - level_lower
+let slope_low = ($im3_low_upper - $im3_low_lower)/step
+let slope_high = ($im3_high_upper - $im3_high_lower)/step
+let im3_slope = slope_low
+if abs(slope_high - 3) gt abs(slope_low - 3)
+  let im3_slope = slope_high
 end
-echo "IM3 slope: low side $&slope_lo, high side $&slope_hi"
-print iip3_m25_dbm
-print iip3_m31_dbm
+let floor_step = level_lower - level_floor
+let floor_low = ($im3_low_lower - $im3_low_floor)/floor_step
+let floor_high = ($im3_high_lower - $im3_high_floor)/floor_step
+let floor_slope = floor_low
+if abs(floor_high - 3) gt abs(floor_low - 3)
+  let floor_slope = floor_high
+end
+let margin_low = $im3_low_lower - $im3_low_floor
+let margin_high = $im3_high_lower - $im3_high_floor
+let margin = margin_low
+if margin_high lt margin_low
+  let margin = margin_high
+end
+echo "IM3 slope: low side $&slope_low, high side $&slope_high; to the floor level: low side $&floor_low, high side $&floor_high"
+print iip3_upper_dbm
+print iip3_lower_dbm
 print im3_slope
-if (abs(slope_lo - 3) le 0.3) & (abs(slope_hi - 3) le 0.3)
-  let iip3_dbm = iip3_m25_dbm
-  if iip3_m31_dbm lt iip3_dbm
-    let iip3_dbm = iip3_m31_dbm
-  end
+print floor_slope
+
+* Still on a slope of 3 at the floor level (within 0.5 dB over 10 dB), so the numerical
+* floor lies below the floor level's IM3, at least floor_margin_db under the lower level's.
+let floor_shown = (abs(floor_low - 3) le 0.05) & (abs(floor_high - 3) le 0.05)
+if floor_shown
+  let floor_margin_db = margin
+  print floor_margin_db
+else
+  echo "floor_margin_db not printed: the IM3 at the floor level is off the slope of 3"
+end
+
+let iip3 = iip3_upper_dbm
+if iip3_lower_dbm lt iip3
+  let iip3 = iip3_lower_dbm
+end
+let cubic = (abs(slope_low - 3) le 0.3) & (abs(slope_high - 3) le 0.3)
+let below = (iip3 - level_upper) ge 30
+if cubic & floor_shown & (margin ge 20) & below
+  let iip3_dbm = iip3
   print iip3_dbm
 else
-  echo "iip3_dbm not printed: the IM3 slope is not within 3 +/- 0.3 on both sides"
+  echo "iip3_dbm not printed: needs the IM3 slope within 3 +/- 0.3 on both sides, the floor shown at least 20 dB under the lower level's IM3, and the upper level at least 30 dB under the IIP3"
 end
 .endc
 .end

@@ -8,9 +8,10 @@
 *
 * Hand answer as in twotone_cubic_lowpass.spice: the high pass favours 1.0 over 0.9 GHz
 * and 1.2 over 1.1 GHz, so the high side is lower:
-*   -25 dBm: low -4.384, high -4.788 dBm;  -31 dBm: low -4.475, high -4.879 dBm.
-* The fundamental expands, so -31 dBm is the lower level:
-*   iip3_m25_dbm = -4.788,  iip3_m31_dbm = iip3_dbm = -4.879,  im3_slope = 3.
+*   -40 dBm: low -4.502, high -4.905 dBm;  -46 dBm: low -4.505, high -4.908 dBm.
+* The fundamental expands, so the lower level is the lower IIP3:
+*   iip3_upper_dbm = -4.905,  iip3_lower_dbm = iip3_dbm = -4.908,
+*   im3_slope = floor_slope = 3, floor_margin_db = 30.
 .subckt rajah_balun IN OUTP OUTN IREF VDD VSS
 GIN  in vss in vss 20m
 BY   y vss V = 5*v(in) + 200*v(in)*v(in)*v(in)

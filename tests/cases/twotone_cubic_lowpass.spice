@@ -11,10 +11,10 @@
 * Each bin is then scaled by the low pass at its frequency, and
 *   IIP3 = Pin + 10log10(|bin 1.0| / |bin 0.9|) (low side), the same with 1.1 and 1.2.
 * The low pass favours 0.9 over 1.0 GHz and 1.1 over 1.2 GHz, so the low side is lower:
-*   -25 dBm: low -5.088, high -4.656 dBm;  -31 dBm: low -4.994, high -4.562 dBm.
-* The fundamental compresses (9/4 x 200/5 x |u|^2 = 2.8 % at -25 dBm), so -25 dBm is the
-* lower level:  iip3_m25_dbm = iip3_dbm = -5.088,  iip3_m31_dbm = -4.994,  im3_slope = 3
-* on both sides (IM3 goes as u^3 exactly).
+*   -40 dBm: low -4.967, high -4.535 dBm;  -46 dBm: low -4.964, high -4.532 dBm.
+* The fundamental compresses, so the upper level is the lower IIP3:
+*   iip3_upper_dbm = iip3_dbm = -4.967,  iip3_lower_dbm = -4.964.
+* IM3 goes as u^3 exactly: im3_slope = floor_slope = 3, floor_margin_db = 30.
 .subckt rajah_balun IN OUTP OUTN IREF VDD VSS
 GIN  in vss in vss 20m
 BY   y vss V = 5*v(in) - 200*v(in)*v(in)*v(in)

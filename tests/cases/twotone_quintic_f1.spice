@@ -3,25 +3,26 @@
 * Run by tests/test_benches.py with tests/cases/known.toml.
 *
 * IN:   a noiseless 20 mS (VCCS) to VSS.
-* W = v(IN) through 50 ohm into 0.79577 nH || 31.831 pF to VSS (resonant at 1.0 GHz,
-*     Q = 10): the 1.0 GHz tone passes whole, the 1.1 GHz one at 0.464 and shifted.
-* Y = 5 u - 200 u^3 - 5e5 w^5, u = v(IN), w = v(W);  OUTP - OUTN = Y.  BLD = 1.2 V.
+* W = v(IN) through 50 ohm into 0.79577n || 31.831p to VSS (resonant at 1.0 GHz,
+*     Q = 10): the 1.0 GHz tone passes whole, the other at 0.464 and shifted.
+* Y = 5 u - 200 u^3 - 1.6e7 w^5, u = v(IN), w = v(W);  OUTP - OUTN = Y.  BLD = 1.2 V.
 *
 * Hand answer: the cubic terms as in twotone_cubic_lowpass.spice, and w^5 adds
 *   at a:      w1 (5/8 |w1|^4 + 15/4 |w1|^2 |w2|^2 + 15/8 |w2|^4)
 *   at 2a - b: w1^2 w2* (5/4 |w1|^2 + 15/8 |w2|^2)
-* (complex: the resonator's phase at 1.1 GHz counts). The fifth-order part is strong at
-* 2f1 - f2 = 0.9 GHz and weak at 1.2 GHz, so over the 6 dB step the IM3 slope is 3.483 on
-* the low side (outside 3 +/- 0.3) and 2.820 on the high side (inside):
-*   im3_slope = 3.483 (the side farther from 3), iip3_m25_dbm = -6.834,
-*   iip3_m31_dbm = -5.228, and no iip3_dbm.
+* (complex: the resonator's phase counts). The fifth-order part is strong at
+* 2f1 - f2 = 0.9 GHz and weak at 1.2 GHz, so over the 6 dB step the IM3 slope is 3.488 on
+* the low side (outside 3 +/- 0.3) and 2.820 on the high side (inside). From the lower
+* to the floor level the low side is still 3.082, off the floor window too:
+*   im3_slope = 3.488, iip3_upper_dbm = -6.669, iip3_lower_dbm = -5.200,
+*   floor_slope = 3.082, and neither floor_margin_db nor iip3_dbm.
 .subckt rajah_balun IN OUTP OUTN IREF VDD VSS
 GIN  in vss in vss 20m
 EWA  wa vss in vss 1
 RW   wa w 50
 LW   w vss 0.79577n
 CW   w vss 31.831p
-BY   y vss V = 5*v(in) - 200*v(in)*v(in)*v(in) - 5e5*v(w)*v(w)*v(w)*v(w)*v(w)
+BY   y vss V = 5*v(in) - 200*v(in)*v(in)*v(in) - 1.6e7*v(w)*v(w)*v(w)*v(w)*v(w)
 EOP  outp n1 y vss 0.5
 VOP  n1 vss 1.2
 EON  outn n2 y vss -0.5
