@@ -5,6 +5,8 @@
 #   make test      what CI runs: the netlists, the known-answer tests of the benches' own
 #                  arithmetic (pytest), `signoff run` on every configuration in signoff/,
 #                  then the pending list
+#   make headroom, make iip3-sweep, make crossings
+#                  records on the schematic view (config/), written to doc/; not in CI
 # `signoff` (installed on the machine) is the project's sign-off; only SIGNOFF PASS signs off.
 
 PDK_ROOT ?= $(error PDK_ROOT is not set)
@@ -22,7 +24,7 @@ PORTS_rb_mirror := IREF VBN VBC VDD VSS
 PORTS_rb_bias   := IN VBN VBC GCG GCS GCAS VSS
 PORTS_rb_load   := VDD OUTP OUTN BLD VSS
 
-.PHONY: all test netlist typical signoff benchtests
+.PHONY: all test netlist typical signoff benchtests headroom iip3-sweep crossings
 .DELETE_ON_ERROR:
 
 BENCHES  := ac noise sp tran twotone
@@ -50,6 +52,25 @@ signoff: netlist
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 netlist: $(NETLISTS)
+
+# The records below run the schematic view from config/ (the leaves with rb_wires), two
+# simulations at a time. Each writes its file in doc/ before it fails on a miss.
+JOBS ?= 2
+
+# Vds - Vdsat of every MOSFET in the core at every corner, and over the tran bench's tone
+# for rb_cg and rb_cs; fails when one is under 50 mV.
+headroom: netlist
+	signoff sim config/headroom.toml headroom -j $(JOBS) --out build/headroom
+	$(PYTHON) scripts/headroom.py build/headroom/spec/headroom doc/headroom.md
+
+# IIP3 and the IM3 slope against the two-tone level, -45 to -15 dBm, at tt and ss_hot_rlow.
+iip3-sweep: netlist
+	$(PYTHON) scripts/iip3_sweep.py --jobs $(JOBS) build/iip3-sweep doc/iip3-sweep.md
+
+# The ac and noise benches at the crossings of the specification's ranges, as signoff
+# judges their rows (config/crossings.toml).
+crossings: netlist
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) build/crossings doc/crossings.md
 
 # top_is_subckt wraps the netlist in .subckt NAME ... .ends. xschem wants $HOME/.xschem
 # (CI has an empty HOME); undo_type memory keeps parallel runs (make -j) from sharing undo

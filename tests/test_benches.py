@@ -6,8 +6,9 @@ each with its hand answer and derivation in its comments); tests/cases/known.tom
 the rig's passive-mixer loads, tests/cases/known_load.toml replaces them too. The hand
 answers below are those derivations in code: the rig's Rs, choke (470 nH, 2 ohm DCR,
 8.86 kohm across) and the fixture's element values, nothing measured by a deck. The
-exception is tran's headroom: each device's Vdsat is read by a separate operating point
-(tests/cases/vdsat_probe.spice) and the deck must combine it with the hand Vds.
+exception is the headroom deck: each device's Vdsat is read by a separate operating point
+(tests/cases/vdsat_probe.spice), and the deck with scripts/headroom.py must combine it
+with the hand Vds.
 
 Needs signoff, ngspice, the SKY130 kit and the leaves' netlists in build/xschem/ (`make
 netlist`), which the decks include; python3 with pytest and numpy. Run from anywhere:
@@ -15,6 +16,7 @@ netlist`), which the decks include; python3 with pytest and numpy. Run from anyw
 Each run's deck and log stay in build/tests/NAME/ (emptied by the next run of that case).
 """
 import functools
+import importlib.util
 import math
 import pathlib
 import re
@@ -374,104 +376,111 @@ def tran_amp_in():
     return 20e-3 * abs(z_node(1e9, 20e-3)) / RS
 
 
-def tran_case(fixture, gain, i_vdd_dc, outp_dc, heads, worst, bld_mv):
-    """heads(vin_dc, amp) gives each device's least Vds over the window (V)."""
-    run = sim(fixture, "tran vdsat")
+def operating_point(fixture):
+    """The fixture's operating point as tests/cases/vdsat_probe.spice reads it: each
+    device's Vds and Vdsat and IN's DC level (V_IN,dc, set by XMCG's drain current)."""
+    run = sim(fixture, "vdsat")
     probe = run.figures("vdsat")
-    assert run.rc == 0 and len(probe) == 6, run.stdout
-    vin_dc, amp = probe["vin_dc"], tran_amp_in()
-    vds = heads(vin_dc, amp)
-    h = {d: vds[d] - probe[f"vdsat_{d}"] for d in vds}
+    assert run.rc == 0 and len(probe) == 11, run.stdout
+    return probe
+
+
+def tran_case(fixture, gain, i_vdd_dc, outp_dc, bld_mv):
+    vin_dc = operating_point(fixture)["vin_dc"]
+    run = sim(fixture, "tran")
     want = {"gain_db": gain, "power_mw": 1e3 * 1.8 * (i_vdd_dc(vin_dc) + 100e-6),
-            "headroom_mv": 1e3 * min(h.values()), "bld_outn_mv": bld_mv,
-            "vout_dc": outp_dc(vin_dc)}
-    tol = {"gain_db": 2e-3, "power_mw": 1e-3, "headroom_mv": 0.05, "bld_outn_mv": 1e-3,
-           "vout_dc": 1e-5}
+            "bld_outn_mv": bld_mv, "vout_dc": outp_dc(vin_dc)}
+    tol = {"gain_db": 2e-3, "power_mw": 1e-3, "bld_outn_mv": 1e-3, "vout_dc": 1e-5}
     compare(run, "tran", want, tol)
-    assert min(h, key=h.get) == worst
-    m = re.search(r"1 GHz amplitude at IN: (\S+) mV; headroom set by (\w+)", run.log("tran"))
-    assert m and m.group(2).lower() == "x" + worst.lower(), run.log("tran")[-1500:]
-    assert abs(float(m.group(1)) - 1e3 * amp) < 0.01
-    return h
+    m = re.search(r"1 GHz amplitude at IN: (\S+) mV", run.log("tran"))
+    assert m and abs(float(m.group(1)) - 1e3 * tran_amp_in()) < 0.01, run.log("tran")[-1500:]
 
 
-def test_tran_xmb_in_triode():
-    """tran_xmb_triode.spice: M_B pushed into triode, the last device the deck tries:
-    headroom negative, set by XMB. Gain |4 + 2/(1 + j tan 30 deg)| = |5.5 - j0.866|."""
-    cos30 = math.cos(math.radians(30))
-
-    def heads(vdc, amp):
-        lag = amp * cos30                  # OUTN's lagged copy of v(IN)
-        return {"mcg": 0.8,                # DCG tracks IN + 0.8 V
-                "mcgc": 0.4 + 3 * vdc - 3 * amp,        # OUTP - DCG = 0.4 + 3 v(IN)
-                "mcs": 1.0,                               # X = 1.0 V
-                "ml": 0.25 - 2 * vdc - 2 * lag,           # OUTN - X
-                "mb": 0.257 - 2 * vdc - 2 * lag}          # BLD - X, BLD = OUTN + 7 mV
-    h = tran_case("tran_xmb_triode.spice", gain=20 * math.log10(abs(5.5 - 0.5j * math.sqrt(3))),
-                  i_vdd_dc=lambda vdc: 5e-3 + 0.1 * vdc, outp_dc=lambda vdc: 1.2 + 4 * vdc,
-                  heads=heads, worst="mb", bld_mv=7.0)
-    assert h["mb"] < -0.05
+def test_tran_lagging_outn():
+    """tran_xmb_triode.spice: gain |4 + 2/(1 + j tan 30 deg)| = |5.5 - j0.866|, VDD drawing
+    5 mA + 0.1 S v(IN), BLD 7 mV above OUTN."""
+    tran_case("tran_xmb_triode.spice", gain=20 * math.log10(abs(5.5 - 0.5j * math.sqrt(3))),
+              i_vdd_dc=lambda vdc: 5e-3 + 0.1 * vdc, outp_dc=lambda vdc: 1.2 + 4 * vdc,
+              bld_mv=7.0)
 
 
-def test_tran_xmcg_limits():
-    """tran_xmcg_limits.spice: the other way round: the first device the deck tries, XMCG,
-    sets a positive headroom; gain |2/(1 + j) + 4| = |5 - j|."""
-    def heads(vdc, amp):
-        lag = amp * math.cos(math.radians(45))
-        return {"mcg": 0.3 - vdc - amp,                    # DCG = 0.3 V, source at IN
-                "mcgc": 0.9 + 2 * vdc - 2 * lag,           # OUTP - DCG, OUTP = 1.2 + 2 lag
-                "mcs": 0.5,                                # X = 0.5 V
-                "ml": 0.75 - 4 * vdc - 4 * amp,            # OUTN - X, OUTN = 1.25 - 4 v(IN)
-                "mb": 0.743 - 4 * vdc - 4 * amp}           # BLD = OUTN - 7 mV
-    h = tran_case("tran_xmcg_limits.spice", gain=20 * math.log10(abs(5 - 1j)),
-                  i_vdd_dc=lambda vdc: 3e-3 - 0.05 * vdc, outp_dc=lambda vdc: 1.2 + 2 * vdc,
-                  heads=heads, worst="mcg", bld_mv=-7.0)
-    assert h["mcg"] > 0.05
+def test_tran_lagging_outp():
+    """tran_xmcg_limits.spice: the other way round: OUTP lags, gain |2/(1 + j) + 4| =
+    |5 - j|, VDD drawing 3 mA - 0.05 S v(IN), BLD 7 mV below OUTN."""
+    tran_case("tran_xmcg_limits.spice", gain=20 * math.log10(abs(5 - 1j)),
+              i_vdd_dc=lambda vdc: 3e-3 - 0.05 * vdc, outp_dc=lambda vdc: 1.2 + 2 * vdc,
+              bld_mv=-7.0)
 
 
 # ---------------------------------------------------------------- twotone
 
-def twotone_hand(a1, a3, a5=0.0, post=None, w=None):
-    """Output bins of y = a1 u + a3 u^3 + a5 w^5 (then the post filter), with u = v(IN)
-    and w = w(f) v(IN), for two tones of equal EMF. For x = Re(x1 e^ja + x2 e^jb):
-      x^3 at a:      x1 (3/4 |x1|^2 + 3/2 |x2|^2);   at 2a-b: 3/4 x1^2 x2*
-      x^5 at a:      x1 (5/8 |x1|^4 + 15/4 |x1|^2 |x2|^2 + 15/8 |x2|^4)
-          at 2a-b:   x1^2 x2* (5/4 |x1|^2 + 15/8 |x2|^2)
-    and the same with 1 and 2 swapped. Returns the deck's figures."""
+LEVELS = {"upper": -40.0, "lower": -46.0, "floor": -56.0}   # the deck's default levels, dBm
+
+
+def power_bin(x1, x2, n, m1, m2):
+    """Phasor of x^n at m1 a + m2 b, x = Re(x1 e^ja + x2 e^jb), by the multinomial sum over
+    x = (x1 e^ja + x1* e^-ja + x2 e^jb + x2* e^-jb) / 2. For n = 3 it gives 3/4 x1^2 x2* at
+    2a - b and x1 (3/4 |x1|^2 + 3/2 |x2|^2) at a."""
+    total = 0j
+    for p in range(n + 1):
+        q = p - m1
+        for r in range(n + 1):
+            s = r - m2
+            if q < 0 or s < 0 or p + q + r + s != n:
+                continue
+            ways = math.factorial(n) // (math.factorial(p) * math.factorial(q)
+                                         * math.factorial(r) * math.factorial(s))
+            total += ways * x1 ** p * np.conj(x1) ** q * x2 ** r * np.conj(x2) ** s
+    return 2 * total / 2 ** n
+
+
+def twotone_hand(u_terms, w_terms=None, post=None, w=None, inject=None):
+    """The deck's figures for y = sum a_n u^n + sum b_n w^n (then the post filter), plus an
+    injected tone k sin(2 pi f t) on the output difference (inject = (f, k)), with u = v(IN)
+    and w = w(f) v(IN), for two tones of equal EMF A sin(2 pi f t) (phasor -j A) at the
+    levels of LEVELS. u_terms and w_terms map an order n to its coefficient. Also returns
+    each level's (IIP3, low side, high side, IM3 low dBV, IM3 high dBV) and the slopes
+    (low, high, floor low, floor high)."""
     f1, f2 = 1.0e9, 1.1e9
     post = post or (lambda f: 1.0)
     w = w or (lambda f: 1.0)
     lev = {}
-    for pin in (-25, -31):
-        emf = math.sqrt(400e-3 * 10 ** (pin / 10))
+    for role, pin in LEVELS.items():
+        emf = -1j * math.sqrt(400e-3 * 10 ** (pin / 10))
         u1, u2 = z_node(f1, 20e-3) / RS * emf, z_node(f2, 20e-3) / RS * emf
         w1, w2 = w(f1) * u1, w(f2) * u2
-
-        def fund(x1, x2, y1, y2):
-            return (a1 * x1 + a3 * x1 * (0.75 * abs(x1) ** 2 + 1.5 * abs(x2) ** 2)
-                    + a5 * y1 * (5 / 8 * abs(y1) ** 4 + 15 / 4 * abs(y1) ** 2 * abs(y2) ** 2
-                                 + 15 / 8 * abs(y2) ** 4))
-
-        def im3(x1, x2, y1, y2):
-            return (a3 * 0.75 * x1 ** 2 * np.conj(x2)
-                    + a5 * y1 ** 2 * np.conj(y2) * (5 / 4 * abs(y1) ** 2 + 15 / 8 * abs(y2) ** 2))
-
-        a09 = abs(im3(u1, u2, w1, w2) * post(0.9e9))
-        a10 = abs(fund(u1, u2, w1, w2) * post(1.0e9))
-        a11 = abs(fund(u2, u1, w2, w1) * post(1.1e9))
-        a12 = abs(im3(u2, u1, w2, w1) * post(1.2e9))
+        bins = {}
+        for f, (m1, m2) in {0.9e9: (2, -1), 1.0e9: (1, 0), 1.1e9: (0, 1), 1.2e9: (-1, 2)}.items():
+            y = sum(a * power_bin(u1, u2, n, m1, m2) for n, a in u_terms.items())
+            y += sum(b * power_bin(w1, w2, n, m1, m2) for n, b in (w_terms or {}).items())
+            bins[f] = y * post(f)
+        if inject:
+            bins[inject[0]] += -1j * inject[1]
+        a09, a10, a11, a12 = (abs(bins[f]) for f in (0.9e9, 1.0e9, 1.1e9, 1.2e9))
         lo, hi = pin + 10 * math.log10(a10 / a09), pin + 10 * math.log10(a11 / a12)
-        lev[pin] = (min(lo, hi), lo, hi, db(a09), db(a12))
-    slo = (lev[-25][3] - lev[-31][3]) / 6
-    shi = (lev[-25][4] - lev[-31][4]) / 6
-    want = {"iip3_m25_dbm": lev[-25][0], "iip3_m31_dbm": lev[-31][0],
-            "im3_slope": shi if abs(shi - 3) > abs(slo - 3) else slo}
-    gate = abs(slo - 3) <= 0.3 and abs(shi - 3) <= 0.3
-    want["iip3_dbm"] = min(lev[-25][0], lev[-31][0]) if gate else None
-    return {k: (None if v is None else float(v)) for k, v in want.items()}, lev, (slo, shi)
+        lev[role] = (min(lo, hi), lo, hi, db(a09), db(a12))
+    step = LEVELS["upper"] - LEVELS["lower"]
+    floor_step = LEVELS["lower"] - LEVELS["floor"]
+    slo = (lev["upper"][3] - lev["lower"][3]) / step
+    shi = (lev["upper"][4] - lev["lower"][4]) / step
+    flo = (lev["lower"][3] - lev["floor"][3]) / floor_step
+    fhi = (lev["lower"][4] - lev["floor"][4]) / floor_step
+    want = {"iip3_upper_dbm": lev["upper"][0], "iip3_lower_dbm": lev["lower"][0],
+            "im3_slope": shi if abs(shi - 3) > abs(slo - 3) else slo,
+            "floor_slope": fhi if abs(fhi - 3) > abs(flo - 3) else flo}
+    floor_shown = abs(flo - 3) <= 0.05 and abs(fhi - 3) <= 0.05
+    margin = min(flo, fhi) * floor_step
+    want["floor_margin_db"] = margin if floor_shown else None
+    iip3 = min(lev["upper"][0], lev["lower"][0])
+    gate = (abs(slo - 3) <= 0.3 and abs(shi - 3) <= 0.3 and floor_shown and margin >= 20
+            and iip3 - LEVELS["upper"] >= 30)
+    want["iip3_dbm"] = iip3 if gate else None
+    return {k: (None if v is None else float(v)) for k, v in want.items()}, lev, \
+        (slo, shi, flo, fhi)
 
 
-TT_TOL = {"iip3_m25_dbm": 0.01, "iip3_m31_dbm": 0.01, "im3_slope": 0.005, "iip3_dbm": 0.01}
+TT_TOL = {"iip3_upper_dbm": 0.01, "iip3_lower_dbm": 0.01, "im3_slope": 0.005,
+          "floor_slope": 0.003, "floor_margin_db": 0.03, "iip3_dbm": 0.01}
 
 
 def resonator(f0, q=10, r=50.0):
@@ -482,38 +491,270 @@ def resonator(f0, q=10, r=50.0):
     return lambda f: 1 / (1 + r * (1 / (2j * math.pi * f * lr) + 2j * math.pi * f * cr))
 
 
+CUBIC = {1: 5, 3: -200}
+
+
+def twotone_case(fixture, want):
+    compare(sim(fixture, "twotone"), "twotone", want, TT_TOL)
+
+
 def test_twotone_compressive_lowpass():
     """twotone_cubic_lowpass.spice: y = 5 u - 200 u^3 through a 1 GHz low pass: the low
-    side (1.0 with 0.9 GHz) is the lower; the fundamental compresses, so -25 dBm is the
-    lower level; the slope is 3 on both sides and iip3_dbm is printed."""
-    want, lev, _ = twotone_hand(5, -200, post=lambda f: lowpass(f, 1e9))
-    assert lev[-25][1] < lev[-25][2] - 0.3 and want["iip3_dbm"] == want["iip3_m25_dbm"]
-    compare(sim("twotone_cubic_lowpass.spice", "twotone"), "twotone", want, TT_TOL)
+    side (1.0 with 0.9 GHz) is the lower; the fundamental compresses, so the upper level
+    is the lower; every slope is 3 and iip3_dbm is printed."""
+    want, lev, _ = twotone_hand(CUBIC, post=lambda f: lowpass(f, 1e9))
+    assert lev["upper"][1] < lev["upper"][2] - 0.3 and want["iip3_dbm"] == want["iip3_upper_dbm"]
+    assert abs(want["floor_margin_db"] - 30) < 1e-9
+    twotone_case("twotone_cubic_lowpass.spice", want)
 
 
 def test_twotone_expansive_highpass():
     """twotone_cubic_highpass.spice: the other order: y = 5 u + 200 u^3 through a 1 GHz
-    high pass: the high side and the -31 dBm level are the lower."""
-    want, lev, _ = twotone_hand(5, 200, post=lambda f: highpass(f, 1e9))
-    assert lev[-31][2] < lev[-31][1] - 0.3 and want["iip3_dbm"] == want["iip3_m31_dbm"]
-    compare(sim("twotone_cubic_highpass.spice", "twotone"), "twotone", want, TT_TOL)
+    high pass: the high side and the lower level are the lower."""
+    want, lev, _ = twotone_hand({1: 5, 3: 200}, post=lambda f: highpass(f, 1e9))
+    assert lev["lower"][2] < lev["lower"][1] - 0.3 and want["iip3_dbm"] == want["iip3_lower_dbm"]
+    twotone_case("twotone_cubic_highpass.spice", want)
+
+
+def test_twotone_iip3_too_close_to_the_levels():
+    """twotone_cubic_strong.spice: y = 5 u - 2000 u^3: slopes of 3 and the floor shown,
+    but the IIP3 lies only 25 dB above the upper level, so iip3_dbm is held back."""
+    want, _, _ = twotone_hand({1: 5, 3: -2000}, post=lambda f: lowpass(f, 1e9))
+    assert want["iip3_dbm"] is None and want["floor_margin_db"] is not None
+    assert 20 < want["iip3_upper_dbm"] - LEVELS["upper"] < 30
+    twotone_case("twotone_cubic_strong.spice", want)
 
 
 def test_twotone_quintic_low_side_off():
-    """twotone_quintic_f1.spice: y = 5 u - 200 u^3 - 5e5 w^5, w = v(IN) through a Q = 10
+    """twotone_quintic_f1.spice: y = 5 u - 200 u^3 - 1.6e7 w^5, w = v(IN) through a Q = 10
     resonator at 1.0 GHz: the low side's slope leaves 3 +/- 0.3, the high side's stays
     in: im3_slope is the low side's, and iip3_dbm is not printed."""
-    want, _, (slo, shi) = twotone_hand(5, -200, a5=-5e5, w=resonator(1.0e9))
+    want, _, (slo, shi, _, _) = twotone_hand(CUBIC, {5: -1.6e7}, w=resonator(1.0e9))
     assert abs(slo - 3) > 0.4 and abs(shi - 3) < 0.25 and want["iip3_dbm"] is None
-    compare(sim("twotone_quintic_f1.spice", "twotone"), "twotone", want, TT_TOL)
+    twotone_case("twotone_quintic_f1.spice", want)
 
 
 def test_twotone_quintic_high_side_off():
     """twotone_quintic_f2.spice: the mirror image, resonator at 1.1 GHz: the high side's
     slope is off, im3_slope is the high side's, iip3_dbm is not printed."""
-    want, _, (slo, shi) = twotone_hand(5, -200, a5=-5e5, w=resonator(1.1e9))
+    want, _, (slo, shi, _, _) = twotone_hand(CUBIC, {5: -1.6e7}, w=resonator(1.1e9))
     assert abs(shi - 3) > 0.4 and abs(slo - 3) < 0.25 and want["iip3_dbm"] is None
-    compare(sim("twotone_quintic_f2.spice", "twotone"), "twotone", want, TT_TOL)
+    twotone_case("twotone_quintic_f2.spice", want)
+
+
+def test_twotone_slope_gate_alone():
+    """twotone_order7_f1.spice: a seventh-order term through the 1.0 GHz resonator bends
+    the slope between the two levels (3.44) and has died out at the floor level (floor
+    shown): only the slope gate holds iip3_dbm back."""
+    want, _, (slo, shi, flo, fhi) = twotone_hand(CUBIC, {7: -6e11}, w=resonator(1.0e9))
+    assert abs(slo - 3) > 0.4 and abs(shi - 3) < 0.3 and want["iip3_dbm"] is None
+    assert abs(flo - 3) < 0.03 and abs(fhi - 3) < 0.03 and want["floor_margin_db"] > 29
+    twotone_case("twotone_order7_f1.spice", want)
+
+
+def test_twotone_floor_on_the_high_side():
+    """twotone_floor_high.spice: a fixed 0.7 nV tone in the 1.2 GHz bin, adding to the
+    IM3: the floor slope and margin are the high side's, still inside the floor window."""
+    want, _, (_, _, flo, fhi) = twotone_hand(CUBIC, inject=(1.2e9, -7e-10))
+    assert abs(flo - 3) < 1e-9 and 0.02 < 3 - fhi < 0.04 and want["iip3_dbm"] is not None
+    assert want["floor_margin_db"] < 30 - 0.2
+    twotone_case("twotone_floor_high.spice", want)
+
+
+def test_twotone_floor_on_the_low_side():
+    """twotone_floor_low.spice: the same tone in the 0.9 GHz bin: the low side's."""
+    want, _, (_, _, flo, fhi) = twotone_hand(CUBIC, inject=(0.9e9, -7e-10))
+    assert abs(fhi - 3) < 1e-9 and 0.02 < 3 - flo < 0.04 and want["iip3_dbm"] is not None
+    twotone_case("twotone_floor_low.spice", want)
+
+
+def test_twotone_floor_not_shown():
+    """twotone_floor_lost.spice: a 5 nV tone against the 1.2 GHz IM3: the floor level's
+    IM3 leaves the slope of 3, so neither floor_margin_db nor iip3_dbm comes out, though
+    the slope between the two measuring levels is inside 3 +/- 0.3."""
+    want, _, (slo, shi, flo, fhi) = twotone_hand(CUBIC, inject=(1.2e9, 5e-9))
+    assert abs(slo - 3) < 0.05 and abs(shi - 3) < 0.05 and abs(fhi - 3) > 0.2
+    assert want["floor_margin_db"] is None and want["iip3_dbm"] is None
+    twotone_case("twotone_floor_lost.spice", want)
+
+# ---------------------------------------------------------------- headroom
+
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+HEADROOM = load_script("headroom")
+
+SHOW = """headroom: operating point
+m.xrig.xmop.xswi.msky130_fd_pr__nfet_01v8:
+    model              = xrig.xmop.xswi:nshort_model.16
+        vds               1.40618
+      vdsat             0.0430297
+m.xdut.xmir.xmr.msky130_fd_pr__nfet_01v8:
+    model              = xdut.xmir.xmr:nshort_model.15
+        vds              {mirror}
+      vdsat             0.0927266
+m.xdut.xmir.xmp.msky130_fd_pr__pfet_01v8:
+    model              = xdut.xmir.xmp:pshort_model.3
+        vds              0.5
+      vdsat             0.25
+m.xdut.xcs.xmcs.msky130_fd_pr__nfet_01v8:
+    model              = xdut.xcs.xmcs:nshort_model.15
+        vds              0.457193
+      vdsat             0.0927064
+m.xdut.xcg.xmcg.msky130_fd_pr__nfet_01v8:
+    model              = xdut.xcg.xmcg:nshort_model.15
+        vds              0.522909
+      vdsat             0.0915503
+headroom: end
+Note: Starting dynamic gmin stepping
+tone: xdut.xcs.xmcs 0.459395 {tone_cs}
+tone: xdut.xcg.xmcg 0.525088 0.503407
+in_peak_mv = 9.8366117262e+00
+"""
+
+
+def show_log(mirror="0.470052", tone_cs="0.429202", edit=None):
+    text = SHOW.format(mirror=mirror, tone_cs=tone_cs)
+    if edit:
+        assert edit[0] in text
+        text = text.replace(*edit)
+    return text
+
+
+def test_headroom_parser_known_answer():
+    """A log in the deck's form: the rig's switch is left out, the core's four devices
+    are read (a pfet's Vds and Vdsat as `show` gives them, both positive), and each
+    headroom is Vds - Vdsat in mV; over the tone, less the fall of the nets' Vds from
+    the operating point (21.681 mV for XMCG, 30.193 mV for XMCS)."""
+    points, tone = HEADROOM.parse_log(show_log())
+    assert sorted(points) == ["xdut.xcg.xmcg", "xdut.xcs.xmcs", "xdut.xmir.xmp", "xdut.xmir.xmr"]
+    rows = HEADROOM.headroom(points, tone)
+    assert rows["xdut.xcg.xmcg"] == pytest.approx((431.3587, 409.6777), abs=1e-3)
+    assert rows["xdut.xcs.xmcs"] == pytest.approx((364.4866, 334.2936), abs=1e-3)
+    assert rows["xdut.xmir.xmr"] == pytest.approx((377.3254, None), abs=1e-3)
+    assert rows["xdut.xmir.xmp"] == pytest.approx((250.0, None), abs=1e-3)
+    assert HEADROOM.least(rows) == ("xdut.xmir.xmp", pytest.approx(250.0))
+    assert HEADROOM.in_peak(show_log()) == pytest.approx(9.8366117262)
+
+
+def test_headroom_least_in_both_orders():
+    """The least headroom is found whichever device and figure holds it: the mirror's
+    operating point (listed before the others), then the CS device's tone figure."""
+    rows = HEADROOM.headroom(*HEADROOM.parse_log(show_log(mirror="0.12")))
+    assert HEADROOM.least(rows) == ("xdut.xmir.xmr", pytest.approx(27.2734, abs=1e-3))
+    rows = HEADROOM.headroom(*HEADROOM.parse_log(show_log(tone_cs="0.16")))
+    assert HEADROOM.least(rows) == ("xdut.xcs.xmcs", pytest.approx(65.0916, abs=1e-3))
+
+
+@pytest.mark.parametrize("edit, says", [
+    (("m.xdut.xcs.xmcs.msky130_fd_pr__nfet_01v8:", "m.xdut.xcs.xmcs.msky13:"), "cut or unknown"),
+    (("      vdsat             0.0927266\n", ""), "needs vds and vdsat"),
+    (("        vds              0.5\n", "        vds              0.5\n        vds    0.6\n"),
+     "given twice"),
+    (("0.0927064", "nan"), "nan"),
+    (("0.457193", "0.45x"), "not a number"),
+    (("headroom: end\n", ""), "no operating-point table"),
+    (("headroom: end\n", "index 3 out of range\nheadroom: end\n"), "not understood"),
+    (("tone: xdut.xcs.xmcs", "tone: xdut.xcs.xmb"), "not a device of the core"),
+    (("tone: xdut.xcg.xmcg 0.525088 0.503407\n", ""), "without a tone line"),
+    (("tone: xdut.xcg.xmcg 0.525088 0.503407\n",
+      "tone: xdut.xcg.xmcg 0.525088 0.503407\n" * 2), "twice"),
+    (("tone: xdut.xcg.xmcg 0.525088 0.503407", "tone: xdut.xcg.xmcg 0.503407"),
+     "not understood"),
+])
+def test_headroom_parser_garbled(edit, says):
+    """A cut device name, a missing, repeated or unreadable value, a missing table, a
+    stray line, or a tone line that does not match the devices: each must stop."""
+    with pytest.raises(HEADROOM.LogError, match=says):
+        HEADROOM.parse_log(show_log(edit=edit))
+
+
+def headroom_case(fixture, heads):
+    """Runs the headroom deck on a fixture; heads(vin_dc, amp) gives each signal-path
+    device's least Vds by its nets (amp = 0: at the operating point). The device's own
+    Vds and Vdsat come from the separate probe; the deck's log, parsed by
+    scripts/headroom.py, must agree."""
+    probe = operating_point(fixture)
+    run = sim(fixture, "headroom")
+    assert run.rc == 0, run.stdout
+    points, tone = HEADROOM.parse_log(run.log("headroom"))
+    rows = HEADROOM.headroom(points, tone)
+    vin_dc, amp = probe["vin_dc"], tran_amp_in()
+    want = {}
+    for device, level in heads(vin_dc, 0.0).items():
+        operating = 1e3 * (probe[f"vds_{device}"] - probe[f"vdsat_{device}"])
+        fall = 1e3 * (level - heads(vin_dc, amp)[device])
+        want[f"xdut.{'xcg' if device.startswith('mcg') else 'xcs'}.x{device}"] = (
+            operating, operating - fall)
+    print(f"{run.cmd}\nhand {want}\ndeck {rows}")
+    assert set(rows) == set(want)
+    for path, value in want.items():
+        assert rows[path] == pytest.approx(value, abs=0.05), (path, rows[path], value)
+    assert HEADROOM.in_peak(run.log("headroom")) == pytest.approx(1e3 * amp, abs=0.01)
+    return rows
+
+
+def test_headroom_xmb_in_triode():
+    """tran_xmb_triode.spice: M_B pushed into triode, the last signal-path device: its
+    headroom is negative at the operating point and over the tone."""
+    cos30 = math.cos(math.radians(30))
+
+    def heads(vdc, amp):
+        lag = amp * cos30                  # OUTN's lagged copy of v(IN)
+        return {"mcg": 0.8,                # DCG tracks IN + 0.8 V
+                "mcgc": 0.4 + 3 * vdc - 3 * amp,        # OUTP - DCG = 0.4 + 3 v(IN)
+                "mcs": 1.0,                               # X = 1.0 V
+                "ml": 0.25 - 2 * vdc - 2 * lag,           # OUTN - X
+                "mb": 0.257 - 2 * vdc - 2 * lag}          # BLD - X, BLD = OUTN + 7 mV
+    rows = headroom_case("tran_xmb_triode.spice", heads)
+    assert HEADROOM.least(rows)[0] == "xdut.xcs.xmb" and rows["xdut.xcs.xmb"][1] < -50
+
+
+def test_headroom_xmcg_limits():
+    """tran_xmcg_limits.spice: the other way round: XMCG, the first device, has the least
+    headroom, positive."""
+    def heads(vdc, amp):
+        lag = amp * math.cos(math.radians(45))
+        return {"mcg": 0.3 - vdc - amp,                    # DCG = 0.3 V, source at IN
+                "mcgc": 0.9 + 2 * vdc - 2 * lag,           # OUTP - DCG, OUTP = 1.2 + 2 lag
+                "mcs": 0.5,                                # X = 0.5 V
+                "ml": 0.75 - 4 * vdc - 4 * amp,            # OUTN - X, OUTN = 1.25 - 4 v(IN)
+                "mb": 0.743 - 4 * vdc - 4 * amp}           # BLD = OUTN - 7 mV
+    rows = headroom_case("tran_xmcg_limits.spice", heads)
+    assert HEADROOM.least(rows)[0] == "xdut.xcg.xmcg" and rows["xdut.xcg.xmcg"][1] > 50
+
+
+def test_headroom_missing_device_xmb(tmp_path):
+    """The core without XMB: the deck's tone line for it names no device, so the log
+    must not parse."""
+    path = garbled(tmp_path, "tran_xmb_triode.spice", "no_xmb.spice", drop=["XMB"])
+    run = sim(str(path), "headroom")
+    with pytest.raises(HEADROOM.LogError, match="xdut.xcs.xmb"):
+        HEADROOM.parse_log(run.log("headroom"))
+
+
+def test_headroom_new_device_needs_a_tone_line(tmp_path):
+    """A device added to rb_cs later (here a second bleed cascode) shows up in the
+    operating-point table without a tone line, so the log must not parse; one added
+    outside rb_cg and rb_cs only gains a row."""
+    path = garbled(tmp_path, "tran_xmb_triode.spice", "extra_cs.spice", subst=[(
+        "XMB  BLD  GB  X   VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1\n",
+        "XMB  BLD  GB  X   VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1\n"
+        "XMB2 BLD  GB  X   VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1\n")])
+    run = sim(str(path), "headroom")
+    with pytest.raises(HEADROOM.LogError, match="xdut.xcs.xmb2"):
+        HEADROOM.parse_log(run.log("headroom"))
+
+    path = garbled(tmp_path, "tran_xmb_triode.spice", "extra_bias.spice", subst=[(
+        "VIR  iref vss 0\n",
+        "VIR  iref vss 0\nXMD  x gcs vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1\n")])
+    run = sim(str(path), "headroom")
+    points, tone = HEADROOM.parse_log(run.log("headroom"))
+    assert "xdut.xmd" in points and "xdut.xmd" not in tone
 
 
 # ---------------------------------------------------------------- missing or garbled input
@@ -553,13 +794,6 @@ def test_missing_bld_node(tmp_path):
     assert_no_figure(sim(str(path), "ac"), "ac", "core without BLD")
 
 
-def test_missing_device_xmb(tmp_path):
-    """The core without XMB: tran's headroom must not come out. (The deck's `let vq =
-    @m...xmb...[vdsat]` fails and leaves vq at XML's Vdsat; ngspice's error voids the run.)"""
-    path = garbled(tmp_path, "tran_xmb_triode.spice", "no_xmb.spice", drop=["XMB"])
-    assert_no_figure(sim(str(path), "tran"), "tran", "core without XMB")
-
-
 def test_noise_outputs_without_gain(tmp_path):
     """A core whose outputs do not follow IN (gain 0): no NF may come out."""
     path = garbled(tmp_path, "noise_lowpass.spice", "no_gain.spice",
@@ -570,15 +804,23 @@ def test_noise_outputs_without_gain(tmp_path):
 
 def test_twotone_linear_core_gives_no_iip3(tmp_path):
     """A linear core (y = 5 u): IM3 is the simulator's floor, which does not grow as u^3,
-    so the slope gate must hold iip3_dbm back. The per-level figures and im3_slope are
-    printed whatever the slope (they are not the row's figure)."""
+    so iip3_dbm and floor_margin_db must not come out. The per-level figures and the
+    slopes are printed whatever they are (they are not the row's figure)."""
     path = garbled(tmp_path, "twotone_cubic_lowpass.spice", "linear.spice",
                    subst=[("V = 5*v(in) - 200*v(in)*v(in)*v(in)", "V = 5*v(in)")])
     run = sim(str(path), "twotone")
     got = run.figures("twotone")
     print(f"{run.cmd}\nrc={run.rc}\n{run.stdout}")
-    assert run.rc == 0 and "im3_slope" in got, run.stdout
-    assert abs(got["im3_slope"] - 3) > 0.3 and "iip3_dbm" not in got, got
+    assert "iip3_dbm" not in got and "floor_margin_db" not in got, got
+    assert run.rc != 0 or abs(got["im3_slope"] - 3) > 0.3, got
+
+
+def test_twotone_missing_outn_port(tmp_path):
+    """The two-tone core without its OUTN port: the run must stop, with no figure."""
+    path = garbled(tmp_path, "twotone_cubic_lowpass.spice", "twotone_no_outn.spice",
+                   subst=[(".subckt rajah_balun IN OUTP OUTN IREF VDD VSS",
+                           ".subckt rajah_balun IN OUTP IREF VDD VSS")])
+    assert_no_figure(sim(str(path), "twotone"), "twotone", "core without OUTN")
 
 
 def test_broken_include(tmp_path):

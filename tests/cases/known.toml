@@ -50,3 +50,7 @@ deck = "benches/twotone.spice"
 [[bench]]
 name = "vdsat"
 deck = "tests/cases/vdsat_probe.spice"
+
+[[bench]]
+name = "headroom"
+deck = "benches/headroom.spice"

@@ -1,7 +1,7 @@
-* Known-answer fixture for benches/tran.spice: M_B in triode, so the headroom is negative
-* and set by XMB, the last of the five devices the deck compares.
+* Known-answer fixture for benches/tran.spice and benches/headroom.spice: M_B in triode,
+* so the headroom is negative and set by XMB, the last of the five signal-path devices.
 * Run by tests/test_benches.py with tests/cases/known.toml (the rig as it is), together
-* with tests/cases/vdsat_probe.spice for each device's Vdsat at the operating point.
+* with tests/cases/vdsat_probe.spice for each device's Vds and Vdsat at the operating point.
 *
 * IN:   a noiseless 20 mS (VCCS) to VSS. The -30 dBm tone's EMF is 20 mV, so v(IN) has
 *       20 mV x |Z|/Rs = 9.9715 mV at 1 GHz (Z: IN to VSS with Rs, 20 mS, RP and the
@@ -18,16 +18,18 @@
 *   XML   D = OUTN,  G = 1.5 V,  S = X                       Vds = 0.25 - 2 v(LAG)
 *   XMB   D = BLD,   G = 2.5 V,  S = X                       Vds = 0.257 - 2 v(LAG)
 * XMB's gate is 1.5 V above its source, so its Vdsat exceeds its Vds: the probe read
-* Vdsat 0.4547 V (XMB), 0.045 to 0.093 V (the others) and V_IN,dc 3.5 uV at tt.
+* Vdsat 0.4547 V (XMB), 0.045 to 0.093 V (the others) and V_IN,dc 3.5 uV at tt. The
+* devices see their Vds inside the default source and drain resistances (nrd = nrs = 1),
+* 8.7 mV below the nets' for XMB.
 *
-* Hand answers:
+* Hand answers, tran:
 *   gain_db      20log|4 + 2/(1 + j tan 30)| = 20log|5.5 - j0.8660| = 14.9136 dB
 *   power_mw     1.8 V x (5 mA + 0.1 V_IN,dc + 100 uA of IREF) = 9.180 mW
-*   headroom_mv  1000 x least over the five of (least Vds - Vdsat): XMB's,
-*                0.257 - 2 V_IN,dc - 2 x 9.9715 mV x cos 30 - Vdsat(XMB), negative
-*                (-214.9 mV with the probe's figures)
 *   bld_outn_mv  +7
 *   vout_dc      1.2 + 4 V_IN,dc
+* Headroom (mV): each device's Vds - Vdsat from the probe; over the tone, less the fall of
+* the nets' Vds, for XMB 2 x 9.9715 mV x cos 30 = 17.27 mV: -206.4 and -223.7 mV, the
+* least of the five.
 .subckt fx_cg IN GCG GCGC OUTP DCG VSS
 XMCG  DCG  GCG  IN  VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
 XMCGC OUTP GCGC DCG VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1

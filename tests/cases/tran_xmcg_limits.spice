@@ -1,6 +1,6 @@
-* Known-answer fixture for benches/tran.spice: the other way round from
-* tran_xmb_triode.spice: XMCG, the first device the deck compares, sets a positive
-* headroom. Run by tests/test_benches.py with tests/cases/known.toml and
+* Known-answer fixture for benches/tran.spice and benches/headroom.spice: the other way
+* round from tran_xmb_triode.spice: XMCG, the first signal-path device, sets a positive
+* headroom, and OUTP lags. Run by tests/test_benches.py with tests/cases/known.toml and
 * tests/cases/vdsat_probe.spice.
 *
 * IN:   a noiseless 20 mS (VCCS) to VSS: v(IN) = 9.9715 mV at 1 GHz on V_IN,dc (probe).
@@ -16,13 +16,13 @@
 * Gates at most 0.6 V above the sources: the probe read Vdsat 0.0536 V (XMCG), 0.042 to
 * 0.054 V (the others) and V_IN,dc 0.5 uV at tt.
 *
-* Hand answers:
+* Hand answers, tran:
 *   gain_db      20log|2/(1 + j) + 4| = 20log|5 - j| = 14.1497 dB
 *   power_mw     1.8 V x (3 mA - 0.05 V_IN,dc + 100 uA) = 5.580 mW
-*   headroom_mv  XMCG's: 1000 x (0.3 - V_IN,dc - 9.9715 mV - Vdsat(XMCG)), positive
-*                (236.4 mV with the probe's figures)
 *   bld_outn_mv  -7
 *   vout_dc      1.2 + 2 V_IN,dc
+* Headroom (mV): XMCG's Vds - Vdsat from the probe, 246.4, and over the tone 9.97 mV
+* less, 236.4: positive and the least of the five.
 .subckt fx_cg IN GCG GCGC OUTP DCG VSS
 XMCG  DCG  GCG  IN  VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
 XMCGC OUTP GCGC DCG VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
