@@ -54,11 +54,11 @@ signoff: netlist
 netlist: $(NETLISTS)
 
 # The records below run the schematic view from config/ (the leaves with rb_wires), two
-# simulations at a time. Each writes its file in doc/ before it fails on a miss.
+# simulations at a time, and write their files in doc/, misses included.
 JOBS ?= 2
 
 # Vds - Vdsat of every MOSFET in the core at every corner, and over the tran bench's tone
-# for rb_cg and rb_cs; fails when one is under 50 mV.
+# for rb_cg and rb_cs; fails, after writing, when one is under 50 mV.
 headroom: netlist
 	signoff sim config/headroom.toml headroom -j $(JOBS) --out build/headroom
 	$(PYTHON) scripts/headroom.py build/headroom/spec/headroom doc/headroom.md

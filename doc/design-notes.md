@@ -123,3 +123,62 @@ A first fix, stopping the run when V(BLD) - V(OUTN) exceeded 200 mV, voided the 
 planted fault bleed_double (its real split error is larger), so the fault was no longer caught.
 *Fix:* the deck stops with an error when V(xdut.bld) is under a quarter of VDD (the core's BLD
 hangs from VDD through R_L, about 1.2 V at tt); the case passes and the fault is caught again.
+
+## 10. IIP3 was taken above the cubic region
+
+*Seen:* the twotone bench at -25 and -31 dBm per tone gave an IM3 slope of 3.29 at
+ss_hot_rlow and 3.25 at ss_cold, 0.01 from its gate, while the same circuit gave 3.01 between
+-49 and -37 dBm. The IIP3 then mixed fifth-order terms into a third-order figure.
+*Cause:* the levels sat only 24 to 26 dB under the IIP3 (-0.86 dBm at worst), where M_CS's
+stack already compresses faster than a cubic (note 7).
+*Fix:* the bench measures at -40 and -46 dBm, 30 dB under the specification's least IIP3,
+and adds a floor level 10 dB lower whose IM3 must still lie on a slope of 3 +/- 0.05. That
+shows the numerical floor at least `floor_margin_db` under the lower level's IM3, and the
+bench prints `iip3_dbm` only with the floor shown, the slope at 3 +/- 0.3 and the upper level
+30 dB under the IIP3. At the five corners (`signoff sim config/schematic.toml twotone`) the
+slope is 2.996 to 3.016, `floor_margin_db` 29.93 to 30.00 dB and the IIP3 -0.15 dBm at worst
+(ss_hot, was -0.86) and +3.41 dBm at tt. `make iip3-sweep` records the slope against level:
+it stays within 3 +/- 0.1 up to an upper level of -27 dBm at tt and -30 dBm at ss_hot_rlow.
+
+## 11. The two-tone's numerical error at ss_hot with 2 ps steps
+
+*Seen:* at the new levels with 2 ps steps, ss_hot's IIP3 jumped by up to 0.5 dB between
+neighbouring levels (-38 to -46 dBm) and its IM5 bins held an erratic product near -135 dBV.
+The other four corners were smooth to 0.03 dB.
+*Cause:* numerical. The product changes with the time step (1 ps still shows it at -38 dBm)
+and not with the window or the interpolation (a DFT on the raw time points gave the same
+figures). reltol 1e-6, the gear method and xmu did not remove it, and vntol 1e-9 raised the
+floor at every corner to about -155 dBV.
+*Fix:* steps of at most 0.5 ps, vntol left at 1e-7. The IIP3 at ss_hot then stays within
+0.03 dB from -34 to -61 dBm and within 0.02 dB of a 0.25 ps run, and one corner takes about
+20 s. Note that the floor level alone would not have caught this product, because it fell
+faster than the IM3 toward the low levels. The step halving is the check for it, and it is
+worth repeating after a change of sizes.
+
+## 12. The mirror's cascode runs in triode (open)
+
+*Seen:* `make headroom` (doc/headroom.md): XMRC in rb_mirror has Vds - Vdsat of -22.9 mV at
+tt, -139.8 at ss_hot, -0.2 at ss_cold, -79.0 at ff_cold and 49.7 at ss_hot_rlow, against the
+50 mV budget. Every device of rb_cg and rb_cs meets it, the least being M_L and M_B over the
+tone at ss_hot (126.2 mV).
+*Cause:* design review D2. XMRC's gate is IREF, I_REF R_M above its drain VBN, so its Vds is
+its Vgs less I_REF R_M (1.157 - 0.852 = 0.305 V at tt). That leaves 0.19 to 0.43 V over the
+corners, while the device (L 0.5 um, W 2.67 um at 100 uA) needs 0.26 to 0.42 V of Vdsat.
+Only at res low (ss_hot_rlow) is R_M short enough to bring it near the budget.
+*Not fixed here:* the wide-swing mirror of the corners stage replaces it. Note that the
+headroom bench takes Vds as the device sees it, inside its source and drain resistances, so
+its figures for the cascodes run up to 13 mV below the net-based figure that the tran bench
+used to print.
+
+## 13. NF misses at two crossings (open)
+
+*Seen:* `make crossings` (doc/crossings.md): NF 5.45 dB at ff, 1.71 V, 85 C with the passives
+low and 5.02 dB at tt with the passives low, both at 0.1 GHz. Every other row of the ac and
+noise benches is met at all seven crossings. The ac bench's V(IREF) is 1.778 V at ff, 1.71 V,
+85 C with the passives high, above the supply (note 8).
+*Cause:* as in note 1. Hot devices are 1.23 times noisier, and low passives shorten R_L,
+which raises the load term 2 Rs/R_L and lowers the gain that the later terms are divided by.
+*Not fixed here:* both cases belong to the NF work of the corners stage and stay listed in
+doc/crossings.md until then. The run at ff, 1.89 V, -40 C with the passives low (review R5)
+meets every row (gain 21.41 dB, phase error 0.65 degrees, imbalance 0.077 dB), and the tran
+bench there gives 21.60 dB (`signoff sim config/crossings.toml tran --corner ff_cold_rlow`).
