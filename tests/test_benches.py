@@ -757,6 +757,57 @@ def test_headroom_new_device_needs_a_tone_line(tmp_path):
     assert "xdut.xmd" in points and "xdut.xmd" not in tone
 
 
+# ---------------------------------------------------------------- records (make iip3-sweep, crossings)
+
+SWEEP = load_script("iip3_sweep")
+CROSSINGS = load_script("crossings")
+
+SWEEP_LOG = """at -45 dBm per tone: IIP3 low side 3.40749, high side 3.92185 dBm; IM3 -130.329, -131.55 dBV; gain at 1 GHz 21.6397 dB
+at -51 dBm per tone: IIP3 low side 3.40436, high side 3.91449 dBm; IM3 -148.322, -149.535 dBV; gain at 1 GHz 21.6401 dB
+at -61 dBm per tone: IIP3 low side 3.39648, high side 3.9037 dBm; IM3 -178.307, -179.513 dBV; gain at 1 GHz 21.6402 dB
+IM3 slope: low side 2.99883, high side 2.9975; to the floor level: low side 2.9985, high side 2.9978
+iip3_upper_dbm = 3.4074900000e+00
+im3_slope = 2.9975000000e+00
+iip3_dbm = 3.4043600000e+00
+"""
+
+
+def test_sweep_reads_the_upper_level():
+    """The sweep's row is the upper level's IIP3 on both sides, the four slopes and the
+    printed iip3_dbm; a run at another level, or one cut short, must not be read."""
+    run = SWEEP.read_run(SWEEP_LOG, -45)
+    assert (run["low"], run["high"], run["iip3_dbm"]) == (3.40749, 3.92185, 3.40436)
+    assert run["slopes"] == [2.99883, 2.9975, 2.9985, 2.9978]
+    with pytest.raises(ValueError, match="ran at -45"):
+        SWEEP.read_run(SWEEP_LOG, -42)
+    with pytest.raises(ValueError, match="did not finish"):
+        SWEEP.read_run(SWEEP_LOG.split("at -61")[0], -45)
+
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Differential gain from the input pin, least over 0.1-1.2 GHz | at least 13 | 20.04 | dB | tt_rlow | 20.04 | 20.04 | met on the schematic |
+| Noise figure from .noise, largest over 0.1-1.2 GHz | at most 5 | 5.0163 | dB | tt_rlow | 5.0163 | 5.0163 | missed on the schematic |
+"""
+VALUES = """row,where,value,unit,netlist
+gain,tt_rlow,20.04005292,dB,schematic
+nf,tt_rlow,5.0163385407,dB,schematic
+"""
+
+
+def test_crossings_reads_signoffs_table():
+    """Each of signoff's judged rows keeps its name, limit, value and verdict; a table and
+    a values file that do not match row for row must not be read."""
+    rows = CROSSINGS.judged_rows(TABLE, VALUES)
+    assert rows == [("gain", "at least 13", "20.04", "dB", "met on the schematic"),
+                    ("nf", "at most 5", "5.0163", "dB", "missed on the schematic")]
+    swapped = VALUES.replace("gain,tt_rlow,20.04005292", "nf,tt_rlow,5.0163385407", 1)
+    with pytest.raises(ValueError, match="disagree"):
+        CROSSINGS.judged_rows(TABLE, swapped)
+    with pytest.raises(ValueError, match="rows"):
+        CROSSINGS.judged_rows(TABLE, VALUES.rsplit("nf,", 1)[0])
+
+
 # ---------------------------------------------------------------- missing or garbled input
 
 def garbled(tmp_path, source, name, drop=(), subst=()):
