@@ -59,3 +59,7 @@ deck = "benches/startup.spice"
 [[bench]]
 name = "vdsat"
 deck = "tests/cases/vdsat_probe.spice"
+
+[[bench]]
+name = "headroom"
+deck = "benches/headroom.spice"
