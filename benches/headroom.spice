@@ -30,7 +30,7 @@ set num_threads=1
 set altshow
 op
 echo "headroom: operating point"
-show m : vds vdsat
+show m : vds vdsat id
 echo "headroom: end"
 
 * Vds of each device of rb_cg and rb_cs by its nets, at the operating point and at its

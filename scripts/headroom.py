@@ -11,8 +11,13 @@ BUDGET_MV = 50.0
 # Devices of rb_cg and rb_cs carry the signal, so the tone's swing counts for them.
 SIGNAL_LEAVES = ("xdut.xcg.", "xdut.xcs.")
 
+# The mirror's start-up device conducts only while the bias is dead, so it is held to
+# staying off (at most 1 % of I_REF) instead of to the saturation budget.
+STARTUP_DEVICES = ("xdut.xmir.xmsu",)
+STARTUP_MAX_UA = 1.0
+
 DEVICE = re.compile(r"^m\.(xdut\.\S+)\.msky130_fd_pr__[np]fet_01v8:$|^m\.(\S+):$")
-PARAMETER = re.compile(r"^\s+(vds|vdsat)\s+(\S+)$")
+PARAMETER = re.compile(r"^\s+(vds|vdsat|id)\s+(\S+)$")
 MODEL = re.compile(r"^\s+model\s+=\s+\S+$")
 TONE = re.compile(r"^tone: (\S+) (\S+) (\S+)$")
 
@@ -32,7 +37,7 @@ def number(text, what):
 
 
 def parse_log(text):
-    """The operating point of every MOSFET of the core ({path: (vds, vdsat)}, path as
+    """The operating point of every MOSFET of the core ({path: (vds, vdsat, id)}, path as
     xdut.xcg.xmcg, as `show` gives them) and, for each signal-path device, its Vds by
     nets at the operating point and at its least over the tone ({path: (op, least)}).
     Raises LogError on anything missing, repeated or not understood."""
@@ -73,8 +78,8 @@ def parse_log(text):
     if not points:
         raise LogError("the operating-point table holds no device of the core")
     for path, values in points.items():
-        if set(values) != {"vds", "vdsat"}:
-            raise LogError(f"{path}: needs vds and vdsat, got {sorted(values)}")
+        if set(values) != {"vds", "vdsat", "id"}:
+            raise LogError(f"{path}: needs vds, vdsat and id, got {sorted(values)}")
 
     tone = {}
     for line in lines[end + 1:]:
@@ -92,7 +97,7 @@ def parse_log(text):
     missing = [p for p in points if p.startswith(SIGNAL_LEAVES) and p not in tone]
     if missing:
         raise LogError(f"signal-path devices without a tone line: {', '.join(missing)}")
-    return {p: (v["vds"], v["vdsat"]) for p, v in points.items()}, tone
+    return {p: (v["vds"], v["vdsat"], v["id"]) for p, v in points.items()}, tone
 
 
 def headroom(points, tone):
@@ -101,7 +106,9 @@ def headroom(points, tone):
     The fall is taken by nets; the level is show's intrinsic Vds, which sits below the
     nets' by the drop on the source and drain resistances."""
     rows = {}
-    for path, (vds, vdsat) in points.items():
+    for path, (vds, vdsat, _) in points.items():
+        if path in STARTUP_DEVICES:
+            continue
         operating = 1e3 * (vds - vdsat)
         if path in tone:
             level, lowest = tone[path]
@@ -119,6 +126,12 @@ def least(rows):
             if value is not None and (worst is None or value < worst[1]):
                 worst = (path, value)
     return worst
+
+
+def startup_current(points):
+    """Each start-up device's |Id| in uA and whether it is off: {path: (ua, off)}."""
+    return {p: (1e6 * abs(points[p][2]), 1e6 * abs(points[p][2]) <= STARTUP_MAX_UA)
+            for p in STARTUP_DEVICES if p in points}
 
 
 def in_peak(text):
@@ -148,7 +161,8 @@ def document(results, points_by_corner, tools):
            "(`benches/headroom.spice`), run by `signoff sim config/headroom.toml headroom` "
            f"at every corner ({tools}) on the schematic view: the xschem leaves with "
            "junction areas and the core's estimated wire loads. Do not edit by hand.", "",
-           "Every MOSFET of the core needs Vds >= Vdsat + 50 mV at every corner. The first "
+           "Every MOSFET of the core but the start-up device needs Vds >= Vdsat + 50 mV at "
+           "every corner. The first "
            "table holds Vds - Vdsat at the operating point for each device that `show` "
            "reports, so a device added to a leaf appears without an edit. Vds is the "
            "device's own, inside its source and drain resistances (up to 13 mV below the "
@@ -169,15 +183,28 @@ def document(results, points_by_corner, tools):
         out.append(f"| {name(path)} | " + " | ".join(
             cell(results[c].get(path, (None, None))[1]) for c in CORNERS) + " |")
 
+    out += ["", "## Start-up device", "",
+            f"The start-up device must stay off in operation: |Id| at most {STARTUP_MAX_UA:g} uA "
+            "(figures in uA).", "",
+            "| Device | " + " | ".join(CORNERS) + " |",
+            "|---|" + "---|" * len(CORNERS)]
+    for path in STARTUP_DEVICES:
+        figures = [startup_current(points_by_corner[c])[path] for c in CORNERS]
+        out.append(f"| {name(path)} | " + " | ".join(
+            f"{ua:.3g}" if off else f"**{ua:.3g}**" for ua, off in figures) + " |")
+
     out += ["", "## Least headroom", "", "| Corner | Device | Headroom (mV) | Vds (V) | Vdsat (V) |",
             "|---|---|---|---|---|"]
     misses = []
     for corner in CORNERS:
         path, value = least(results[corner])
-        vds, vdsat = points_by_corner[corner][path]
+        vds, vdsat, _ = points_by_corner[corner][path]
         out.append(f"| {corner} | {name(path)} | {cell(value)} | {vds:.3f} | {vdsat:.3f} |")
         for device, figures in results[corner].items():
             if any(v is not None and v < BUDGET_MV for v in figures):
+                misses.append((corner, device))
+        for device, (_, off) in startup_current(points_by_corner[corner]).items():
+            if not off:
                 misses.append((corner, device))
     out.append("")
     if misses:
@@ -210,6 +237,11 @@ def main(argv):
             return 1
         if not 5 < peak < 20:
             print(f"headroom: {corner}: the tone at IN is {peak} mV, not about 10 mV",
+                  file=sys.stderr)
+            return 1
+        missing = [p for p in STARTUP_DEVICES if p not in points]
+        if missing:
+            print(f"headroom: {corner}: start-up device not in the table: {missing}",
                   file=sys.stderr)
             return 1
         results[corner] = headroom(points, tone)

@@ -607,22 +607,32 @@ m.xrig.xmop.xswi.msky130_fd_pr__nfet_01v8:
     model              = xrig.xmop.xswi:nshort_model.16
         vds               1.40618
       vdsat             0.0430297
+         id           1e-15
 m.xdut.xmir.xmr.msky130_fd_pr__nfet_01v8:
     model              = xdut.xmir.xmr:nshort_model.15
         vds              {mirror}
       vdsat             0.0927266
+         id           9.9e-05
 m.xdut.xmir.xmp.msky130_fd_pr__pfet_01v8:
     model              = xdut.xmir.xmp:pshort_model.3
         vds              0.5
       vdsat             0.25
+         id           -5e-05
+m.xdut.xmir.xmsu.msky130_fd_pr__nfet_01v8:
+    model              = xdut.xmir.xmsu:nshort_model.29
+        vds             -0.252276
+      vdsat             0.0444301
+         id           {startup}
 m.xdut.xcs.xmcs.msky130_fd_pr__nfet_01v8:
     model              = xdut.xcs.xmcs:nshort_model.15
         vds              0.457193
       vdsat             0.0927064
+         id           0.0028
 m.xdut.xcg.xmcg.msky130_fd_pr__nfet_01v8:
     model              = xdut.xcg.xmcg:nshort_model.15
         vds              0.522909
       vdsat             0.0915503
+         id           0.00145
 headroom: end
 Note: Starting dynamic gmin stepping
 tone: xdut.xcs.xmcs 0.459395 {tone_cs}
@@ -631,8 +641,8 @@ in_peak_mv = 9.8366117262e+00
 """
 
 
-def show_log(mirror="0.470052", tone_cs="0.429202", edit=None):
-    text = SHOW.format(mirror=mirror, tone_cs=tone_cs)
+def show_log(mirror="0.470052", tone_cs="0.429202", startup="2.1e-16", edit=None):
+    text = SHOW.format(mirror=mirror, tone_cs=tone_cs, startup=startup)
     if edit:
         assert edit[0] in text
         text = text.replace(*edit)
@@ -645,8 +655,10 @@ def test_headroom_parser_known_answer():
     headroom is Vds - Vdsat in mV; over the tone, less the fall of the nets' Vds from
     the operating point (21.681 mV for XMCG, 30.193 mV for XMCS)."""
     points, tone = HEADROOM.parse_log(show_log())
-    assert sorted(points) == ["xdut.xcg.xmcg", "xdut.xcs.xmcs", "xdut.xmir.xmp", "xdut.xmir.xmr"]
+    assert sorted(points) == ["xdut.xcg.xmcg", "xdut.xcs.xmcs", "xdut.xmir.xmp", "xdut.xmir.xmr",
+                              "xdut.xmir.xmsu"]
     rows = HEADROOM.headroom(points, tone)
+    assert "xdut.xmir.xmsu" not in rows
     assert rows["xdut.xcg.xmcg"] == pytest.approx((431.3587, 409.6777), abs=1e-3)
     assert rows["xdut.xcs.xmcs"] == pytest.approx((364.4866, 334.2936), abs=1e-3)
     assert rows["xdut.xmir.xmr"] == pytest.approx((377.3254, None), abs=1e-3)
@@ -664,9 +676,22 @@ def test_headroom_least_in_both_orders():
     assert HEADROOM.least(rows) == ("xdut.xcs.xmcs", pytest.approx(65.0916, abs=1e-3))
 
 
+def test_headroom_startup_device_held_off():
+    """The start-up device is held to |Id| <= 1 uA, not to the saturation budget: off at
+    0.2 fA, on at 2 uA of either sign (a pfet's Id is negative in show)."""
+    points, _ = HEADROOM.parse_log(show_log())
+    assert HEADROOM.startup_current(points)["xdut.xmir.xmsu"] == (pytest.approx(2.1e-10), True)
+    for value in ("2e-06", "-2e-06"):
+        points, _ = HEADROOM.parse_log(show_log(startup=value))
+        assert HEADROOM.startup_current(points)["xdut.xmir.xmsu"] == (pytest.approx(2.0), False)
+    points, _ = HEADROOM.parse_log(show_log(startup="9e-07"))
+    assert HEADROOM.startup_current(points)["xdut.xmir.xmsu"][1] is True
+
+
 @pytest.mark.parametrize("edit, says", [
     (("m.xdut.xcs.xmcs.msky130_fd_pr__nfet_01v8:", "m.xdut.xcs.xmcs.msky13:"), "cut or unknown"),
-    (("      vdsat             0.0927266\n", ""), "needs vds and vdsat"),
+    (("      vdsat             0.0927266\n", ""), "needs vds, vdsat and id"),
+    (("         id           0.0028\n", ""), "needs vds, vdsat and id"),
     (("        vds              0.5\n", "        vds              0.5\n        vds    0.6\n"),
      "given twice"),
     (("0.0927064", "nan"), "nan"),

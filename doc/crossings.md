@@ -18,12 +18,12 @@ The locked corners pair each process extreme with the supply, temperature and pa
 
 | Row | Limit | Unit | ss_cold_rlow | ss_cold | ff_hot_lowvdd_rlow | ff_hot_lowvdd | tt_rlow | tt_rhigh | ff_cold_rlow |
 |---|---|---|---|---|---|---|---|---|---|
-| gain | at least 13 | dB | 20.878 (met) | 23.028 (met) | 19.222 (met) | 21.374 (met) | 20.04 (met) | 22.297 (met) | 21.41 (met) |
-| phase_error | at most 6 | deg | 0.94107 (met) | 1.339 (met) | 0.96609 (met) | 2.0131 (met) | 0.92596 (met) | 1.3444 (met) | 0.65439 (met) |
-| imbalance | at most 1 | dB | 0.17753 (met) | 0.059618 (met) | 0.10639 (met) | 0.14571 (met) | 0.091803 (met) | 0.18378 (met) | 0.077023 (met) |
-| s11 | at most -8 | dB | -14.665 (met) | -14.395 (met) | -13.749 (met) | -13.785 (met) | -14.584 (met) | -14.463 (met) | -14.5 (met) |
-| nf | at most 5 | dB | 4.5119 (met) | 4.3237 (met) | 5.4514 (missed) | 4.991 (met) | 5.0163 (missed) | 4.7746 (met) | 4.5731 (met) |
-| nf_stretch | at most 3.8 | dB | 4.5119 (missed, stretch) | 4.3237 (missed, stretch) | 5.4514 (missed, stretch) | 4.991 (missed, stretch) | 5.0163 (missed, stretch) | 4.7746 (missed, stretch) | 4.5731 (missed, stretch) |
+| gain | at least 13 | dB | 21.514 (met) | 23.421 (met) | 19.901 (met) | 21.755 (met) | 20.774 (met) | 22.7 (met) | 22.091 (met) |
+| phase_error | at most 6 | deg | 0.28763 (met) | 1.3144 (met) | 0.20836 (met) | 1.7089 (met) | 0.18999 (met) | 1.6883 (met) | 0.19381 (met) |
+| imbalance | at most 1 | dB | 0.16432 (met) | 0.066756 (met) | 0.17291 (met) | 0.077442 (met) | 0.034291 (met) | 0.15741 (met) | 0.11889 (met) |
+| s11 | at most -8 | dB | -14.176 (met) | -14.029 (met) | -12.561 (met) | -12.617 (met) | -13.616 (met) | -13.608 (met) | -13.925 (met) |
+| nf | at most 5 | dB | 4.3264 (met) | 4.1516 (met) | 5.3388 (missed) | 5.0337 (missed) | 4.8641 (met) | 4.6447 (met) | 4.3493 (met) |
+| nf_stretch | at most 3.8 | dB | 4.3264 (missed, stretch) | 4.1516 (missed, stretch) | 5.3388 (missed, stretch) | 5.0337 (missed, stretch) | 4.8641 (missed, stretch) | 4.6447 (missed, stretch) | 4.3493 (missed, stretch) |
 
 ## Printed figures
 
@@ -31,24 +31,29 @@ Every figure that the two benches print, as the rows above read some of them.
 
 | Figure | ss_cold_rlow | ss_cold | ff_hot_lowvdd_rlow | ff_hot_lowvdd | tt_rlow | tt_rhigh | ff_cold_rlow |
 |---|---|---|---|---|---|---|---|
-| ac.vout_dc | 1.38 | 1.27 | 1.365 | 1.24 | 1.464 | 1.348 | 1.567 |
-| ac.voutn_dc | 1.258 | 1.106 | 1.242 | 1.071 | 1.342 | 1.181 | 1.446 |
-| ac.bld_outn_mv | 0 | 8.882e-13 | -8.882e-13 | -3.109e-12 | 2.22e-13 | 4.441e-13 | 0 |
-| ac.viref_dc | 1.517 | 1.738 | 1.525 | 1.778 | 1.513 | 1.749 | 1.524 |
-| ac.gain_db | 20.88 | 23.03 | 19.22 | 21.37 | 20.04 | 22.3 | 21.41 |
-| ac.phase_error_deg | 0.9411 | 1.339 | 0.9661 | 2.013 | 0.926 | 1.344 | 0.6544 |
-| ac.imbalance_db | 0.1775 | 0.05962 | 0.1064 | 0.1457 | 0.0918 | 0.1838 | 0.07702 |
-| ac.s11_db | -14.67 | -14.4 | -13.75 | -13.79 | -14.58 | -14.46 | -14.5 |
-| ac.c_load_ff | 156.1 | 160 | 140 | 143.4 | 147 | 150.4 | 135.4 |
-| ac.alpha | 0.9293 | 0.9419 | 0.9262 | 0.9379 | 0.9275 | 0.9402 | 0.9259 |
-| ac.imbalance_dcr0p5_db | 0.3445 | 0.2296 | 0.2518 | 0.291 | 0.2477 | 0.08179 | 0.137 |
-| ac.imbalance_dcr4_db | 0.07429 | 0.2535 | 0.1101 | 0.2404 | 0.1414 | 0.3803 | 0.2994 |
-| noise.nf_db | 4.512 | 4.324 | 5.451 | 4.991 | 5.016 | 4.775 | 4.573 |
-| noise.nf_0p1g_db | 4.512 | 4.324 | 5.451 | 4.991 | 5.016 | 4.775 | 4.573 |
-| noise.nf_1p2g_db | 3.653 | 3.406 | 5.033 | 4.54 | 4.412 | 4.103 | 3.499 |
-| noise.nf_1g_db | 3.605 | 3.361 | 4.932 | 4.438 | 4.336 | 4.031 | 3.466 |
+| ac.vout_dc | 1.226 | 1.071 | 1.213 | 1.054 | 1.31 | 1.152 | 1.42 |
+| ac.voutn_dc | 1.234 | 1.081 | 1.204 | 1.042 | 1.304 | 1.144 | 1.413 |
+| ac.vout_diff_mv | -7.703 | -9.161 | 8.698 | 12.57 | 5.959 | 8.608 | 6.719 |
+| ac.viref_margin_v | 0.8264 | 0.8306 | 0.9228 | 0.9286 | 0.9681 | 0.9726 | 1.051 |
+| ac.bld_outn_mv | 7.128e-11 | 1.024e-10 | 6.883e-11 | 5.44e-11 | -2.642e-11 | -1.51e-11 | -4.996e-11 |
+| ac.gain_db | 21.51 | 23.42 | 19.9 | 21.75 | 20.77 | 22.7 | 22.09 |
+| ac.phase_error_deg | 0.2876 | 1.314 | 0.2084 | 1.709 | 0.19 | 1.688 | 0.1938 |
+| ac.imbalance_db | 0.1643 | 0.06676 | 0.1729 | 0.07744 | 0.03429 | 0.1574 | 0.1189 |
+| ac.s11_db | -14.18 | -14.03 | -12.56 | -12.62 | -13.62 | -13.61 | -13.92 |
+| ac.c_load_ff | 156.7 | 160.7 | 140.7 | 144.1 | 147.8 | 151.3 | 135.9 |
+| ac.alpha | 0.9203 | 0.9354 | 0.9172 | 0.9326 | 0.9182 | 0.9335 | 0.9166 |
+| ac.c_outp_ff | 204.5 | 212.1 | 187.8 | 197.4 | 194.5 | 201.8 | 180.3 |
+| ac.c_outn_ff | 202.4 | 208.7 | 185.4 | 192.9 | 192.6 | 198.7 | 178.9 |
+| ac.c_outp_outn_ff | 2.108 | 3.367 | 2.384 | 4.453 | 1.876 | 3.048 | 1.341 |
+| ac.c_bld_ff | 202.4 | 208.7 | 185.4 | 192.9 | 192.6 | 198.7 | 178.9 |
+| ac.imbalance_dcr0p5_db | 0.2758 | 0.1894 | 0.2616 | 0.1726 | 0.1351 | 0.05149 | 0.02778 |
+| ac.imbalance_dcr4_db | 0.02673 | 0.1436 | 0.06247 | 0.1592 | 0.1047 | 0.291 | 0.2829 |
+| noise.nf_db | 4.326 | 4.152 | 5.339 | 5.034 | 4.864 | 4.645 | 4.349 |
+| noise.nf_0p1g_db | 4.326 | 4.152 | 5.339 | 5.034 | 4.864 | 4.645 | 4.349 |
+| noise.nf_1p2g_db | 3.655 | 3.494 | 5.117 | 4.863 | 4.435 | 4.236 | 3.498 |
+| noise.nf_1g_db | 3.578 | 3.411 | 4.973 | 4.705 | 4.324 | 4.118 | 3.435 |
 
 ## Misses
 
-- nf at ff_hot_lowvdd_rlow: 5.4514 dB, at most 5; missed on the schematic
-- nf at tt_rlow: 5.0163 dB, at most 5; missed on the schematic
+- nf at ff_hot_lowvdd_rlow: 5.3388 dB, at most 5; missed on the schematic
+- nf at ff_hot_lowvdd: 5.0337 dB, at most 5; missed on the schematic

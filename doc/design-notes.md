@@ -278,30 +278,26 @@ floor at every corner to about -155 dBV.
 faster than the IM3 toward the low levels. The step halving is the check for it, and it is
 worth repeating after a change of sizes.
 
-## 18. The mirror's cascode runs in triode (open)
+## 18. The old mirror's cascode ran in triode; the start-up device in the headroom check
 
-*Seen:* `make headroom` (doc/headroom.md): XMRC in rb_mirror has Vds - Vdsat of -22.9 mV at
-tt, -139.8 at ss_hot, -0.2 at ss_cold, -79.0 at ff_cold and 49.7 at ss_hot_rlow, against the
-50 mV budget. Every device of rb_cg and rb_cs meets it, the least being M_L and M_B over the
-tone at ss_hot (126.2 mV).
-*Cause:* design review D2. XMRC's gate is IREF, I_REF R_M above its drain VBN, so its Vds is
-its Vgs less I_REF R_M (1.157 - 0.852 = 0.305 V at tt). That leaves 0.19 to 0.43 V over the
-corners, while the device (L 0.5 um, W 2.67 um at 100 uA) needs 0.26 to 0.42 V of Vdsat.
-Only at res low (ss_hot_rlow) is R_M short enough to bring it near the budget.
-*Not fixed here:* the wide-swing mirror of the corners stage replaces it. Note that the
-headroom bench takes Vds as the device sees it, inside its source and drain resistances, so
-its figures for the cascodes run up to 13 mV below the net-based figure that the tran bench
-used to print.
+*Seen:* the first `make headroom` (on the first circuit's mirror) found XMRC 23 to 140 mV
+under its Vdsat at four corners, the case of design review D2. On the wide-swing mirror of
+note 10 every device meets Vds >= Vdsat + 50 mV at every corner, the least being M_PC at
+ss_hot (59.6 mV), but the check flagged M_SU by 232 to 350 mV at every corner.
+*Cause:* M_SU is the start-up device. It is reverse biased in operation (Vds about -0.25 V)
+and meant to carry nothing, so the saturation budget does not apply to it.
+*Fix:* the headroom bench also reads each device's Id, and the script holds M_SU to staying
+off (|Id| at most 1 uA, 1 % of I_REF) instead of to the budget. It carries 0.03 pA to 8.6 pA
+over the corners (`make headroom`, doc/headroom.md). A core without M_SU stops the script.
 
 ## 19. NF misses at two crossings (open)
 
-*Seen:* `make crossings` (doc/crossings.md): NF 5.45 dB at ff, 1.71 V, 85 C with the passives
-low and 5.02 dB at tt with the passives low, both at 0.1 GHz. Every other row of the ac and
-noise benches is met at all seven crossings. The ac bench's V(IREF) is 1.778 V at ff, 1.71 V,
-85 C with the passives high, above the supply (note 8).
-*Cause:* as in note 1. Hot devices are 1.23 times noisier, and low passives shorten R_L,
-which raises the load term 2 Rs/R_L and lowers the gain that the later terms are divided by.
-*Not fixed here:* both cases belong to the NF work of the corners stage and stay listed in
-doc/crossings.md until then. The run at ff, 1.89 V, -40 C with the passives low (review R5)
-meets every row (gain 21.41 dB, phase error 0.65 degrees, imbalance 0.077 dB), and the tran
-bench there gives 21.60 dB (`signoff sim config/crossings.toml tran --corner ff_cold_rlow`).
+*Seen:* `make crossings` on the circuit of notes 10 to 15 (doc/crossings.md): NF 5.34 dB at
+ff, 1.71 V, 85 C with the passives low and 5.03 dB with them high, both at 0.1 GHz. Every
+other row of the ac and noise benches is met at all seven crossings, and V(IREF) stays at
+least 0.83 V under VDD. The run at ff, 1.89 V, -40 C with the passives low (review R5) meets
+every row (gain 22.09 dB, phase error 0.19 degrees, imbalance 0.12 dB, NF 4.35 dB).
+*Cause:* as at the locked hot corners (note 12). Hot devices are 1.23 times noisier, and at
+1.71 V the loads and the CS carry less current headroom than at 1.8 V.
+*Not fixed:* the cases stay listed in `signoff/pending` (crossing_ff_hot_lowvdd_rlow,
+crossing_ff_hot_lowvdd) with the NF row of the locked corners.
