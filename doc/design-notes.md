@@ -123,3 +123,23 @@ A first fix, stopping the run when V(BLD) - V(OUTN) exceeded 200 mV, voided the 
 planted fault bleed_double (its real split error is larger), so the fault was no longer caught.
 *Fix:* the deck stops with an error when V(xdut.bld) is under a quarter of VDD (the core's BLD
 hangs from VDD through R_L, about 1.2 V at tt); the case passes and the fault is caught again.
+
+## 10. Dummy fingers with their gates on VSS failed LVS
+
+*Seen:* the first drawn core, `signoff extract signoff/rajah_balun_core.toml rajah_balun`:
+11 nfet_01v8 in the layout against 7 in the schematic, with extra source/drain terminals on IN,
+DCG and X. *Cause:* every multi-finger device has a dummy finger at each end that shares the
+device's outer diffusion. With its gate on VSS, a dummy beside a signal diffusion (IN for M_CG,
+DCG and X for the cascodes, X at one end of M_CS) is an off transistor between that net and
+itself, and the LVS keeps it. Only the dummies whose terminals were all on VSS were dropped.
+*Fix:* each dummy's gate is tied in first metal to the diffusion it shares, round the end of the
+outer column, so gate, source and drain are one net (Vgs = 0 holds it off). LVS then matches
+with the dummies dropped.
+
+## 11. R_BS was drawn 2 um short
+
+*Seen:* LVS: XRBS is L 86 um in the schematic and L 84 um in the layout. *Cause:* R_BS is drawn
+as four straight segments in series, and the layout script divided 86 by 4 in Tcl's integer
+arithmetic, giving 21 um segments. The finger width W/nf had the same flaw, hidden only because
+today's widths divide evenly. *Fix:* both divisions are done in floating point; LVS matches
+(series segments merged to L 86 um).
