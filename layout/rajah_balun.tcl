@@ -351,15 +351,25 @@ set rel(MCG) [expr {$rel(MR) + [dict get $info(rb_mr) ring_left] - 2.2 \
                     - [dict get $info(rb_mcg) ring_right]}]
 
 # Absolute placement.  Left to right: C_c's column, the device block (input row,
-# cascode row, R_L array; bias network below), then C_CAS and C_G.
+# cascode row, R_L array; bias network below, and room under it for the mirror), then
+# C_CAS and C_G.  The bottom 4 um carry GCS, GCG and VSS under everything.
 set cap_base 4.0
-set cc_x [expr {1.0 - [lindex [dict get $info([lindex $columns(CC) 0]) extent] 0]}]
-set gcg_x 60.0               ;# GCG's third-metal riser, left of the block
-set frame_left 61.7          ;# VSS frame, second metal, left of the block
-set axis [expr {$frame_left + 0.5 + 0.4 + 1.1 - $rel(MCG) - [dict get $info(rb_mcg) ring_left]}]
-set y_rl 110.0
-set y_cas [expr {$y_rl - 16.2}]
-set y_in [expr {$y_cas - 10.5}]
+set mirror_room 30.0
+lassign [dict get $info([lindex $columns(CC) 0]) extent] ex0 - ex1
+set cc_x [expr {1.0 - $ex0}]
+set gcg_x [expr {$cc_x + $ex1 + 2.2}]       ;# GCG's third-metal riser
+set frame_left [expr {$gcg_x + 1.7}]        ;# VSS frame, second metal
+set axis [expr {$frame_left + 2.0 - $rel(MCG) - [dict get $info(rb_mcg) ring_left]}]
+
+# Heights: the bias network's tallest resistor, the input row over it, a channel for
+# DCG, the cascode row, five lanes, the R_L array
+set y_b [expr {$cap_base + $mirror_room}]
+set tallest 0.0
+foreach cell {rb_rbg rb_rbs rb_rbc rb_rm rb_rf} {
+    set tallest [expr {max($tallest, [dict get $info($cell) ring_top] - [dict get $info($cell) ring_bottom])}]
+}
+set y_in [expr {$y_b + $tallest + 2.3 - [dict get $info(rb_mcg) ring_bottom]}]
+set y_cas [expr {$y_in + [dict get $info(rb_mcg) ring_top] + 1.93 - [dict get $info(rb_mcgc) ring_bottom]}]
 
 foreach name {MCG MR MCS} {
     set dev($name) [nfet $name rb_[string tolower $name] [expr {$axis + $rel($name)}] $y_in \
@@ -378,7 +388,12 @@ foreach {name cell} $row {
 set pattern {D P N B B N P D}
 set count(P) 0; set count(N) 0; set count(B) 0
 set pitch [ring_width rb_rlp1]
-set ring_y [expr {$y_rl + [dict get $info(rb_rlp1) ring_bottom]}]
+set lane_w 0.8
+set lane_pitch 1.2
+set lane_y0 [expr {$y_cas + [dict get $info(rb_mcgc) ring_top] + 0.715}]
+set stack_bottom [expr {$lane_y0 - $lane_w / 2}]
+set stack_top [expr {$lane_y0 + 4 * $lane_pitch + $lane_w / 2}]
+set ring_y [expr {$stack_top + 0.6}]
 set k 0
 foreach load $pattern {
     if {$load eq "D"} {
@@ -400,9 +415,6 @@ foreach load $pattern {
 # Output lanes in second metal under the array, BLD between OUTP and OUTN, a VSS
 # shield outside each, so both outputs see the same neighbours.  Every stub and every
 # drop crosses the whole stack, so each is the same length.
-set lane_w 0.8
-set lane_pitch 1.2
-set lane_y0 [expr {$y_cas + 5.5}]
 foreach {lane net} {0 VSS 1 OUTN 2 BLD 3 OUTP 4 VSS} {
     set lane_at($net) [expr {$lane_y0 + $lane * $lane_pitch}]
 }
@@ -412,9 +424,9 @@ set lane_x0 [expr {$axis - 2.5 * $pitch - 0.8}]
 set lane_x1 [expr {$axis + 2.5 * $pitch + 0.8}]
 foreach net {OUTN BLD OUTP} { hwire m2 $lane_at($net) $lane_x0 $lane_x1 $lane_w }
 foreach lane {0 4} { hwire m2 $lane_y($lane) $frame_left $lane_x1 $lane_w }
-set stack_bottom [expr {$lane_y(0) - $lane_w / 2}]
-set stack_top [expr {$lane_y(4) + $lane_w / 2}]
 
+set vdd_y0 [expr {[tcl::mathfunc::max {*}[lmap k [array names ring] {lindex $ring($k) 1}]] + 0.5}]
+set vdd_y1 [expr {$vdd_y0 + 1.4}]
 set net_of(P) OUTP; set net_of(N) OUTN; set net_of(B) BLD
 foreach k [array names ends] {
     set lower [lindex [lsort -real -index 1 $ends($k)] 0]
@@ -428,12 +440,10 @@ foreach k [array names ends] {
     }
     vwire m1 $bx $stack_bottom [expr {$by + 0.5}] 1.0
     via1 $bx $lane_at($net_of($load_at($k))) 0.6 0.6
-    vwire m1 $tx [expr {$ty - 0.5}] [expr {$y_rl + 5.6}] 1.0
+    vwire m1 $tx [expr {$ty - 0.5}] [expr {$vdd_y0 + 0.7}] 1.0
 }
 
 # VDD rail over the array
-set vdd_y0 [expr {[lindex $ring(0) 1] + 0.5}]
-set vdd_y1 [expr {$vdd_y0 + 1.4}]
 rect m1 [expr {$axis - 4 * $pitch}] $vdd_y0 [expr {$axis + 4 * $pitch}] $vdd_y1
 rect m2 [expr {$axis - 4 * $pitch}] $vdd_y0 [expr {$axis + 4 * $pitch}] $vdd_y1
 rect via1 [expr {$axis - 4 * $pitch + 0.2}] [expr {$vdd_y0 + 0.2}] \
@@ -459,7 +469,7 @@ foreach name {MB ML} {
 }
 
 # DCG: M_CG's drain band, a second-metal run in the channel, M_CGC's source band
-set channel_y [expr {$y_in + 4.75}]
+set channel_y [expr {([lindex [dict get $dev(MCG) gate_top] 3] + [lindex [dict get $dev(MCGC) gate_bottom] 1]) / 2}]
 lassign [dict get $dev(MCG) drain] x0 y0 x1 y1
 set dcg_x [expr {$x1 - 1.0}]
 via2 $dcg_x [expr {($y0 + $y1) / 2}] 0.6 [expr {$y1 - $y0 - 0.3}]
@@ -473,7 +483,7 @@ vwire m3 $x $channel_y [expr {($sy0 + $sy1) / 2}] 0.8
 via2 $x [expr {($sy0 + $sy1) / 2}] 0.6 [expr {$sy1 - $sy0 - 0.3}]
 
 # VSS frame on the left, row rails, the array's ring
-vwire m2 $frame_left 20.0 $vdd_y1 1.0
+vwire m2 $frame_left 0.6 $vdd_y1 1.0
 set ring_b [dict get $dev(MCG) ring_bottom]
 lassign [dict get $dev(MCS) joiner] jx0
 rect m1 [expr {$frame_left - 0.5}] [expr {$ring_b - 0.85}] $jx0 [expr {$ring_b + 0.115}]
@@ -483,9 +493,10 @@ rect m1 [expr {$frame_left - 0.5}] [expr {$ring_b - 0.16}] [expr {$axis + $rel(D
     [expr {$ring_b + 0.16}]
 via1 $frame_left $ring_b 0.6 0.26
 set x [expr {$axis - 4 * $pitch}]
-mcon $x $y_rl
-rect m1 [expr {$frame_left - 0.5}] [expr {$y_rl - 0.3}] [expr {$x + 0.145}] [expr {$y_rl + 0.3}]
-via1 $frame_left $y_rl 0.6 0.6
+set y [expr {([lindex $ring(0) 0] + [lindex $ring(0) 1]) / 2}]
+mcon $x $y
+rect m1 [expr {$frame_left - 0.5}] [expr {$y - 0.3}] [expr {$x + 0.145}] [expr {$y + 0.3}]
+via1 $frame_left $y 0.6 0.6
 
 
 # Every cascode gate on one second-metal run along the lower gate row
@@ -503,8 +514,10 @@ proc stack12 {x y} {
 
 # Sources of M_CS and M_R down to the input row's VSS rail
 set rail_y [expr {[dict get $dev(MCS) ring_bottom] - 0.35}]
-foreach {name dx} {MCS -14 MCS -7 MCS 0 MCS 7 MCS 14 MR 0.7} {
-    set x [expr {[dict get $dev($name) x] + $dx}]
+lassign [dict get $dev(MCS) source] x0 - x1
+set drops {}
+foreach f {0.1 0.3 0.5 0.7 0.9} { lappend drops MCS [expr {$x0 + $f * ($x1 - $x0)}] }
+foreach {name x} [list {*}$drops MR [expr {[dict get $dev(MR) x] + 0.7}]] {
     lassign [dict get $dev($name) source] x0 y0 x1 y1
     via2 $x [expr {($y0 + $y1) / 2}] 0.6 [expr {$y1 - $y0 - 0.3}]
     vwire m3 $x [expr {($y0 + $y1) / 2}] $rail_y 0.6
@@ -513,13 +526,12 @@ foreach {name dx} {MCS -14 MCS -7 MCS 0 MCS 7 MCS 14 MR 0.7} {
 
 # Bias network under the input row: gate resistors, the mirror's resistors and cascode.
 # Ring bottoms line up; VBN runs under them, VBC beside it, IREF over the shorter ones.
-set y_b 49.5
 set bias_x(RBG) [expr {$frame_left + 3.0}]
 set bias_x(RM)  [expr {$frame_left + 6.5}]
 set bias_x(MRC) [expr {[dict get $dev(MR) x] + 1.2}]
 set bias_x(RF)  [expr {$bias_x(MRC) + 5.0}]
 set bias_x(RBC) [expr {$bias_x(RF) + 3.5}]
-set bias_x(RBS) [expr {[dict get $dev(MCS) ring_right] - 4.0}]
+set bias_x(RBS) [expr {max($bias_x(RBC) + 5.0, [dict get $dev(MCS) ring_right] - 4.0)}]
 foreach name {RBG RM RF RBC RBS} {
     set cell rb_[string tolower $name]
     set y [expr {$y_b - [dict get $info($cell) ring_bottom]}]
@@ -619,7 +631,12 @@ proc mim {name cell x} {
 }
 
 set cc [mim CC0 [lindex $columns(CC) 0] $cc_x]
-set x [expr {125.0 - [lindex [dict get $info([lindex $columns(CAS) 0]) extent] 0]}]
+set block_right [tcl::mathfunc::max [lindex [dict get $dev(MCS) joiner] 2] \
+    [expr {$axis + 4 * $pitch + 0.3}] [expr {$axis + $rel(DUMB) + 3.2}] [expr {$bias_x(RBS) + 2.3}]]
+set gcs_x [expr {$block_right + 2.6}]       ;# GCS's third-metal riser
+set gcas_x [expr {$gcs_x + 1.5}]            ;# GCAS's fourth-metal riser
+set frame_right [expr {$gcas_x + 1.4}]      ;# VSS, second metal
+set x [expr {$frame_right + 1.6 - [lindex [dict get $info([lindex $columns(CAS) 0]) extent] 0]}]
 set caps {}
 foreach name {CAS CG} {
     foreach cell $columns($name) {
@@ -643,7 +660,6 @@ pin IN m4 [expr {[dict get $cc bottom_x1] + 0.2}] [expr {$in_y - 0.5}] \
 
 # GCS: C_c's top plate, under the block in third metal, up the right side to M_CS's
 # gate joiner; the last R_BS segment joins on the way.
-set gcs_x 120.5
 set x [dict get $cc top_x]
 vwire m4 $x 0.6 [expr {$cap_base + 0.2}] 0.6
 via3 $x 1.0 0.4 0.4
@@ -657,7 +673,7 @@ set tap_y [expr {$rbs_segments % 2 ? [lindex $free_end 5] + 0.8 : $vbn_y}]
 if {$rbs_segments % 2} { up_to $free_end $tap_y } else { down_to $free_end $tap_y }
 stack12 [lindex $free_end 0] $tap_y
 hwire m3 $tap_y [expr {[lindex $free_end 0] - 0.3}] [expr {$gcs_x + 0.4}] 0.6
-pin GCS m3 [expr {$gcs_x - 0.4}] 10.0 [expr {$gcs_x + 0.4}] 11.0
+pin GCS m3 [expr {$gcs_x - 0.4}] $y_b [expr {$gcs_x + 0.4}] [expr {$y_b + 1.0}]
 
 # GCG: M_CG's gate joiner, a third-metal riser left of the block, R_BG's top, then
 # fourth metal under everything to the C_G columns' lower stubs
@@ -679,11 +695,10 @@ foreach {name col} $caps {
     vwire m4 $last_x 2.1 [expr {$cap_base + 0.2}] 0.6
 }
 hwire m4 2.5 [expr {$gcg_x - 0.4}] [expr {$last_x + 0.3}] 0.8
-pin GCG m3 [expr {$gcg_x - 0.4}] 20.0 [expr {$gcg_x + 0.4}] 21.0
+pin GCG m3 [expr {$gcg_x - 0.4}] $y_b [expr {$gcg_x + 0.4}] [expr {$y_b + 1.0}]
 
 # GCAS: the cascode gate run, R_BC's top and C_CAS's upper stub, on a fourth-metal
 # riser right of the block
-set gcas_x 122.0
 lassign [dict get $dev(ML) gate_bottom] x0 y0 x1 y1
 via2 [expr {$x1 - 0.4}] $gcas_y 0.3 0.28
 hwire m3 $gcas_y [expr {$x1 - 0.6}] [expr {$gcas_x + 0.4}] 0.6
@@ -702,11 +717,10 @@ foreach {name col} $caps {
     vwire m4 $x [expr {[dict get $col y1] - 0.2}] [expr {$gcas_top + 0.4}] 0.6
     hwire m4 $gcas_top [expr {$gcas_x - 0.4}] [expr {$x + 0.3}] 0.8
 }
-pin GCAS m4 [expr {$gcas_x - 0.4}] 70.0 [expr {$gcas_x + 0.4}] 71.0
+pin GCAS m4 [expr {$gcas_x - 0.4}] $gcas_y [expr {$gcas_x + 0.4}] [expr {$gcas_y + 1.0}]
 
 # VSS: a frame on the right, the input row's rail out to it, and the third-metal
 # bottom plates of C_CAS and C_G down to a rail beneath them
-set frame_right 123.4
 vwire m2 $frame_right 0.6 [expr {$rail_y + 0.3}] 0.8
 set ring_b [dict get $dev(MCS) ring_bottom]
 rect m1 $jx0 [expr {$ring_b - 0.85}] [expr {$frame_right + 0.4}] [expr {$ring_b + 0.115}]
@@ -728,7 +742,7 @@ foreach net {OUTP OUTN BLD} {
     pin $net m2 [expr {$x - 0.6}] [expr {$lane_at($net) - 0.3}] $x [expr {$lane_at($net) + 0.3}]
 }
 pin VDD m2 [expr {$axis - 1.0}] $vdd_y0 [expr {$axis + 1.0}] $vdd_y1
-pin VSS m2 [expr {$frame_left - 0.5}] 30.0 [expr {$frame_left + 0.5}] 31.0
+pin VSS m2 [expr {$frame_left - 0.5}] $y_b [expr {$frame_left + 0.5}] [expr {$y_b + 1.0}]
 pin IREF m2 [expr {$bias_x(RM) + 1.0}] [expr {$iref_y - 0.4}] [expr {$bias_x(RM) + 2.0}] [expr {$iref_y + 0.4}]
 pin VBN m2 [expr {$bias_x(RM) + 1.0}] [expr {$vbn_y - 0.4}] [expr {$bias_x(RM) + 2.0}] [expr {$vbn_y + 0.4}]
 pin VBC m2 [expr {$bias_x(RF) + 1.0}] [expr {$vbc_y - 0.4}] [expr {$bias_x(RF) + 2.0}] [expr {$vbc_y + 0.4}]
