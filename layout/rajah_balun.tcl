@@ -383,11 +383,12 @@ foreach {name cell} $row {
     }
 }
 
-# R_L: two segments for each load in one common centroid, a dummy at each end, the
-# rings shared.  Bottoms are aligned, so the output stubs are equal.
+# R_L: two segments for each load in one common centroid, a dummy at each end.  The
+# rings are not shared, so a segment of another length still abuts legally.  Bottoms are
+# aligned, so the output stubs are equal.
 set pattern {D P N B B N P D}
 set count(P) 0; set count(N) 0; set count(B) 0
-set pitch [ring_width rb_rlp1]
+set pitch [expr {[ring_width rb_rlp1] + 0.77}]
 set lane_w 0.8
 set lane_pitch 1.2
 set lane_y0 [expr {$y_cas + [dict get $info(rb_mcgc) ring_top] + 0.715}]
@@ -405,6 +406,7 @@ foreach load $pattern {
     }
     set x [expr {$axis + ($k - 3.5) * $pitch}]
     set y [expr {$ring_y - [dict get $info($cell) ring_bottom]}]
+    set seg_x($k) $x
     set ends($k) [res $name $cell $x $y]
     set ring($k) [list [expr {$y + [dict get $info($cell) ring_bottom]}] \
                        [expr {$y + [dict get $info($cell) ring_top]}]]
@@ -444,10 +446,11 @@ foreach k [array names ends] {
 }
 
 # VDD rail over the array
-rect m1 [expr {$axis - 4 * $pitch}] $vdd_y0 [expr {$axis + 4 * $pitch}] $vdd_y1
-rect m2 [expr {$axis - 4 * $pitch}] $vdd_y0 [expr {$axis + 4 * $pitch}] $vdd_y1
-rect via1 [expr {$axis - 4 * $pitch + 0.2}] [expr {$vdd_y0 + 0.2}] \
-    [expr {$axis + 4 * $pitch - 0.2}] [expr {$vdd_y1 - 0.2}]
+set x0 [expr {$seg_x(0) - 1.5}]
+set x1 [expr {$seg_x(7) + 1.5}]
+rect m1 $x0 $vdd_y0 $x1 $vdd_y1
+rect m2 $x0 $vdd_y0 $x1 $vdd_y1
+rect via1 [expr {$x0 + 0.2}] [expr {$vdd_y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$vdd_y1 - 0.2}]
 
 # Cascode drains up to their lanes
 foreach {name net} {MCGC OUTP MB BLD ML OUTN} {
@@ -492,7 +495,7 @@ set ring_b [dict get $dev(MCGC) ring_bottom]
 rect m1 [expr {$frame_left - 0.5}] [expr {$ring_b - 0.16}] [expr {$axis + $rel(DUMB) + 3.0}] \
     [expr {$ring_b + 0.16}]
 via1 $frame_left $ring_b 0.6 0.26
-set x [expr {$axis - 4 * $pitch}]
+set x [expr {$seg_x(0) + [dict get $info(rb_rld) ring_left]}]
 set y [expr {([lindex $ring(0) 0] + [lindex $ring(0) 1]) / 2}]
 mcon $x $y
 rect m1 [expr {$frame_left - 0.5}] [expr {$y - 0.3}] [expr {$x + 0.145}] [expr {$y + 0.3}]
@@ -632,7 +635,7 @@ proc mim {name cell x} {
 
 set cc [mim CC0 [lindex $columns(CC) 0] $cc_x]
 set block_right [tcl::mathfunc::max [lindex [dict get $dev(MCS) joiner] 2] \
-    [expr {$axis + 4 * $pitch + 0.3}] [expr {$axis + $rel(DUMB) + 3.2}] [expr {$bias_x(RBS) + 2.3}]]
+    [expr {$seg_x(7) + 2.6}] [expr {$axis + $rel(DUMB) + 3.2}] [expr {$bias_x(RBS) + 2.3}]]
 set gcs_x [expr {$block_right + 2.6}]       ;# GCS's third-metal riser
 set gcas_x [expr {$gcs_x + 1.5}]            ;# GCAS's fourth-metal riser
 set frame_right [expr {$gcas_x + 1.4}]      ;# VSS, second metal
