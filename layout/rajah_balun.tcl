@@ -116,16 +116,16 @@ proc make {cell device params} {
 proc centre_x {r} { expr {([lindex $r 0] + [lindex $r 2]) / 2.0} }
 proc centre_y {r} { expr {([lindex $r 1] + [lindex $r 3]) / 2.0} }
 
-# An nfet of nf active fingers plus d dummy fingers at each end, in its guard ring
-# with first metal on the ring's top and bottom sides.
-proc make_nfet {cell spec d} {
+# A MOSFET (type n or p) of nf active fingers plus d dummy fingers at each end, in its
+# guard ring with first metal on the ring's top and bottom sides.
+proc make_mos {cell type spec d} {
     global info
     set nf [dict get $spec nf]
-    make $cell sky130_fd_pr__nfet_01v8 [list w [expr {double([dict get $spec w]) / $nf}] \
+    make $cell sky130_fd_pr__${type}fet_01v8 [list w [expr {double([dict get $spec w]) / $nf}] \
         l [dict get $spec l] nf [expr {$nf + 2 * $d}] guard 1 viagt 100 viagb 100]
-    set columns [lsort -real -index 0 [lmap r [shapes $cell ndiffc] {
+    set columns [lsort -real -index 0 [lmap r [shapes $cell ${type}diffc] {
         list [centre_x $r] [lindex $r 1] [lindex $r 3]}]]
-    set gates [lsort -real [lmap r [shapes $cell nmos] {centre_x $r}]]
+    set gates [lsort -real [lmap r [shapes $cell ${type}mos] {centre_x $r}]]
     set pads {}
     foreach r [shapes $cell polycont] {
         set x [centre_x $r]
@@ -138,7 +138,7 @@ proc make_nfet {cell spec d} {
         lappend pads [list $finger $x [centre_y $r] [expr {[lindex $r 0] - 0.06}] \
                           [expr {[lindex $r 2] + 0.06}]]
     }
-    set ring [shapes $cell psubdiffcont]
+    set ring [shapes $cell [expr {$type eq "n" ? "psubdiffcont" : "nsubdiffcont"}]]
     set ys [lmap r $ring {centre_y $r}]
     set xs [lmap r $ring {centre_x $r}]
     set info($cell) [dict create columns $columns pads $pads d $d \
@@ -177,9 +177,9 @@ proc make_mim {cell spec rows} {
 # Generate every device cell
 
 foreach name {MCG MCS MR MCGC ML MB} {
-    make_nfet rb_[string tolower $name] $size($name) $dummies
+    make_mos rb_[string tolower $name] n $size($name) $dummies
 }
-make_nfet rb_mrc $size(MRC) 0
+make_mos rb_mrc n $size(MRC) 0
 foreach name {RLP1 RLP2 RLN1 RLN2 RLB1 RLB2} {
     make_res rb_[string tolower $name] sky130_fd_pr__res_high_po_2p85 [dict get $size($name) l] 1
 }
@@ -208,12 +208,12 @@ proc place {name cell x y} {
     identify $name
 }
 
-# An nfet with its centre at (x, y).  Sources take a second-metal band over the lower
+# A MOSFET with its centre at (x, y).  Sources take a second-metal band over the lower
 # half of the fingers, drains one over the upper half.  A dummy finger's outer
 # diffusion and gate join the diffusion it shares, so it is shorted.  Gate pads are
 # strapped in first metal on each row and in second metal to a joiner outside the ring
 # on the given side.  Returns the bands, the gate links and the joiner.
-proc nfet {name cell x y side} {
+proc mos {name cell x y side} {
     global info
     set i $info($cell)
     place $name $cell $x $y
@@ -289,7 +289,7 @@ proc nfet {name cell x y side} {
 }
 
 # A cell of dummy fingers only: every diffusion, gate and the ring tied in first metal
-proc nfet_dummy {name cell x y} {
+proc mos_dummy {name cell x y} {
     global info
     set i $info($cell)
     place $name $cell $x $y
@@ -372,14 +372,14 @@ set y_in [expr {$y_b + $tallest + 2.3 - [dict get $info(rb_mcg) ring_bottom]}]
 set y_cas [expr {$y_in + [dict get $info(rb_mcg) ring_top] + 1.93 - [dict get $info(rb_mcgc) ring_bottom]}]
 
 foreach name {MCG MR MCS} {
-    set dev($name) [nfet $name rb_[string tolower $name] [expr {$axis + $rel($name)}] $y_in \
+    set dev($name) [mos $name rb_[string tolower $name] [expr {$axis + $rel($name)}] $y_in \
         [expr {$name eq "MCS" ? "right" : "left"}]]
 }
 foreach {name cell} $row {
     if {[string match DUM* $name]} {
-        nfet_dummy $name $cell [expr {$axis + $rel($name)}] $y_cas
+        mos_dummy $name $cell [expr {$axis + $rel($name)}] $y_cas
     } else {
-        set dev($name) [nfet $name $cell [expr {$axis + $rel($name)}] $y_cas left]
+        set dev($name) [mos $name $cell [expr {$axis + $rel($name)}] $y_cas left]
     }
 }
 
@@ -595,7 +595,7 @@ foreach name {RM RF} {
 
 # M_RC: drain VBN, source NR, gate IREF
 set y_mrc [expr {$y_b + 6.0}]
-set dev(MRC) [nfet MRC rb_mrc $bias_x(MRC) $y_mrc right]
+set dev(MRC) [mos MRC rb_mrc $bias_x(MRC) $y_mrc right]
 lassign [dict get $dev(MRC) joiner] x0 y0 x1 y1
 rect m2 $x0 $y1 $x1 [expr {$iref_y + 0.4}]
 lassign [dict get $dev(MRC) drain] x0 y0 x1 y1
