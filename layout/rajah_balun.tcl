@@ -160,18 +160,20 @@ proc make_res {cell device length segments} {
         extent [extent $cell]]
 }
 
-# One column of MIM units; its top plates meet in a fourth-metal stub at each end, its
-# bottom plates in a fourth-metal strip on the right (the generator's own straps).
+# One column of MIM units.  The generator joins the top plates down the column's middle
+# and the bottom plates in a fourth-metal strip on the right, over the plate's contacts.
 proc make_mim {cell spec rows} {
     global info
     make $cell sky130_fd_pr__cap_mim_m3_1 [list w [dict get $spec w] l [dict get $spec l] \
         nx 1 ny $rows]
-    set e [extent $cell]
-    set stubs [lsort -real -index 0 [lmap r [shapes $cell metal4] {
-        if {abs([lindex $r 3] - [lindex $e 3]) > 0.001} continue
-        set r}]]
-    set info($cell) [dict create extent $e top_plate [lindex $stubs 0] \
-        bottom_plate [lindex $stubs end]]
+    set top [shapes $cell mimcapcontact]
+    set contacts [shapes $cell via3]
+    set info($cell) [dict create extent [extent $cell] \
+        top_x [expr {([tcl::mathfunc::min {*}[lmap r $top {lindex $r 0}]] + \
+                      [tcl::mathfunc::max {*}[lmap r $top {lindex $r 2}]]) / 2}] \
+        top_y [tcl::mathfunc::max {*}[lmap r $top {lindex $r 3}]] \
+        bottom_x0 [expr {[tcl::mathfunc::min {*}[lmap r $contacts {lindex $r 0}]] - 0.08}] \
+        bottom_x1 [expr {[tcl::mathfunc::max {*}[lmap r $contacts {lindex $r 2}]] + 0.08}]]
 }
 
 # Generate every device cell
@@ -357,7 +359,8 @@ set cap_base 4.0
 set mirror_room 30.0
 lassign [dict get $info([lindex $columns(CC) 0]) extent] ex0 - ex1
 set cc_x [expr {1.0 - $ex0}]
-set gcg_x [expr {$cc_x + $ex1 + 2.2}]       ;# GCG's third-metal riser
+set cc_pitch [expr {$ex1 - $ex0 + 2.0}]
+set gcg_x [expr {$cc_x + ([llength $columns(CC)] - 1) * $cc_pitch + $ex1 + 2.2}]   ;# GCG's riser
 set frame_left [expr {$gcg_x + 1.7}]        ;# VSS frame, second metal
 set axis [expr {$frame_left + 2.0 - $rel(MCG) - [dict get $info(rb_mcg) ring_left]}]
 
@@ -585,7 +588,7 @@ for {set k 0} {$k < $rbs_segments - 1} {incr k} {
 }
 
 # IREF: R_M and R_F tops, M_RC's gate
-set iref_y [expr {$y_b + max([lindex $bias_hi(RM) 0 5], [lindex $bias_hi(RF) 0 5]) - $y_b + 1.0}]
+set iref_y [expr {max([lindex $bias_hi(RM) 0 5], [lindex $bias_hi(RF) 0 5]) + 1.0}]
 hwire m2 $iref_y [expr {$bias_x(RM) - 0.5}] [expr {$bias_x(RF) + 0.5}] 0.8
 foreach name {RM RF} {
     set contact [lindex $bias_hi($name) 0]
@@ -619,21 +622,36 @@ via2 $x $vbn_y 0.3 0.3
 
 
 # MIM columns: C_c left of the block, C_CAS and C_G to its right, bottoms on cap_base.
-# A column's top plates come out on fourth-metal stubs at both ends, its bottom plates
-# on the fourth-metal strip along its right side and on the third-metal plate.
+# A column's top plates come out on fourth-metal stubs at both ends (as the generator
+# draws them for more than one unit), its bottom plates on the strip along its right
+# side and on the third-metal plate.
 proc mim {name cell x} {
     global info cap_base
-    lassign [dict get $info($cell) extent] ex0 ey0 ex1 ey1
+    set i $info($cell)
+    lassign [dict get $i extent] ex0 ey0 ex1 ey1
     set y [expr {$cap_base - $ey0}]
     place $name $cell $x $y
-    lassign [dict get $info($cell) top_plate] tx0 ty0 tx1 ty1
-    lassign [dict get $info($cell) bottom_plate] bx0 by0 bx1 by1
-    return [dict create x $x y0 $cap_base y1 [expr {$y + $ey1}] \
-        top_x [expr {$x + ($tx0 + $tx1) / 2}] bottom_x0 [expr {$x + $bx0}] \
-        bottom_x1 [expr {$x + $bx1}] left [expr {$x + $ex0}] right [expr {$x + $ex1}]]
+    set tx [expr {$x + [dict get $i top_x]}]
+    set ty [dict get $i top_y]
+    vwire m4 $tx [expr {$y + $ty - 0.5}] [expr {$y + $ey1}] 0.52
+    vwire m4 $tx [expr {$y + $ey0}] [expr {$y - $ty + 0.5}] 0.52
+    return [dict create x $x y0 $cap_base y1 [expr {$y + $ey1}] top_x $tx \
+        bottom_x0 [expr {$x + [dict get $i bottom_x0]}] \
+        bottom_x1 [expr {$x + [dict get $i bottom_x1]}] left [expr {$x + $ex0}] right [expr {$x + $ex1}]]
 }
 
-set cc [mim CC0 [lindex $columns(CC) 0] $cc_x]
+set x $cc_x
+set cc_cols {}
+foreach cell $columns(CC) {
+    set cc [mim [string toupper [string range $cell 3 end]] $cell $x]
+    if {$cc_cols ne {}} {
+        # Bottom plates of neighbouring columns joined in third metal
+        rect m3 [dict get [lindex $cc_cols end] right] [expr {$cap_base + 1.0}] \
+            [dict get $cc left] [expr {$cap_base + 10.0}]
+    }
+    lappend cc_cols $cc
+    set x [expr {$x + $cc_pitch}]
+}
 set block_right [tcl::mathfunc::max [lindex [dict get $dev(MCS) joiner] 2] \
     [expr {$seg_x(7) + 2.6}] [expr {$axis + $rel(DUMB) + 3.2}] [expr {$bias_x(RBS) + 2.3}]]
 set gcs_x [expr {$block_right + 2.6}]       ;# GCS's third-metal riser
@@ -653,6 +671,8 @@ foreach name {CAS CG} {
 lassign [dict get $dev(MCG) source] x0 y0 x1 y1
 set in_y [expr {($y0 + $y1) / 2}]
 rect m4 [dict get $cc bottom_x0] [expr {$in_y - 0.6}] [expr {$x1 - 0.3}] [expr {$in_y + 0.6}]
+rect m4 [dict get $cc bottom_x0] [expr {min($in_y, [dict get $cc y1] - 1.0)}] \
+    [dict get $cc bottom_x1] [expr {$in_y + 0.6}]
 foreach f {0.15 0.5 0.85} {
     set x [expr {$x0 + 0.6 + $f * ($x1 - $x0 - 1.2)}]
     via2 $x $in_y 0.6 [expr {$y1 - $y0 - 0.3}]
@@ -663,10 +683,12 @@ pin IN m4 [expr {[dict get $cc bottom_x1] + 0.2}] [expr {$in_y - 0.5}] \
 
 # GCS: C_c's top plate, under the block in third metal, up the right side to M_CS's
 # gate joiner; the last R_BS segment joins on the way.
-set x [dict get $cc top_x]
-vwire m4 $x 0.6 [expr {$cap_base + 0.2}] 0.6
-via3 $x 1.0 0.4 0.4
-hwire m3 1.0 [expr {$x - 0.3}] [expr {$gcs_x + 0.4}] 0.8
+foreach col $cc_cols {
+    set x [dict get $col top_x]
+    vwire m4 $x 0.6 [expr {$cap_base + 0.2}] 0.52
+    via3 $x 1.0 0.4 0.4
+}
+hwire m3 1.0 [expr {[dict get [lindex $cc_cols 0] top_x] - 0.3}] [expr {$gcs_x + 0.4}] 0.8
 vwire m3 $gcs_x 0.6 [expr {$y_in + 0.4}] 0.8
 lassign [dict get $dev(MCS) joiner] x0 y0 x1 y1
 hwire m3 $y_in [expr {($x0 + $x1) / 2 - 0.2}] [expr {$gcs_x + 0.4}] 0.8
@@ -695,7 +717,7 @@ set last_x $gcg_x
 foreach {name col} $caps {
     if {$name ne "CG"} continue
     set last_x [dict get $col top_x]
-    vwire m4 $last_x 2.1 [expr {$cap_base + 0.2}] 0.6
+    vwire m4 $last_x 2.1 [expr {$cap_base + 0.2}] 0.52
 }
 hwire m4 2.5 [expr {$gcg_x - 0.4}] [expr {$last_x + 0.3}] 0.8
 pin GCG m3 [expr {$gcg_x - 0.4}] $y_b [expr {$gcg_x + 0.4}] [expr {$y_b + 1.0}]
