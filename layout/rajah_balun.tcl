@@ -739,7 +739,7 @@ vwire m4 $gcas_x [expr {$tap_y - 0.4}] [expr {$gcas_top + 0.4}] 0.8
 foreach {name col} $caps {
     if {$name ne "CAS"} continue
     set x [dict get $col top_x]
-    vwire m4 $x [expr {[dict get $col y1] - 0.2}] [expr {$gcas_top + 0.4}] 0.6
+    vwire m4 $x [expr {[dict get $col y1] - 0.2}] [expr {$gcas_top + 0.4}] 0.52
     hwire m4 $gcas_top [expr {$gcas_x - 0.4}] [expr {$x + 0.3}] 0.8
 }
 pin GCAS m4 [expr {$gcas_x - 0.4}] $gcas_y [expr {$gcas_x + 0.4}] [expr {$gcas_y + 1.0}]
@@ -752,13 +752,12 @@ rect m1 $jx0 [expr {$ring_b - 0.85}] [expr {$frame_right + 0.4}] [expr {$ring_b 
 via1 $frame_right $rail_y 0.5 0.5
 set right_end $frame_right
 foreach {name col} $caps {
-    set x [dict get $col x]
-    rect m3 [expr {$x - 10.0}] 0.6 [expr {$x + 10.0}] [expr {$cap_base + 0.9}]
-    set right_end [expr {$x + 10.0}]
+    rect m3 [expr {[dict get $col left] + 1.0}] 0.6 [expr {[dict get $col right] - 1.0}] \
+        [expr {$cap_base + 0.9}]
+    set right_end [expr {[dict get $col right] - 1.0}]
 }
 hwire m3 1.0 [expr {$frame_right - 0.4}] $right_end 0.8
 via2 $frame_right 1.0 0.4 0.4
-vwire m2 $frame_left 0.6 20.0 1.0
 hwire m2 1.0 [expr {$frame_left - 0.5}] [expr {$frame_right + 0.4}] 0.8
 
 # Ports and the inner nets that the benches probe
