@@ -1,33 +1,46 @@
 # RAJAH-BALUN core layout, drawn from the SKY130 device generators (Magic, batch).
 
 # Device sizes: W in um over all fingers, L in um
-set size(MCG)  {w 144  nf 24 l 0.18}
-set size(MCGC) {w 32   nf 4  l 0.5}
-set size(MCS)  {w 390  nf 65 l 0.18}
-set size(ML)   {w 32   nf 4  l 0.5}
-set size(MB)   {w 32   nf 4  l 0.5}
-set size(MRC)  {w 2.67 nf 1  l 0.5}
-set size(MR)   {w 12   nf 2  l 0.18}
-set size(RLP1) {l 4.6}
-set size(RLP2) {l 4.6}
-set size(RLN1) {l 4.6}
-set size(RLN2) {l 4.6}
-set size(RLB1) {l 4.6}
-set size(RLB2) {l 4.6}
+set size(MCG)  {w 104.4 nf 29 l 0.18}
+set size(MCGC) {w 32    nf 4  l 0.5}
+set size(MCS)  {w 450   nf 75 l 0.18}
+set size(ML)   {w 32    nf 4  l 0.5}
+set size(MB)   {w 32    nf 4  l 0.5}
+set size(MR)   {w 7.2   nf 2  l 0.18}
+set size(MRC)  {w 48    nf 8  l 0.18}
+set size(MN)   {w 7.2   nf 2  l 0.18}
+set size(MNC)  {w 48    nf 8  l 0.18}
+set size(MS)   {w 12    nf 2  l 0.18}
+set size(MSC)  {w 36    nf 6  l 0.18}
+set size(MBR)  {w 12    nf 2  l 0.18}
+set size(MBC)  {w 1.07  nf 1  l 0.5}
+set size(MSU)  {w 1     nf 1  l 0.5}
+set size(MPD)  {w 320   nf 4  l 0.5}
+set size(MPC)  {w 160   nf 2  l 0.5}
+set size(MPR)  {w 80    nf 1  l 0.5}
+set size(MPS)  {w 240   nf 3  l 0.5}
+set size(RLP1) {l 5.865}
+set size(RLP2) {l 5.865}
+set size(RLN1) {l 5.865}
+set size(RLN2) {l 5.865}
+set size(RLB1) {l 5.865}
+set size(RLB2) {l 5.865}
 set size(RBG)  {l 20}
-set size(RBS)  {l 86}
+set size(RBS)  {l 43}
 set size(RBC)  {l 10}
-set size(RM)   {l 7.6}
 set size(RF)   {l 5}
+set size(RC)   {l 3.78}
 set size(CC)   {w 55 l 55 m 2}
 set size(CG)   {w 30 l 30 m 6}
 set size(CAS)  {w 30 l 30 m 3}
+set size(CD)   {w 7  l 7  m 1}
 
 # Drawing choices
-set dummies      1   ;# dummy fingers at each end of a multi-finger device
-set rbs_segments 4   ;# R_BS drawn as straight segments in series
-set cap_rows     3   ;# MIM units stacked in one column (C_G, C_CAS)
-set cc_rows      2
+set dummies  1                   ;# dummy fingers at each end of a MOSFET
+set segments(RBG) 3              ;# bias resistors as straight segments in series (odd,
+set segments(RBS) 3              ;# so the far end is at the top)
+set cap_rows 3                   ;# MIM units stacked in one column (C_G, C_CAS)
+set cc_rows  2
 
 set top rajah_balun
 
@@ -149,7 +162,7 @@ proc make_mos {cell type spec d} {
 
 proc make_res {cell device length segments} {
     global info
-    make $cell $device [list l $length nx $segments]
+    make $cell $device [list l $length nx $segments viagl 100]
     set ends [lmap r [shapes $cell xpolycontact] {list [centre_x $r] [centre_y $r] {*}$r}]
     set ring [shapes $cell psubdiffcont]
     set info($cell) [dict create ends [lsort -real -index 0 $ends] \
@@ -178,20 +191,22 @@ proc make_mim {cell spec rows} {
 
 # Generate every device cell
 
-foreach name {MCG MCS MR MCGC ML MB} {
+foreach name {MCG MCS MCGC ML MB MR MN MS MRC MNC MSC MBR MBC MSU} {
     make_mos rb_[string tolower $name] n $size($name) $dummies
 }
-make_mos rb_mrc n $size(MRC) 0
+foreach name {MPD MPC MPR MPS} {
+    make_mos rb_[string tolower $name] p $size($name) $dummies
+}
 foreach name {RLP1 RLP2 RLN1 RLN2 RLB1 RLB2} {
     make_res rb_[string tolower $name] sky130_fd_pr__res_high_po_2p85 [dict get $size($name) l] 1
 }
 make_res rb_rld sky130_fd_pr__res_high_po_2p85 [dict get $size(RLP1) l] 1
-foreach name {RBG RBC RM RF} {
-    make_res rb_[string tolower $name] sky130_fd_pr__res_high_po_0p35 [dict get $size($name) l] 1
+foreach name {RBG RBS RBC RF RC} {
+    set n [expr {[info exists segments($name)] ? $segments($name) : 1}]
+    make_res rb_[string tolower $name] sky130_fd_pr__res_high_po_0p35 \
+        [expr {double([dict get $size($name) l]) / $n}] $n
 }
-make_res rb_rbs sky130_fd_pr__res_high_po_0p35 \
-    [expr {double([dict get $size(RBS) l]) / $rbs_segments}] $rbs_segments
-foreach {name rows} [list CC $cc_rows CG $cap_rows CAS $cap_rows] {
+foreach {name rows} [list CC $cc_rows CG $cap_rows CAS $cap_rows CD 1] {
     set units [dict get $size($name) m]
     set columns($name) {}
     for {set column 0} {$units > 0} {incr column} {
@@ -229,13 +244,23 @@ proc mos {name cell x y side} {
     set right [expr {$x + [lindex $columns end 0] + 0.16}]
     set band(source) [list $left [expr {$c0 + 0.1}] $right [expr {$mid - 0.2}]]
     set band(drain) [list $left [expr {$mid + 0.2}] $right [expr {$c1 - 0.1}]]
+    if {$c1 - $c0 < 1.6} {
+        # Fingers too short for two bands: one finger only, its source pad on the left
+        # and its drain pad on the right, each over its dummy's diffusion too
+        if {$nf - 2 * $d != 1} { error "$name: a short finger is drawn only as a single finger" }
+        set split [expr {$x + ([lindex $columns $d 0] + [lindex $columns [expr {$d + 1}] 0]) / 2}]
+        set band(source) [list $left [expr {$mid - 0.2}] [expr {$split - 0.2}] [expr {$mid + 0.2}]]
+        set band(drain) [list [expr {$split + 0.2}] [expr {$mid - 0.2}] $right [expr {$mid + 0.2}]]
+    }
     for {set j 0} {$j <= $nf} {incr j} {
         set k [expr {min(max($j, $d), $nf - $d)}]
         set net [expr {($k - $d) % 2 ? "drain" : "source"}]
         lassign $band($net) bx0 by0 bx1 by1
         set cx [expr {$x + [lindex $columns $j 0]}]
-        rect m1 [expr {$cx - 0.13}] [expr {$by0 - 0.06}] [expr {$cx + 0.13}] [expr {$by1 + 0.06}]
-        rect via1 [expr {$cx - 0.13}] $by0 [expr {$cx + 0.13}] $by1
+        set vy0 [expr {min($by0, ($by0 + $by1) / 2 - 0.13)}]
+        set vy1 [expr {max($by1, ($by0 + $by1) / 2 + 0.13)}]
+        rect m1 [expr {$cx - 0.13}] [expr {$vy0 - 0.06}] [expr {$cx + 0.13}] [expr {$vy1 + 0.06}]
+        rect via1 [expr {$cx - 0.13}] $vy0 [expr {$cx + 0.13}] $vy1
     }
     foreach net {source drain} { rect m2 {*}$band($net) }
 
@@ -316,7 +341,62 @@ proc res {name cell x y} {
 proc res_tie {contact ring_y} {
     lassign $contact ex ey x0 y0 x1 y1
     set edge [expr {$ey > $ring_y ? $y0 + 0.2 : $y1 - 0.2}]
-    rect li [expr {$x0 + 0.12}] $edge [expr {$x1 - 0.12}] $ring_y
+    set inset [expr {$x1 - $x0 > 0.6 ? 0.12 : 0.0}]
+    rect li [expr {$x0 + $inset}] $edge [expr {$x1 - $inset}] $ring_y
+}
+
+# Segments of a series resistor (centre height y), joined in first metal at alternate
+# ends.  Returns the first segment's lower contact and the last segment's free one.
+proc chain {contacts y} {
+    set lo [lsort -real -index 0 [lmap e $contacts {if {[lindex $e 1] > $y} continue; set e}]]
+    set hi [lsort -real -index 0 [lmap e $contacts {if {[lindex $e 1] < $y} continue; set e}]]
+    set n [llength $lo]
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set pair [expr {$k % 2 ? $lo : $hi}]
+        lassign [lindex $pair $k] ax ay
+        lassign [lindex $pair [expr {$k + 1}]] bx
+        rect m1 [expr {$ax - 0.125}] [expr {$ay - 0.25}] [expr {$bx + 0.125}] [expr {$ay + 0.25}]
+    }
+    return [list [lindex $lo 0] [lindex [expr {$n % 2 ? $hi : $lo}] end]]
+}
+
+# Bias channel: a second-metal bus for each net, reached by straight third-metal drops
+# (or first-metal ones from resistor contacts).  Each bus is drawn last, over the span
+# of its drops.
+proc drop {net x y {layer m3}} {
+    global bus_y bus_span
+    set by $bus_y($net)
+    set past [expr {$y > $by ? -0.2 : 0.2}]
+    if {$layer eq "m3"} {
+        vwire m3 $x $y [expr {$by + $past}] 0.4
+        via2 $x $by 0.3 0.3
+    } else {
+        vwire m1 $x $y [expr {$by + $past}] 0.4
+        via1 $x $by
+    }
+    lappend bus_span($net) $x
+}
+
+proc band_drop {device band net x} {
+    lassign [dict get $device $band] x0 y0 x1 y1
+    set y [expr {($y0 + $y1) / 2}]
+    via2 $x $y 0.3 [expr {max(0.3, $y1 - $y0 - 0.3)}]
+    drop $net $x $y
+}
+
+proc gate_drop {device net end} {
+    lassign [dict get $device joiner] x0 y0 x1 y1
+    set x [expr {($x0 + $x1) / 2}]
+    set y [expr {$end eq "top" ? $y1 - 0.3 : $y0 + 0.3}]
+    via2 $x $y 0.3 0.3
+    drop $net $x $y
+}
+
+
+# First metal from a resistor contact up to height y
+proc up_to {contact y} {
+    lassign $contact ex ey x0 y0 x1 y1
+    vwire m1 $ex [expr {$y1 - 0.3}] [expr {$y + 0.3}] 0.4
 }
 
 # Floorplan
@@ -326,6 +406,19 @@ load $top
 proc ring_width {cell} {
     global info
     expr {[dict get $info($cell) ring_right] - [dict get $info($cell) ring_left]}
+}
+proc cell_of {name} { return rb_[string tolower $name] }
+proc ring {name side} {
+    global info
+    dict get $info([cell_of $name]) ring_$side
+}
+proc left_of {name} {
+    global info
+    lindex [dict get $info([cell_of $name]) extent] 0
+}
+proc right_of {name} {
+    global info
+    lindex [dict get $info([cell_of $name]) extent] 2
 }
 
 # Cascode row: an all-dummy cell at each end, then M_CGC, M_B and M_L at one pitch,
@@ -345,47 +438,103 @@ foreach {name cell} $row {
 set axis_offset $rel(MB)
 foreach {name cell} $row { set rel($name) [expr {$rel($name) - $axis_offset}] }
 
-# Input row: M_CS centred under M_B and M_L, the replica M_R and M_CG to its left
+# Input row: M_CS centred under M_B and M_L; to its left the replica at its density
+# (M_S), those at M_CG's (M_N, M_R), then M_CG.  Gate joiners sit on each device's
+# left, M_CS's on its right.
+set input_row {MCG MR MN MS MCS}
 set rel(MCS) [expr {($rel(MB) + $rel(ML)) / 2.0}]
-set rel(MR) [expr {$rel(MCS) + [dict get $info(rb_mcs) ring_left] - 1.2 \
-                   - [dict get $info(rb_mr) ring_right]}]
-set rel(MCG) [expr {$rel(MR) + [dict get $info(rb_mr) ring_left] - 2.2 \
-                    - [dict get $info(rb_mcg) ring_right]}]
+set previous MCS
+foreach name {MS MN MR MCG} {
+    set gap [expr {$previous eq "MCS" ? 1.2 : 2.2}]
+    set rel($name) [expr {$rel($previous) + [ring $previous left] - $gap - [ring $name right]}]
+    set previous $name
+}
 
-# Absolute placement.  Left to right: C_c's column, the device block (input row,
-# cascode row, R_L array; bias network below, and room under it for the mirror), then
-# C_CAS and C_G.  The bottom 4 um carry GCS, GCG and VSS under everything.
+# Left to right: C_c, the device block, the mirror's PMOS, C_CAS and C_G.  The bottom
+# 4 um carry GCS, GCG and VSS under everything.
 set cap_base 4.0
-set mirror_room 30.0
 lassign [dict get $info([lindex $columns(CC) 0]) extent] ex0 - ex1
 set cc_x [expr {1.0 - $ex0}]
 set cc_pitch [expr {$ex1 - $ex0 + 2.0}]
 set gcg_x [expr {$cc_x + ([llength $columns(CC)] - 1) * $cc_pitch + $ex1 + 2.2}]   ;# GCG's riser
 set frame_left [expr {$gcg_x + 1.7}]        ;# VSS frame, second metal
-set axis [expr {$frame_left + 2.0 - $rel(MCG) - [dict get $info(rb_mcg) ring_left]}]
-
-# Heights: the bias network's tallest resistor, the input row over it, a channel for
-# DCG, the cascode row, five lanes, the R_L array
-set y_b [expr {$cap_base + $mirror_room}]
-set tallest 0.0
-foreach cell {rb_rbg rb_rbs rb_rbc rb_rm rb_rf} {
-    set tallest [expr {max($tallest, [dict get $info($cell) ring_top] - [dict get $info($cell) ring_bottom])}]
+set axis [expr {$frame_left + 2.0 - $rel(MCG) - [ring MCG left]}]
+foreach name [concat $input_row {DUMA MCGC MB ML DUMB}] {
+    set abs($name) [expr {$axis + $rel($name)}]
 }
-set y_in [expr {$y_b + $tallest + 2.3 - [dict get $info(rb_mcg) ring_bottom]}]
-set y_cas [expr {$y_in + [dict get $info(rb_mcg) ring_top] + 1.93 - [dict get $info(rb_mcgc) ring_bottom]}]
 
-foreach name {MCG MR MCS} {
-    set dev($name) [mos $name rb_[string tolower $name] [expr {$axis + $rel($name)}] $y_in \
+# Under the input row, bottom up: the mirror's NMOS (row 1), the bias channel and the
+# bias resistors (row 2).  The replicas' drops reach the channel through a corridor
+# kept clear in row 2; row 1 starts right of it.
+set row1 {MRC MNC MSC MBR MBC MSU}
+set row2_left {RBG RF RC}
+set row2_right {RBC RBS}
+set buses {VSS NR NN NS NB VBR IREF VBN VBC VBS NP}
+
+set low [tcl::mathfunc::min {*}[lmap name $row1 {ring $name bottom}]]
+set high [tcl::mathfunc::max {*}[lmap name $row1 {ring $name top}]]
+set y_r1 [expr {2.2 - $low}]
+set k 0
+foreach net $buses {
+    set bus_y($net) [expr {$y_r1 + $high + 1.0 + 0.9 * $k}]
+    set bus_span($net) {}
+    incr k
+}
+set channel_top [expr {$bus_y([lindex $buses end]) + 0.25}]
+set y_b [expr {$channel_top + 1.0}]
+set tallest 0.0
+foreach name [concat $row2_left $row2_right] {
+    set tallest [expr {max($tallest, [ring $name top] - [ring $name bottom])}]
+}
+set tap_y [expr {$y_b + $tallest + 0.9}]
+set low [tcl::mathfunc::min {*}[lmap name $input_row {ring $name bottom}]]
+set high [tcl::mathfunc::max {*}[lmap name $input_row {ring $name top}]]
+set y_in [expr {$tap_y + 0.9 + 0.85 - $low}]
+set rail_top [expr {$y_in + $low + 0.115}]
+set rail_y [expr {$y_in + $low - 0.35}]
+set y_cas [expr {$y_in + $high + 1.93 - [ring MCGC bottom]}]
+
+set corridor_x0 [expr {$abs(MR) + [ring MR left] - 1.3}]
+set corridor_x1 [expr {$abs(MS) + [ring MS right] + 0.6}]
+set x [expr {$frame_left + 1.0}]
+foreach name $row2_left {
+    set abs($name) [expr {$x - [left_of $name]}]
+    set x [expr {$abs($name) + [right_of $name] + 0.8}]
+}
+if {$x > $corridor_x0 + 0.8} { error "row 2's left group runs into the replicas' corridor" }
+set x $corridor_x1
+foreach name $row2_right {
+    set abs($name) [expr {$x - [left_of $name]}]
+    set x [expr {$abs($name) + [right_of $name] + 0.8}]
+}
+set row2_end $x
+set x $corridor_x1
+foreach name $row1 {
+    set abs($name) [expr {$x + 1.4 - [ring $name left]}]
+    set x [expr {$abs($name) + [ring $name right] + 0.8}]
+}
+set row1_end $x
+
+# Placed rows
+foreach name $input_row {
+    set dev($name) [mos $name [cell_of $name] $abs($name) $y_in \
         [expr {$name eq "MCS" ? "right" : "left"}]]
 }
 foreach {name cell} $row {
     if {[string match DUM* $name]} {
-        mos_dummy $name $cell [expr {$axis + $rel($name)}] $y_cas
+        mos_dummy $name $cell $abs($name) $y_cas
     } else {
-        set dev($name) [mos $name $cell [expr {$axis + $rel($name)}] $y_cas left]
+        set dev($name) [mos $name $cell $abs($name) $y_cas left]
     }
 }
-
+foreach name $row1 {
+    set dev($name) [mos $name [cell_of $name] $abs($name) $y_r1 left]
+}
+foreach name [concat $row2_left $row2_right] {
+    set y [expr {$y_b - [ring $name bottom]}]
+    set bias($name) [res $name [cell_of $name] $abs($name) $y]
+    set res_y($name) $y
+}
 # R_L: two segments for each load in one common centroid, a dummy at each end.  The
 # rings are not shared, so a segment of another length still abuts legally.  Bottoms are
 # aligned, so the output stubs are equal.
@@ -475,7 +624,8 @@ foreach name {MB ML} {
 }
 
 # DCG: M_CG's drain band, a second-metal run in the channel, M_CGC's source band
-set channel_y [expr {([lindex [dict get $dev(MCG) gate_top] 3] + [lindex [dict get $dev(MCGC) gate_bottom] 1]) / 2}]
+set channel_y [expr {([tcl::mathfunc::max {*}[lmap name $input_row {lindex [dict get $dev($name) gate_top] 3}]] \
+                     + [lindex [dict get $dev(MCGC) gate_bottom] 1]) / 2}]
 lassign [dict get $dev(MCG) drain] x0 y0 x1 y1
 set dcg_x [expr {$x1 - 1.0}]
 via2 $dcg_x [expr {($y0 + $y1) / 2}] 0.6 [expr {$y1 - $y0 - 0.3}]
@@ -490,18 +640,20 @@ via2 $x [expr {($sy0 + $sy1) / 2}] 0.6 [expr {$sy1 - $sy0 - 0.3}]
 
 # VSS frame on the left, row rails, the array's ring
 vwire m2 $frame_left 0.6 $vdd_y1 1.0
-set ring_b [dict get $dev(MCG) ring_bottom]
 lassign [dict get $dev(MCS) joiner] jx0
-rect m1 [expr {$frame_left - 0.5}] [expr {$ring_b - 0.85}] $jx0 [expr {$ring_b + 0.115}]
-via1 $frame_left [expr {$ring_b - 0.35}] 0.6 0.6
+rect m1 [expr {$frame_left - 0.5}] [expr {$rail_top - 0.965}] $jx0 $rail_top
+foreach name $input_row {
+    rect m1 [dict get $dev($name) ring_left] [expr {$rail_top - 0.1}] \
+        [dict get $dev($name) ring_right] [expr {[dict get $dev($name) ring_bottom] + 0.115}]
+}
+via1 $frame_left $rail_y 0.6 0.6
 set ring_b [dict get $dev(MCGC) ring_bottom]
 rect m1 [expr {$frame_left - 0.5}] [expr {$ring_b - 0.16}] [expr {$axis + $rel(DUMB) + 3.0}] \
     [expr {$ring_b + 0.16}]
 via1 $frame_left $ring_b 0.6 0.26
 set x [expr {$seg_x(0) + [dict get $info(rb_rld) ring_left]}]
 set y [expr {([lindex $ring(0) 0] + [lindex $ring(0) 1]) / 2}]
-mcon $x $y
-rect m1 [expr {$frame_left - 0.5}] [expr {$y - 0.3}] [expr {$x + 0.145}] [expr {$y + 0.3}]
+rect m1 [expr {$frame_left - 0.5}] [expr {$y - 0.3}] [expr {$x + 0.1}] [expr {$y + 0.3}]
 via1 $frame_left $y 0.6 0.6
 
 
@@ -518,124 +670,128 @@ proc stack12 {x y} {
     via2 $x $y
 }
 
-# Sources of M_CS and M_R down to the input row's VSS rail
-set rail_y [expr {[dict get $dev(MCS) ring_bottom] - 0.35}]
+# Every cascode gate on one second-metal run along the lower gate row
+lassign [dict get $dev(MCGC) gate_bottom] x0 y0
+lassign [dict get $dev(ML) gate_bottom] - - x1 y1
+rect m2 $x0 $y0 $x1 $y1
+set gcas_y [expr {($y0 + $y1) / 2}]
+
+# First and second metal together, for a third-metal drop onto a first-metal rail
+proc stack12 {x y} {
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via1 $x $y
+    via2 $x $y
+}
+
+# Sources of M_CS and of the replicas down to the input row's VSS rail
 lassign [dict get $dev(MCS) source] x0 - x1
 set drops {}
 foreach f {0.1 0.3 0.5 0.7 0.9} { lappend drops MCS [expr {$x0 + $f * ($x1 - $x0)}] }
-foreach {name x} [list {*}$drops MR [expr {[dict get $dev(MR) x] + 0.7}]] {
+foreach name {MR MN MS} { lappend drops $name [expr {$abs($name) + 0.8}] }
+foreach {name x} $drops {
     lassign [dict get $dev($name) source] x0 y0 x1 y1
-    via2 $x [expr {($y0 + $y1) / 2}] 0.6 [expr {$y1 - $y0 - 0.3}]
-    vwire m3 $x [expr {($y0 + $y1) / 2}] $rail_y 0.6
+    via2 $x [expr {($y0 + $y1) / 2}] 0.3 [expr {$y1 - $y0 - 0.3}]
+    vwire m3 $x [expr {($y0 + $y1) / 2}] $rail_y 0.4
     stack12 $x $rail_y
 }
 
-# Bias network under the input row: gate resistors, the mirror's resistors and cascode.
-# Ring bottoms line up; VBN runs under them, VBC beside it, IREF over the shorter ones.
-set bias_x(RBG) [expr {$frame_left + 3.0}]
-set bias_x(RM)  [expr {$frame_left + 6.5}]
-set bias_x(MRC) [expr {[dict get $dev(MR) x] + 1.2}]
-set bias_x(RF)  [expr {$bias_x(MRC) + 5.0}]
-set bias_x(RBC) [expr {$bias_x(RF) + 3.5}]
-set bias_x(RBS) [expr {max($bias_x(RBC) + 5.0, [dict get $dev(MCS) ring_right] - 4.0)}]
-foreach name {RBG RM RF RBC RBS} {
-    set cell rb_[string tolower $name]
-    set y [expr {$y_b - [dict get $info($cell) ring_bottom]}]
-    set bias($name) [res $name $cell $bias_x($name) $y]
-    set bias_lo($name) [lsort -real -index 1 [lmap e $bias($name) {
-        if {[lindex $e 1] > $y} continue
-        set e}]]
-    set bias_hi($name) [lmap e $bias($name) {
-        if {[lindex $e 1] < $y} continue
-        set e}]
+# Mirror, NMOS: the replicas in the input row drop through the corridor, row 1 rises
+# to the channel; each ring of row 1 ties to the VSS bus
+foreach {name gate drain} {MR IREF NR  MN VBN NN  MS VBS NS} {
+    gate_drop $dev($name) $gate bottom
+    band_drop $dev($name) drain $drain $abs($name)
 }
-set vbn_y [expr {$y_b - 1.6}]
-set vbc_y [expr {$y_b - 0.6}]
-
-proc down_to {contact y} {
-    lassign $contact ex ey x0 y0 x1 y1
-    vwire m1 $ex [expr {$y0 + 0.3}] [expr {$y - 0.3}] 0.4
-}
-proc up_to {contact y} {
-    lassign $contact ex ey x0 y0 x1 y1
-    vwire m1 $ex [expr {$y1 - 0.3}] [expr {$y + 0.3}] 0.4
+foreach {name gate drain source} {
+    MRC VBR IREF NR  MNC VBR NP NN  MSC VBR VBS NS  MBR VBR VBR NB  MBC VBC VBC NB
+    MSU IREF IREF VBR
+} {
+    gate_drop $dev($name) $gate top
+    band_drop $dev($name) source $source [expr {[lindex [dict get $dev($name) source] 0] + 0.45}]
+    band_drop $dev($name) drain $drain [expr {[lindex [dict get $dev($name) drain] 2] - 0.45}]
+    drop VSS [expr {[dict get $dev($name) ring_left] + 0.3}] [dict get $dev($name) ring_top] m1
 }
 
-# VBN: R_BG, R_M and the first R_BS segment
-set rbs_first [lindex [lsort -real -index 0 $bias_lo(RBS)] 0]
-hwire m2 $vbn_y [expr {$bias_x(RBG) - 0.5}] [expr {[lindex $rbs_first 0] + 0.5}] 0.8
-foreach contact [list [lindex $bias_lo(RBG) 0] [lindex $bias_lo(RM) 0] $rbs_first] {
-    down_to $contact $vbn_y
-    via1 [lindex $contact 0] $vbn_y 0.26 0.5
+# Bias resistors: the mirror end of each down to its bus, the gate ends up to the taps
+# over row 2 (R_F returns its top to IREF, R_C its top to its ring, both VSS side)
+foreach {name net} {RBG VBN RBS VBS RBC VBC RF VBN RC NB} {
+    lassign [chain $bias($name) $res_y($name)] first last($name)
+    drop $net [lindex $first 0] [expr {[lindex $first 3] + 0.3}] m1
+    drop VSS [expr {$abs($name) + [ring $name left]}] [expr {$y_b + 0.6}] m1
+}
+set contact $last(RF)
+set x [expr {[lindex $contact 0] + 1.2}]
+up_to $contact $tap_y
+hwire m1 $tap_y [expr {[lindex $contact 0] - 0.2}] [expr {$x + 0.2}] 0.4
+drop IREF $x [expr {$tap_y + 0.2}] m1
+res_tie $last(RC) [expr {$res_y(RC) + [ring RC top]}]
+foreach name {RBG RBS RBC} {
+    set contact $last($name)
+    up_to $contact $tap_y
+    stack12 [lindex $contact 0] $tap_y
 }
 
-# VBC: R_F to R_BC
-hwire m2 $vbc_y [expr {$bias_x(RF) - 0.5}] [expr {$bias_x(RBC) + 0.5}] 0.8
-foreach name {RF RBC} {
-    set contact [lindex $bias_lo($name) 0]
-    down_to $contact $vbc_y
-    via1 [lindex $contact 0] $vbc_y 0.26 0.5
+# Mirror, PMOS: right of the device block and its risers, over the channel's end.
+# Sources rise to a VDD rail on top, drains and gates drop to the channel.
+set block_right [tcl::mathfunc::max [lindex [dict get $dev(MCS) joiner] 2] \
+    [expr {$seg_x(7) + 2.6}] [expr {$abs(DUMB) + 3.2}] $row1_end $row2_end]
+set gcs_x [expr {$block_right + 2.0}]       ;# GCS's third-metal riser
+set gcas_x [expr {$gcs_x + 1.5}]            ;# GCAS's fourth-metal riser
+set vdd_x [expr {$gcas_x + 1.5}]            ;# VDD to the PMOS, second metal
+set pfets {MPD MPC MPR MPS}
+set low [tcl::mathfunc::min {*}[lmap name $pfets {ring $name bottom}]]
+set high [tcl::mathfunc::max {*}[lmap name $pfets {ring $name top}]]
+set y_p [expr {$channel_top + 1.6 - $low}]
+set x [expr {$vdd_x + 0.5}]
+foreach name $pfets {
+    set abs($name) [expr {$x + 1.4 - [ring $name left]}]
+    set dev($name) [mos $name [cell_of $name] $abs($name) $y_p left]
+    set x [expr {$abs($name) + [ring $name right] + 1.6}]
+}
+set pfet_end $x
+set pvdd_y0 [expr {$y_p + $high - 0.1}]
+set pvdd_y1 [expr {$y_p + $high + 1.3}]
+rect m1 [expr {$vdd_x - 0.4}] $pvdd_y0 $pfet_end $pvdd_y1
+rect m2 [expr {$vdd_x - 0.4}] [expr {$pvdd_y0 + 0.4}] $pfet_end $pvdd_y1
+rect via1 [expr {$vdd_x + 0.6}] [expr {$pvdd_y0 + 0.6}] [expr {$pfet_end - 0.6}] [expr {$pvdd_y1 - 0.2}]
+set vdd_mid [expr {($vdd_y0 + $vdd_y1) / 2}]
+hwire m2 $vdd_mid [expr {$seg_x(7) + 1.0}] [expr {$vdd_x + 0.4}] 1.0
+vwire m2 $vdd_x [expr {$vdd_mid - 0.5}] $pvdd_y1 0.8
+foreach {name drain} {MPD NP  MPC VBC  MPR VBR  MPS VBS} {
+    vwire m1 [expr {[dict get $dev($name) ring_left] + 0.5}] \
+        [expr {[dict get $dev($name) ring_top] - 0.1}] [expr {$pvdd_y0 + 0.2}] 0.8
+    lassign [dict get $dev($name) source] x0 y0 x1 y1
+    gate_drop $dev($name) NP bottom
+    band_drop $dev($name) drain $drain [expr {$x1 - 0.45}]
+    set x [expr {$x0 + 0.45}]
+    via2 $x [expr {($y0 + $y1) / 2}] 0.3 [expr {$y1 - $y0 - 0.3}]
+    vwire m3 $x [expr {($y0 + $y1) / 2}] [expr {$pvdd_y1 - 0.5}] 0.4
+    stack12 $x [expr {$pvdd_y1 - 0.5}]
 }
 
-# R_BS segments in series: tops of 0-1 and 2-3, bottoms of 1-2 joined in first metal
-set segments [lsort -real -index 0 $bias_hi(RBS)]
-set bottoms [lsort -real -index 0 $bias_lo(RBS)]
-for {set k 0} {$k < $rbs_segments - 1} {incr k} {
-    set pair [expr {$k % 2 ? $bottoms : $segments}]
-    lassign [lindex $pair $k] ax ay
-    lassign [lindex $pair [expr {$k + 1}]] bx by
-    rect m1 [expr {$ax - 0.125}] [expr {$ay - 0.25}] [expr {$bx + 0.125}] [expr {$ay + 0.25}]
+# The buses, each over the span of its drops; VSS's reaches the frame
+foreach net $buses {
+    if {$bus_span($net) eq {}} continue
+    set x0 [expr {[tcl::mathfunc::min {*}$bus_span($net)] - 0.4}]
+    set x1 [expr {[tcl::mathfunc::max {*}$bus_span($net)] + 0.4}]
+    if {$net eq "VSS"} { set x0 [expr {$frame_left - 0.5}] }
+    hwire m2 $bus_y($net) $x0 $x1 0.5
 }
-
-# IREF: R_M and R_F tops, M_RC's gate
-set iref_y [expr {max([lindex $bias_hi(RM) 0 5], [lindex $bias_hi(RF) 0 5]) + 1.0}]
-hwire m2 $iref_y [expr {$bias_x(RM) - 0.5}] [expr {$bias_x(RF) + 0.5}] 0.8
-foreach name {RM RF} {
-    set contact [lindex $bias_hi($name) 0]
-    up_to $contact $iref_y
-    via1 [lindex $contact 0] $iref_y 0.26 0.5
-}
-
-# M_RC: drain VBN, source NR, gate IREF
-set y_mrc [expr {$y_b + 6.0}]
-set dev(MRC) [mos MRC rb_mrc $bias_x(MRC) $y_mrc right]
-lassign [dict get $dev(MRC) joiner] x0 y0 x1 y1
-rect m2 $x0 $y1 $x1 [expr {$iref_y + 0.4}]
-lassign [dict get $dev(MRC) drain] x0 y0 x1 y1
-via2 $bias_x(MRC) [expr {($y0 + $y1) / 2}] 0.3 0.3
-vwire m3 $bias_x(MRC) [expr {($y0 + $y1) / 2}] $vbn_y 0.4
-via2 $bias_x(MRC) $vbn_y 0.3 0.3
-lassign [dict get $dev(MRC) source] x0 y0 x1 y1
-set nr_x [expr {$x0 - 0.9}]
-rect m2 [expr {$nr_x - 0.3}] $y0 $x1 $y1
-via2 $nr_x [expr {($y0 + $y1) / 2}] 0.3 0.3
-lassign [dict get $dev(MR) drain] - ry0 - ry1
-vwire m3 $nr_x [expr {($y0 + $y1) / 2}] [expr {($ry0 + $ry1) / 2}] 0.4
-via2 $nr_x [expr {($ry0 + $ry1) / 2}] 0.3 0.3
-
-# M_R's gate down to VBN
-lassign [dict get $dev(MR) joiner] x0 y0 x1 y1
-set x [expr {($x0 + $x1) / 2}]
-via2 $x [expr {($y0 + $y1) / 2}] 0.3 0.6
-vwire m3 $x [expr {($y0 + $y1) / 2}] $vbn_y 0.4
-via2 $x $vbn_y 0.3 0.3
-
-
-# MIM columns: C_c left of the block, C_CAS and C_G to its right, bottoms on cap_base.
-# A column's top plates come out on fourth-metal stubs at both ends (as the generator
-# draws them for more than one unit), its bottom plates on the strip along its right
-# side and on the third-metal plate.
-proc mim {name cell x} {
+# MIM columns: C_c left of the block, C_CAS and C_G right of the PMOS, bottoms on
+# cap_base (C_D beside the cascode row).  A column's top plates come out on fourth-metal
+# stubs at both ends (as the generator draws them for more than one unit), its bottom
+# plates on the strip along its right side and on the third-metal plate.
+proc mim {name cell x {bottom ""}} {
     global info cap_base
+    if {$bottom eq ""} { set bottom $cap_base }
     set i $info($cell)
     lassign [dict get $i extent] ex0 ey0 ex1 ey1
-    set y [expr {$cap_base - $ey0}]
+    set y [expr {$bottom - $ey0}]
     place $name $cell $x $y
     set tx [expr {$x + [dict get $i top_x]}]
     set ty [dict get $i top_y]
     vwire m4 $tx [expr {$y + $ty - 0.5}] [expr {$y + $ey1}] 0.52
     vwire m4 $tx [expr {$y + $ey0}] [expr {$y - $ty + 0.5}] 0.52
-    return [dict create x $x y0 $cap_base y1 [expr {$y + $ey1}] top_x $tx \
+    return [dict create x $x y0 $bottom y1 [expr {$y + $ey1}] top_x $tx \
         bottom_x0 [expr {$x + [dict get $i bottom_x0]}] \
         bottom_x1 [expr {$x + [dict get $i bottom_x1]}] left [expr {$x + $ex0}] right [expr {$x + $ex1}]]
 }
@@ -652,12 +808,7 @@ foreach cell $columns(CC) {
     lappend cc_cols $cc
     set x [expr {$x + $cc_pitch}]
 }
-set block_right [tcl::mathfunc::max [lindex [dict get $dev(MCS) joiner] 2] \
-    [expr {$seg_x(7) + 2.6}] [expr {$axis + $rel(DUMB) + 3.2}] [expr {$bias_x(RBS) + 2.3}]]
-set gcs_x [expr {$block_right + 2.6}]       ;# GCS's third-metal riser
-set gcas_x [expr {$gcs_x + 1.5}]            ;# GCAS's fourth-metal riser
-set frame_right [expr {$gcas_x + 1.4}]      ;# VSS, second metal
-set x [expr {$frame_right + 1.6 - [lindex [dict get $info([lindex $columns(CAS) 0]) extent] 0]}]
+set x [expr {$pfet_end + 1.0 - [lindex [dict get $info([lindex $columns(CAS) 0]) extent] 0]}]
 set caps {}
 foreach name {CAS CG} {
     foreach cell $columns($name) {
@@ -667,6 +818,22 @@ foreach name {CAS CG} {
     }
 }
 
+# C_D from DCG to VSS, left of the cascode row and clear of DCG's run beneath it.  Its
+# lower stub meets the run; its plate drops to the cascode row's VSS rail.
+set cell [lindex $columns(CD) 0]
+lassign [dict get $info($cell) extent] ex0 ey0 ex1 ey1
+set x [expr {$frame_left + 1.0 - $ex0}]
+if {$x + $ex1 > $abs(DUMA) + [ring MCGC left] - 1.5} { error "C_D does not fit beside the cascode row" }
+set cd [mim CD0 $cell $x [expr {$channel_y + 1.8}]]
+set x [dict get $cd top_x]
+hwire m2 $channel_y [expr {$x - 0.4}] $dcg_x 0.8
+vwire m4 $x [expr {$channel_y - 0.3}] [expr {[dict get $cd y0] + 0.2}] 0.52
+via3 $x $channel_y 0.4 0.4
+via2 $x $channel_y 0.3 0.3
+set x [expr {[dict get $cd left] + 0.4}]
+set ring_b [dict get $dev(MCGC) ring_bottom]
+vwire m3 $x $ring_b [expr {[dict get $cd y0] + 0.9}] 0.6
+stack12 $x $ring_b
 # IN: C_c's bottom plate straight across in fourth metal to M_CG's source band
 lassign [dict get $dev(MCG) source] x0 y0 x1 y1
 set in_y [expr {($y0 + $y1) / 2}]
@@ -682,7 +849,7 @@ pin IN m4 [expr {[dict get $cc bottom_x1] + 0.2}] [expr {$in_y - 0.5}] \
     [expr {[dict get $cc bottom_x1] + 1.2}] [expr {$in_y + 0.5}]
 
 # GCS: C_c's top plate, under the block in third metal, up the right side to M_CS's
-# gate joiner; the last R_BS segment joins on the way.
+# gate joiner; R_BS's top joins on the way.
 foreach col $cc_cols {
     set x [dict get $col top_x]
     vwire m4 $x 0.6 [expr {$cap_base + 0.2}] 0.52
@@ -693,11 +860,7 @@ vwire m3 $gcs_x 0.6 [expr {$y_in + 0.4}] 0.8
 lassign [dict get $dev(MCS) joiner] x0 y0 x1 y1
 hwire m3 $y_in [expr {($x0 + $x1) / 2 - 0.2}] [expr {$gcs_x + 0.4}] 0.8
 via2 [expr {($x0 + $x1) / 2}] $y_in 0.3 0.6
-set free_end [lindex [lsort -real -index 0 [expr {$rbs_segments % 2 ? $bias_hi(RBS) : $bias_lo(RBS)}]] end]
-set tap_y [expr {$rbs_segments % 2 ? [lindex $free_end 5] + 0.8 : $vbn_y}]
-if {$rbs_segments % 2} { up_to $free_end $tap_y } else { down_to $free_end $tap_y }
-stack12 [lindex $free_end 0] $tap_y
-hwire m3 $tap_y [expr {[lindex $free_end 0] - 0.3}] [expr {$gcs_x + 0.4}] 0.6
+hwire m3 $tap_y [expr {[lindex $last(RBS) 0] - 0.3}] [expr {$gcs_x + 0.4}] 0.6
 pin GCS m3 [expr {$gcs_x - 0.4}] $y_b [expr {$gcs_x + 0.4}] [expr {$y_b + 1.0}]
 
 # GCG: M_CG's gate joiner, a third-metal riser left of the block, R_BG's top, then
@@ -707,11 +870,7 @@ set jx [expr {($x0 + $x1) / 2}]
 hwire m3 $y_in [expr {$gcg_x - 0.4}] [expr {$jx + 0.2}] 0.8
 via2 $jx $y_in 0.3 0.6
 vwire m3 $gcg_x 2.1 [expr {$y_in + 0.4}] 0.8
-set contact [lindex $bias_hi(RBG) 0]
-set tap_y [expr {[lindex $contact 5] + 0.8}]
-up_to $contact $tap_y
-stack12 [lindex $contact 0] $tap_y
-hwire m3 $tap_y [expr {$gcg_x - 0.4}] [expr {[lindex $contact 0] + 0.3}] 0.6
+hwire m3 $tap_y [expr {$gcg_x - 0.4}] [expr {[lindex $last(RBG) 0] + 0.3}] 0.6
 via3 $gcg_x 2.5 0.4 0.4
 set last_x $gcg_x
 foreach {name col} $caps {
@@ -728,12 +887,9 @@ lassign [dict get $dev(ML) gate_bottom] x0 y0 x1 y1
 via2 [expr {$x1 - 0.4}] $gcas_y 0.3 0.28
 hwire m3 $gcas_y [expr {$x1 - 0.6}] [expr {$gcas_x + 0.4}] 0.6
 via3 $gcas_x $gcas_y 0.4 0.4
-set contact [lindex $bias_hi(RBC) 0]
-set tap_y [expr {[lindex $contact 5] + 0.8}]
-up_to $contact $tap_y
-stack12 [lindex $contact 0] $tap_y
-via3 [lindex $contact 0] $tap_y 0.4 0.4
-hwire m4 $tap_y [expr {[lindex $contact 0] - 0.3}] [expr {$gcas_x + 0.4}] 0.8
+set x [lindex $last(RBC) 0]
+via3 $x $tap_y 0.4 0.4
+hwire m4 $tap_y [expr {$x - 0.3}] [expr {$gcas_x + 0.4}] 0.8
 set gcas_top [expr {[dict get [lindex $caps 1] y1] + 1.5}]
 vwire m4 $gcas_x [expr {$tap_y - 0.4}] [expr {$gcas_top + 0.4}] 0.8
 foreach {name col} $caps {
@@ -744,21 +900,17 @@ foreach {name col} $caps {
 }
 pin GCAS m4 [expr {$gcas_x - 0.4}] $gcas_y [expr {$gcas_x + 0.4}] [expr {$gcas_y + 1.0}]
 
-# VSS: a frame on the right, the input row's rail out to it, and the third-metal
-# bottom plates of C_CAS and C_G down to a rail beneath them
-vwire m2 $frame_right 0.6 [expr {$rail_y + 0.3}] 0.8
-set ring_b [dict get $dev(MCS) ring_bottom]
-rect m1 $jx0 [expr {$ring_b - 0.85}] [expr {$frame_right + 0.4}] [expr {$ring_b + 0.115}]
-via1 $frame_right $rail_y 0.5 0.5
-set right_end $frame_right
+# VSS: the third-metal bottom plates of C_CAS and C_G down to a rail beneath them, and
+# a second-metal run under everything back to the frame
+set left_end [expr {[dict get [lindex $caps 1] left] + 1.0}]
 foreach {name col} $caps {
     rect m3 [expr {[dict get $col left] + 1.0}] 0.6 [expr {[dict get $col right] - 1.0}] \
         [expr {$cap_base + 0.9}]
     set right_end [expr {[dict get $col right] - 1.0}]
 }
-hwire m3 1.0 [expr {$frame_right - 0.4}] $right_end 0.8
-via2 $frame_right 1.0 0.4 0.4
-hwire m2 1.0 [expr {$frame_left - 0.5}] [expr {$frame_right + 0.4}] 0.8
+hwire m3 1.0 $left_end $right_end 0.8
+via2 [expr {$left_end + 0.5}] 1.0 0.4 0.4
+hwire m2 1.0 [expr {$frame_left - 0.5}] [expr {$left_end + 0.8}] 0.8
 
 # Ports and the inner nets that the benches probe
 set x [expr {$axis - 2.5 * $pitch}]
@@ -767,9 +919,10 @@ foreach net {OUTP OUTN BLD} {
 }
 pin VDD m2 [expr {$axis - 1.0}] $vdd_y0 [expr {$axis + 1.0}] $vdd_y1
 pin VSS m2 [expr {$frame_left - 0.5}] $y_b [expr {$frame_left + 0.5}] [expr {$y_b + 1.0}]
-pin IREF m2 [expr {$bias_x(RM) + 1.0}] [expr {$iref_y - 0.4}] [expr {$bias_x(RM) + 2.0}] [expr {$iref_y + 0.4}]
-pin VBN m2 [expr {$bias_x(RM) + 1.0}] [expr {$vbn_y - 0.4}] [expr {$bias_x(RM) + 2.0}] [expr {$vbn_y + 0.4}]
-pin VBC m2 [expr {$bias_x(RF) + 1.0}] [expr {$vbc_y - 0.4}] [expr {$bias_x(RF) + 2.0}] [expr {$vbc_y + 0.4}]
+foreach net {IREF VBN VBC VBS} {
+    set x [tcl::mathfunc::min {*}$bus_span($net)]
+    pin $net m2 $x [expr {$bus_y($net) - 0.2}] [expr {$x + 0.4}] [expr {$bus_y($net) + 0.2}]
+}
 pin X m3 [expr {$axis - 0.4}] [expr {$y_in + 5.0}] [expr {$axis + 0.4}] [expr {$y_in + 5.5}]
 pin DCG m2 [expr {$dcg_x + 1.0}] [expr {$channel_y - 0.4}] [expr {$dcg_x + 2.0}] [expr {$channel_y + 0.4}]
 

@@ -266,3 +266,13 @@ as four straight segments in series, and the layout script divided 86 by 4 in Tc
 arithmetic, giving 21 um segments. The finger width W/nf had the same flaw, hidden only because
 today's widths divide evenly. *Fix:* both divisions are done in floating point; LVS matches
 (series segments merged to L 86 um).
+
+## 18. The mirror's 1 um fingers left no room for a via
+
+*Seen:* Magic's DRC on the first drawing of the wide-swing mirror: via1 narrower than 0.26 um
+on M_BC (W 1.07 um) and M_SU (W 1 um). *Cause:* every MOSFET carries its source on a
+second-metal band over the lower half of its fingers and its drain on one over the upper half;
+a 1 um finger leaves each band under 0.2 um. *Fix:* a device with fingers under 1.6 um is drawn
+as a single finger (an error stops the script otherwise) with its source pad on the left and
+its drain pad on the right, side by side, each over its dummy's diffusion as well. DRC and LVS
+are then clean, with the same script for every other device.
