@@ -76,10 +76,6 @@ proc via3 {x y {w 0.4} {h 0.4}} {
         [expr {$x + $w/2 + 0.06}] [expr {$y + $h/2 + 0.06}]
     rect via3 [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
 }
-proc mcon {x y} {
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
 
 # Straight wires: a vertical one from y0 to y1 at x, a horizontal one from x0 to x1 at y
 proc vwire {layer x y0 y1 w} { rect $layer [expr {$x - $w/2}] $y0 [expr {$x + $w/2}] $y1 }
@@ -392,7 +388,6 @@ proc gate_drop {device net end} {
     drop $net $x $y
 }
 
-
 # First metal from a resistor contact up to height y
 proc up_to {contact y} {
     lassign $contact ex ey x0 y0 x1 y1
@@ -655,7 +650,6 @@ set x [expr {$seg_x(0) + [dict get $info(rb_rld) ring_left]}]
 set y [expr {([lindex $ring(0) 0] + [lindex $ring(0) 1]) / 2}]
 rect m1 [expr {$frame_left - 0.5}] [expr {$y - 0.3}] [expr {$x + 0.1}] [expr {$y + 0.3}]
 via1 $frame_left $y 0.6 0.6
-
 
 # Every cascode gate on one second-metal run along the lower gate row
 lassign [dict get $dev(MCGC) gate_bottom] x0 y0
