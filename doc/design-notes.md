@@ -301,3 +301,33 @@ every row (gain 22.09 dB, phase error 0.19 degrees, imbalance 0.12 dB, NF 4.35 d
 1.71 V the loads and the CS carry less current headroom than at 1.8 V.
 *Not fixed:* the cases stay listed in `signoff/pending` (crossing_ff_hot_lowvdd_rlow,
 crossing_ff_hot_lowvdd) with the NF row of the locked corners.
+
+## 20. Dummy fingers with their gates on VSS failed LVS
+
+*Seen:* the first drawn core, `signoff extract signoff/rajah_balun_core.toml rajah_balun`:
+11 nfet_01v8 in the layout against 7 in the schematic, with extra source/drain terminals on IN,
+DCG and X. *Cause:* every multi-finger device has a dummy finger at each end that shares the
+device's outer diffusion. With its gate on VSS, a dummy beside a signal diffusion (IN for M_CG,
+DCG and X for the cascodes, X at one end of M_CS) is an off transistor between that net and
+itself, and the LVS keeps it. Only the dummies whose terminals were all on VSS were dropped.
+*Fix:* each dummy's gate is tied in first metal to the diffusion it shares, round the end of the
+outer column, so gate, source and drain are one net (Vgs = 0 holds it off). LVS then matches
+with the dummies dropped.
+
+## 21. R_BS was drawn 2 um short
+
+*Seen:* LVS: XRBS is L 86 um in the schematic and L 84 um in the layout. *Cause:* R_BS is drawn
+as four straight segments in series, and the layout script divided 86 by 4 in Tcl's integer
+arithmetic, giving 21 um segments. The finger width W/nf had the same flaw, hidden only because
+today's widths divide evenly. *Fix:* both divisions are done in floating point; LVS matches
+(series segments merged to L 86 um).
+
+## 22. The mirror's 1 um fingers left no room for a via
+
+*Seen:* Magic's DRC on the first drawing of the wide-swing mirror: via1 narrower than 0.26 um
+on M_BC (W 1.07 um) and M_SU (W 1 um). *Cause:* every MOSFET carries its source on a
+second-metal band over the lower half of its fingers and its drain on one over the upper half;
+a 1 um finger leaves each band under 0.2 um. *Fix:* a device with fingers under 1.6 um is drawn
+as a single finger (an error stops the script otherwise) with its source pad on the left and
+its drain pad on the right, side by side, each over its dummy's diffusion as well. DRC and LVS
+are then clean, with the same script for every other device.
