@@ -7,6 +7,7 @@
 #   make test      what CI runs: the netlists and the drawn core, the known-answer tests of
 #                  the benches' own arithmetic (pytest), `signoff run` on every configuration
 #                  in signoff/, then the pending list
+#   make layout-png  doc/layout.png, drawn from the GDS by KLayout (scripts/layout_png.py)
 #   make headroom, make iip3-sweep, make crossings
 #                  records on the schematic view (config/), written to doc/; not in CI
 # `signoff` (installed on the machine) is the project's sign-off; only SIGNOFF PASS signs off.
@@ -26,8 +27,8 @@ PORTS_rb_mirror := IREF VBN VBC VBS VDD VSS
 PORTS_rb_bias   := IN VBN VBC VBS GCG GCS GCAS VSS
 PORTS_rb_load   := VDD OUTP OUTN BLD VSS
 
-.PHONY: all test netlist typical signoff benchtests layout lvs-schematic headroom iip3-sweep \
-        crossings
+.PHONY: all test netlist typical signoff benchtests layout lvs-schematic layout-png headroom \
+        iip3-sweep crossings
 .DELETE_ON_ERROR:
 
 BENCHES  := ac noise sp tran twotone startup
@@ -116,3 +117,9 @@ build/layout/rajah_balun.gds: layout/rajah_balun.tcl Makefile
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rajah_balun.tcl \
 	  </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "$@: not written; see $(@D)/magic.log"; exit 1; }
+
+# A small picture of the drawn core for the docs, with KLayout's Python module.
+PYTHON_EXE ?= python3
+
+layout-png: build/layout/rajah_balun.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/layout.png

@@ -1,23 +1,5 @@
 * RAJAH-BALUN ac bench: gain, phase error, imbalance and S11 over 0.1-1.2 GHz
-*
-* Prints (worst over 0.1-1.2 GHz unless stated):
-*   gain_db          least 20log10 |V(OUTP) - V(OUTN)| / |V(IN)|, from the input pin
-*   phase_error_deg  largest 180 - |arg(V(OUTP)/V(OUTN))|, degrees (the principal
-*                    argument lies in (-180, 180], so no unwrapping is needed)
-*   imbalance_db     largest |20log10 |V(OUTP)/V(OUTN)||
-*   s11_db           largest 20log10 |S11|, S11 = 2 V(IN)/V(SRC) - 1 behind the rig's 50 ohm
-*   c_load_ff        one rb_mixer_in at 1 GHz, on a spare copy biased at the operating V(OUTN)
-*   alpha            |V(GCS)/V(IN)| at 1 GHz, the coupling divider of the balance condition
-*   vout_dc, voutn_dc  operating-point V(OUTP), V(OUTN)
-*   vout_diff_mv     operating-point 1000 (V(OUTP) - V(OUTN)): the two output levels that the
-*                    mixer's switches see
-*   viref_margin_v   operating-point V(VDD) - V(IREF): the room left to the reference source
-*   bld_outn_mv      operating-point V(BLD) - V(OUTN) in mV: the split's DC error (review R4),
-*                    nonzero only with mismatch (this bench runs the 30 samples)
-*   c_outp_ff, c_outn_ff, c_bld_ff  capacitance of each node to ground at 1 GHz, Im(Y)/omega,
-*                    Y the node's admittance with the source quiet and the mixer loads on
-*   c_outp_outn_ff   c_outp_ff - c_outn_ff
-*   imbalance_dcr0p5_db, imbalance_dcr4_db  imbalance_db again at choke DCR 0.5 and 4 ohm
+
 .include ../spice/rajah_balun.spice
 .include ../build/xschem/rb_cg.spice
 .include ../build/xschem/rb_cs.spice

@@ -1,12 +1,5 @@
 * RAJAH-BALUN noise bench: noise figure over 0.1-1.2 GHz and the largest contributors at 1 GHz
 *
-* Prints:
-*   nf_db        largest NF over 0.1-1.2 GHz (.noise v(OUTP,OUTN) from the source on SRC)
-*   nf_0p1g_db, nf_1g_db, nf_1p2g_db   NF at the band edges and at 1 GHz
-* and, as text lines that are no figures, the ten largest noise generators at 1 GHz as a
-* share of the output noise power ("contrib: NAME SHARE %"), and a count of the core's
-* poly resistors and transistors that make thermal noise ("check: ...").
-*
 * F = 1 + (N_out - N_Rs) / (G^2 4 k T0 Rs), T0 = 290 K, Rs = 50 ohm: N_out is the output
 * noise power density, N_Rs the part of it from the source resistor, G = |V(out)/V(SRC)|.
 * This equals inoise^2 / (4 k T0 Rs) when Rs itself makes noise at T0. ngspice-45 with
@@ -14,6 +7,7 @@
 * 290 K, at each circuit temperature tried in a test deck (-40, 27, 85 C); removing N_Rs
 * keeps the figure referred to T0 whatever temperature Rs is simulated at. The deck echoes
 * the temperature that Rs's noise implies. Shares are of the output noise as simulated.
+
 .include ../spice/rajah_balun.spice
 .include ../build/xschem/rb_cg.spice
 .include ../build/xschem/rb_cs.spice

@@ -1,12 +1,5 @@
 * RAJAH-BALUN sp bench: stability of the input-to-differential-output two-port, 10 MHz-10 GHz
 *
-* Prints:
-*   k_min      least Rollett K over 10 MHz-10 GHz
-*   delta_max  largest |Delta| over 10 MHz-10 GHz
-*   vout_dc    operating-point V(OUTP) with the ports in place (the ac bench prints the same
-*              node without ports: equal within a few mV shows the ports leave the bias alone)
-*   s21d_db    20log10 |S_d1| at 1 GHz, input to differential output
-*
 * Ports: 1 on IN, 2 on OUTP, 3 on OUTN, 50 ohm each, each through a 1 uF block (0.016 ohm at
 * 10 MHz) so that the ports carry no DC: a port source stamps 50 ohm at the operating point
 * too, and would pull the outputs down. Port 1 is the source: SRC is left open, so the rig's
@@ -15,6 +8,7 @@
 * Mixed mode, port 1 single-ended, ports 2 and 3 one differential port d (OUTP - OUTN):
 *   S_d1 = (S21 - S31)/sqrt2, S_1d = (S12 - S13)/sqrt2, S_dd = (S22 - S23 - S32 + S33)/2
 *   D = S11 S_dd - S_1d S_d1,  K = (1 - |S11|^2 - |S_dd|^2 + |D|^2) / (2 |S_1d S_d1|)
+
 .include ../spice/rajah_balun.spice
 .include ../build/xschem/rb_cg.spice
 .include ../build/xschem/rb_cs.spice

@@ -3,15 +3,7 @@
 * The supply ramps from 0 V to {vdd} in 1 us, with the rig's reference source (rb_iref) on it.
 * At 30 us the reference current steps up by 5 % (ISTEP, 5 uA from VDD into IREF, 1 ns
 * rise) and the run ends at 40 us.
-*
-* Prints
-*   settle_ns           time from the start of the ramp until VBN, VBC, VBS, OUTP and OUTN
-*                       all stay within 1 % of their values at 29.9 us
-*   vbn_final_v         V(VBN) at 29.9 us
-*   step_overshoot_pct  VBN's largest excursion after the step beyond its final change, in
-*                       percent of that change (40 us less 29.9 us)
-*   step_settle_ns      time from the step until VBN stays within 2 % of that change of its
-*                       final value
+
 .include ../spice/rajah_balun.spice
 .include ../build/xschem/rb_cg.spice
 .include ../build/xschem/rb_cs.spice
