@@ -72,7 +72,7 @@ headroom: netlist
 iip3-sweep: netlist
 	$(PYTHON) scripts/iip3_sweep.py --jobs $(JOBS) build/iip3-sweep doc/iip3-sweep.md
 
-# The ac and noise benches at the crossings of the specification's ranges, as signoff
+# The ac, noise and tran benches at the crossings of the specification's ranges, as signoff
 # judges their rows (config/crossings.toml).
 crossings: netlist
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) build/crossings doc/crossings.md

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs the ac and noise benches at the crossings and writes doc/crossings.md (make crossings)."""
+"""Runs the ac, noise and tran benches at the crossings and writes doc/crossings.md (make crossings)."""
 import argparse
 import pathlib
 import re
@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 CONFIG = "config/crossings.toml"
-BENCHES = ["ac", "noise"]
+BENCHES = ["ac", "noise", "tran"]
 
 # Each crossing of the specification's ranges and the corner of config/crossings.toml
 # (or of the locked limits) that stands for it
@@ -100,7 +100,7 @@ def main():
              "junction areas and the core's estimated wire loads. Do not edit by hand.", "",
              "The locked corners pair each process extreme with the supply, temperature and "
              "passives that load it most. These runs take the pairings that the "
-             "specification's ranges also allow, with the ac and noise benches only and no "
+             "specification's ranges also allow, with the ac, noise and tran benches and no "
              "mismatch samples. The rows, limits, values and verdicts are signoff's own "
              "(spec/table.md of each run).", "",
              "| Crossing | Corner | Process, supply, temperature, passives |",
@@ -135,7 +135,7 @@ def main():
     for corner in corners:
         keys += [k for k in figures[corner] if k not in keys]
     lines += ["", "## Printed figures", "",
-              "Every figure that the two benches print, as the rows above read some of them.",
+              "Every figure that the three benches print, as the rows above read some of them.",
               "", "| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for key in keys:
         lines.append(f"| {key} | " + " | ".join(
