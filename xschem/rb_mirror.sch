@@ -47,14 +47,6 @@ C {devices/lab_pin.sym} 120 -190 0 1 {name=l5 sig_type=std_logic lab=NR}
 C {devices/lab_pin.sym} 80 -160 0 0 {name=l6 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 120 -130 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 -160 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 -460 0 0 {name=RF
-L=5
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 100 -490 0 1 {name=l9 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 100 -430 0 1 {name=l10 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 80 -460 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -560 0 0 {name=MPD
 L=0.5
 W=320
@@ -69,10 +61,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -590 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 380 -560 0 0 {name=l13 sig_type=std_logic lab=NP}
-C {devices/lab_pin.sym} 420 -530 0 1 {name=l14 sig_type=std_logic lab=NP}
-C {devices/lab_pin.sym} 420 -560 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -590 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 -560 0 0 {name=l10 sig_type=std_logic lab=NP}
+C {devices/lab_pin.sym} 420 -530 0 1 {name=l11 sig_type=std_logic lab=NP}
+C {devices/lab_pin.sym} 420 -560 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MNC
 L=0.18
 W=48
@@ -87,10 +79,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l16 sig_type=std_logic lab=NP}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l17 sig_type=std_logic lab=VBR}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l18 sig_type=std_logic lab=NN}
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l13 sig_type=std_logic lab=NP}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l14 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l15 sig_type=std_logic lab=NN}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -160 0 0 {name=MN
 L=0.18
 W=7.2
@@ -105,10 +97,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -190 0 1 {name=l20 sig_type=std_logic lab=NN}
-C {devices/lab_pin.sym} 380 -160 0 0 {name=l21 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 420 -130 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 -160 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 -190 0 1 {name=l17 sig_type=std_logic lab=NN}
+C {devices/lab_pin.sym} 380 -160 0 0 {name=l18 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 420 -130 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 -160 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -560 0 0 {name=MPC
 L=0.5
 W=160
@@ -123,10 +115,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -590 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 680 -560 0 0 {name=l25 sig_type=std_logic lab=NP}
-C {devices/lab_pin.sym} 720 -530 0 1 {name=l26 sig_type=std_logic lab=VBC}
-C {devices/lab_pin.sym} 720 -560 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 -590 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 680 -560 0 0 {name=l22 sig_type=std_logic lab=NP}
+C {devices/lab_pin.sym} 720 -530 0 1 {name=l23 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 720 -560 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MBC
 L=0.5
 W=1.07
@@ -141,10 +133,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -330 0 1 {name=l28 sig_type=std_logic lab=VBC}
-C {devices/lab_pin.sym} 680 -300 0 0 {name=l29 sig_type=std_logic lab=VBC}
-C {devices/lab_pin.sym} 720 -270 0 1 {name=l30 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 720 -300 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 -330 0 1 {name=l25 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=l26 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 720 -270 0 1 {name=l27 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 720 -300 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -560 0 0 {name=MPR
 L=0.5
 W=80
@@ -159,10 +151,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -590 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 980 -560 0 0 {name=l33 sig_type=std_logic lab=NP}
-C {devices/lab_pin.sym} 1020 -530 0 1 {name=l34 sig_type=std_logic lab=VBR}
-C {devices/lab_pin.sym} 1020 -560 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 -590 0 1 {name=l29 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 980 -560 0 0 {name=l30 sig_type=std_logic lab=NP}
+C {devices/lab_pin.sym} 1020 -530 0 1 {name=l31 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 1020 -560 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MBR
 L=0.18
 W=12
@@ -177,18 +169,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -330 0 1 {name=l36 sig_type=std_logic lab=VBR}
-C {devices/lab_pin.sym} 980 -300 0 0 {name=l37 sig_type=std_logic lab=VBR}
-C {devices/lab_pin.sym} 1020 -270 0 1 {name=l38 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1020 -300 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 -330 0 1 {name=l33 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l34 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 1020 -270 0 1 {name=l35 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 1020 -300 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 850 -160 0 0 {name=RC
 L=3.78
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 850 -190 0 1 {name=l40 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 850 -130 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 830 -160 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 850 -190 0 1 {name=l37 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 850 -130 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 830 -160 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -420 0 0 {name=MSU
 L=0.5
 W=1
@@ -203,14 +195,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -450 0 1 {name=l43 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 980 -420 0 0 {name=l44 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 1020 -390 0 1 {name=l45 sig_type=std_logic lab=VBR}
-C {devices/lab_pin.sym} 1020 -420 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 -450 0 1 {name=l40 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 980 -420 0 0 {name=l41 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1020 -390 0 1 {name=l42 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 1020 -420 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -560 0 0 {name=MPS
 L=0.5
-W=240
-nf=3
+W=480
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -221,14 +213,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 -590 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1280 -560 0 0 {name=l48 sig_type=std_logic lab=NP}
-C {devices/lab_pin.sym} 1320 -530 0 1 {name=l49 sig_type=std_logic lab=VBS}
-C {devices/lab_pin.sym} 1320 -560 0 1 {name=l50 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 -590 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1280 -560 0 0 {name=l45 sig_type=std_logic lab=NP}
+C {devices/lab_pin.sym} 1320 -530 0 1 {name=l46 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} 1320 -560 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=MSC
 L=0.18
-W=36
-nf=6
+W=72
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -239,14 +231,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 -330 0 1 {name=l51 sig_type=std_logic lab=VBS}
-C {devices/lab_pin.sym} 1280 -300 0 0 {name=l52 sig_type=std_logic lab=VBR}
-C {devices/lab_pin.sym} 1320 -270 0 1 {name=l53 sig_type=std_logic lab=NS}
-C {devices/lab_pin.sym} 1320 -300 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 -330 0 1 {name=l48 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l49 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 1320 -270 0 1 {name=l50 sig_type=std_logic lab=NS}
+C {devices/lab_pin.sym} 1320 -300 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -160 0 0 {name=MS
 L=0.18
-W=12
-nf=2
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -257,25 +249,86 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 -190 0 1 {name=l55 sig_type=std_logic lab=NS}
-C {devices/lab_pin.sym} 1280 -160 0 0 {name=l56 sig_type=std_logic lab=VBS}
-C {devices/lab_pin.sym} 1320 -130 0 1 {name=l57 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 -160 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {Reference leg. M_R: two M_CG fingers at I_REF, so
-the CG runs at 13.9 uA/um. IREF is its gate
-(the diode node), so V(IREF) = VBN. M_RC: 12.5 uA
-per 6 um finger, like M_NC, M_SC and M_BR, so that
-NR, NN and NS all sit at NB. R_F: no DC current} -320 -260 0 0 0.3 0.3 {}
-T {Copy of I_REF into the pfet diode M_PD; the pfet
-copies feed the VBC leg (50 uA), the VBR leg (25 uA)
-and the VBS leg (75 uA). L 0.5, 80 um fingers,
-low density: M_PC keeps VBC's headroom at ss_hot} 240 -740 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1320 -190 0 1 {name=l52 sig_type=std_logic lab=NS}
+C {devices/lab_pin.sym} 1280 -160 0 0 {name=l53 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} 1320 -130 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 -160 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -560 0 0 {name=MPG
+L=0.5
+W=640
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -590 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1680 -560 0 0 {name=l57 sig_type=std_logic lab=NP}
+C {devices/lab_pin.sym} 1720 -530 0 1 {name=l58 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1720 -560 0 1 {name=l59 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=MGC
+L=0.18
+W=96
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -330 0 1 {name=l60 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1680 -300 0 0 {name=l61 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 1720 -270 0 1 {name=l62 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1720 -300 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -160 0 0 {name=MG
+L=0.18
+W=14.4
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -190 0 1 {name=l64 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1680 -160 0 0 {name=l65 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1720 -130 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 -160 0 1 {name=l67 sig_type=std_logic lab=VSS}
+T {Reference leg. IREF is M_R's gate and the top of
+its cascode M_RC, so it sits at a CG finger's Vgs.
+M_R and its copy M_N set the level of every leg
+but not I_CS/I_CG: both input devices' replicas
+hang from the same pfet diode M_PD} -320 -260 0 0 0.3 0.3 {}
+T {Copies of M_PD: VBC leg 50 uA, VBR leg 25 uA,
+VBS leg 150 uA, VBN leg 200 uA. L 0.5, 80 um
+fingers at 0.3 uA/um, so M_PC keeps VBC's
+headroom at ss_hot. I_CS/I_CG rests on M_PS
+against M_PG and M_S against M_G only} 240 -760 0 0 0.3 0.3 {}
 T {VBC = NB + Vgs of M_BC, a replica of M_L at its
 density, so X = NB. VBR = NB + Vgs of M_BR.
 R_C: NB about 0.3 V at tt, the most that leaves
-M_PC saturated at ss_hot (VBC under VDD - 0.15)} 560 -100 0 0 0.3 0.3 {}
+M_PC saturated at ss_hot (VBC under VDD - 0.15).
+Cascodes M_RC, M_NC, M_SC, M_GC at M_BR's
+2.1 uA/um, so NR, NN, NS and NG all sit at NB} 560 -100 0 0 0.3 0.3 {}
 T {M_SU: start-up. Conducts only while IREF is
 above VBR by a threshold, which happens only
 with every leg dead; then I_REF lifts VBR} 1080 -460 0 0 0.3 0.3 {}
-T {VBS leg. M_S: two M_CS fingers at 75 uA,
+T {VBS leg. M_S: four M_CS fingers at 150 uA,
 so M_CS runs at 6.25 uA/um} 1380 -180 0 0 0.3 0.3 {}
+T {VBN leg. M_G: four M_CG fingers at 200 uA,
+so M_CG runs at 13.9 uA/um. M_G and M_S
+take four fingers each because their Vth
+spread sets the imbalance over mismatch} 1780 -180 0 0 0.3 0.3 {}
