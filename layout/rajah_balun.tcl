@@ -10,15 +10,18 @@ set size(MR)   {w 7.2   nf 2  l 0.18}
 set size(MRC)  {w 48    nf 8  l 0.18}
 set size(MN)   {w 7.2   nf 2  l 0.18}
 set size(MNC)  {w 48    nf 8  l 0.18}
-set size(MS)   {w 12    nf 2  l 0.18}
-set size(MSC)  {w 36    nf 6  l 0.18}
+set size(MS)   {w 24    nf 4  l 0.18}
+set size(MSC)  {w 72    nf 12 l 0.18}
+set size(MG)   {w 14.4  nf 4  l 0.18}
+set size(MGC)  {w 96    nf 16 l 0.18}
 set size(MBR)  {w 12    nf 2  l 0.18}
 set size(MBC)  {w 1.07  nf 1  l 0.5}
 set size(MSU)  {w 1     nf 1  l 0.5}
 set size(MPD)  {w 320   nf 4  l 0.5}
 set size(MPC)  {w 160   nf 2  l 0.5}
 set size(MPR)  {w 80    nf 1  l 0.5}
-set size(MPS)  {w 240   nf 3  l 0.5}
+set size(MPS)  {w 480   nf 6  l 0.5}
+set size(MPG)  {w 640   nf 8  l 0.5}
 set size(RLP1) {l 5.865}
 set size(RLP2) {l 5.865}
 set size(RLN1) {l 5.865}
@@ -28,7 +31,6 @@ set size(RLB2) {l 5.865}
 set size(RBG)  {l 20}
 set size(RBS)  {l 43}
 set size(RBC)  {l 10}
-set size(RF)   {l 5}
 set size(RC)   {l 3.78}
 set size(CC)   {w 55 l 55 m 2}
 set size(CG)   {w 30 l 30 m 6}
@@ -187,17 +189,17 @@ proc make_mim {cell spec rows} {
 
 # Generate every device cell
 
-foreach name {MCG MCS MCGC ML MB MR MN MS MRC MNC MSC MBR MBC MSU} {
+foreach name {MCG MCS MCGC ML MB MG MS MR MN MRC MNC MSC MGC MBR MBC MSU} {
     make_mos rb_[string tolower $name] n $size($name) $dummies
 }
-foreach name {MPD MPC MPR MPS} {
+foreach name {MPD MPC MPR MPS MPG} {
     make_mos rb_[string tolower $name] p $size($name) $dummies
 }
 foreach name {RLP1 RLP2 RLN1 RLN2 RLB1 RLB2} {
     make_res rb_[string tolower $name] sky130_fd_pr__res_high_po_2p85 [dict get $size($name) l] 1
 }
 make_res rb_rld sky130_fd_pr__res_high_po_2p85 [dict get $size(RLP1) l] 1
-foreach name {RBG RBS RBC RF RC} {
+foreach name {RBG RBS RBC RC} {
     set n [expr {[info exists segments($name)] ? $segments($name) : 1}]
     make_res rb_[string tolower $name] sky130_fd_pr__res_high_po_0p35 \
         [expr {double([dict get $size($name) l]) / $n}] $n
@@ -433,13 +435,13 @@ foreach {name cell} $row {
 set axis_offset $rel(MB)
 foreach {name cell} $row { set rel($name) [expr {$rel($name) - $axis_offset}] }
 
-# Input row: M_CS centred under M_B and M_L; to its left the replica at its density
-# (M_S), those at M_CG's (M_N, M_R), then M_CG.  Gate joiners sit on each device's
-# left, M_CS's on its right.
-set input_row {MCG MR MN MS MCS}
+# Input row: M_CS centred under M_B and M_L; to its left its replica (M_S), then
+# M_CG's replica (M_G) and M_CG.  Gate joiners sit on each device's left, M_CS's on
+# its right.
+set input_row {MCG MG MS MCS}
 set rel(MCS) [expr {($rel(MB) + $rel(ML)) / 2.0}]
 set previous MCS
-foreach name {MS MN MR MCG} {
+foreach name {MS MG MCG} {
     set gap [expr {$previous eq "MCS" ? 1.2 : 2.2}]
     set rel($name) [expr {$rel($previous) + [ring $previous left] - $gap - [ring $name right]}]
     set previous $name
@@ -461,10 +463,10 @@ foreach name [concat $input_row {DUMA MCGC MB ML DUMB}] {
 # Under the input row, bottom up: the mirror's NMOS (row 1), the bias channel and the
 # bias resistors (row 2).  The replicas' drops reach the channel through a corridor
 # kept clear in row 2; row 1 starts right of it.
-set row1 {MRC MNC MSC MBR MBC MSU}
-set row2_left {RBG RF RC}
+set row1 {MR MN MRC MNC MSC MGC MBR MBC MSU}
+set row2_left {RBG RC}
 set row2_right {RBC RBS}
-set buses {VSS NR NN NS NB VBR IREF VBN VBC VBS NP}
+set buses {VSS NR NN NS NG NB VBR IREF VBN VBC VBS NP}
 
 set low [tcl::mathfunc::min {*}[lmap name $row1 {ring $name bottom}]]
 set high [tcl::mathfunc::max {*}[lmap name $row1 {ring $name top}]]
@@ -489,7 +491,7 @@ set rail_top [expr {$y_in + $low + 0.115}]
 set rail_y [expr {$y_in + $low - 0.35}]
 set y_cas [expr {$y_in + $high + 1.93 - [ring MCGC bottom]}]
 
-set corridor_x0 [expr {$abs(MR) + [ring MR left] - 1.3}]
+set corridor_x0 [expr {$abs(MG) + [ring MG left] - 1.3}]
 set corridor_x1 [expr {$abs(MS) + [ring MS right] + 0.6}]
 set x [expr {$frame_left + 1.0}]
 foreach name $row2_left {
@@ -664,24 +666,11 @@ proc stack12 {x y} {
     via2 $x $y
 }
 
-# Every cascode gate on one second-metal run along the lower gate row
-lassign [dict get $dev(MCGC) gate_bottom] x0 y0
-lassign [dict get $dev(ML) gate_bottom] - - x1 y1
-rect m2 $x0 $y0 $x1 $y1
-set gcas_y [expr {($y0 + $y1) / 2}]
-
-# First and second metal together, for a third-metal drop onto a first-metal rail
-proc stack12 {x y} {
-    rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    via1 $x $y
-    via2 $x $y
-}
-
 # Sources of M_CS and of the replicas down to the input row's VSS rail
 lassign [dict get $dev(MCS) source] x0 - x1
 set drops {}
 foreach f {0.1 0.3 0.5 0.7 0.9} { lappend drops MCS [expr {$x0 + $f * ($x1 - $x0)}] }
-foreach name {MR MN MS} { lappend drops $name [expr {$abs($name) + 0.8}] }
+foreach name {MG MS} { lappend drops $name [expr {$abs($name) + 0.8}] }
 foreach {name x} $drops {
     lassign [dict get $dev($name) source] x0 y0 x1 y1
     via2 $x [expr {($y0 + $y1) / 2}] 0.3 [expr {$y1 - $y0 - 0.3}]
@@ -691,13 +680,13 @@ foreach {name x} $drops {
 
 # Mirror, NMOS: the replicas in the input row drop through the corridor, row 1 rises
 # to the channel; each ring of row 1 ties to the VSS bus
-foreach {name gate drain} {MR IREF NR  MN VBN NN  MS VBS NS} {
+foreach {name gate drain} {MG VBN NG  MS VBS NS} {
     gate_drop $dev($name) $gate bottom
     band_drop $dev($name) drain $drain $abs($name)
 }
 foreach {name gate drain source} {
-    MRC VBR IREF NR  MNC VBR NP NN  MSC VBR VBS NS  MBR VBR VBR NB  MBC VBC VBC NB
-    MSU IREF IREF VBR
+    MR IREF NR VSS  MN IREF NN VSS  MRC VBR IREF NR  MNC VBR NP NN  MSC VBR VBS NS
+    MGC VBR VBN NG  MBR VBR VBR NB  MBC VBC VBC NB  MSU IREF IREF VBR
 } {
     gate_drop $dev($name) $gate top
     band_drop $dev($name) source $source [expr {[lindex [dict get $dev($name) source] 0] + 0.45}]
@@ -706,17 +695,12 @@ foreach {name gate drain source} {
 }
 
 # Bias resistors: the mirror end of each down to its bus, the gate ends up to the taps
-# over row 2 (R_F returns its top to IREF, R_C its top to its ring, both VSS side)
-foreach {name net} {RBG VBN RBS VBS RBC VBC RF VBN RC NB} {
+# over row 2 (R_C returns its top to its ring, VSS side)
+foreach {name net} {RBG VBN RBS VBS RBC VBC RC NB} {
     lassign [chain $bias($name) $res_y($name)] first last($name)
     drop $net [lindex $first 0] [expr {[lindex $first 3] + 0.3}] m1
     drop VSS [expr {$abs($name) + [ring $name left]}] [expr {$y_b + 0.6}] m1
 }
-set contact $last(RF)
-set x [expr {[lindex $contact 0] + 1.2}]
-up_to $contact $tap_y
-hwire m1 $tap_y [expr {[lindex $contact 0] - 0.2}] [expr {$x + 0.2}] 0.4
-drop IREF $x [expr {$tap_y + 0.2}] m1
 res_tie $last(RC) [expr {$res_y(RC) + [ring RC top]}]
 foreach name {RBG RBS RBC} {
     set contact $last($name)
@@ -731,7 +715,7 @@ set block_right [tcl::mathfunc::max [lindex [dict get $dev(MCS) joiner] 2] \
 set gcs_x [expr {$block_right + 2.0}]       ;# GCS's third-metal riser
 set gcas_x [expr {$gcs_x + 1.5}]            ;# GCAS's fourth-metal riser
 set vdd_x [expr {$gcas_x + 1.5}]            ;# VDD to the PMOS, second metal
-set pfets {MPD MPC MPR MPS}
+set pfets {MPD MPC MPR MPS MPG}
 set low [tcl::mathfunc::min {*}[lmap name $pfets {ring $name bottom}]]
 set high [tcl::mathfunc::max {*}[lmap name $pfets {ring $name top}]]
 set y_p [expr {$channel_top + 1.6 - $low}]
@@ -750,7 +734,7 @@ rect via1 [expr {$vdd_x + 0.6}] [expr {$pvdd_y0 + 0.6}] [expr {$pfet_end - 0.6}]
 set vdd_mid [expr {($vdd_y0 + $vdd_y1) / 2}]
 hwire m2 $vdd_mid [expr {$seg_x(7) + 1.0}] [expr {$vdd_x + 0.4}] 1.0
 vwire m2 $vdd_x [expr {$vdd_mid - 0.5}] $pvdd_y1 0.8
-foreach {name drain} {MPD NP  MPC VBC  MPR VBR  MPS VBS} {
+foreach {name drain} {MPD NP  MPC VBC  MPR VBR  MPS VBS  MPG VBN} {
     vwire m1 [expr {[dict get $dev($name) ring_left] + 0.5}] \
         [expr {[dict get $dev($name) ring_top] - 0.1}] [expr {$pvdd_y0 + 0.2}] 0.8
     lassign [dict get $dev($name) source] x0 y0 x1 y1
