@@ -331,3 +331,62 @@ a 1 um finger leaves each band under 0.2 um. *Fix:* a device with fingers under 
 as a single finger (an error stops the script otherwise) with its source pad on the left and
 its drain pad on the right, side by side, each over its dummy's diffusion as well. DRC and LVS
 are then clean, with the same script for every other device.
+
+## 23. Imbalance over mismatch on the extracted core
+
+*Seen:* once every row ran on Magic's extraction, `imbalance_mismatch` failed at tt: 1.117 dB
+at sample 2, three of the 30 samples above 1.0 dB and 0.446 dB on average (`signoff sim
+signoff/rajah_balun.toml ac --corner tt`). The same seeds gave at most 0.627 dB on the
+schematic view (`signoff sim config/schematic.toml ac --corner tt`). From sample to sample the
+imbalance follows V(OUTP) - V(OUTN), so what moves is the ratio I_CS/I_CG.
+*Cause:* that ratio rested on small replicas. M_CG took its gate from VBN, which was the
+reference diode M_R's own node, while M_CS copied M_S, whose current came from M_N (a copy of
+M_R on VBN) through the pfet diode M_PD and its copy M_PS. M_R drops out of I_CS/I_CG, but M_N
+against M_CG, M_S against M_CS and M_PS against M_PD do not. M_N and M_S had two fingers each
+(7.2 and 12 um, 3.0 and 2.3 mV of Vth sigma), and at the input devices' gm/Id each of them
+moved its input device's current by 3 to 4 %.
+The extraction splits every device into fingers with a draw each, which is statistically the
+same as the schematic's one instance: 80 draws of a 12 um device as nf 2 against two 6 um
+fingers gave 7.2 and 7.9 % of current spread. The rest of the gap between the views lies in
+the 30 fixed seeds. With operating-point copies of the ac deck on the new mirror below, the
+same seeds give a sigma of V(OUTP) - V(OUTN) of 18.5 mV on the schematic and 32.5 mV on the
+extraction under signoff's ngspice (HSPICE compatibility mode), but 28.7 and 24.8 mV in plain
+ngspice. Over 100 samples the two views are closer (table).
+*Fix:* both input devices' replicas now hang from M_PD. A new VBN leg has M_PG (eight 80 um
+fingers, 200 uA) feeding M_G, four M_CG fingers (14.4 um) under a cascode of its own, M_GC on
+VBR, and VBN is M_G's gate at the top of M_GC, as IREF is in the reference leg. M_S is four M_CS
+fingers (24 um) at 150 uA, fed by M_PS of six fingers, under M_SC (72 um). Both cascodes run at
+M_BR's 2.1 uA/um, so NG and NS sit at NB like DCG and X. M_R and M_N now only set the level of
+every leg, M_N takes its gate from IREF, and R_F is gone. I_CS/I_CG then rests on M_G, M_S and
+the two pfet copies alone, and each replica's Vth sigma is 1/sqrt(2) of what it was (2.1 and
+1.6 mV). In the layout M_G and M_S sit in the input row beside M_CG and M_CS, with the same
+finger, L and orientation, and M_R and M_N move to the mirror row; DRC and LVS are clean
+(`signoff run signoff/rajah_balun_core.toml`: SIGNOFF PASS).
+
+Imbalance at tt, worst and mean over the samples, and the sigma of V(OUTP) - V(OUTN)
+(`signoff sim ... ac --corner tt`, with `--samples 100` for the longer runs):
+
+| View, samples | Before | After |
+|---|---|---|
+| Schematic, 30 | 0.627 / 0.215 dB | 0.390 / 0.185 dB |
+| Extracted, 30 | 1.117 / 0.446 dB, three above 1.0 | 0.583 / 0.239 dB |
+| Schematic, 100 | 0.792 / 0.254 dB, 33.7 mV | 0.550 / 0.194 dB, 24.0 mV |
+| Extracted, 100 | 1.117 / 0.365 dB, three above 1.0, 45.6 mV | 0.851 / 0.232 dB, 29.4 mV |
+
+The mirror draws 625 uA instead of 350 uA, so power at tt is 8.79 mW against 8.31 mW (tran
+bench, extracted). Eight fingers in each replica would take another sqrt(2) off their spread for
+about 0.6 mW more. VBN is now a cascoded diode node of its own, and it rings a little after the
+step of I_REF: the loop through M_GC has a time constant at NG not far below VBN's own.
+The overshoot is 13.8 % at ff_cold extracted and 10.7 % on the schematic, against 8.8 % before
+(extracted) and the row's 20 %. A probe copy of the startup deck shows IREF, the same kind of
+node, overshooting by 25 to 40 % while NP, VBR and GCG do not overshoot at all.
+
+The whole set after the change, at all five corners. On the schematic (`signoff sim
+config/schematic.toml ac noise sp tran twotone startup --corner
+tt,ss_hot,ss_hot_rlow,ss_cold,ff_cold`) V(OUTP) - V(OUTN) is +6.4 (ss_hot_rlow) to +14.6 mV
+(ss_cold), V(VDD) - V(IREF) at least 0.83 V (ss_cold), start-up 3.4 to 5.5 us, imbalance
+0.30 dB at worst (ss_hot_rlow), and NF is unchanged (5.373 dB at ss_hot_rlow). `make headroom`
+gives the same least headroom as before (M_PC, 59.6 mV at ss_hot), M_G 132.9 mV at ss_hot_rlow
+as the least of the new devices, and M_SU off (8.6 fA at most). On the extraction (`signoff run
+signoff/rajah_balun.toml --out ...`) every row is met except the pending nf (5.603 dB at
+ss_hot_rlow, 1.2 GHz, 5.597 dB before) and model_nf.
