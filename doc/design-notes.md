@@ -146,7 +146,7 @@ with the pfets at about 0.3 uA/um (80 um fingers) so that M_PC needs little. The
 cascodes M_RC, M_NC and M_SC run at 2 uA/um from VBR = NB + Vgs(M_BR), so they need about
 0.1 V and still hold NR, NN and NS at NB. The start-up device M_SU, an nfet diode from IREF to
 VBR, conducts only while IREF is a threshold above VBR, that is with every leg dead, and then
-I_REF lifts VBR; in operation it leaks 9 nA (ss_hot). Final figures (`signoff sim
+I_REF lifts VBR; in operation it leaks about 9 fA (ss_hot, `make headroom`). Final figures (`signoff sim
 signoff/rajah_balun.toml ac noise sp tran twotone startup --corner tt,ss_hot,ss_hot_rlow,ss_cold,ff_cold`,
 schematic view): X 0.31-0.38 V, V(IREF) = VBN = 0.83-0.88 V, `viref_margin_v` 0.83 V at worst
 (ss_cold), the least headroom of a mirror device 60 mV (M_PC at ss_hot, an operating-point
@@ -287,7 +287,7 @@ ss_hot (59.6 mV), but the check flagged M_SU by 232 to 350 mV at every corner.
 *Cause:* M_SU is the start-up device. It is reverse biased in operation (Vds about -0.25 V)
 and meant to carry nothing, so the saturation budget does not apply to it.
 *Fix:* the headroom bench also reads each device's Id, and the script holds M_SU to staying
-off (|Id| at most 1 uA, 1 % of I_REF) instead of to the budget. It carries 0.03 pA to 8.6 pA
+off (|Id| at most 1 uA, 1 % of I_REF) instead of to the budget. It carries 0.03 aA to 8.6 fA
 over the corners (`make headroom`, doc/headroom.md). A core without M_SU stops the script.
 
 ## 19. NF misses at two crossings (open)
