@@ -1,6 +1,7 @@
 # RAJAH-BALUN build.
-#   make           the leaves' netlists, then the whole LNA at the typical corner: every bench
-#                  once through signoff, printing its figures (schematic view)
+#   make           the leaves' netlists and the drawn core, then the whole LNA at the typical
+#                  corner: every bench once through signoff on the extraction, printing its
+#                  figures
 #   make netlist   the five leaves: xschem/NAME.sch -> build/xschem/NAME.spice (.subckt NAME)
 #   make layout    the drawn core: layout/rajah_balun.tcl -> build/layout/rajah_balun.gds (Magic)
 #   make lvs-schematic  the core for LVS: build/lvs/rajah_balun.spice (no wire estimates)
@@ -38,7 +39,7 @@ all: typical
 
 # The whole LNA at tt, one bench at a time (signoff sim also runs the ac bench's mismatch
 # samples, since a row holds ac at 30 samples).
-typical: netlist
+typical: netlist layout
 	@for b in $(BENCHES); do signoff sim signoff/rajah_balun.toml $$b --corner tt || exit 1; done
 
 PYTHON ?= python3

@@ -1,28 +1,198 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-Cases found by reading the plan and the specification after the first review (R1-R12, in
-``docs/review.md``). Each case that held for the plan is entered here, with the run that
-showed it and what the project does about it.
+The plan of RAJAH-BALUN was reviewed before any circuit existed (R1 to R12). The first circuit
+was then read from its netlists, operating points and waveforms (D1 to D6), and the plan of the
+corners and layout stage was read against that circuit and the sign-off command (S1, D7 to
+D11). Each finding is listed with its failing case, a severity, the fix or the reason for none,
+and the test or run that covers it.
 
-1. Benches could simulate the schematic core after the core is drawn
----------------------------------------------------------------------
+Severity is *high* where a row would pass falsely or fail on silicon, *medium* where a margin or
+a check would be lost, and *low* for bookkeeping. Figures marked *extracted* come from
+``signoff run signoff/rajah_balun.toml`` (Magic's extraction of the drawn core, all five
+corners); *schematic* from ``signoff run config/schematic.toml --only spec`` (the xschem leaves
+with the core's estimated wire loads). The ``make`` targets named below are schematic-view
+records written to ``doc/``.
 
-*Case.* The binding rows are taken on the extracted layout, but every deck includes the
-hand-written ``spice/rajah_balun.spice``. If the decks kept simulating that schematic core once
-the drawn core exists, a drawn asymmetry would never be seen: 80 fF more on OUTN than on OUTP
-(R_L about 300 ohm, 220 fF nominal) adds about 7 degrees of phase error at 1.2 GHz, against a
-limit of 6.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 25 22 14
 
-*Run.* On a copy of the project, ``rajah_balun`` was listed as a cell of the configuration with a
-netlist of its own, equal to ``spice/rajah_balun.spice`` but with 105 fF of wire on OUTN instead
-of 25 fF; ``signoff sim signoff/rajah_balun.toml ac --corner tt`` then took the listed netlist
-(the deck's own ``.subckt rajah_balun`` was dropped from ``run.sp``) and printed a phase error of
-9.5 degrees against 1.2 with the equal estimates; imbalance went from 0.19 to 0.60 dB. The
-case's physics holds, and signoff already substitutes a listed cell for a deck's own copy.
-
-*Status.* Not built yet: the core is not drawn. The rule stands in ``signoff/pending``
-(``extracted_benches``): when the core is drawn, the configuration lists the core alone with its
-layout key, so every deck runs on the extracted ``rajah_balun`` that signoff supplies; the
-hand-written core stays for LVS and for schematic runs. R10's check (C(OUTP) - C(OUTN) at most
-5 fF on the extraction) comes with it.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - The sp ports stamp 50 ohm at the operating point too, so OUTP and OUTN sat near 0.2 V
+       and K was taken on a dead amplifier.
+     - high
+     - Each sp port sits behind a 1 uF DC block, and the deck prints ``vout_dc``.
+     - ``sp`` against ``ac`` ``vout_dc``: +0.6 to +1.0 mV at the five corners (extracted),
+       limit 10 mV.
+     - met
+   * - R2
+     - The choke's DC drop lifts IN, which the mirror does not see, so I_CG falls against I_CS.
+     - medium
+     - The choke is 470 nH with 2 ohm DCR and 8.86 kohm across it. A CG bias tap carrying the
+       drop was not built, because its replica would sit on IN and add its current and noise
+       there (design note 15).
+     - ``ac`` prints the imbalance at DCR 0.5, 2 and 4 ohm. Spread 0.11 dB (tt) to 0.20 dB
+       (ss_hot, ss_hot_rlow), extracted.
+     - open, above the 0.1 dB trigger (``signoff/pending``: review_r2)
+   * - R3
+     - The balance condition left out the coupling divider alpha, so OUTN would sit 0.7 to
+       1.6 dB low.
+     - high
+     - alpha gm_CS / 2 = (gm + gmb)_CG, C_c of 12 pF (two MIM units).
+     - ``ac`` prints ``alpha``: 0.911 to 0.932 (extracted). Row ``imbalance``: 0.448 dB at
+       worst (ss_hot_rlow, extracted).
+     - met
+   * - R4
+     - M_B's drain on VDD against M_L's on R_L split the current and signal unevenly.
+     - high
+     - BLD returns through a third equal R_L with a dummy mixer load.
+     - ``tran`` and ``ac`` print ``bld_outn_mv``: under 2 uV at every corner; -5.9 to
+       +10.9 mV (sigma 4.4 mV) over the 30 mismatch samples at tt (extracted).
+     - met
+   * - R5
+     - The corners had res_high_po's temperature coefficient backwards.
+     - high
+     - ss_hot takes res and cap high, ss_hot_rlow low (locked corners).
+     - ``make crossings`` (``doc/crossings.md``): ac, noise and tran at ff, 1.89 V, -40 C,
+       res and cap low meet every row (gain 22.1 dB, tran gain 22.4 dB).
+     - met
+   * - R6
+     - R_BS's noise on GCS is not cancelled and is largest at 0.1 GHz.
+     - medium
+     - R_BS (C_c + C_in,CS)^2 of about 7.6e-18 ohm F^2, above the 1e-18 bound.
+     - ``noise`` prints NF at 0.1, 1 and 1.2 GHz. At tt 4.73 / 4.36 / 4.54 dB (extracted).
+     - met for R_BS (the NF row is D1)
+   * - R7
+     - The NF budget left out the CS's divider, the load term at res low and the CG noise left
+       by the input capacitance.
+     - medium
+     - The budget is taken term by term at the worst corner.
+     - ``noise`` prints the ten largest contributors at 1 GHz. At ss_hot_rlow (schematic):
+       M_CS 33.1 %, source 32.8 %, M_L 10.2 %, M_B 3.6 %, each R_L segment 3.1 to 3.3 %.
+     - recorded
+   * - R8
+     - The two-tone bench could not resolve its own products (too few harmonics, 10 ps steps).
+     - high
+     - DFT on the 100 MHz grid with a Hann window over two whole periods, 0.5 ps steps,
+       reltol 1e-5, and the slope gate (D3).
+     - ``twotone`` prints ``im3_slope`` (2.997 to 3.020) and ``floor_margin_db`` (29.9 dB at
+       least), extracted.
+     - met
+   * - R9
+     - The stretch power had no margin.
+     - low
+     - Both input devices at a gm/Id of 11 or more. The mirror draws 0.63 mA, over the plan's
+       0.2 mA, so that its replicas match (design note 23).
+     - Rows ``power`` and ``power_stretch``: 8.79 mW at tt (extracted).
+     - met
+   * - R10
+     - The outputs would be drawn differently, and 22 fF of difference gives 2.2 degrees.
+     - high
+     - M_CGC, M_L and M_B are identical cells, OUTP and OUTN are mirror-image lanes with equal
+       neighbours, and C_c's bottom plate is on IN.
+     - ``ac`` prints ``c_outp_outn_ff``: -1.24 to +2.96 fF (extracted), limit 5 fF.
+     - met
+   * - R11
+     - ``rb_wires`` could not load X and DCG, which were inside their leaves.
+     - low
+     - X and DCG are ports of rb_cs and rb_cg.
+     - The core's netlist.
+     - handled
+   * - R12
+     - Power would have counted IREF twice.
+     - low
+     - The rig's reference source draws its ideal 100 uA from a copy of VDD.
+     - The known-answer tran cases hold power to 1e-3 mW.
+     - handled
+   * - S1
+     - Once the core is drawn, benches that include the hand-written core would never see a
+       drawn asymmetry (80 fF more on OUTN gave 9.5 degrees against 1.2).
+     - high
+     - ``signoff/rajah_balun.toml`` lists the core with its layout, so signoff replaces each
+       deck's own copy with the extraction.
+     - Every bench at tt on the extraction, then ``signoff run signoff/rajah_balun.toml``.
+     - met
+   * - D1
+     - NF missed at every hot corner (5.51 dB at ss_hot_rlow on the first circuit).
+     - high
+     - Three recorded attempts (design note 12). CS and CG at equal currents, R_L raised to
+       the 2 GHz output pole. The row is still missed.
+     - Row ``nf``: 5.60 dB at ss_hot_rlow and 5.36 dB at ss_hot (extracted, 1.2 GHz); 5.37
+       and 5.07 dB on the schematic (0.1 GHz).
+     - open (``signoff/pending``)
+   * - D2
+     - V(IREF) sat above VDD at the slow corners, and the mirror's cascode was in triode.
+     - high
+     - Wide-swing mirror with its own VBC and VBR legs and a start-up device. The rig feeds
+       IREF from a pfet mirror off VDD.
+     - ``ac`` prints ``viref_margin_v``: 0.83 V at worst (ss_cold). Rows ``bias_startup``
+       (5.85 us at worst) and ``bias_step_overshoot`` (13.8 % at ff_cold), extracted.
+       ``make headroom``.
+     - met
+   * - D3
+     - IIP3 was taken above the cubic region (slope 3.29 at ss_hot_rlow).
+     - medium
+     - Levels of -40 and -46 dBm with a floor level 10 dB lower, and ``iip3_dbm`` withheld
+       unless the slopes and the floor hold.
+     - ``twotone`` at every corner, and ``make iip3-sweep`` (``doc/iip3-sweep.md``).
+     - met
+   * - D4
+     - Device probes stop a deck on the extraction, where devices are renumbered.
+     - high
+     - Row decks probe nets only, and the inner nets they read are labelled in the layout.
+       The Vds - Vdsat check moved to ``make headroom``.
+     - Every bench at tt on the extraction; ``make headroom`` (``doc/headroom.md``).
+     - met
+   * - D5
+     - The LVS schematic would hold ``rb_wires``' ideal capacitors.
+     - medium
+     - ``make lvs-schematic`` writes the core without ``rb_wires``.
+     - ``signoff run signoff/rajah_balun_core.toml``: lvs matches.
+     - met
+   * - D6
+     - V(OUTP) - V(OUTN) was 145 to 167 mV, because M_L and M_B carried more than the CG.
+     - medium
+     - I_CS/2 = I_CG, with the CS at its own density from the VBS leg (design note 11).
+     - ``ac`` prints ``vout_diff_mv``: +6.9 to +15.4 mV (extracted), limit 30 mV. Sigma
+       32.5 mV over the 30 mismatch samples at tt.
+     - met at the corners
+   * - D7
+     - The planted faults would stop reaching what is simulated once the core is drawn.
+     - high
+     - ``bleed_double`` widens M_B in the schematic and the layout script, with
+       ``build = "make netlist layout"``. ``bleed_to_outn`` is a layout patch with
+       ``build = "make layout"``.
+     - Both faults caught: imbalance 2.57 dB at ss_hot_rlow, and lvs.
+     - met
+   * - D8
+     - The model bench cannot simulate one block alone on a flat extraction.
+     - medium
+     - The configuration lists the five leaves with their schematics beside the drawn core.
+     - The model bench of the next stage.
+     - open until the model is built
+   * - D9
+     - A fault's command has no operating point to read.
+     - medium
+     - The project's own row ``model_imbalance`` and the fault ``cs_one_unit``.
+     - The next stage.
+     - open until the model is built
+   * - D10
+     - The new reference source would break the known-answer tran cases.
+     - medium
+     - The reference is a rig subcircuit, ``rb_iref``, which the test configurations replace
+       by an ideal 100 uA.
+     - ``tests/test_benches.py`` (50 cases), run by ``make test``.
+     - met
+   * - D11
+     - Schematic figures would lose their wire loads once the core is listed with its layout.
+     - medium
+     - ``config/schematic.toml`` lists the five leaves with ``rb_wires`` in the core.
+     - ``signoff run config/schematic.toml --only spec``, the README's schematic column.
+     - met

@@ -3,7 +3,7 @@
 A wideband noise-cancelling balun LNA hard macro on SKY130: 0.1 to 1.2 GHz from a
 single-ended 50 ohm pin to a balanced differential output, at least 13 dB of gain, for a
 sub-GHz receiver whose next stage is a passive mixer. All devices are 1.8 V (nfet_01v8,
-res_high_po, cap_mim_m3_1); supply 1.71-1.89 V, -40 to 85 C; the balance is untrimmed.
+pfet_01v8 in the bias mirror, res_high_po, cap_mim_m3_1); supply 1.71-1.89 V, -40 to 85 C; the balance is untrimmed.
 
 Its technique is the current-bleeding split cascode. The common-gate device matches the input
 ((gm + gmb)_CG = 1/Rs) and drives OUTP; the common-source device, coupled through C_c, has
@@ -20,77 +20,152 @@ the CG device's noise and distortion cancel in OUTP - OUTN.
                │ DCG              └────────┬────────┘
  GCG  ──── M_CG  (rb_cg)                   X
                │                        M_CS (gate GCS)  (rb_cs)
- IN ───────────┴──── C_c ── GCS      rb_bias: R_b from VBN to GCG and GCS, C_c, bypass C on
-  │                                           GCG and GCAS, R from VBC to GCAS
- 470 nH choke (off chip)             rb_mirror: IREF 100 uA -> VBN (input gates), VBC (cascodes)
+ IN ───────────┴──── C_c ── GCS      rb_bias: R_b from VBN to GCG and from VBS to GCS, C_c,
+  │                                           bypass C on GCG and GCAS, R from VBC to GCAS
+ 470 nH choke (off chip)             rb_mirror: IREF 100 uA -> VBN (CG replica), VBS (CS
+                                              replica), VBC (cascodes)
 ```
 
 | Cell | File | Ports |
 |---|---|---|
 | `rb_cg` | `xschem/rb_cg.sch` | IN GCG GCAS OUTP DCG VSS |
 | `rb_cs` | `xschem/rb_cs.sch` | GCS GCAS OUTN BLD X VSS |
-| `rb_mirror` | `xschem/rb_mirror.sch` | IREF VBN VBC VDD VSS |
-| `rb_bias` | `xschem/rb_bias.sch` | IN VBN VBC GCG GCS GCAS VSS |
+| `rb_mirror` | `xschem/rb_mirror.sch` | IREF VBN VBC VBS VDD VSS |
+| `rb_bias` | `xschem/rb_bias.sch` | IN VBN VBC VBS GCG GCS GCAS VSS |
 | `rb_load` | `xschem/rb_load.sch` | VDD OUTP OUTN BLD VSS |
-| `rajah_balun` | `spice/rajah_balun.spice` | IN OUTP OUTN IREF VDD VSS (with `rb_wires`, the estimated wire loads of the schematic view) |
+| `rajah_balun` | `spice/rajah_balun.spice`, drawn by `layout/rajah_balun.tcl` | IN OUTP OUTN IREF VDD VSS |
+
+The CG and the CS run at equal currents (about 1.45 mA each on OUTP and OUTN), so both outputs
+sit at the same DC level for the mixer's switches. The CS runs at a lower current density than
+the CG, set by a replica of its own (VBS), because the balance asks alpha x gm_CS / 2 =
+(gm + gmb)_CG. Both replicas hang from one pfet diode, so the reference path's mismatch moves
+the two input currents together. The mirror is a wide-swing cascode mirror whose cascode bias
+comes from legs of its own. IREF sits near 0.85 V, at least 0.83 V under VDD, and a start-up
+device lifts the bias when every leg is dead. The schematic view of the core adds `rb_wires`,
+estimated wire capacitance on IN, GCS, X, DCG, OUTP, OUTN and BLD. The drawn core drops it, and
+the extraction's own capacitance takes its place.
 
 ## Results
 
-Every row of the specification, worst over its band and over the five corners (tt; ss_hot
-1.71 V 85 C res/cap high; ss_hot_rlow 1.71 V 85 C res/cap low; ss_cold 1.71 V -40 C; ff_cold
-1.89 V -40 C), and the mismatch row over 30 fixed-seed samples at tt. Run:
-`signoff run signoff/rajah_balun.toml` (signoff 1.6c, ngspice-45), on the schematic view:
-the five xschem leaves with junction areas and the core's estimated wire loads. Nothing here
-is extracted yet; the core is not drawn.
+Each figure is the worst over the band and the five corners (tt; ss_hot 1.71 V 85 C res/cap
+high; ss_hot_rlow 1.71 V 85 C res/cap low; ss_cold 1.71 V -40 C; ff_cold 1.89 V -40 C), and
+the mismatch row is the worst of 30 fixed-seed samples at tt. Extracted figures come from
+`signoff run signoff/rajah_balun.toml` (Magic's extraction of the drawn core), schematic
+figures from `signoff run config/schematic.toml --only spec` (the xschem leaves with junction
+areas and the core's estimated wire loads), both with signoff 1.6c and ngspice-45.
 
-| Row | Limit | Worst | Where | View | Status |
-|---|---|---|---|---|---|
-| function_tt: tran gain, 1 GHz tone at -30 dBm | >= 13 dB | 21.64 dB | tt | schematic | met |
-| function: the same at every corner | >= 13 dB | 19.02 dB | ss_hot_rlow | schematic | met |
-| gain (ac, 0.1-1.2 GHz) | >= 13 dB | 18.73 dB | ss_hot_rlow | schematic | met |
-| phase_error | <= 6 deg | 1.85 deg | ss_hot | schematic | met |
-| imbalance | <= 1.0 dB | 0.462 dB | ss_hot_rlow | schematic | met |
-| imbalance_mismatch (30 samples) | <= 1.0 dB | 0.317 dB | tt, sample 5 | schematic | met |
-| s11 | <= -8 dB | -13.73 dB | ss_hot_rlow | schematic | met |
-| nf (.noise, 0.1-1.2 GHz) | <= 5.0 dB | 5.506 dB (4.900 at tt) | ss_hot_rlow, 0.1 GHz | schematic | pending |
-| iip3 (1.0 and 1.1 GHz) | >= -10 dBm | -0.86 dBm | ss_hot | schematic | met |
-| power (tt) | <= 23 mW | 8.14 mW | tt | schematic | met |
-| k_factor (10 MHz-10 GHz) | >= 1 | 173.0 | ss_hot | schematic | met |
-| delta (10 MHz-10 GHz) | <= 1 | 0.579 | ss_hot | schematic | met |
-| model_nf | <= 0.5 dB | not built | | model | pending |
-| power_stretch (gates nothing) | <= 12 mW | 8.14 mW | tt | schematic | met |
-| nf_stretch (gates nothing) | <= 3.8 dB | 5.506 dB | ss_hot_rlow | schematic | missed |
+| Row | Limit | Extracted | Schematic | Status |
+|---|---|---|---|---|
+| function_tt (tran gain, 1 GHz tone at -30 dBm, tt) | >= 13 dB | 22.30 dB | 22.33 dB | met |
+| function (the same at every corner) | >= 13 dB | 19.80 dB, ss_hot_rlow | 19.95 dB, ss_hot_rlow | met |
+| gain (0.1-1.2 GHz) | >= 13 dB | 19.30 dB, ss_hot_rlow | 19.54 dB, ss_hot_rlow | met |
+| phase_error | <= 6 deg | 2.79 deg, ss_hot_rlow | 1.80 deg, ss_hot | met |
+| imbalance | <= 1.0 dB | 0.448 dB, ss_hot_rlow | 0.301 dB, ss_hot_rlow | met |
+| imbalance_mismatch (30 samples, tt) | <= 1.0 dB | 0.583 dB, sample 15 | 0.390 dB, sample 8 | met |
+| s11 | <= -8 dB | -12.01 dB, ss_hot_rlow | -12.82 dB, ss_hot_rlow | met |
+| nf (.noise, 0.1-1.2 GHz) | <= 5.0 dB | 5.603 dB, ss_hot_rlow | 5.373 dB, ss_hot_rlow | missed, pending |
+| iip3 (1.0 and 1.1 GHz) | >= -10 dBm | -0.08 dBm, ss_hot | -0.29 dBm, ss_hot | met |
+| power (tt) | <= 23 mW | 8.79 mW | 8.79 mW | met |
+| k_factor (10 MHz-10 GHz) | >= 1 | 168.7, ss_hot | 163.1, ss_hot | met |
+| delta (10 MHz-10 GHz) | <= 1 | 0.665, ss_hot | 0.606, ss_hot | met |
+| model_nf | <= 0.5 dB | not built | not built | pending |
+| bias_startup (own row) | <= 10 us | 5.85 us, ss_cold | 5.47 us, ss_cold | met |
+| bias_step_overshoot (own row) | <= 20 % | 13.8 %, ff_cold | 10.7 %, ff_cold | met |
+| power_stretch (gates nothing) | <= 12 mW | 8.79 mW | 8.79 mW | met |
+| nf_stretch (gates nothing) | <= 3.8 dB | 5.603 dB, ss_hot_rlow | 5.373 dB, ss_hot_rlow | missed |
 
-What is not met or not built yet, with reasons, is in `signoff/pending`, which CI prints. The
-design review's findings and their runs are in `docs/review.md` and `doc/design_review.rst`;
-the failures met in design, with cause and fix, in `docs/design-notes.md`.
+NF is met at tt (4.73 dB extracted), ss_cold and ff_cold, and missed at both hot corners
+(5.36 dB at ss_hot, extracted). Three recorded attempts did not close it (design note 12), so
+the row stays in `signoff/pending` with its best figure. The drawn core's own configuration,
+`signoff run signoff/rajah_balun_core.toml`, ends SIGNOFF PASS: DRC clean in the kit's KLayout
+deck and in Magic's full rules, LVS matched, and its imbalance row met on the extraction (0.448
+dB at ss_hot_rlow). The core measures 35,984 um^2 (`rajah_balun.area_um2`, reported and not
+binding), and C(OUTP) - C(OUTN) on the extraction is -1.24 to +2.96 fF over the corners.
+
+![The drawn core](doc/layout.png)
+
+`doc/layout.png` is drawn from the GDS by `make layout-png` (scripts/layout_png.py). C_c's two
+MIM units are on the left, the bypass capacitors on the right, the pfet block of the mirror in
+the middle, and the input devices, cascodes and loads between them.
+
+Not met or not built yet, with reasons, is in `signoff/pending`, which CI prints. The design
+review's findings and their runs are in `doc/design_review.rst`, and the failures met in
+design, with cause and fix, in `doc/design-notes.md`. The schematic-view records are
+`doc/headroom.md` (`make headroom`: Vds - Vdsat of every device at every corner),
+`doc/crossings.md` (`make crossings`: the ac, noise and tran benches at the crossings of the
+specification's ranges, two NF misses among them) and `doc/iip3-sweep.md` (`make iip3-sweep`:
+IIP3 and the IM3 slope against level).
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/` around the rig `benches/rig.spice`: a 50 ohm
+source, the 470 nH choke with 2 ohm of DCR and 8.86 kohm across it, passive-mixer switch inputs
+of about 150 fF on OUTP, OUTN and BLD, and 100 uA into IREF from a pfet mirror off VDD
+(`rb_iref`). The decks probe nets only, so they run on the extraction as on the schematic.
+
+| Bench | Figure | Meaning |
+|---|---|---|
+| ac | `gain_db` | least 20log10 \|V(OUTP) - V(OUTN)\| / \|V(IN)\| over 0.1-1.2 GHz, from the input pin |
+| | `phase_error_deg` | largest 180 - \|arg(V(OUTP)/V(OUTN))\| |
+| | `imbalance_db` | largest \|20log10 \|V(OUTP)/V(OUTN)\|\| |
+| | `s11_db` | largest 20log10 \|S11\|, S11 = 2 V(IN)/V(SRC) - 1 behind the 50 ohm source |
+| | `vout_dc`, `voutn_dc`, `vout_diff_mv` | operating-point V(OUTP), V(OUTN), and 1000 (V(OUTP) - V(OUTN)) |
+| | `viref_margin_v` | operating-point V(VDD) - V(IREF), the reference source's room |
+| | `bld_outn_mv` | operating-point V(BLD) - V(OUTN), the split's DC error |
+| | `c_load_ff` | one mixer input at 1 GHz, biased at V(OUTN) |
+| | `alpha` | \|V(GCS)/V(IN)\| at 1 GHz, the coupling divider |
+| | `c_outp_ff`, `c_outn_ff`, `c_bld_ff`, `c_outp_outn_ff` | each node's capacitance to ground at 1 GHz, Im(Y)/omega, and C(OUTP) - C(OUTN) |
+| | `imbalance_dcr0p5_db`, `imbalance_dcr4_db` | imbalance with the choke's DCR at 0.5 and 4 ohm |
+| noise | `nf_db` | largest NF over 0.1-1.2 GHz, referred to 290 K with the source's own noise removed |
+| | `nf_0p1g_db`, `nf_1g_db`, `nf_1p2g_db` | NF at 0.1, 1 and 1.2 GHz; the log also lists the ten largest contributors at 1 GHz |
+| sp | `k_min`, `delta_max` | least K and largest \|Delta\| of the input-to-differential two-port, 10 MHz-10 GHz |
+| | `vout_dc` | V(OUTP) with the DC-blocked ports in place |
+| | `s21d_db` | \|S_d1\| at 1 GHz |
+| tran | `gain_db` | 1 GHz differential gain from the pin, tone at -30 dBm, over whole periods |
+| | `power_mw` | VDD x average I(VDD), the reference current included |
+| | `bld_outn_mv`, `vout_dc` | average V(BLD) - V(OUTN) and V(OUTP) |
+| twotone | `iip3_upper_dbm`, `iip3_lower_dbm` | IIP3 at -40 and -46 dBm per tone, the lower of its two sides |
+| | `im3_slope`, `floor_slope` | IM3 slope between the two levels, and from the lower level to a floor level 10 dB down |
+| | `floor_margin_db` | how far the run's numerical floor lies under the lower level's IM3 |
+| | `iip3_dbm` | the lower IIP3, printed only when both slopes and the floor hold |
+| startup | `settle_ns` | from a 1 us supply ramp until VBN, VBC, VBS, OUTP and OUTN stay within 1 % |
+| | `vbn_final_v` | VBN after start-up |
+| | `step_overshoot_pct`, `step_settle_ns` | VBN's overshoot and settling after a 5 % step of I_REF |
 
 ## Use
 
-Needs the machine's EDA tools on PATH: `signoff`, ngspice, xschem, and the SKY130 kit under
-`PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off command, installed on the
-machine: the last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off
-(`SIGNOFF OPEN` means that every failure stands in `signoff/pending`).
+The project needs the machine's EDA tools on PATH: `signoff`, ngspice, xschem, Magic, netgen
+and KLayout, and the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`). `signoff` is the
+project's sign-off command, installed on the machine. The last line of `signoff run` is its
+verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that every failure stands
+in `signoff/pending`).
 
-- Main job: `make` netlists the five leaves from xschem into `build/xschem/` and runs every
-  bench once at the typical corner, printing its figures.
+- Main job: `make` netlists the five leaves from xschem into `build/xschem/`, draws the core
+  into `build/layout/` and runs every bench once at the typical corner on the extraction.
 - Tests: `make test` builds from source, runs the known-answer tests of the benches' own
   arithmetic (`tests/test_benches.py`, pytest and numpy), then `signoff run` on every
   configuration in `signoff/`, and prints `signoff/pending`. CI (`.ci/run`) installs what is
   missing (Debian packages, and pytest and numpy in a venv under `build/`) and calls it.
 
-While working: `signoff sim signoff/rajah_balun.toml BENCH --corner tt` runs one bench at one
-corner (benches: ac, noise, sp, tran, twotone in `benches/`, around the rig `benches/rig.spice`:
-50 ohm source, 470 nH choke with 2 ohm DCR and 8.86 kohm across it, passive-mixer switch inputs
-of about 150 fF on OUTP, OUTN and BLD, 100 uA into IREF from VDD).
+While working, `signoff sim signoff/rajah_balun.toml BENCH --corner tt` runs one bench at one
+corner on the extraction, and `signoff sim config/schematic.toml BENCH --corner tt` on the
+schematic.
 
 ## Layout of the repository
 
-- `xschem/` the leaves; `spice/` the core; `benches/` the rig and the decks
-- `signoff/` the configuration, the locked limits (a copy, unchanged) and the pending list
+- `xschem/` the leaves, `spice/` the core, `layout/` the core's Magic script, `benches/` the rig
+  and the decks
+- `signoff/` the two configurations (`rajah_balun.toml`, every row on the extraction, and
+  `rajah_balun_core.toml`, the drawn core's DRC, LVS and own row), the locked limits (copies,
+  unchanged) and the pending list
+- `config/` the benches and the project's own rows shared by both views, and the schematic-view
+  configurations for the records (not run in CI)
+- `scripts/` the generators of the records in `doc/` and of the layout picture
 - `tests/test_benches.py` and `tests/cases/`: each bench deck, unchanged, run through
   `signoff sim` on hand-written ideal cores whose figures are worked out on paper (both orders
-  where a deck picks a worst, and missing or garbled cores, which must give no figure)
-- `tests/faults/` planted faults, applied by signoff to a copy (`bleed_double`: M_B drawn with
-  twice M_L's width; the imbalance row catches it, 2.69 dB at ss_hot_rlow)
-- `docs/`, `doc/` review tables and design notes
+  where a deck picks a worst, and missing or garbled cores, which must give no figure), and
+  the record scripts' readers
+- `tests/faults/` planted faults, applied by signoff to a copy: `bleed_double` (M_B drawn with
+  twice M_L's width in the schematic and the layout, caught by the imbalance row at 2.57 dB)
+  and `bleed_to_outn` (M_B's drain strap on OUTN, caught by LVS)
+- `doc/` design notes, the review table, the records and the layout picture

@@ -292,11 +292,11 @@ over the corners (`make headroom`, doc/headroom.md). A core without M_SU stops t
 
 ## 19. NF misses at two crossings (open)
 
-*Seen:* `make crossings` on the circuit of notes 10 to 15 (doc/crossings.md): NF 5.34 dB at
-ff, 1.71 V, 85 C with the passives low and 5.03 dB with them high, both at 0.1 GHz. Every
-other row of the ac and noise benches is met at all seven crossings, and V(IREF) stays at
-least 0.83 V under VDD. The run at ff, 1.89 V, -40 C with the passives low (review R5) meets
-every row (gain 22.09 dB, phase error 0.19 degrees, imbalance 0.12 dB, NF 4.35 dB).
+*Seen:* `make crossings` on the final circuit (doc/crossings.md, schematic view): NF 5.33 dB
+at ff, 1.71 V, 85 C with the passives low and 5.03 dB with them high, both at 0.1 GHz. Every
+other row of the ac, noise and tran benches is met at all seven crossings, and V(IREF) stays
+at least 0.83 V under VDD. The run at ff, 1.89 V, -40 C with the passives low (review R5)
+meets every row (ac gain 22.1 dB, tran gain 22.4 dB, NF 4.34 dB).
 *Cause:* as at the locked hot corners (note 12). Hot devices are 1.23 times noisier, and at
 1.71 V the loads and the CS carry less current headroom than at 1.8 V.
 *Not fixed:* the cases stay listed in `signoff/pending` (crossing_ff_hot_lowvdd_rlow,
