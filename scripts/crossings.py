@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Runs the ac, noise and tran benches at the crossings and writes doc/crossings.md (make crossings)."""
-import argparse
 import pathlib
 import re
 import subprocess
@@ -53,12 +52,9 @@ def short(status):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", default="2")
-    parser.add_argument("--reuse", action="store_true", help="write from the runs in OUT")
-    parser.add_argument("out")
-    parser.add_argument("target")
-    args = parser.parse_args()
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+    from runinfo import arguments, versions
+    args = arguments()
     out = pathlib.Path(args.out)
 
     tables, figures = {}, {}
@@ -89,8 +85,6 @@ def main():
                 return 1
             figures[corner].update({f"{bench}.{k}": v for k, v in found.items()})
 
-    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-    from runinfo import versions
 
     corners = [c for _, c, _ in CROSSINGS]
     lines = ["# Crossings", "",

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Runs the twotone bench over its upper level and writes doc/iip3-sweep.md (make iip3-sweep)."""
-import argparse
 import pathlib
 import re
 import subprocess
@@ -44,12 +43,9 @@ def row(level, run):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", default="2")
-    parser.add_argument("--reuse", action="store_true", help="write from the runs in OUT")
-    parser.add_argument("out")
-    parser.add_argument("target")
-    args = parser.parse_args()
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+    from runinfo import arguments, versions
+    args = arguments()
 
     command = ["signoff", "sim", CONFIG, "twotone", "--corner", ",".join(CORNERS),
                "--at", "level_upper=" + ",".join(str(x) for x in LEVELS),
@@ -59,9 +55,6 @@ def main():
     if not args.reuse:
         print(" ".join(command), flush=True)
         subprocess.run(command)
-
-    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-    from runinfo import versions
 
     runs = pathlib.Path(args.out) / "spec" / "twotone"
     lines = ["# IIP3 against the two-tone level", "",

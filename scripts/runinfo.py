@@ -1,5 +1,16 @@
-"""Versions of the tools behind a generated record."""
+"""What the record scripts share: their command line and the tools' versions."""
+import argparse
 import subprocess
+
+
+def arguments():
+    """A record script's command line: --jobs, --reuse, the run folder and the target."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", default="2")
+    parser.add_argument("--reuse", action="store_true", help="write from the runs in OUT")
+    parser.add_argument("out")
+    parser.add_argument("target")
+    return parser.parse_args()
 
 
 def versions():

@@ -261,7 +261,8 @@ bench prints `iip3_dbm` only with the floor shown, the slope at 3 +/- 0.3 and th
 30 dB under the IIP3. At the five corners (`signoff sim config/schematic.toml twotone`) the
 slope is 2.996 to 3.016, `floor_margin_db` 29.93 to 30.00 dB and the IIP3 -0.15 dBm at worst
 (ss_hot, was -0.86) and +3.41 dBm at tt. `make iip3-sweep` records the slope against level:
-it stays within 3 +/- 0.1 up to an upper level of -27 dBm at tt and -30 dBm at ss_hot_rlow.
+it stays within 3 +/- 0.1 up to an upper level of -27 dBm at tt and -30 dBm at ss_hot_rlow
+(on the final circuit of note 23, -30 dBm at both).
 
 ## 17. The two-tone's numerical error at ss_hot with 2 ps steps
 
