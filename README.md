@@ -101,7 +101,8 @@ IIP3 and the IM3 slope against level).
 Every bench is a plain ngspice deck in `benches/` around the rig `benches/rig.spice`: a 50 ohm
 source, the 470 nH choke with 2 ohm of DCR and 8.86 kohm across it, passive-mixer switch inputs
 of about 150 fF on OUTP, OUTN and BLD, and 100 uA into IREF from a pfet mirror off VDD
-(`rb_iref`). The decks probe nets only, so they run on the extraction as on the schematic.
+(`rb_iref`). These decks probe nets only, so they run on the extraction as on the schematic. The
+headroom deck (`make headroom`) reads device parameters and runs on the schematic alone.
 
 | Bench | Figure | Meaning |
 |---|---|---|
