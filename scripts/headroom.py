@@ -11,6 +11,8 @@ BUDGET_MV = 50.0
 # Devices of rb_cg and rb_cs carry the signal, so the tone's swing counts for them.
 SIGNAL_LEAVES = ("xdut.xcg.", "xdut.xcs.")
 
+TABLE_HEAD = ["| Device | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+
 # The mirror's start-up device conducts only while the bias is dead, so it is held to
 # staying off (at most 1 % of I_REF) instead of to the saturation budget.
 STARTUP_DEVICES = ("xdut.xmir.xmsu",)
@@ -171,14 +173,12 @@ def document(results, points_by_corner, tools):
            "tran bench's tone (1 GHz, -30 dBm available). Figures are in mV, and those "
            "under the budget are in bold.", "",
            "## Operating point", "",
-           "| Device | " + " | ".join(CORNERS) + " |",
-           "|---|" + "---|" * len(CORNERS)]
+           *TABLE_HEAD]
     for path in devices:
         out.append(f"| {name(path)} | " + " | ".join(
             cell(results[c].get(path, (None, None))[0]) for c in CORNERS) + " |")
     out += ["", "## Over the tone", "",
-            "| Device | " + " | ".join(CORNERS) + " |",
-            "|---|" + "---|" * len(CORNERS)]
+            *TABLE_HEAD]
     for path in signal:
         out.append(f"| {name(path)} | " + " | ".join(
             cell(results[c].get(path, (None, None))[1]) for c in CORNERS) + " |")
@@ -186,8 +186,7 @@ def document(results, points_by_corner, tools):
     out += ["", "## Start-up device", "",
             f"The start-up device must stay off in operation: |Id| at most {STARTUP_MAX_UA:g} uA "
             "(figures in uA).", "",
-            "| Device | " + " | ".join(CORNERS) + " |",
-            "|---|" + "---|" * len(CORNERS)]
+            *TABLE_HEAD]
     for path in STARTUP_DEVICES:
         figures = [startup_current(points_by_corner[c])[path] for c in CORNERS]
         out.append(f"| {name(path)} | " + " | ".join(
