@@ -5,9 +5,10 @@
 #   make netlist   the five leaves: xschem/NAME.sch -> build/xschem/NAME.spice (.subckt NAME)
 #   make layout    the drawn core: layout/rajah_balun.tcl -> build/layout/rajah_balun.gds (Magic)
 #   make lvs-schematic  the core for LVS: build/lvs/rajah_balun.spice (no wire estimates)
-#   make test      what CI runs: the netlists and the drawn core, the known-answer tests of
-#                  the benches' own arithmetic (pytest), `signoff run` on every configuration
-#                  in signoff/, then the pending list
+#   make venv      build/venv with the Python packages of requirements.txt (PyPI)
+#   make test      what CI runs: the netlists, the drawn core and the venv, the known-answer
+#                  tests (pytest), `signoff run` on every configuration in signoff/, then
+#                  the pending list
 #   make layout-png  doc/layout.png, drawn from the GDS by KLayout (scripts/layout_png.py)
 #   make headroom, make iip3-sweep, make crossings
 #                  records on the schematic view (config/), written to doc/; not in CI
@@ -28,7 +29,7 @@ PORTS_rb_mirror := IREF VBN VBC VBS VDD VSS
 PORTS_rb_bias   := IN VBN VBC VBS GCG GCS GCAS VSS
 PORTS_rb_load   := VDD OUTP OUTN BLD VSS
 
-.PHONY: all test netlist typical signoff benchtests layout lvs-schematic layout-png headroom \
+.PHONY: all test netlist typical signoff benchtests layout lvs-schematic layout-png headroom venv \
         iip3-sweep crossings
 .DELETE_ON_ERROR:
 
@@ -39,22 +40,34 @@ all: typical
 
 # The whole LNA at tt, one bench at a time (signoff sim also runs the ac bench's mismatch
 # samples, since a row holds ac at 30 samples).
-typical: netlist layout
+typical: netlist layout venv
 	@for b in $(BENCHES); do signoff sim signoff/rajah_balun.toml $$b --corner tt || exit 1; done
 
-PYTHON ?= python3
+# The model, the model bench and the tests run in a venv of the build folder, with the
+# packages of requirements.txt from PyPI.
+VENV   := build/venv
+PYTHON ?= $(VENV)/bin/python
 
-test: netlist benchtests signoff
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+test: netlist venv benchtests signoff
 	@echo "== signoff/pending (rows and parts not met or not built yet)"
 	@cat signoff/pending
 
-# Known-answer tests of the decks' own arithmetic, on hand-written ideal cores (tests/cases).
-benchtests: netlist
-	$(PYTHON) -m pytest -q tests/test_benches.py
+# Known-answer tests: the decks' own arithmetic on hand-written ideal cores, the model and the
+# scripts, with their inputs in tests/cases.
+benchtests: netlist venv
+	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole (the drawn core's takes the GDS and the LVS netlist). signoff
 # exits 0 on PASS and OPEN, non-zero on FAIL or ERROR.
-signoff: netlist layout
+signoff: netlist layout venv
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 netlist: $(NETLISTS)
@@ -65,17 +78,17 @@ JOBS ?= 2
 
 # Vds - Vdsat of every MOSFET in the core at every corner, and over the tran bench's tone
 # for rb_cg and rb_cs; fails, after writing, when one is under 50 mV.
-headroom: netlist
+headroom: netlist venv
 	signoff sim config/headroom.toml headroom -j $(JOBS) --out build/headroom
 	$(PYTHON) scripts/headroom.py build/headroom/spec/headroom doc/headroom.md
 
 # IIP3 and the IM3 slope against the two-tone level, -45 to -15 dBm, at tt and ss_hot_rlow.
-iip3-sweep: netlist
+iip3-sweep: netlist venv
 	$(PYTHON) scripts/iip3_sweep.py --jobs $(JOBS) build/iip3-sweep doc/iip3-sweep.md
 
 # The ac, noise and tran benches at the crossings of the specification's ranges, as signoff
 # judges their rows (config/crossings.toml).
-crossings: netlist
+crossings: netlist venv
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) build/crossings doc/crossings.md
 
 # top_is_subckt wraps the netlist in .subckt NAME ... .ends. xschem wants $HOME/.xschem
