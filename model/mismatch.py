@@ -32,7 +32,7 @@ import dataclasses
 
 import numpy as np
 
-from .figures import PICKS, band_picks
+from .figures import PICKS, band_picks, least
 from .lna import BAND, DeviceValues, Values, solve
 from .opfile import BIAS, SIGNAL_PATH, OperatingPoint
 
@@ -151,7 +151,7 @@ class Sweep:
     def worst_sample(self, name: str = "imbalance_db") -> int:
         """The sample whose figure is worst, as the band pick judges it."""
         values = self.figures[name]
-        if PICKS[name].__name__ == "least":
+        if PICKS[name] is least:
             return int(np.argmin(values))
         return int(np.argmax(np.abs(values)))
 
