@@ -116,18 +116,22 @@ class _Reader:
         raise OpFileError(where + why)
 
     def read(self) -> OperatingPoint:
+        problem, text, data = None, "", {}
         try:
             text = pathlib.Path(self.path).read_bytes().decode("utf-8")
         except OSError as error:
-            self.fail(None, f"cannot read ({error.strerror or error})")
+            problem = f"cannot read ({error.strerror or error})"
         except UnicodeDecodeError:
-            self.fail(None, "not UTF-8 text")
-        if not text.strip():
-            self.fail(None, "empty file")
-        try:
-            data = tomllib.loads(text)
-        except tomllib.TOMLDecodeError as error:
-            self.fail(None, f"not valid TOML, truncated or garbled ({error})")
+            problem = "not UTF-8 text"
+        if problem is None and not text.strip():
+            problem = "empty file"
+        if problem is None:
+            try:
+                data = tomllib.loads(text)
+            except tomllib.TOMLDecodeError as error:
+                problem = f"not valid TOML, truncated or garbled ({error})"
+        if problem is not None:
+            self.fail(None, problem)
 
         corner_table = self.table(data, "corner")
         source_table = self.table(data, "source")
