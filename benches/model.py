@@ -226,13 +226,32 @@ def pick(values, name, source):
 
 # ---------------------------------------------------------------- step 1: the core
 
+def junction_probes(tag, lines, nets=None):
+    """(vector, model node) for the drain and source junction of each transistor on a model
+    node; `nets` maps a leaf's port names onto the core's nets."""
+    probes = []
+    for line in lines:
+        if not is_transistor(line):
+            continue
+        name, terminals, model, _ = split_element(line)
+        for key, net in (("capbd", terminals[0]), ("capbs", terminals[2])):
+            node = net.upper() if nets is None else nets.get(net.upper())
+            if node in NODES:
+                probes.append(("@m.x%s.%s.m%s[%s]" % (tag, name.lower(), model, key), node))
+    return probes
+
+
 def simulate_core(env, netlist, workdir):
-    core = ""
-    if "rajah_balun" not in netlist:
+    core, junctions = "", []
+    if "rajah_balun" in netlist:
+        junctions = ["print %s >> core_junctions.txt" % vector
+                     for vector, _ in junction_probes("dut", netlist["rajah_balun"][1])]
+    else:
         core = ".include %s/spice/rajah_balun.spice" % ROOT
     deck = (TEMPLATES / "core.spice").read_text()
     for key, value in (("HEADER", env["header"]), ("NETLIST", env["netlist"]), ("CORE", core),
-                       ("ROOT", str(ROOT)), ("FREQUENCY", "%g" % FREQUENCY)):
+                       ("JUNCTIONS", "\n".join(junctions)), ("ROOT", str(ROOT)),
+                       ("FREQUENCY", "%g" % FREQUENCY)):
         deck = deck.replace("{{%s}}" % key, value)
     path = workdir / "model_core.spice"
     path.write_text(deck)
@@ -325,6 +344,11 @@ class LeafPlan:
             if block not in leaves:
                 raise BenchError("the netlist has no subckt %s" % block)
 
+        self.junctions = []
+        for block, tag in (("rb_cg", "cg"), ("rb_cs", "cs"), ("rb_mirror", "mir")):
+            ports, lines = leaves[block]
+            self.junctions += junction_probes(tag, lines, {port: port for port in ports})
+
         mirror_ports = leaves["rb_mirror"][0]
         self.internal = sorted({net.lower() for line in leaves["rb_mirror"][1]
                                 for net in split_element(line)[1]
@@ -381,6 +405,8 @@ class LeafPlan:
         for device in self.devices.values():
             for key in DEVICE_KEYS:
                 lines.append("print %s[%s] >> leaves_op.txt" % (device["path"], key))
+        for vector, _ in self.junctions:
+            lines.append("print %s >> leaves_op.txt" % vector)
         for net in self.internal:
             lines.append("print v(xmir.%s) >> leaves_op.txt" % net)
         lines.append("print v(mir_iref) >> leaves_op.txt")
@@ -411,6 +437,10 @@ class LeafPlan:
                                           "leaves_op.txt") for key in DEVICE_KEYS}
         mirror = {net: pick(values, "v(xmir.%s)" % net, "leaves_op.txt") for net in self.internal}
         mirror["iref"] = pick(values, "v(mir_iref)", "leaves_op.txt")
+        self.junction_total = {}
+        for vector, node in self.junctions:
+            self.junction_total[node] = (self.junction_total.get(node, 0.0)
+                                         + pick(values, vector, "leaves_op.txt"))
 
         ac = read_values(workdir / "leaves_ac.txt")
         branches = []
@@ -510,9 +540,23 @@ def read_gm(workdir, devices):
 
 # ---------------------------------------------------------------- step 3: wiring
 
-def wiring_branches(netlist, carried):
-    """Wiring capacitance from the extracted core, or the schematic view's wire estimates
-    (rb_wires in the hand-written core) when the netlist holds no core."""
+def junction_excess(path, netlist, leaf_total):
+    """Junction capacitance per model node that the extracted devices carry beyond the
+    leaves' own. The layout's diffusion strips and dummy fingers are larger than the
+    schematics' area formulas, which the .noise on the extraction sees at X, DCG and IN."""
+    if "rajah_balun" not in netlist:
+        return {}
+    values = read_values(path)
+    excess = {node: -total for node, total in leaf_total.items()}
+    for vector, node in junction_probes("dut", netlist["rajah_balun"][1]):
+        excess[node] = excess.get(node, 0.0) + pick(values, vector, path.name)
+    return excess
+
+
+def wiring_branches(netlist, carried, junctions=None):
+    """Wiring capacitance from the extracted core with its junction excess to ground, or
+    the schematic view's wire estimates (rb_wires in the hand-written core) when the
+    netlist holds no core."""
     if "rajah_balun" in netlist:
         lines = netlist["rajah_balun"][1]
     else:
@@ -523,6 +567,8 @@ def wiring_branches(netlist, carried):
     pairs = wiring_capacitance(lines, carried)
     if not pairs:
         raise BenchError("no wiring capacitance found in the core")
+    for node, capacitance in (junctions or {}).items():
+        pairs[(node, "0")] = pairs.get((node, "0"), 0.0) + capacitance
     return [{"block": "wiring", "a": a, "b": b, "y": complex(0, 2 * math.pi * FREQUENCY * c)}
             for (a, b), c in pairs.items()]
 
@@ -663,7 +709,8 @@ def main():
     run_ngspice(workdir / "model_gm.spice", workdir)
     read_gm(workdir, plan.devices)
 
-    branches += wiring_branches(netlist, NODES)
+    junctions = junction_excess(workdir / "core_junctions.txt", netlist, plan.junction_total)
+    branches += wiring_branches(netlist, NODES, junctions)
     write_op(workdir / "op.toml", env, rig, plan.devices, branches)
 
     figures = model_figures(workdir / "op.toml")

@@ -83,6 +83,27 @@ def test_wiring_from_extracted_core():
     assert found[("DCG", "OUTN")] == pytest.approx(-2e-18, rel=1e-9)
 
 
+def test_junction_excess_joins_wiring():
+    # Extraction 30 fF at X against 10 fF in the leaves; DCG has 5 fF in the leaves only
+    netlist = bench.parse_subckts((CASES / "model_wiring.spice").read_text())
+    probes = bench.junction_probes("dut", netlist["rajah_balun"][1])
+    assert probes == [("@m.xdut.x0.msky130_fd_pr__nfet_01v8[capbd]", "X")]
+    excess = bench.junction_excess(CASES / "model_junctions.txt", netlist,
+                                   {"X": 10e-15, "DCG": 5e-15})
+    assert excess == pytest.approx({"X": 20e-15, "DCG": -5e-15})
+    branches = bench.wiring_branches(netlist, bench.NODES, excess)
+    found = {(b["a"], b["b"]): b["y"].imag / OMEGA for b in branches}
+    assert found[("X", "0")] == pytest.approx(20e-15, rel=1e-9)
+    assert found[("DCG", "0")] == pytest.approx(-5e-15, rel=1e-9)
+    assert found[("GCS", "X")] == pytest.approx(5e-15, rel=1e-9)
+
+
+def test_junction_probe_missing_refused():
+    netlist = bench.parse_subckts((CASES / "model_wiring.spice").read_text())
+    with pytest.raises(bench.BenchError, match="no value"):
+        bench.junction_excess(CASES / "model_core_op.txt", netlist, {})
+
+
 def test_wiring_capacitor_without_value_refused():
     with pytest.raises(bench.BenchError):
         bench.wiring_capacitance(["Cw0 gcs x"], bench.NODES)

@@ -1,6 +1,7 @@
 * RAJAH-BALUN model bench: the core in the rig, operating point and noise at 1 GHz
-* The script fills in the lines in double braces. The noise figure is formed from the
-* printed densities as in the noise deck: Rs's own share removed, referred to T0.
+* The script fills in the lines in double braces: on an extracted core, the junction
+* capacitance of each device at a model node. The noise figure is formed from the printed
+* densities as in the noise deck, Rs's own share removed and referred to T0.
 
 .include {{HEADER}}
 .include {{NETLIST}}
@@ -19,6 +20,7 @@ op
 print v(in) v(xdut.gcs) v(xdut.gcg) v(xdut.gcas) v(xdut.dcg) v(xdut.x) v(outp) v(outn) > core_op.txt
 print v(xdut.bld) v(xdut.vbn) v(xdut.vbc) v(xdut.vbs) v(vdd) v(iref) >> core_op.txt
 print @m.xrig.xiref.xmo.msky130_fd_pr__pfet_01v8[id] >> core_op.txt
+{{JUNCTIONS}}
 
 noise v(outp,outn) vsrc lin 1 {{FREQUENCY}} {{FREQUENCY}} 1
 print all > core_noise.txt
