@@ -31,8 +31,8 @@ MIRROR_OUTPUTS = ("VBN", "VBC", "VBS")
 MIXER_NODES = ("OUTP", "OUTN", "BLD")
 
 # BSIM4 values read from each device
-DEVICE_KEYS = ("id", "gm", "gmbs", "gds", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo",
-               "capbd", "capbs", "vds")
+DEVICE_KEYS = ("id", "gm", "gmbs", "gds", "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg",
+               "csd", "css", "cgb", "cgso", "cgdo", "cgbo", "capbd", "capbs", "vds")
 
 
 class BenchError(Exception):
@@ -184,14 +184,18 @@ def run_ngspice(deck, workdir):
     with open(log, "w") as out:
         code = subprocess.call(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
     if code != 0:
         raise BenchError("ngspice exit status %d on %s (see %s)" % (code, deck.name, log.name))
+    check_log(log.read_text(errors="replace"), deck.name)
+
+
+def check_log(text, name):
+    """A run whose log reports an error or a failed operating point is refused, even with
+    exit status 0 (ngspice goes on after most errors in a control block)."""
     for line in text.splitlines():
         if re.search(r"\berror\b|singular matrix|iteration limit|timestep too small"
                      r"|transient op", line, re.I):
-            raise BenchError("%s: %s" % (deck.name, line.strip()))
-    return text
+            raise BenchError("%s: %s" % (name, line.strip()))
 
 
 def read_values(path):
@@ -576,6 +580,8 @@ def wiring_branches(netlist, carried, junctions=None):
 # ---------------------------------------------------------------- step 4: the op file
 
 def toml_value(value):
+    if isinstance(value, (list, tuple)):
+        return "[%s]" % ", ".join(toml_value(item) for item in value)
     if isinstance(value, str):
         return '"%s"' % value
     if isinstance(value, int):
@@ -599,7 +605,8 @@ def transistor_items(name, device):
     ngspice's BSIM4 gives the intrinsic gate capacitances as dQg/dV of the other terminal
     (cgs, cgd, cgb, negative), and the overlaps apart (cgso, cgdo, cgbo), so each model
     capacitance is the overlap less the intrinsic value. The drain and source junctions are
-    capbd and capbs. A pfet's values come in ngspice's own sign convention (id, gm and vds
+    capbd and capbs. c_intrinsic_f keeps the intrinsic matrix as ngspice gives it (rows and
+    columns gate, drain, source), for the transcapacitances. A pfet's values come in ngspice's own sign convention (id, gm and vds
     positive), and its gm_vgs is taken against |Vgs| to match."""
     _, nets, model, params = split_element(device["line"])
     kind = "pfet" if "pfet" in model else "nfet"
@@ -625,7 +632,9 @@ def transistor_items(name, device):
                   ("cgd_f", values["cgdo"] - values["cgd"]),
                   ("cgb_f", values["cgbo"] - values["cgb"]),
                   ("cdb_f", values["capbd"]), ("csb_f", values["capbs"]),
-                  ("sid_a2_per_hz", device["sid"])]
+                  ("sid_a2_per_hz", device["sid"]),
+                  ("c_intrinsic_f", [[values["c" + row + column] for column in "gds"]
+                                     for row in "gds"])]
     return items
 
 
@@ -728,4 +737,6 @@ if __name__ == "__main__":
         sys.exit(main())
     except BenchError as error:
         print("model: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    except Exception as error:
+        print("model: %s: %s" % (type(error).__name__, error), file=sys.stderr)
+    sys.exit(1)

@@ -138,6 +138,13 @@ def test_core_noise_figure():
         10 * math.log10(2), abs=1e-4)
 
 
+def test_error_in_log_refused():
+    log = "Doing analysis at TEMP = 27.000000\nError: no such vector onoise_spectrum\n"
+    with pytest.raises(bench.BenchError, match="no such vector"):
+        bench.check_log(log, "model_core.spice")
+    bench.check_log("Note: Dynamic gmin stepping completed\n", "model_core.spice")
+
+
 # ---------------------------------------------------------------- the rig
 
 def test_rig_values():
