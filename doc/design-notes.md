@@ -391,3 +391,30 @@ gives the same least headroom as before (M_PC, 59.6 mV at ss_hot), M_G 132.9 mV 
 as the least of the new devices, and M_SU off (8.6 fA at most). On the extraction (`signoff run
 signoff/rajah_balun.toml --out ...`) every row is met except the pending nf (5.603 dB at
 ss_hot_rlow, 1.2 GHz, 5.597 dB before) and model_nf.
+
+## 24. The model's NF read low on the extraction: junctions the leaves do not have
+
+*Seen:* the model bench's first op file took each device from its leaf and added the
+extraction's capacitors (the `Cw` lines) as wiring. The model's NF at 1 GHz then read low
+against `.noise` on the extraction by 0.14 dB at tt, 0.24 dB at ss_hot and ss_hot_rlow,
+0.14 dB at ss_cold and 0.07 dB at ff_cold. The shortfall was in the cascodes' noise (M_L 25.8
+against 29.6 % of the source's noise at tt, M_CGC 5.3 against 8.3 %), which reaches the output
+through the capacitance at X and DCG.
+*Cause:* Magic gives the drawn devices far more source and drain diffusion than the
+schematics' area formulas. Summed over the devices on each net, the extraction has 178 um^2 and
+1252 um of junction on X against 80 um^2 and 578 um in the leaves, 53 against 23 um^2 on DCG
+and 34 against 16 um^2 on IN. The dummy fingers (gate, source and drain on the net they flank)
+and the wider contacted strips account for the difference. This capacitance sits in the
+extraction's transistors, not in its capacitors, so the wiring step missed it.
+*Fix:* the core deck reads `capbd` and `capbs` of every extracted device on a model node, the
+leaf deck reads the same for the leaves, and the difference is added to that node's wiring
+capacitance to ground (148 fF on X, 49 fF on DCG, 31 fF on IN at tt). The model's error is
+then 0.055, 0.104, 0.106, 0.066 and 0.021 dB at tt, ss_hot, ss_hot_rlow, ss_cold and ff_cold
+(`signoff sim signoff/rajah_balun.toml model --corner C`).
+
+What is left is mostly gain. The op file carries BSIM4's own gm, which does not include the
+kit's source and drain series resistances, and at the terminals M_CG's transconductance is
+2.8 % lower (16.39 against 16.86 mS at tt). The model's gain from the source is therefore
+0.6 % high on the extraction and 1.3 % high on the schematic, and every noise share reads 1 to
+3 % low. The schematic view (`config/schematic.toml` with the model bench added) gives 0.072 dB
+at tt and 0.086 dB at ss_hot_rlow.
