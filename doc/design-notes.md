@@ -403,9 +403,10 @@ through the capacitance at X and DCG.
 *Cause:* Magic gives the drawn devices far more source and drain diffusion than the
 schematics' area formulas. Summed over the devices on each net, the extraction has 178 um^2 and
 1252 um of junction on X against 80 um^2 and 578 um in the leaves, 53 against 23 um^2 on DCG
-and 34 against 16 um^2 on IN. The dummy fingers (gate, source and drain on the net they flank)
-and the wider contacted strips account for the difference. This capacitance sits in the
-extraction's transistors, not in its capacitors, so the wiring step missed it.
+and 34 against 16 um^2 on IN. The extraction counts the whole drawn diffusion of each net, the
+dummy fingers beside it included (gate, source and drain on that net, note 20), where the
+schematics' formula counts 0.29 um per strip. This capacitance sits in the extraction's
+transistors, not in its capacitors, so the wiring step missed it.
 *Fix:* the core deck reads `capbd` and `capbs` of every extracted device on a model node, the
 leaf deck reads the same for the leaves, and the difference is added to that node's wiring
 capacitance to ground (148 fF on X, 49 fF on DCG, 31 fF on IN at tt). The model's error is
@@ -415,6 +416,6 @@ then 0.055, 0.104, 0.106, 0.066 and 0.021 dB at tt, ss_hot, ss_hot_rlow, ss_cold
 What is left is mostly gain. The op file carries BSIM4's own gm, which does not include the
 kit's source and drain series resistances, and at the terminals M_CG's transconductance is
 2.8 % lower (16.39 against 16.86 mS at tt). The model's gain from the source is therefore
-0.6 % high on the extraction and 1.3 % high on the schematic, and every noise share reads 1 to
-3 % low. The schematic view (`config/schematic.toml` with the model bench added) gives 0.072 dB
+0.6 % high on the extraction and 1.3 % high on the schematic, and each device's and resistor's
+noise, taken against the source's, reads a few percent low. The schematic view (`config/schematic.toml` with the model bench added) gives 0.072 dB
 at tt and 0.086 dB at ss_hot_rlow.
