@@ -62,6 +62,13 @@ let imbalance_db = vecmax(imb_v)
 let s11_db = vecmax(s11_v)
 print gain_db phase_error_deg imbalance_db s11_db
 
+* The band's curves, for the datasheet: frequency, gain, signed imbalance (OUTP over OUTN),
+* phase error and S11, one row a point, in the run folder.
+let imb_signed_v = db(rout)
+set wr_singlescale
+set wr_vecnames
+wrdata ac_band.txt gain_v imb_signed_v phase_v s11_v
+
 * One point at 1 GHz.
 ac lin 1 1e9 1e9
 let c_load_ff = -imag(i(vcl))/(2*pi*real(frequency))*1e15

@@ -38,6 +38,11 @@ let nf_0p1g_db = nf_v[0]
 let nf_1p2g_db = nf_v[length(nf_v) - 1]
 print nf_db nf_0p1g_db nf_1p2g_db
 
+* NF over the band, for the datasheet, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata noise_band.txt nf_v
+
 * One point at 1 GHz.
 noise v(outp,outn) vsrc lin 1 1e9 1e9 1
 let g2 = (onoise_spectrum/inoise_spectrum)^2
