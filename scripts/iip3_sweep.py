@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Runs the twotone bench over its upper level and writes doc/iip3-sweep.md (make iip3-sweep)."""
+import csv
 import pathlib
 import re
 import subprocess
@@ -8,6 +9,9 @@ import sys
 LEVELS = list(range(-45, -14, 3))
 CORNERS = ["tt", "ss_hot_rlow"]
 CONFIG = "config/schematic.toml"
+DATA = "iip3_sweep.csv"
+DATA_COLUMNS = ["corner", "level_upper_dbm", "iip3_low_dbm", "iip3_high_dbm", "slope_low",
+                "slope_high", "floor_slope_low", "floor_slope_high", "iip3_dbm"]
 
 LEVEL_LINE = re.compile(r"^at (\S+) dBm per tone: IIP3 low side (\S+), high side (\S+) dBm; "
                         r"IM3 (\S+), (\S+) dBV", re.M)
@@ -70,7 +74,7 @@ def main():
              "leaves its window (3 +/- 0.3 between the levels, 3 +/- 0.05 to the floor level) "
              "or when the upper level sits less than 30 dB under the IIP3, which leaves the "
              "blanks. The bench's own levels are -40 and -46 dBm.", ""]
-    tables, cubic = [], []
+    tables, cubic, data = [], [], []
     for corner in CORNERS:
         tables += [f"## {corner}", "",
                   "| Upper level (dBm) | IIP3 low side (dBm) | IIP3 high side (dBm) "
@@ -89,6 +93,8 @@ def main():
                 print(f"iip3-sweep: {corner}: {error}", file=sys.stderr)
                 return 1
             tables.append(row(level, run))
+            data.append([corner, level, run["low"], run["high"], *run["slopes"],
+                         "" if run["iip3_dbm"] is None else run["iip3_dbm"]])
             if within == level - 3 or (within is None and level == LEVELS[0]):
                 if all(abs(s - 3) <= 0.1 for s in run["slopes"][:2]):
                     within = level
@@ -99,6 +105,15 @@ def main():
               f"upper level up to {' and '.join(cubic)}.", ""] + tables
     pathlib.Path(args.target).write_text("\n".join(lines))
     print(f"iip3-sweep: wrote {args.target}")
+
+    # The sweep's figures for the datasheet's plot, beside the runs; an empty iip3_dbm is
+    # one that the bench held back.
+    table = pathlib.Path(args.out) / DATA
+    with table.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(DATA_COLUMNS)
+        writer.writerows(data)
+    print(f"iip3-sweep: wrote {table}")
     return 0
 
 
