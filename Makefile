@@ -11,6 +11,7 @@
 #   make layout-png  doc/layout.png, drawn from the GDS by KLayout (scripts/layout_png.py)
 #   make headroom, make iip3-sweep, make crossings
 #                  records on the schematic view (config/), written to doc/; not in CI
+#   make datasheet the curves in doc/*.png and the results table in doc/datasheet.md; not in CI
 # `signoff` (installed on the machine) is the project's sign-off; only SIGNOFF PASS signs off.
 
 PDK_ROOT ?= $(error PDK_ROOT is not set)
@@ -29,7 +30,7 @@ PORTS_rb_bias   := IN VBN VBC VBS GCG GCS GCAS VSS
 PORTS_rb_load   := VDD OUTP OUTN BLD VSS
 
 .PHONY: all test netlist typical signoff benchtests layout lvs-schematic layout-png headroom \
-        iip3-sweep crossings
+        iip3-sweep crossings datasheet
 .DELETE_ON_ERROR:
 
 BENCHES  := ac noise sp tran twotone startup
@@ -48,9 +49,10 @@ test: netlist benchtests signoff
 	@echo "== signoff/pending (rows and parts not met or not built yet)"
 	@cat signoff/pending
 
-# Known-answer tests of the decks' own arithmetic, on hand-written ideal cores (tests/cases).
+# Known-answer tests of the decks' own arithmetic, on hand-written ideal cores (tests/cases),
+# and of the datasheet script's (no SPICE).
 benchtests: netlist
-	$(PYTHON) -m pytest -q tests/test_benches.py
+	$(PYTHON) -m pytest -q tests/test_benches.py tests/test_datasheet.py
 
 # Every configuration, whole (the drawn core's takes the GDS and the LVS netlist). signoff
 # exits 0 on PASS and OPEN, non-zero on FAIL or ERROR.
@@ -77,6 +79,18 @@ iip3-sweep: netlist
 # judges their rows (config/crossings.toml).
 crossings: netlist
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) build/crossings doc/crossings.md
+
+# The ac and noise benches on the extraction at tt and at each curve's worst corner, drawn
+# into doc/ with make iip3-sweep's data, and the results table from the values files of
+# both views' signoff runs (override with EXTRACTED_VALUES=..., SCHEMATIC_VALUES=...). The
+# model's mismatch histogram comes last and fails while the model is missing. Needs
+# matplotlib in $(PYTHON).
+EXTRACTED_VALUES ?= build/signoff/rajah_balun/spec/values.csv
+SCHEMATIC_VALUES ?= build/signoff/rajah_balun-schematic/spec/values.csv
+
+datasheet: netlist layout
+	$(PYTHON) scripts/datasheet.py --jobs $(JOBS) --extracted $(EXTRACTED_VALUES) \
+	  --schematic $(SCHEMATIC_VALUES) build/datasheet doc/datasheet.md
 
 # top_is_subckt wraps the netlist in .subckt NAME ... .ends. xschem wants $HOME/.xschem
 # (CI has an empty HOME); undo_type memory keeps parallel runs (make -j) from sharing undo

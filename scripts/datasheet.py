@@ -1,0 +1,518 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's curves into doc/ and writes its results table (make datasheet)."""
+import argparse
+import csv
+import math
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import iip3_sweep  # noqa: E402
+
+EXTRACTED = "signoff/rajah_balun.toml"
+SCHEMATIC = "config/schematic.toml"
+VIEWS = {EXTRACTED: "extracted", SCHEMATIC: "schematic"}
+VALUES = {EXTRACTED: "build/signoff/rajah_balun/spec/values.csv",
+          SCHEMATIC: "build/signoff/rajah_balun-schematic/spec/values.csv"}
+RUNS = {EXTRACTED: f"signoff run {EXTRACTED}", SCHEMATIC: f"signoff run {SCHEMATIC} --only spec"}
+PENDING = "signoff/pending"
+VALUES_HEAD = ["row", "where", "value", "unit", "netlist"]
+BEGIN = "<!-- results table: written by scripts/datasheet.py -->"
+END = "<!-- end of results table -->"
+
+BAND_FILES = {"ac": "ac_band.txt", "noise": "noise_band.txt"}
+
+# Each plot: the row whose worst corner it shows, the curve file's column, the deck's own
+# figure for that curve and how the deck reduces the curve to it.
+CURVES = [
+    {"png": "gain.png", "row": "gain", "bench": "ac", "column": "gain_v", "figure": "gain_db",
+     "pick": "min", "label": "Gain, (V(OUTP) - V(OUTN)) / V(IN) (dB)"},
+    {"png": "imbalance.png", "row": "imbalance", "bench": "ac", "column": "imb_signed_v",
+     "figure": "imbalance_db", "pick": "largest magnitude",
+     "label": "Imbalance, 20 log |V(OUTP)/V(OUTN)| (dB)"},
+    {"png": "phase_error.png", "row": "phase_error", "bench": "ac", "column": "phase_v",
+     "figure": "phase_error_deg", "pick": "max", "label": "Phase error from 180 deg (deg)"},
+    {"png": "s11.png", "row": "s11", "bench": "ac", "column": "s11_v", "figure": "s11_db",
+     "pick": "max", "label": "S11 (dB)"},
+    {"png": "nf.png", "row": "nf", "bench": "noise", "column": "nf_v", "figure": "nf_db",
+     "pick": "max", "label": "Noise figure, T0 = 290 K (dB)"},
+]
+IIP3_PNG = "iip3.png"
+MODEL_PNG = "model_mismatch.png"
+MODEL_SAMPLES = 1000
+
+
+class Failure(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- configuration and values
+
+def load_config(path, root=ROOT):
+    """A signoff configuration with its includes: its name, corners and rows."""
+    seen = []
+
+    def load(name):
+        if name in seen:
+            raise Failure(f"{name}: included twice")
+        seen.append(name)
+        data = tomllib.loads((root / name).read_text())
+        includes = data.get("include", [])
+        merged = {"corner": [], "spec": []}
+        for included in [includes] if isinstance(includes, str) else includes:
+            inner = load(included)
+            merged["corner"] += inner["corner"]
+            merged["spec"] += inner["spec"]
+        merged["corner"] += data.get("corner", [])
+        merged["spec"] += data.get("spec", [])
+        merged["name"] = data.get("name")
+        return merged
+
+    config = load(path)
+    config["name"] = config["name"] or pathlib.Path(path).stem
+    for spec in config["spec"]:
+        if "min" not in spec and "max" not in spec:
+            raise Failure(f"{path}: row {spec['name']} has no limit")
+        if "statistic" in spec:
+            raise Failure(f"{path}: row {spec['name']} takes a statistic, which is not read here")
+    return config
+
+
+def read_values(path):
+    """signoff's spec/values.csv: {row: [(where, value, unit)]}. Fails on anything else."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise Failure(f"{path}: no such values file")
+    rows = {}
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEAD:
+        raise Failure(f"{path}: not a values file (head {lines[0] if lines else 'missing'})")
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(VALUES_HEAD) or not line[0] or not line[1]:
+            raise Failure(f"{path}:{number}: garbled line {line}")
+        try:
+            value = float(line[2])
+        except ValueError:
+            raise Failure(f"{path}:{number}: '{line[2]}' is not a number") from None
+        if not math.isfinite(value):
+            raise Failure(f"{path}:{number}: {value} is not a figure")
+        rows.setdefault(line[0], []).append((line[1], value, line[3]))
+    if not rows:
+        raise Failure(f"{path}: no figures")
+    return rows
+
+
+def margin(spec, value):
+    """How far a value lies inside the row's limits; negative outside."""
+    inside = math.inf
+    if "min" in spec:
+        inside = min(inside, value - spec["min"])
+    if "max" in spec:
+        inside = min(inside, spec["max"] - value)
+    return inside
+
+
+def worst(spec, entries):
+    """The entry (where, value, ...) that signoff judges: least margin, first of equals."""
+    return min(entries, key=lambda entry: margin(spec, entry[1]))
+
+
+def expected_places(spec, corners):
+    names = spec.get("corners") or [corner["name"] for corner in corners]
+    if "samples" in spec:
+        on = spec.get("corners") or ["tt"]
+        return [f"{corner} sample {i}" for corner in on for i in range(1, spec["samples"] + 1)]
+    return names
+
+
+def number(value):
+    text = f"{value:#.4g}"
+    return f"{value:.4g}" if "e" in text else text.rstrip(".")
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    parts = []
+    if "min" in spec:
+        parts.append(f">= {spec['min']:g}{unit}")
+    if "max" in spec:
+        parts.append(f"<= {spec['max']:g}{unit}")
+    return ", ".join(parts)
+
+
+def tag(spec, config_path):
+    return "model" if spec["figure"].split(".")[0] == "model" else VIEWS[config_path]
+
+
+def cell(spec, config_path, corners, entries):
+    """One table cell: the worst figure, where it is, its tag; or 'not run'."""
+    label = tag(spec, config_path)
+    if not entries:
+        return f"not run ({label})"
+    for where, _, unit in entries:
+        if unit != spec.get("unit", ""):
+            raise Failure(f"row {spec['name']}: unit '{unit}' at {where}, the row's is "
+                          f"'{spec.get('unit', '')}'")
+    where, value, _ = worst(spec, entries)
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    text = f"{number(value)}{unit}, {where} ({label})"
+    missing = [p for p in expected_places(spec, corners) if p not in {e[0] for e in entries}]
+    if missing:
+        text += f", not run at {', '.join(missing)}"
+    return text
+
+
+def pending_keys(path):
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise Failure(f"{path}: no pending list")
+    keys = set()
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def results_table(configs, values, pending):
+    """The results table's lines. configs and values are keyed by configuration path, in
+    the table's column order; the first configuration is the sign-off and sets the status."""
+    paths = list(configs)
+    for path in paths:
+        known = {spec["name"] for spec in configs[path]["spec"]}
+        unknown = sorted(set(values[path]) - known)
+        if unknown:
+            raise Failure(f"{VALUES[path]}: rows {unknown} are not in {path}")
+    names = []
+    for path in paths:
+        names += [spec["name"] for spec in configs[path]["spec"] if spec["name"] not in names]
+    lines = ["| Row | Limit | " + " | ".join(f"`{RUNS[p]}`" for p in paths) + " | Status |",
+             "|---|---|" + "---|" * len(paths) + "---|"]
+    for name in names:
+        specs = {p: next((s for s in configs[p]["spec"] if s["name"] == name), None)
+                 for p in paths}
+        found = [p for p in paths if values[p].get(name)]
+        waived = all(specs[p] is None or f"{configs[p]['name']}:spec:{name}" in pending
+                     for p in paths)
+        if not found and not waived:
+            raise Failure(f"row {name} is in none of the values files and not pending")
+        first = next(s for s in specs.values() if s is not None)
+        cells = []
+        for path in paths:
+            if specs[path] is None:
+                cells.append("no such row")
+                continue
+            if {k: specs[path].get(k) for k in ("min", "max")} != \
+                    {k: first.get(k) for k in ("min", "max")}:
+                raise Failure(f"row {name}: the configurations' limits differ")
+            cells.append(cell(specs[path], path, configs[path]["corner"],
+                              values[path].get(name, [])))
+        sign_off = paths[0]
+        entries = values[sign_off].get(name, [])
+        if specs[sign_off] is None or not entries:
+            status = "not run"
+        else:
+            met = margin(first, worst(first, entries)[1]) >= 0
+            status = "met" if met else "missed"
+        if first.get("stretch"):
+            status += " (stretch, gates nothing)"
+        if f"{configs[sign_off]['name']}:spec:{name}" in pending:
+            status += ", pending"
+        about = first.get("about", "").replace("|", "\\|")
+        lines.append(f"| `{name}`{': ' + about if about else ''} | {limit_text(first)} | "
+                     + " | ".join(cells) + f" | {status} |")
+    return lines
+
+
+def write_table(target, lines, sources):
+    target = pathlib.Path(target)
+    text = target.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise Failure(f"{target}: the results table's two marker lines are missing")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    body = [BEGIN, "", "Written by `make datasheet` (scripts/datasheet.py) from " + sources
+            + ". Do not edit by hand.", ""] + lines + ["", END]
+    target.write_text(head + "\n".join(body) + tail)
+
+
+def shown(path):
+    """A values file as the table names it: from build/ on, wherever the run lay."""
+    parts = pathlib.Path(path).resolve().parts
+    return "/".join(parts[parts.index("build"):]) if "build" in parts else str(path)
+
+
+# ---------------------------------------------------------------- curves
+
+def read_curve(path):
+    """A deck's wrdata file with a head line: {column: [values]}, frequency first."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise Failure(f"{path}: no curve file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0][0] != "frequency" or len(lines) < 3:
+        raise Failure(f"{path}: not a curve file")
+    head = lines[0]
+    columns = {name: [] for name in head}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(head):
+            raise Failure(f"{path}:{number}: {len(fields)} fields, the head has {len(head)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise Failure(f"{path}:{number}: garbled line") from None
+        if not all(math.isfinite(v) for v in values):
+            raise Failure(f"{path}:{number}: not a number")
+        for name, value in zip(head, values):
+            columns[name].append(value)
+    frequency = columns["frequency"]
+    if any(b <= a for a, b in zip(frequency, frequency[1:])):
+        raise Failure(f"{path}: frequency does not rise")
+    return columns
+
+
+def reduce(values, pick):
+    if pick == "min":
+        return min(values)
+    if pick == "max":
+        return max(values)
+    return max(abs(v) for v in values)
+
+
+def printed(log):
+    figures = {}
+    for line in pathlib.Path(log).read_text(errors="replace").splitlines():
+        parts = line.split(" = ")
+        if len(parts) == 2 and parts[0].isidentifier():
+            try:
+                figures[parts[0]] = float(parts[1])
+            except ValueError:
+                pass
+    return figures
+
+
+def run_folder(out, bench, corner):
+    return pathlib.Path(out) / bench / "spec" / bench / corner
+
+
+def check_curve(folder, curve):
+    """The curve from one run, checked against the figure that the deck printed from it."""
+    columns = read_curve(folder / BAND_FILES[curve["bench"]])
+    if curve["column"] not in columns:
+        raise Failure(f"{folder}: no column {curve['column']}")
+    figures = printed(folder / "run.log")
+    if curve["figure"] not in figures:
+        raise Failure(f"{folder}: the deck printed no {curve['figure']}")
+    got, want = reduce(columns[curve["column"]], curve["pick"]), figures[curve["figure"]]
+    if abs(got - want) > 1e-6 * max(1.0, abs(want)):
+        raise Failure(f"{folder}: {curve['pick']} of {curve['column']} is {got}, the deck "
+                      f"printed {curve['figure']} = {want}")
+    frequency = columns["frequency"]
+    if abs(frequency[0] - 100e6) > 1 or abs(frequency[-1] - 1.2e9) > 1:
+        raise Failure(f"{folder}: the curve does not span 0.1-1.2 GHz")
+    return frequency, columns[curve["column"]]
+
+
+def worst_corners(config, values):
+    """The corner where each curve's row is worst on the extraction."""
+    found = {}
+    for curve in CURVES:
+        spec = next(s for s in config["spec"] if s["name"] == curve["row"])
+        entries = values.get(curve["row"])
+        if not entries:
+            raise Failure(f"row {curve['row']} has no figure in {VALUES[EXTRACTED]}")
+        where = worst(spec, entries)[0]
+        if " " in where:
+            raise Failure(f"row {curve['row']} is worst at '{where}', not at a corner")
+        found[curve["row"]] = where
+    return found
+
+
+def simulate(out, jobs, corners_by_bench):
+    for bench, corners in corners_by_bench.items():
+        command = ["signoff", "sim", EXTRACTED, bench, "--corner", ",".join(corners),
+                   "--samples", "0", "-j", str(jobs), "--out", str(pathlib.Path(out) / bench)]
+        print(" ".join(command), flush=True)
+        # The exit code also reflects missed rows (nf at the hot corners); every run's curve
+        # and figures are checked below instead.
+        subprocess.run(command, cwd=ROOT)
+
+
+def footer(figure, text):
+    figure.text(0.01, 0.012, text, fontsize=6.5, color="0.35", ha="left", va="bottom")
+
+
+def new_figure():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure.subplots_adjust(left=0.12, right=0.97, top=0.93, bottom=0.17)
+    axes.grid(True, color="0.85", linewidth=0.6)
+    return plt, figure, axes
+
+
+def limit_lines(axes, spec, symmetric=False):
+    levels = [spec[k] for k in ("min", "max") if k in spec]
+    if symmetric:
+        levels += [-level for level in levels]
+    for i, level in enumerate(levels):
+        axes.axhline(level, color="tab:red", linestyle="--", linewidth=1,
+                     label="specification's limit" if i == 0 else None)
+
+
+def plot_band(curve, spec, corners, runs, target, note):
+    plt, figure, axes = new_figure()
+    for corner, colour in zip(corners, ("tab:blue", "tab:orange")):
+        frequency, values = runs[corner]
+        axes.plot([f / 1e9 for f in frequency], values, color=colour, linewidth=1.4,
+                  label=f"{corner}, extracted")
+    limit_lines(axes, spec, symmetric=curve["pick"] == "largest magnitude")
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel(curve["label"])
+    axes.set_xlim(0.1, 1.2)
+    axes.legend(fontsize=8, loc="best")
+    footer(figure, note)
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def read_iip3(path):
+    """make iip3-sweep's data: {corner: [(level, lower IIP3 of the two sides, shown)]}."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise Failure(f"{path}: no IIP3 sweep data (make iip3-sweep)")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != iip3_sweep.DATA_COLUMNS:
+        raise Failure(f"{path}: not the IIP3 sweep's data file")
+    sweep = {}
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(iip3_sweep.DATA_COLUMNS):
+            raise Failure(f"{path}:{number}: garbled line {line}")
+        try:
+            level, low, high = float(line[1]), float(line[2]), float(line[3])
+            shown_iip3 = line[8] != "" and math.isfinite(float(line[8]))
+        except ValueError:
+            raise Failure(f"{path}:{number}: garbled line {line}") from None
+        sweep.setdefault(line[0], []).append((level, min(low, high), shown_iip3))
+    if not sweep:
+        raise Failure(f"{path}: no runs")
+    return sweep
+
+
+def plot_iip3(sweep, spec, target, note):
+    plt, figure, axes = new_figure()
+    for corner, colour in zip(sweep, ("tab:blue", "tab:orange", "tab:green")):
+        points = sorted(sweep[corner])
+        axes.plot([p[0] for p in points], [p[1] for p in points], color=colour,
+                  linewidth=1.2, label=f"{corner}, schematic")
+        kept = [p for p in points if p[2]]
+        axes.plot([p[0] for p in kept], [p[1] for p in kept], "o", color=colour,
+                  markersize=4)
+    limit_lines(axes, spec)
+    axes.set_xlabel("Upper two-tone level, per tone (dBm)")
+    axes.set_ylabel("IIP3, lower of the two sides (dBm)")
+    axes.legend(fontsize=8, loc="best", title="dots: the bench prints iip3_dbm",
+                title_fontsize=7)
+    footer(figure, note)
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def and_list(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+# ---------------------------------------------------------------- model
+
+def model_histogram(out, target):
+    """The model's mismatch histogram: the model bench at tt, then the model's own sweep
+    over the operating point that the bench wrote. Fails while either is missing."""
+    folder = pathlib.Path(out) / "model"
+    command = ["signoff", "sim", EXTRACTED, "model", "--corner", "tt", "--out", str(folder)]
+    print(" ".join(command), flush=True)
+    if subprocess.run(command, cwd=ROOT).returncode != 0:
+        raise Failure("the model bench did not run (`signoff sim ... model`)")
+    points = sorted((folder / "spec" / "model" / "tt").glob("*.toml"))
+    if len(points) != 1:
+        raise Failure(f"{folder}: expected one operating-point file from the model bench, "
+                      f"found {len(points)}")
+    command = [sys.executable, "-m", "model", "sweep", str(points[0]), "--samples",
+               str(MODEL_SAMPLES), "--histogram", str(target)]
+    print(" ".join(command), flush=True)
+    if subprocess.run(command, cwd=ROOT).returncode != 0 or not pathlib.Path(target).exists():
+        raise Failure("the model's mismatch sweep failed or drew no histogram")
+
+
+# ---------------------------------------------------------------- main
+
+def arguments():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", default="2")
+    parser.add_argument("--reuse", action="store_true", help="draw from the runs in OUT")
+    parser.add_argument("--extracted", default=VALUES[EXTRACTED],
+                        help=f"values file of `{RUNS[EXTRACTED]}`")
+    parser.add_argument("--schematic", default=VALUES[SCHEMATIC],
+                        help=f"values file of `{RUNS[SCHEMATIC]}`")
+    parser.add_argument("--iip3", default=f"build/iip3-sweep/{iip3_sweep.DATA}",
+                        help="data file of make iip3-sweep")
+    parser.add_argument("out")
+    parser.add_argument("target")
+    return parser.parse_args()
+
+
+def main():
+    args = arguments()
+    out, target = ROOT / args.out, ROOT / args.target
+    doc = target.parent
+
+    configs = {EXTRACTED: load_config(EXTRACTED), SCHEMATIC: load_config(SCHEMATIC)}
+    given = {EXTRACTED: args.extracted, SCHEMATIC: args.schematic}
+    values = {path: read_values(ROOT / given[path]) for path in configs}
+    table = results_table(configs, values, pending_keys(ROOT / PENDING))
+    sweep = read_iip3(ROOT / args.iip3)
+
+    worst_at = worst_corners(configs[EXTRACTED], values[EXTRACTED])
+    corners_by_bench = {}
+    for curve in CURVES:
+        corners = corners_by_bench.setdefault(curve["bench"], ["tt"])
+        if worst_at[curve["row"]] not in corners:
+            corners.append(worst_at[curve["row"]])
+    if not args.reuse:
+        simulate(out, args.jobs, corners_by_bench)
+
+    specs = {s["name"]: s for s in configs[EXTRACTED]["spec"]}
+    for curve in CURVES:
+        corners = ["tt"] + ([worst_at[curve["row"]]] if worst_at[curve["row"]] != "tt" else [])
+        runs = {c: check_curve(run_folder(out, curve["bench"], c), curve) for c in corners}
+        note = (f"scripts/datasheet.py: {EXTRACTED}, {curve['bench']} bench, "
+                f"{and_list(corners)}, extracted")
+        plot_band(curve, specs[curve["row"]], corners, runs, doc / curve["png"], note)
+        print(f"datasheet: wrote {doc / curve['png']}")
+    note = (f"scripts/datasheet.py from make iip3-sweep: {iip3_sweep.CONFIG}, twotone bench, "
+            f"{and_list(list(sweep))}, schematic")
+    plot_iip3(sweep, specs["iip3"], doc / IIP3_PNG, note)
+    print(f"datasheet: wrote {doc / IIP3_PNG}")
+
+    sources = and_list([f"`{shown(ROOT / given[p])}` (`{RUNS[p]}`, {VIEWS[p]})"
+                        for p in configs])
+    write_table(target, table, sources)
+    print(f"datasheet: wrote the results table in {target}")
+
+    # Separate step: the model's mismatch histogram. It fails until the model and its
+    # bench exist, after everything above is written.
+    model_histogram(out, doc / MODEL_PNG)
+    print(f"datasheet: wrote {doc / MODEL_PNG}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Failure as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)

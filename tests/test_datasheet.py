@@ -1,0 +1,241 @@
+"""Known-answer tests of scripts/datasheet.py's own arithmetic: no SPICE.
+
+The cases in tests/cases/datasheet/ are written by hand: two values files whose worst
+entries come first in one and last in the other, a garbled one, and a curve file in
+ngspice's wrdata layout whose columns are straight lines (gain 20 - 2 f, signed imbalance
+0.3 - f, phase error 1 + f, S11 -20 + 5 f, f in GHz) with the run log that matches them.
+"""
+import importlib.util
+import pathlib
+import shutil
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "datasheet"
+
+spec = importlib.util.spec_from_file_location("datasheet", ROOT / "scripts" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+EXTRACTED, SCHEMATIC = datasheet.EXTRACTED, datasheet.SCHEMATIC
+GAIN = {"name": "gain", "figure": "ac.gain_db", "min": 13, "unit": "dB"}
+IMBALANCE = {"name": "imbalance", "figure": "ac.imbalance_db", "max": 1.0, "unit": "dB"}
+NF = {"name": "nf", "figure": "noise.nf_db", "max": 5.0, "unit": "dB"}
+CORNERS = [{"name": "tt"}, {"name": "ss_hot_rlow"}]
+
+
+def configs(*rows, schematic_rows=None):
+    return {EXTRACTED: {"name": "rajah_balun", "corner": CORNERS, "spec": list(rows)},
+            SCHEMATIC: {"name": "rajah_balun-schematic", "corner": CORNERS,
+                        "spec": list(schematic_rows if schematic_rows is not None else rows)}}
+
+
+def values():
+    return {EXTRACTED: datasheet.read_values(CASES / "values_first.csv"),
+            SCHEMATIC: datasheet.read_values(CASES / "values_second.csv")}
+
+
+def table_row(lines, name):
+    found = [line for line in lines if line.startswith(f"| `{name}`")]
+    assert len(found) == 1, lines
+    return [field.strip() for field in found[0].strip("|").split("|")]
+
+
+# ---------------------------------------------------------------- worst per row
+
+@pytest.mark.parametrize("entries", [[("tt", 21.8), ("ss_hot_rlow", 19.3)],
+                                     [("ss_hot_rlow", 19.3), ("tt", 21.8)]])
+def test_min_row_takes_the_least(entries):
+    assert datasheet.worst(GAIN, entries) == ("ss_hot_rlow", 19.3)
+
+
+@pytest.mark.parametrize("entries", [[("tt", 0.448), ("ss_hot_rlow", 0.062)],
+                                     [("ss_hot_rlow", 0.062), ("tt", 0.448)]])
+def test_max_row_takes_the_greatest(entries):
+    assert datasheet.worst(IMBALANCE, entries) == ("tt", 0.448)
+
+
+def test_negative_max_row_takes_the_greatest():
+    s11 = {"name": "s11", "figure": "ac.s11_db", "max": -8, "unit": "dB"}
+    assert datasheet.worst(s11, [("tt", -12.6), ("ss_hot_rlow", -12.0)])[1] == -12.0
+    assert datasheet.worst(s11, [("ss_hot_rlow", -12.0), ("tt", -12.6)])[1] == -12.0
+
+
+def test_table_takes_the_worst_per_row_and_file():
+    lines = datasheet.results_table(configs(GAIN, IMBALANCE, NF), values(), set())
+    gain = table_row(lines, "gain")
+    assert gain[2:] == ["19.30 dB, ss_hot_rlow (extracted)", "19.50 dB, ss_hot_rlow (schematic)",
+                        "met"]
+    imbalance = table_row(lines, "imbalance")
+    assert imbalance[2:] == ["0.4480 dB, tt (extracted)", "0.3000 dB, ss_hot_rlow (schematic)",
+                             "met"]
+    nf = table_row(lines, "nf")
+    assert nf[2] == "5.600 dB, ss_hot_rlow (extracted)" and nf[4] == "missed"
+
+
+def test_limits_come_from_the_rows():
+    lines = datasheet.results_table(configs(GAIN, IMBALANCE, NF), values(), set())
+    assert table_row(lines, "gain")[1] == ">= 13 dB"
+    assert table_row(lines, "nf")[1] == "<= 5 dB"
+
+
+def test_configuration_limits_are_read_through_includes():
+    config = datasheet.load_config(EXTRACTED)
+    rows = {row["name"]: row for row in config["spec"]}
+    assert rows["gain"]["min"] == 13 and rows["nf"]["max"] == 5.0
+    assert "bias_startup" in rows
+    assert [c["name"] for c in config["corner"]][0] == "tt"
+
+
+# ---------------------------------------------------------------- missing and garbled
+
+def test_missing_figure_is_not_run_never_zero():
+    lines = datasheet.results_table(configs(GAIN, IMBALANCE, NF), values(), set())
+    assert table_row(lines, "nf")[3] == "not run (schematic)"
+
+
+def test_missing_corner_is_named():
+    three = CORNERS + [{"name": "ff_cold"}]
+    both = configs(GAIN, IMBALANCE, NF)
+    both[EXTRACTED]["corner"] = three
+    cell = table_row(datasheet.results_table(both, values(), set()), "gain")[2]
+    assert cell == "19.30 dB, ss_hot_rlow (extracted), not run at ff_cold"
+
+
+def test_row_missing_from_every_file_fails():
+    s11 = {"name": "s11", "figure": "ac.s11_db", "max": -8, "unit": "dB"}
+    with pytest.raises(datasheet.Failure, match="s11"):
+        datasheet.results_table(configs(GAIN, IMBALANCE, NF, s11), values(), set())
+
+
+def test_pending_row_missing_everywhere_is_not_run():
+    model = {"name": "model_nf", "figure": "model.nf_error_db", "max": 0.5, "unit": "dB"}
+    pending = {"rajah_balun:spec:model_nf", "rajah_balun-schematic:spec:model_nf"}
+    lines = datasheet.results_table(configs(GAIN, IMBALANCE, NF, model), values(), pending)
+    assert table_row(lines, "model_nf")[2:] == ["not run (model)", "not run (model)",
+                                                "not run, pending"]
+
+
+def test_model_figure_is_tagged_model():
+    model = {"name": "model_nf", "figure": "model.nf_error_db", "max": 0.5, "unit": "dB"}
+    found = values()
+    found[EXTRACTED]["model_nf"] = [("tt", 0.21, "dB"), ("ss_hot_rlow", 0.35, "dB")]
+    lines = datasheet.results_table(configs(GAIN, IMBALANCE, NF, model), found,
+                                    {"rajah_balun-schematic:spec:model_nf"})
+    assert table_row(lines, "model_nf")[2:4] == ["0.3500 dB, ss_hot_rlow (model)",
+                                                  "not run (model)"]
+
+
+def test_row_not_in_the_configuration_fails():
+    with pytest.raises(datasheet.Failure, match="nf"):
+        datasheet.results_table(configs(GAIN, IMBALANCE), values(), set())
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "",
+    "row,where,value\ngain,tt,21.8\n",
+    "row,where,value,unit,netlist\ngain,tt,21.8,dB\n",
+    "row,where,value,unit,netlist\ngain,tt,,dB,configured\n",
+    "row,where,value,unit,netlist\ngain,tt,nan,dB,configured\n",
+    "row,where,value,unit,netlist\n",
+])
+def test_garbled_values_fail(tmp_path, text):
+    path = tmp_path / "values.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(datasheet.Failure):
+        datasheet.read_values(path)
+
+
+def test_garbled_values_case_fails():
+    with pytest.raises(datasheet.Failure, match="nineteen"):
+        datasheet.read_values(CASES / "values_garbled.csv")
+
+
+def test_unit_other_than_the_rows_fails():
+    found = values()
+    found[EXTRACTED]["gain"] = [("tt", 21.8, "mV")]
+    with pytest.raises(datasheet.Failure, match="unit"):
+        datasheet.results_table(configs(GAIN, IMBALANCE, NF), found, set())
+
+
+# ---------------------------------------------------------------- curves
+
+def test_curve_file_reads_back():
+    curve = datasheet.read_curve(CASES / "ac_band.txt")
+    assert list(curve) == ["frequency", "gain_v", "imb_signed_v", "phase_v", "s11_v"]
+    assert len(curve["frequency"]) == 12
+    assert curve["frequency"][0] == 1e8 and curve["frequency"][-1] == 1.2e9
+    assert curve["gain_v"][-1] == pytest.approx(17.6)
+    assert curve["imb_signed_v"][0] == pytest.approx(0.2)
+    assert curve["imb_signed_v"][-1] == pytest.approx(-0.9)
+    assert datasheet.reduce(curve["imb_signed_v"], "largest magnitude") == pytest.approx(0.9)
+    assert datasheet.reduce(curve["imb_signed_v"], "max") == pytest.approx(0.2)
+    assert datasheet.reduce(curve["gain_v"], "min") == pytest.approx(17.6)
+
+
+@pytest.mark.parametrize("name", ["gain", "imbalance", "phase_error", "s11"])
+def test_curve_agrees_with_the_decks_figure(tmp_path, name):
+    curve = next(c for c in datasheet.CURVES if c["row"] == name)
+    shutil.copy(CASES / "ac_band.txt", tmp_path)
+    shutil.copy(CASES / "run.log", tmp_path)
+    frequency, values_ = datasheet.check_curve(tmp_path, curve)
+    assert len(frequency) == len(values_) == 12
+
+
+def test_curve_against_another_figure_fails(tmp_path):
+    curve = next(c for c in datasheet.CURVES if c["row"] == "imbalance")
+    shutil.copy(CASES / "ac_band.txt", tmp_path)
+    log = (CASES / "run.log").read_text().replace("imbalance_db = 9.0000000000e-01",
+                                                   "imbalance_db = 2.0000000000e-01")
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(datasheet.Failure, match="imbalance_db"):
+        datasheet.check_curve(tmp_path, curve)
+
+
+def test_curve_without_its_file_fails(tmp_path):
+    shutil.copy(CASES / "run.log", tmp_path)
+    with pytest.raises(datasheet.Failure, match="no curve file"):
+        datasheet.check_curve(tmp_path, datasheet.CURVES[0])
+
+
+@pytest.mark.parametrize("cut", ["field", "number"])
+def test_garbled_curve_fails(tmp_path, cut):
+    lines = (CASES / "ac_band.txt").read_text().splitlines()
+    fields = lines[5].split()
+    lines[5] = " ".join(fields[:-1]) if cut == "field" else " ".join(fields[:-1] + ["x"])
+    (tmp_path / "ac_band.txt").write_text("\n".join(lines))
+    with pytest.raises(datasheet.Failure):
+        datasheet.read_curve(tmp_path / "ac_band.txt")
+
+
+# ---------------------------------------------------------------- the document
+
+def test_table_goes_between_the_markers(tmp_path):
+    doc = tmp_path / "datasheet.md"
+    doc.write_text(f"# Title\n\n{datasheet.BEGIN}\nold table\n{datasheet.END}\n\nAfter.\n")
+    datasheet.write_table(doc, ["| a |", "|---|"], "the runs")
+    text = doc.read_text()
+    assert "old table" not in text and "| a |" in text
+    assert text.startswith("# Title\n\n") and text.endswith("\n\nAfter.\n")
+    assert "scripts/datasheet.py" in text.split(datasheet.BEGIN)[1]
+
+
+def test_document_without_markers_fails(tmp_path):
+    doc = tmp_path / "datasheet.md"
+    doc.write_text("# Title\n")
+    with pytest.raises(datasheet.Failure, match="marker"):
+        datasheet.write_table(doc, ["| a |"], "the runs")
+
+
+def test_garbled_iip3_data_fails(tmp_path):
+    path = tmp_path / "iip3_sweep.csv"
+    head = ",".join(datasheet.iip3_sweep.DATA_COLUMNS)
+    path.write_text(head + "\ntt,-45,3.4,3.5,3.0,3.0,3.0,3.0,\ntt,-42,three\n")
+    with pytest.raises(datasheet.Failure, match="garbled"):
+        datasheet.read_iip3(path)
+    path.write_text(head + "\ntt,-45,3.4,3.5,3.0,3.0,3.0,3.0,"
+                           "\ntt,-42,3.3,3.6,3.0,3.0,3.0,3.0,3.3\n")
+    assert datasheet.read_iip3(path) == {"tt": [(-45.0, 3.4, False), (-42.0, 3.3, True)]}
