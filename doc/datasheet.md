@@ -1,0 +1,178 @@
+# RAJAH-BALUN datasheet
+
+RAJAH-BALUN is a wideband balun LNA hard macro for SKY130 (1.8 V devices only). It takes a
+single-ended 50 ohm input from 0.1 to 1.2 GHz and gives a balanced differential output with
+about 22 dB of gain at tt, meant to drive the switches of a passive mixer directly. It needs
+no trimming.
+
+The input pin IN feeds two paths. A common-gate device (M_CG) matches the 50 ohm source, since
+its (gm + gmb) is set to 1/Rs, and drives OUTP through its cascode. A common-source device
+(M_CS), coupled to IN through C_c (12 pF), amplifies the same signal with the opposite sign.
+Its drain current is split equally by two identical cascodes, one to OUTN and one to BLD,
+which returns to VDD through a third load. So OUTP, OUTN and BLD each see one load resistor
+R_L of about 400 ohm and one identical cascode, and the two outputs carry equal parasitics and
+equal poles. The split halves the CS's signal current, so the balance holds when
+alpha gm_CS / 2 = (gm + gmb)_CG, with alpha = C_c / (C_c + C_in,CS) about 0.92. The CG
+device's channel noise and distortion appear in phase on OUTP and OUTN and cancel in
+OUTP - OUTN, so the matching device adds little noise of its own and no inductor is needed
+on chip.
+
+The bias comes from one 100 uA reference on IREF. A wide-swing cascode mirror makes the CG's
+and the CS's gate bias from replicas of each, hung from one pfet diode, so that the two input
+currents track each other and both outputs sit at the same DC level (about 1.45 mA in each
+load). A start-up device lifts the mirror when every leg is dead, and it carries only
+femtoamperes in operation.
+
+![The drawn core](layout.png)
+
+The picture is drawn from the GDS by `make layout-png`. C_c's two MIM units are on the left,
+the bypass capacitors on the right and the mirror's pfet block in the middle, with the input
+devices, cascodes and the three loads between them. The core measures 35,984 um^2
+(`rajah_balun.area_um2` from `signoff run signoff/rajah_balun_core.toml`). The area is
+reported and is not a requirement.
+
+## Pins
+
+DC levels are those of the ac bench at tt on the extracted core (`signoff run
+signoff/rajah_balun.toml`), except IN, which comes from a probe copy of the same deck.
+
+| Pin | Direction | DC level at tt | Connects to |
+|---|---|---|---|
+| IN | input | 2.7 mV | The 50 ohm RF source and the off-chip 470 nH choke to ground, which carries the CG's DC current |
+| OUTP | output | 1.230 V | One mixer input (in phase with IN) |
+| OUTN | output | 1.221 V | The other mixer input (inverted) |
+| IREF | input | 0.828 V | A 100 uA reference current sourced from VDD |
+| VDD | supply | 1.8 V | Supply |
+| VSS | ground | 0 V | Ground, also the substrate tap |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply VDD | 1.71 to 1.89 V, 1.8 V typical |
+| Temperature | -40 to 85 C |
+| Reference current into IREF | 100 uA, from a source referred to VDD |
+| Source impedance | 50 ohm, single-ended |
+| Input choke (off chip) | 470 nH, Q 30 at 100 MHz (8.86 kohm across it), DCR 2 ohm nominal |
+| Load on each output | one passive-mixer input, about 150 fF (two off nfet_01v8 switches of W 150 um) |
+| Supply power at tt | 8.79 mW, the reference current included (extracted, `tran` bench) |
+
+Every bench (`benches/rig.spice`) surrounds the core with these: the source, the choke with
+its DCR in series and its loss across it, the mixer inputs as the two switches held off, and
+a pfet mirror off VDD that feeds IREF, as a reference block on the chip would.
+
+## Integration notes
+
+**Output DC levels.** Both outputs sit at the same level for the mixer's switches.
+On the extraction (ac bench, `signoff run signoff/rajah_balun.toml`), V(OUTP) is 1.046 V
+(ss_hot) to 1.261 V (ff_cold), and V(OUTP) - V(OUTN) is +6.9 mV (ss_hot_rlow) to +15.4 mV
+(ss_cold). Over the 30 fixed-seed mismatch samples at tt, V(OUTP) - V(OUTN) spreads from
+-69 to +72 mV with a sigma of 33 mV, so the mixer should not rely on a tighter match than
+that.
+
+**Reference input.** IREF is the gate of a diode-connected replica, so it sits near 0.83 V
+and the source feeding it must work with its output at that level. The ac bench prints the
+room it has, V(VDD) - V(IREF) (`viref_margin_v`): 0.83 V at worst (ss_cold, extracted) and
+at least 0.96 V over the mismatch samples at tt. A pfet mirror copy off VDD, as in the
+benches, needs about 0.2 V of it.
+
+**Choke DCR.** The CG's DC current drops across the choke's DCR and lifts IN, which the
+mirror does not see, so I_CG falls a little against I_CS as the DCR grows. The ac bench
+repeats its band at 0.5 and 4 ohm. On the extraction the imbalance moves by 0.11 dB (tt) to
+0.20 dB (ss_hot) over that range, and the worst is 0.535 dB at 0.5 ohm and ss_hot_rlow,
+within the 1 dB limit. Keep the DCR between 0.5 and 4 ohm. A bias tap that follows the choke's
+drop was not built (design note 15).
+
+**BLD is internal.** The third load and the bleed cascode's drain (BLD) are inside the
+macro and are not brought out, so nothing needs to be connected to them. The benches hang a
+dummy mixer input (about 150 fF) on BLD so that all three loads see the same capacitance.
+A probe copy of the ac bench without it (extracted, tt, ss_hot and ss_hot_rlow) moves the
+imbalance by at most 0.006 dB and lowers the phase error (2.79 to 2.32 deg at ss_hot_rlow),
+so the macro does not depend on a load there.
+
+**Mixer load.** The outputs are designed for about 150 fF each; the ac bench measures one
+mixer input at 139 fF (ff_cold) to 164 fF (ss_hot) at its operating V(OUTN). The output pole
+with this load lies near 2 GHz. A heavier load lowers the gain at the top of the band, and
+unequal loads on OUTP and OUTN show up directly as imbalance and phase error, because the
+balance rests on equal poles. On the extraction, C(OUTP) - C(OUTN) is -1.24 to +2.96 fF over
+the corners.
+
+## Results
+
+Each figure is the worst over the band (0.1 to 1.2 GHz unless the row says otherwise) and
+over the five corners: tt (1.8 V, 27 C); ss_hot (1.71 V, 85 C, resistors and capacitors
+high); ss_hot_rlow (the same with them low); ss_cold (1.71 V, -40 C); ff_cold (1.89 V,
+-40 C). The mismatch row takes the worst of 30 fixed-seed samples at tt. The tag after each
+figure says which view made it: *extracted* is Magic's extraction of the drawn core,
+*schematic* the xschem leaves with the core's estimated wire loads, and *model* the Python
+model's bench.
+
+<!-- results table: written by scripts/datasheet.py -->
+
+Written by `make datasheet` (scripts/datasheet.py) from `build/signoff/rajah_balun/spec/values.csv` (`signoff run signoff/rajah_balun.toml`, extracted) and `build/signoff/rajah_balun-schematic/spec/values.csv` (`signoff run config/schematic.toml --only spec`, schematic). Do not edit by hand.
+
+| Row | Limit | `signoff run signoff/rajah_balun.toml` | `signoff run config/schematic.toml --only spec` | Status |
+|---|---|---|---|---|
+| `function_tt`: Whole LNA in a transient, 1 GHz tone, differential gain from the input pin, typical | >= 13 dB | 22.30 dB, tt (extracted) | 22.33 dB, tt (schematic) | met |
+| `function`: Whole LNA in a transient, 1 GHz tone, differential gain from the input pin | >= 13 dB | 19.80 dB, ss_hot_rlow (extracted) | 19.95 dB, ss_hot_rlow (schematic) | met |
+| `gain`: Differential gain from the input pin, least over 0.1-1.2 GHz | >= 13 dB | 19.30 dB, ss_hot_rlow (extracted) | 19.53 dB, ss_hot_rlow (schematic) | met |
+| `phase_error`: Phase error from 180 degrees between the outputs, largest over 0.1-1.2 GHz | <= 6 deg | 2.788 deg, ss_hot_rlow (extracted) | 1.801 deg, ss_hot (schematic) | met |
+| `imbalance`: Gain imbalance between the outputs, largest over 0.1-1.2 GHz | <= 1 dB | 0.4484 dB, ss_hot_rlow (extracted) | 0.3008 dB, ss_hot_rlow (schematic) | met |
+| `imbalance_mismatch`: Gain imbalance, largest over 0.1-1.2 GHz, every sample of a fixed-seed mismatch run at typical | <= 1 dB | 0.5831 dB, tt sample 15 (extracted) | 0.3904 dB, tt sample 8 (schematic) | met |
+| `s11`: Input reflection S11, largest over 0.1-1.2 GHz | <= -8 dB | -12.01 dB, ss_hot_rlow (extracted) | -12.81 dB, ss_hot_rlow (schematic) | met |
+| `nf`: Noise figure from .noise, largest over 0.1-1.2 GHz | <= 5 dB | 5.603 dB, ss_hot_rlow (extracted) | 5.373 dB, ss_hot_rlow (schematic) | missed, pending |
+| `iip3`: Input third-order intercept, two tones at 1.0 and 1.1 GHz | >= -10 dBm | -0.08380 dBm, ss_hot (extracted) | -0.2874 dBm, ss_hot (schematic) | met |
+| `power`: Supply power at typical, the reference current included | <= 23 mW | 8.791 mW, tt (extracted) | 8.791 mW, tt (schematic) | met |
+| `k_factor`: Rollett factor K of the input-to-differential-output two-port, least over 10 MHz-10 GHz | >= 1 | 168.7, ss_hot (extracted) | 163.0, ss_hot (schematic) | met |
+| `delta`: \|Delta\| of the input-to-differential-output two-port, largest over 10 MHz-10 GHz | <= 1 | 0.6645, ss_hot (extracted) | 0.6065, ss_hot (schematic) | met |
+| `model_nf`: Model NF at 1 GHz against .noise on the same netlist, absolute difference | <= 0.5 dB | not run (model) | not run (model) | not run, pending |
+| `power_stretch` | <= 12 mW | 8.791 mW, tt (extracted) | 8.791 mW, tt (schematic) | met (stretch, gates nothing) |
+| `nf_stretch` | <= 3.8 dB | 5.603 dB, ss_hot_rlow (extracted) | 5.373 dB, ss_hot_rlow (schematic) | missed (stretch, gates nothing) |
+| `bias_startup`: Bias and outputs within 1 % of their final values, from the start of a 1 us supply ramp | <= 10000 ns | 5849 ns, ss_cold (extracted) | 5466 ns, ss_cold (schematic) | met |
+| `bias_step_overshoot`: VBN's overshoot after a 5 % step of the reference current, in percent of its final change | <= 20 % | 13.78 %, ff_cold (extracted) | 10.72 %, ff_cold (schematic) | met |
+
+<!-- end of results table -->
+
+NF is met at tt, ss_cold and ff_cold and missed at both hot corners, where it peaks at
+1.2 GHz. That row stays open with its reasons in `signoff/pending` (design notes 1 and 12).
+
+## Curves
+
+The band curves come from the ac and noise benches on the extracted core at tt and at the
+corner where each row is worst (`make datasheet`). The footer of each plot names the run.
+
+![Gain](gain.png)
+
+The gain from the input pin falls by about 2 dB across the band as the output pole at
+about 2 GHz approaches. At ss_hot_rlow, where the resistors are low and the devices slow, it
+stays more than 6 dB above the limit.
+
+![Imbalance](imbalance.png)
+
+The imbalance is signed here, positive where OUTP is the louder output. At ss_hot_rlow the
+CG side is louder over the whole band, because the ratio of the two input devices' gm drifts
+with temperature.
+
+![Phase error](phase_error.png)
+
+The phase error from 180 degrees grows toward 1.2 GHz, where the small differences between
+the CG and CS paths' poles matter most.
+
+![S11](s11.png)
+
+S11 is best near 0.2 GHz. Below it the choke's reactance shunts the match, and above it IN's
+capacitance (mostly M_CS's gate) does, so the worst point is at 1.2 GHz.
+
+![Noise figure](nf.png)
+
+NF is referred to 290 K with the source resistor's own noise removed. Flicker noise of M_CS
+and the split cascodes raises the bottom of the band, and the capacitance at IN and X the top.
+At ss_hot_rlow the curve crosses the 5 dB limit below 0.22 GHz and above 0.63 GHz.
+
+![IIP3 against level](iip3.png)
+
+IIP3 against the upper level of the two-tone test, on the schematic view at tt and
+ss_hot_rlow (`make iip3-sweep`). The bench measures at -40 and -46 dBm per tone, deep in the
+cubic region where the curve is flat. Above -30 to -27 dBm per tone, higher-order terms of
+M_CS's stack take over and the bench withholds its figure (the dots mark the levels where it
+prints one). The row's worst corner, ss_hot, is not in this sweep.
