@@ -100,7 +100,7 @@ crossings: netlist venv
 EXTRACTED_VALUES ?= build/signoff/rajah_balun/spec/values.csv
 SCHEMATIC_VALUES ?= build/signoff/rajah_balun-schematic/spec/values.csv
 
-datasheet: netlist layout
+datasheet: netlist layout venv
 	$(PYTHON) scripts/datasheet.py --jobs $(JOBS) --extracted $(EXTRACTED_VALUES) \
 	  --schematic $(SCHEMATIC_VALUES) build/datasheet doc/datasheet.md
 

@@ -14,6 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "model"
 
 FREQUENCY = 1e9
+FLICKER_FREQUENCY = 1e8
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 STEP_V = 1e-3
@@ -430,6 +431,13 @@ class LeafPlan:
         for label in self.noises:
             lines += ["noise v(ns_%s) vnz lin 1 %g %g 1" % (label, FREQUENCY, FREQUENCY),
                       "print all > noise_%s.txt" % label]
+
+        # The signal devices again at the bottom of the band, for their 1/f part
+        for label in self.noises:
+            if not label.startswith("mir_"):
+                lines += ["noise v(ns_%s) vnz lin 1 %g %g 1"
+                          % (label, FLICKER_FREQUENCY, FLICKER_FREQUENCY),
+                          "print all > noise_%s_low.txt" % label]
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
@@ -474,7 +482,16 @@ class LeafPlan:
             drain = split_element(device["line"])[1][0].lower()
             path = workdir / ("noise_%s_%s.txt" % (device["tag"], drain))
             device["sid"] = noise_density(path, "onoise." + device["path"][1:])
+            low = noise_density(path.with_name(path.stem + "_low.txt"),
+                                "onoise." + device["path"][1:])
+            device["sid_flicker"] = flicker_coefficient(low, device["sid"])
         return mirror, branches
+
+
+def flicker_coefficient(low, high):
+    """K of S(f) = S_white + K / f through the densities at the band's bottom and at 1 GHz.
+    A density that does not rise toward the bottom has no 1/f part."""
+    return max(0.0, (low - high) / (1 / FLICKER_FREQUENCY - 1 / FREQUENCY))
 
 
 def noise_density(path, name):
@@ -633,6 +650,7 @@ def transistor_items(name, device):
                   ("cgb_f", values["cgbo"] - values["cgb"]),
                   ("cdb_f", values["capbd"]), ("csb_f", values["capbs"]),
                   ("sid_a2_per_hz", device["sid"]),
+                  ("sid_flicker_a2", device["sid_flicker"]),
                   ("c_intrinsic_f", [[values["c" + row + column] for column in "gds"]
                                      for row in "gds"])]
     return items

@@ -143,6 +143,7 @@ class Generator:
     a: str
     b: str
     density: np.ndarray         # A^2/Hz, (samples, 1) or (1, frequencies)
+    flicker_hz: float = 0.0     # 1/f part: density (1 + flicker_hz (1/f - 1/f_op))
 
 
 def circuit(op: OperatingPoint, values: Values):
@@ -158,7 +159,8 @@ def circuit(op: OperatingPoint, values: Values):
     for name in SIGNAL_PATH + tuple(others):
         t, v = op.transistors[name], values.devices[name]
         stamps.transistor(t, v)
-        generators.append(Generator(name, t.drain, t.source, v.sid[:, None]))
+        flicker_hz = t.sid_flicker_a2 / t.sid_a2_per_hz if t.sid_a2_per_hz > 0 else 0.0
+        generators.append(Generator(name, t.drain, t.source, v.sid[:, None], flicker_hz))
 
     # passive blocks, mixer inputs, wiring, the mirror's outputs
     for index, branch in enumerate(op.branches):
@@ -286,11 +288,13 @@ def solve(op: OperatingPoint, frequency_hz, values: Values) -> Response:
     # Rs at T0, the choke's resistances at the corner's temperature
     noise = {"rs": share("IN", GROUND, np.full((1, 1), 4 * BOLTZMANN * T0 / rs)),
              "choke": share("IN", GROUND, 4 * kt * np.clip(y_choke.real, 0, None)[None, :])}
+    # sid is measured at the file's frequency; its 1/f part keeps its shape under mismatch
     for generator in generators:
         label = generator.label
         while label in noise:
             label += "'"
-        noise[label] = share(generator.a, generator.b, generator.density)
+        spectrum = 1 + generator.flicker_hz * (1 / frequency_hz - 1 / op.corner.frequency_hz)
+        noise[label] = share(generator.a, generator.b, generator.density * spectrum[None, :])
 
     return Response(frequency_hz, v[..., ins], v[..., INDEX["OUTP"]], v[..., INDEX["OUTN"]],
                     v[..., INDEX["GCS"]], noise, rs)

@@ -66,6 +66,7 @@ class Transistor:
     cdb_f: float = 0.0
     csb_f: float = 0.0
     sid_a2_per_hz: float = 0.0
+    sid_flicker_a2: float = 0.0
     c_intrinsic_f: tuple | None = None
 
     @property
@@ -237,9 +238,11 @@ class _Reader:
                 self.fail(f"{prefix}.{key}", f"must be positive, not {fields[key]}")
         if "c_intrinsic_f" in table:
             fields["c_intrinsic_f"] = self.matrix(table, prefix, "c_intrinsic_f")
-        if fields.get("sid_a2_per_hz", 0.0) < 0:
-            self.fail(f"{prefix}.sid_a2_per_hz",
-                      f"a noise density cannot be negative ({fields['sid_a2_per_hz']})")
+        if "sid_flicker_a2" in table:
+            fields["sid_flicker_a2"] = self.number(table, prefix, "sid_flicker_a2")
+        for key in ("sid_a2_per_hz", "sid_flicker_a2"):
+            if fields.get(key, 0.0) < 0:
+                self.fail(f"{prefix}.{key}", f"a noise density cannot be negative ({fields[key]})")
         return Transistor(**fields)
 
     def branch(self, index: int, table) -> Branch:

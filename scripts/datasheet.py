@@ -228,14 +228,18 @@ def results_table(configs, values, pending):
 
 
 def write_table(target, lines, sources):
+    write_between(target, BEGIN, END, lines, sources)
+
+
+def write_between(target, begin, end, lines, sources):
     target = pathlib.Path(target)
     text = target.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise Failure(f"{target}: the results table's two marker lines are missing")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    body = [BEGIN, "", "Written by `make datasheet` (scripts/datasheet.py) from " + sources
-            + ". Do not edit by hand.", ""] + lines + ["", END]
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise Failure(f"{target}: the marker lines {begin!r} and {end!r} are missing")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    body = [begin, "", "Written by `make datasheet` (scripts/datasheet.py) from " + sources
+            + ". Do not edit by hand.", ""] + lines + ["", end]
     target.write_text(head + "\n".join(body) + tail)
 
 
@@ -429,9 +433,31 @@ def and_list(items):
 
 # ---------------------------------------------------------------- model
 
-def model_histogram(out, target):
-    """The model's mismatch histogram: the model bench at tt, then the model's own sweep
-    over the operating point that the bench wrote. Fails while either is missing."""
+MISMATCH_BEGIN = "<!-- mismatch table: written by scripts/datasheet.py -->"
+MISMATCH_END = "<!-- end of mismatch table -->"
+MODEL_SEED = 1
+SPICE_SAMPLES_ROW = "imbalance_mismatch"
+
+
+def spice_samples(values):
+    """The fixed-seed SPICE run's per-sample imbalance, from the extracted values file."""
+    found = [value for where, value, _ in values.get(SPICE_SAMPLES_ROW, [])
+             if " sample " in where]
+    if len(found) < 2:
+        raise Failure(f"the values file holds no per-sample {SPICE_SAMPLES_ROW} figures")
+    return found
+
+
+def statistics(samples):
+    import numpy as np
+    samples = np.asarray(samples, dtype=float)
+    return {"mean": samples.mean(), "sigma": samples.std(ddof=1), "largest": samples.max()}
+
+
+def model_mismatch(out, png, target, spice):
+    """The model bench at tt, then the model's own sweep of that operating point, drawn and
+    tabled beside the fixed-seed SPICE run. Fails while either is missing."""
+    import numpy as np
     folder = pathlib.Path(out) / "model"
     command = ["signoff", "sim", EXTRACTED, "model", "--corner", "tt", "--out", str(folder)]
     print(" ".join(command), flush=True)
@@ -441,11 +467,50 @@ def model_histogram(out, target):
     if len(points) != 1:
         raise Failure(f"{folder}: expected one operating-point file from the model bench, "
                       f"found {len(points)}")
-    command = [sys.executable, "-m", "model", "sweep", str(points[0]), "--samples",
-               str(MODEL_SAMPLES), "--histogram", str(target)]
-    print(" ".join(command), flush=True)
-    if subprocess.run(command, cwd=ROOT).returncode != 0 or not pathlib.Path(target).exists():
-        raise Failure("the model's mismatch sweep failed or drew no histogram")
+    sys.path.insert(0, str(ROOT))
+    import model
+    try:
+        op = model.read_op(points[0])
+        nominal = model.band_figures(op)["imbalance_db"]
+        result = model.sweep(op, MODEL_SAMPLES, MODEL_SEED)
+    except (model.OpFileError, ValueError) as error:
+        raise Failure(f"the model's mismatch sweep failed: {error}")
+    drawn = np.abs(result.figures["imbalance_db"])
+
+    # What a 30-sample run of the model gives: the largest of each group of 30 draws.
+    groups = drawn[: len(drawn) // len(spice) * len(spice)].reshape(-1, len(spice)).max(axis=1)
+
+    plt, figure, axes = new_figure()
+    bins = np.linspace(0, max(drawn.max(), max(spice)) * 1.05, 36)
+    axes.hist(drawn, bins=bins, density=True, color="0.6",
+              label=f"model, {MODEL_SAMPLES} samples")
+    axes.hist(spice, bins=bins, density=True, histtype="step", color="C3", linewidth=1.5,
+              label=f"SPICE on the extraction, {len(spice)} samples")
+    axes.set_xlabel("Worst |imbalance| over 0.1-1.2 GHz (dB)")
+    axes.set_ylabel("Density (1/dB)")
+    axes.set_title("Gain imbalance under local mismatch at tt")
+    axes.legend(fontsize=8)
+    footer(figure, f"scripts/datasheet.py: {EXTRACTED}, model bench at tt, python -m model "
+                   f"sweep --samples {MODEL_SAMPLES} --seed {MODEL_SEED} (model); "
+                   f"{SPICE_SAMPLES_ROW} samples of {RUNS[EXTRACTED]} (extracted)")
+    figure.savefig(png)
+    plt.close(figure)
+
+    ours, theirs = statistics(drawn), statistics(spice)
+    rows = [("Nominal imbalance (no mismatch)", f"{nominal:.3f} dB", "see the results table"),
+            ("Mean of the worst \\|imbalance\\|", f"{ours['mean']:.3f} dB",
+             f"{theirs['mean']:.3f} dB"),
+            ("Sigma", f"{ours['sigma']:.3f} dB", f"{theirs['sigma']:.3f} dB"),
+            ("Largest", f"{ours['largest']:.3f} dB of {MODEL_SAMPLES}",
+             f"{theirs['largest']:.3f} dB of {len(spice)}"),
+            (f"Largest of {len(spice)}, median over {len(groups)} groups of draws",
+             f"{np.median(groups):.3f} dB", "")]
+    lines = ["| Figure | Model | SPICE, extracted |", "|---|---|---|"]
+    lines += [f"| {name} | {a} | {b} |" for name, a, b in rows]
+    write_between(target, MISMATCH_BEGIN, MISMATCH_END, lines,
+                  f"the model bench's operating point at tt (`python -m model sweep "
+                  f"--samples {MODEL_SAMPLES} --seed {MODEL_SEED}`, model) and the "
+                  f"{SPICE_SAMPLES_ROW} samples of `{RUNS[EXTRACTED]}` (extracted)")
 
 
 # ---------------------------------------------------------------- main
@@ -503,10 +568,9 @@ def main():
     write_table(target, table, sources)
     print(f"datasheet: wrote the results table in {target}")
 
-    # Separate step: the model's mismatch histogram. It fails until the model and its
-    # bench exist, after everything above is written.
-    model_histogram(out, doc / MODEL_PNG)
-    print(f"datasheet: wrote {doc / MODEL_PNG}")
+    # The model's mismatch sweep against the SPICE samples, last: it needs the model bench.
+    model_mismatch(out, doc / MODEL_PNG, target, spice_samples(values[EXTRACTED]))
+    print(f"datasheet: wrote {doc / MODEL_PNG} and the mismatch table in {target}")
     return 0
 
 

@@ -132,6 +132,8 @@ def test_garbled_file_fails(case, named):
     (('drain = "X"', 'drain = "XX"'), "transistor.m_cs.drain"),
     (("w_um = 450.0", "w_um = 0.0"), "transistor.m_cs.w_um"),
     (("sid_a2_per_hz = 8e-22", "sid_a2_per_hz = -8e-22"), "transistor.m_cs.sid_a2_per_hz"),
+    (("sid_a2_per_hz = 8e-22", "sid_a2_per_hz = 8e-22, sid_flicker_a2 = -1e-14"),
+     "transistor.m_cs.sid_flicker_a2"),
     (("gm_s = 0.04,", "gm_s = nan,"), "transistor.m_cs.gm_s"),
     (("gm_s = 0.04,", "gm_s = 0.04, c_intrinsic_f = [[1.0, 2.0], [3.0, 4.0]],"),
      "transistor.m_cs.c_intrinsic_f"),
@@ -234,3 +236,23 @@ def test_sweep_is_reproducible_and_draws_the_bias_chain():
     alone = model.sweep(signal_only, 40, seed=3)
     assert not alone.bias_drawn
     assert not np.allclose(alone.figures["imbalance_db"], first.figures["imbalance_db"])
+
+
+# ---------------------------------------------------------------- 1/f part of sid
+
+
+def test_flicker_raises_the_drain_noise_below_the_file_frequency():
+    """sid_flicker_a2 = K makes M_CS's density sid + K (1/f - 1/f_op): at f_op nothing moves,
+    and at f_op / 10 its share of the output grows by exactly 1 + 9 K / (sid f_op)."""
+    op = model.read_op(CASES / "model_typical.toml")
+    cs = op.transistors["m_cs"]
+    f_op = op.corner.frequency_hz
+    flicker = cs.sid_a2_per_hz * f_op / 3
+    noisy = dataclasses.replace(op, transistors=op.transistors | {
+        "m_cs": dataclasses.replace(cs, sid_flicker_a2=flicker)})
+    f = np.array([f_op / 10, f_op])
+    before, after = model.response(op, f), model.response(noisy, f)
+    ratio = after.noise["m_cs"] / before.noise["m_cs"]
+    assert ratio == pytest.approx([1 + 9 / 3, 1.0], rel=1e-9)
+    assert after.noise["m_cg"] == pytest.approx(before.noise["m_cg"], rel=1e-12)
+    assert after.nf_db[0] > before.nf_db[0] + 0.05

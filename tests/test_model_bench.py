@@ -160,3 +160,15 @@ def test_spice_numbers():
     assert bench.spice_number("60f") == pytest.approx(60e-15)
     with pytest.raises(bench.BenchError):
         bench.spice_number("{dcr}")
+
+
+# ---------------------------------------------------------------- 1/f part of sid
+
+def test_flicker_coefficient():
+    """Densities 3 and 1 at 0.1 and 1 GHz: K = 2 / (1e-8 - 1e-9) = 2.222e8 A^2, which gives
+    back 3 at 0.1 GHz as 1 + K (1/0.1 GHz - 1/1 GHz); a density falling toward the bottom
+    of the band (either order of the two values) has no 1/f part."""
+    k = bench.flicker_coefficient(3.0, 1.0)
+    assert k == pytest.approx(2.0 / 9e-9, rel=1e-12)
+    assert 1.0 + k * (1 / bench.FLICKER_FREQUENCY - 1 / bench.FREQUENCY) == pytest.approx(3.0)
+    assert bench.flicker_coefficient(1.0, 3.0) == 0.0

@@ -419,3 +419,17 @@ kit's source and drain series resistances, and at the terminals M_CG's transcond
 0.6 % high on the extraction and 1.3 % high on the schematic, and each device's and resistor's
 noise, taken against the source's, reads a few percent low. The schematic view (`config/schematic.toml` with the model bench added) gives 0.072 dB
 at tt and 0.086 dB at ss_hot_rlow.
+
+## 25. The model's NF at 0.1 GHz read 0.8 dB low: sid taken as white
+
+*Seen:* at tt the model gave 3.90 dB at 0.1 GHz against 4.73 dB from `.noise` on the
+extraction, while agreeing within 0.06 dB at 1 GHz. The model's band figure (`nf_db`, the
+largest over the band) then fell at 1.2 GHz instead of at 0.1 GHz, as the transistors' does.
+*Cause:* the bench measured each device's drain noise at 1 GHz only, and the model took it as
+white. The kit's devices still carry 1/f noise there (about a tenth of M_CG's density at
+1 GHz), and at 0.1 GHz it is about half of the white part.
+*Fix:* the bench measures each signal device's density at 0.1 GHz too and writes the 1/f
+coefficient through the two points (`sid_flicker_a2`); the model adds K (1/f - 1/f_op) to
+sid. At tt the model now gives 4.69 dB at 0.1 GHz and 4.47 dB at 1.2 GHz against 4.73 and
+4.54 dB on the extraction (`signoff sim signoff/rajah_balun.toml model noise --corner tt`),
+and its NF at 1 GHz is unchanged.

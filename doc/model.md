@@ -65,6 +65,10 @@ value that is not a number, a node outside the list, a zero or negative w_um, l_
 and a negative noise density. Branch values may have either sign. A branch with a negative
 conductance is taken as noiseless. `choke_h` and `choke_rp_ohm` may be `inf` (an open choke).
 
+A transistor may carry `sid_flicker_a2`, the K of sid(f) = sid + K (1/f - 1/f_op) with f_op
+the file's frequency, so that its drain noise rises as 1/f toward the bottom of the band (0 when
+absent). Under mismatch the spectrum keeps its shape.
+
 A transistor may also carry `c_intrinsic_f`, three rows of three numbers: dQ_i/dV_j of the
 intrinsic charges for gate, drain and source, signs kept, as ngspice's BSIM4 reports them (cgg
 cgd cgs, cdg cdd cds, csg csd css). BSIM4's drain and source charges are not reciprocal with
@@ -108,9 +112,11 @@ whichever devices the file holds.
 
 ## What the model leaves out
 
-- Flicker noise below the file's frequency. sid is measured at 1 GHz and taken as white, so
-  the model's NF at 0.1 GHz reads low, by about 0.8 dB at tt, where the extracted core's NF is
-  worst (4.73 dB, `signoff sim signoff/rajah_balun.toml noise --corner tt`).
+- The drain noise's spectrum other than white plus 1/f. The bench measures each device's
+  density at 1 GHz and at 0.1 GHz and writes the 1/f coefficient through the two
+  (`sid_flicker_a2`), so the model's NF at the bottom of the band follows the transistors':
+  4.69 dB at 0.1 GHz against 4.73 dB on the extraction at tt, where it was 3.90 dB with sid
+  taken as white (`signoff sim signoff/rajah_balun.toml model noise --corner tt`).
 - The frequency dependence of each branch, lumped at 1 GHz.
 - Gate-induced noise and its correlation with sid, the devices' body-resistance networks, and
   every node of the mirror other than its three outputs.
