@@ -175,14 +175,23 @@ records written to ``doc/``.
      - The model bench cannot simulate one block alone on a flat extraction.
      - medium
      - The configuration lists the five leaves with their schematics beside the drawn core.
-     - The model bench of the next stage.
-     - open until the model is built
+       The ``model`` bench simulates each leaf alone at the extracted core's operating point,
+       adds the extraction's wiring capacitance and the junction capacitance that its devices
+       carry beyond the leaves' (design note 24), and compares the model with ``.noise`` on
+       the extraction, Rs's own noise removed. The datasheet takes each figure's tag from its
+       configuration.
+     - Row ``model_nf``: 0.021 to 0.106 dB over the five corners (extracted), limit 0.5 dB;
+       0.060 to 0.086 dB on the schematic view.
+     - met
    * - D9
      - A fault's command has no operating point to read.
      - medium
-     - The project's own row ``model_imbalance`` and the fault ``cs_one_unit``.
-     - The next stage.
-     - open until the model is built
+     - The project's own row ``model_imbalance`` (the model's imbalance at tt, at most the
+       specification's 1.0 dB) and the fault ``cs_one_unit``, a patch of the schematic and the
+       layout script with ``build = "make netlist layout"``, so signoff reruns the model bench
+       on the patched copy.
+     - ``cs_one_unit`` caught: model imbalance 11.29 dB at tt (0.085 dB without the fault).
+     - met
    * - D10
      - The new reference source would break the known-answer tran cases.
      - medium

@@ -177,9 +177,10 @@ def pending_keys(path):
     return keys
 
 
-def results_table(configs, values, pending):
+def results_table(configs, values, pending, model_cells=None):
     """The results table's lines. configs and values are keyed by configuration path, in
-    the table's column order; the first configuration is the sign-off and sets the status."""
+    the table's column order; the first configuration is the sign-off and sets the status.
+    model_cells, where given, adds a column of the model's own figures: {row: text}."""
     paths = list(configs)
     for path in paths:
         known = {spec["name"] for spec in configs[path]["spec"]}
@@ -189,8 +190,9 @@ def results_table(configs, values, pending):
     names = []
     for path in paths:
         names += [spec["name"] for spec in configs[path]["spec"] if spec["name"] not in names]
-    lines = ["| Row | Limit | " + " | ".join(f"`{RUNS[p]}`" for p in paths) + " | Status |",
-             "|---|---|" + "---|" * len(paths) + "---|"]
+    heads = [f"`{RUNS[p]}`" for p in paths] + ([MODEL_HEAD] if model_cells is not None else [])
+    lines = ["| Row | Limit | " + " | ".join(heads) + " | Status |",
+             "|---|---|" + "---|" * len(heads) + "---|"]
     for name in names:
         specs = {p: next((s for s in configs[p]["spec"] if s["name"] == name), None)
                  for p in paths}
@@ -210,6 +212,8 @@ def results_table(configs, values, pending):
                 raise Failure(f"row {name}: the configurations' limits differ")
             cells.append(cell(specs[path], path, configs[path]["corner"],
                               values[path].get(name, [])))
+        if model_cells is not None:
+            cells.append(model_cells.get(name, ""))
         sign_off = paths[0]
         entries = values[sign_off].get(name, [])
         if specs[sign_off] is None or not entries:
@@ -433,6 +437,10 @@ def and_list(items):
 
 # ---------------------------------------------------------------- model
 
+MODEL_HEAD = "`python -m model` on the model bench's operating points"
+# The model's band figure for each row it predicts
+MODEL_FIGURES = {"gain": "gain_db", "phase_error": "phase_error_deg", "imbalance": "imbalance_db",
+                 "s11": "s11_db", "nf": "nf_db"}
 MISMATCH_BEGIN = "<!-- mismatch table: written by scripts/datasheet.py -->"
 MISMATCH_END = "<!-- end of mismatch table -->"
 MODEL_SEED = 1
@@ -454,28 +462,69 @@ def statistics(samples):
     return {"mean": samples.mean(), "sigma": samples.std(ddof=1), "largest": samples.max()}
 
 
-def model_mismatch(out, png, target, spice):
-    """The model bench at tt, then the model's own sweep of that operating point, drawn and
-    tabled beside the fixed-seed SPICE run. Fails while either is missing."""
-    import numpy as np
+def model_points(out, jobs, corners):
+    """The model bench at every corner: {corner: operating-point file}. Fails while the
+    bench or its files are missing."""
     folder = pathlib.Path(out) / "model"
-    command = ["signoff", "sim", EXTRACTED, "model", "--corner", "tt", "--out", str(folder)]
+    command = ["signoff", "sim", EXTRACTED, "model", "--corner", ",".join(corners),
+               "-j", str(jobs), "--out", str(folder)]
     print(" ".join(command), flush=True)
     if subprocess.run(command, cwd=ROOT).returncode != 0:
         raise Failure("the model bench did not run (`signoff sim ... model`)")
-    points = sorted((folder / "spec" / "model" / "tt").glob("*.toml"))
-    if len(points) != 1:
-        raise Failure(f"{folder}: expected one operating-point file from the model bench, "
-                      f"found {len(points)}")
+    points = {}
+    for corner in corners:
+        found = sorted((folder / "spec" / "model" / corner).glob("*.toml"))
+        if len(found) != 1:
+            raise Failure(f"{folder}: expected one operating-point file at {corner}, "
+                          f"found {len(found)}")
+        points[corner] = found[0]
+    return points
+
+
+def import_model():
     sys.path.insert(0, str(ROOT))
     import model
+    return model
+
+
+def model_cells(points, specs):
+    """The model's band figures at every corner, worst per row as the row judges them."""
+    model = import_model()
+    figures = {}
+    for corner, path in points.items():
+        try:
+            figures[corner] = model.band_figures(model.read_op(path))
+        except (model.OpFileError, ValueError) as error:
+            raise Failure(f"the model refused {path}: {error}")
+    cells = {}
+    for row, name in MODEL_FIGURES.items():
+        spec = specs[row]
+        entries = [(corner, abs(f[name]) if name == "imbalance_db" else f[name], spec.get("unit", ""))
+                   for corner, f in figures.items()]
+        where, value, _ = worst(spec, entries)
+        unit = f" {spec['unit']}" if spec.get("unit") else ""
+        cells[row] = f"{number(value)}{unit}, {where} (model)"
+    return cells
+
+
+def model_sweep(point):
+    """The model's own mismatch sweep of the operating point at tt: the nominal worst
+    imbalance and each sample's, in dB."""
+    import numpy as np
+    model = import_model()
     try:
-        op = model.read_op(points[0])
-        nominal = model.band_figures(op)["imbalance_db"]
+        op = model.read_op(point)
+        nominal = abs(model.band_figures(op)["imbalance_db"])
         result = model.sweep(op, MODEL_SAMPLES, MODEL_SEED)
     except (model.OpFileError, ValueError) as error:
         raise Failure(f"the model's mismatch sweep failed: {error}")
-    drawn = np.abs(result.figures["imbalance_db"])
+    return nominal, np.abs(result.figures["imbalance_db"])
+
+
+def model_mismatch(swept, png, target, spice, spice_nominal):
+    """The model's sweep drawn and tabled beside the fixed-seed SPICE run."""
+    import numpy as np
+    nominal, drawn = swept
 
     # What a 30-sample run of the model gives: the largest of each group of 30 draws.
     groups = drawn[: len(drawn) // len(spice) * len(spice)].reshape(-1, len(spice)).max(axis=1)
@@ -490,14 +539,13 @@ def model_mismatch(out, png, target, spice):
     axes.set_ylabel("Density (1/dB)")
     axes.set_title("Gain imbalance under local mismatch at tt")
     axes.legend(fontsize=8)
-    footer(figure, f"scripts/datasheet.py: {EXTRACTED}, model bench at tt, python -m model "
-                   f"sweep --samples {MODEL_SAMPLES} --seed {MODEL_SEED} (model); "
-                   f"{SPICE_SAMPLES_ROW} samples of {RUNS[EXTRACTED]} (extracted)")
+    footer(figure, f"scripts/datasheet.py: model bench and model.sweep at tt, seed {MODEL_SEED} "
+                   f"(model); {SPICE_SAMPLES_ROW} samples (extracted)")
     figure.savefig(png)
     plt.close(figure)
 
     ours, theirs = statistics(drawn), statistics(spice)
-    rows = [("Nominal imbalance (no mismatch)", f"{nominal:.3f} dB", "see the results table"),
+    rows = [("Nominal imbalance (no mismatch)", f"{nominal:.3f} dB", f"{spice_nominal:.3f} dB"),
             ("Mean of the worst \\|imbalance\\|", f"{ours['mean']:.3f} dB",
              f"{theirs['mean']:.3f} dB"),
             ("Sigma", f"{ours['sigma']:.3f} dB", f"{theirs['sigma']:.3f} dB"),
@@ -538,7 +586,6 @@ def main():
     configs = {EXTRACTED: load_config(EXTRACTED), SCHEMATIC: load_config(SCHEMATIC)}
     given = {EXTRACTED: args.extracted, SCHEMATIC: args.schematic}
     values = {path: read_values(ROOT / given[path]) for path in configs}
-    table = results_table(configs, values, pending_keys(ROOT / PENDING))
     sweep = read_iip3(ROOT / args.iip3)
 
     worst_at = worst_corners(configs[EXTRACTED], values[EXTRACTED])
@@ -563,13 +610,30 @@ def main():
     plot_iip3(sweep, specs["iip3"], doc / IIP3_PNG, note)
     print(f"datasheet: wrote {doc / IIP3_PNG}")
 
+    # The model at every corner, on the model bench's operating points of the extraction
+    corners = [c["name"] for c in configs[EXTRACTED]["corner"]]
+    points = model_points(out, args.jobs, corners) if not args.reuse else \
+        {c: next(iter(sorted((out / "model" / "spec" / "model" / c).glob("*.toml"))), None)
+         for c in corners}
+    if None in points.values():
+        raise Failure(f"{out}/model: no operating point to reuse at every corner")
+    swept = model_sweep(points["tt"])
+    cells = model_cells(points, specs)
+    cells[SPICE_SAMPLES_ROW] = (f"{number(swept[1].max())} dB, largest of {MODEL_SAMPLES} "
+                                f"samples at tt (model)")
+    table = results_table(configs, values, pending_keys(ROOT / PENDING), cells)
+
     sources = and_list([f"`{shown(ROOT / given[p])}` (`{RUNS[p]}`, {VIEWS[p]})"
-                        for p in configs])
+                        for p in configs] + [f"the model bench at every corner "
+                                             f"(`signoff sim {EXTRACTED} model`, model)"])
     write_table(target, table, sources)
     print(f"datasheet: wrote the results table in {target}")
 
-    # The model's mismatch sweep against the SPICE samples, last: it needs the model bench.
-    model_mismatch(out, doc / MODEL_PNG, target, spice_samples(values[EXTRACTED]))
+    # The model's mismatch sweep at tt against the SPICE samples
+    nominal = [value for where, value, _ in values[EXTRACTED].get("imbalance", []) if where == "tt"]
+    if len(nominal) != 1:
+        raise Failure("the extracted values file holds no imbalance at tt")
+    model_mismatch(swept, doc / MODEL_PNG, target, spice_samples(values[EXTRACTED]), nominal[0])
     print(f"datasheet: wrote {doc / MODEL_PNG} and the mismatch table in {target}")
     return 0
 

@@ -52,35 +52,47 @@ high; ss_hot_rlow 1.71 V 85 C res/cap low; ss_cold 1.71 V -40 C; ff_cold 1.89 V 
 the mismatch row is the worst of 30 fixed-seed samples at tt. Extracted figures come from
 `signoff run signoff/rajah_balun.toml` (Magic's extraction of the drawn core), schematic
 figures from `signoff run config/schematic.toml --only spec` (the xschem leaves with junction
-areas and the core's estimated wire loads), both with signoff 1.6c and ngspice-45.
+areas and the core's estimated wire loads), both with signoff 1.6c and ngspice-45. Model
+figures are the Python model's own (`model/`, `doc/model.md`) on the operating points that the
+`model` bench takes from the extraction at each corner (`make datasheet`). The model rows
+compare the model with the view named in the column head.
 
-| Row | Limit | Extracted | Schematic | Status |
-|---|---|---|---|---|
-| function_tt (tran gain, 1 GHz tone at -30 dBm, tt) | >= 13 dB | 22.30 dB | 22.33 dB | met |
-| function (the same at every corner) | >= 13 dB | 19.80 dB, ss_hot_rlow | 19.95 dB, ss_hot_rlow | met |
-| gain (0.1-1.2 GHz) | >= 13 dB | 19.30 dB, ss_hot_rlow | 19.54 dB, ss_hot_rlow | met |
-| phase_error | <= 6 deg | 2.79 deg, ss_hot_rlow | 1.80 deg, ss_hot | met |
-| imbalance | <= 1.0 dB | 0.448 dB, ss_hot_rlow | 0.301 dB, ss_hot_rlow | met |
-| imbalance_mismatch (30 samples, tt) | <= 1.0 dB | 0.583 dB, sample 15 | 0.390 dB, sample 8 | met |
-| s11 | <= -8 dB | -12.01 dB, ss_hot_rlow | -12.82 dB, ss_hot_rlow | met |
-| nf (.noise, 0.1-1.2 GHz) | <= 5.0 dB | 5.603 dB, ss_hot_rlow | 5.373 dB, ss_hot_rlow | missed, pending |
-| iip3 (1.0 and 1.1 GHz) | >= -10 dBm | -0.08 dBm, ss_hot | -0.29 dBm, ss_hot | met |
-| power (tt) | <= 23 mW | 8.79 mW | 8.79 mW | met |
-| k_factor (10 MHz-10 GHz) | >= 1 | 168.7, ss_hot | 163.1, ss_hot | met |
-| delta (10 MHz-10 GHz) | <= 1 | 0.665, ss_hot | 0.606, ss_hot | met |
-| model_nf | <= 0.5 dB | not built | not built | pending |
-| bias_startup (own row) | <= 10 us | 5.85 us, ss_cold | 5.47 us, ss_cold | met |
-| bias_step_overshoot (own row) | <= 20 % | 13.8 %, ff_cold | 10.7 %, ff_cold | met |
-| power_stretch (gates nothing) | <= 12 mW | 8.79 mW | 8.79 mW | met |
-| nf_stretch (gates nothing) | <= 3.8 dB | 5.603 dB, ss_hot_rlow | 5.373 dB, ss_hot_rlow | missed |
+| Row | Limit | Extracted | Schematic | Model | Status |
+|---|---|---|---|---|---|
+| function_tt (tran gain, 1 GHz tone at -30 dBm, tt) | >= 13 dB | 22.30 dB | 22.33 dB | | met |
+| function (the same at every corner) | >= 13 dB | 19.80 dB, ss_hot_rlow | 19.95 dB, ss_hot_rlow | | met |
+| gain (0.1-1.2 GHz) | >= 13 dB | 19.30 dB, ss_hot_rlow | 19.53 dB, ss_hot_rlow | 19.54 dB, ss_hot_rlow | met |
+| phase_error | <= 6 deg | 2.79 deg, ss_hot_rlow | 1.80 deg, ss_hot | 2.89 deg, ss_hot_rlow | met |
+| imbalance | <= 1.0 dB | 0.448 dB, ss_hot_rlow | 0.301 dB, ss_hot_rlow | 0.441 dB, ss_hot_rlow | met |
+| imbalance_mismatch (tt) | <= 1.0 dB | 0.583 dB, sample 15 of 30 | 0.390 dB, sample 8 of 30 | 0.745 dB, largest of 1,000 | met |
+| s11 | <= -8 dB | -12.01 dB, ss_hot_rlow | -12.81 dB, ss_hot_rlow | -12.07 dB, ss_hot_rlow | met |
+| nf (.noise, 0.1-1.2 GHz) | <= 5.0 dB | 5.603 dB, ss_hot_rlow | 5.373 dB, ss_hot_rlow | 5.481 dB, ss_hot_rlow | missed, pending |
+| iip3 (1.0 and 1.1 GHz) | >= -10 dBm | -0.08 dBm, ss_hot | -0.29 dBm, ss_hot | | met |
+| power (tt) | <= 23 mW | 8.79 mW | 8.79 mW | | met |
+| k_factor (10 MHz-10 GHz) | >= 1 | 168.7, ss_hot | 163.0, ss_hot | | met |
+| delta (10 MHz-10 GHz) | <= 1 | 0.665, ss_hot | 0.607, ss_hot | | met |
+| model_nf (model against .noise at 1 GHz) | <= 0.5 dB | 0.106 dB, ss_hot_rlow | 0.086 dB, ss_hot_rlow | | met |
+| model_imbalance (own row, tt) | <= 1.0 dB | | | 0.085 dB | met |
+| bias_startup (own row) | <= 10 us | 5.85 us, ss_cold | 5.47 us, ss_cold | | met |
+| bias_step_overshoot (own row) | <= 20 % | 13.8 %, ff_cold | 10.7 %, ff_cold | | met |
+| power_stretch (gates nothing) | <= 12 mW | 8.79 mW | 8.79 mW | | met |
+| nf_stretch (gates nothing) | <= 3.8 dB | 5.603 dB, ss_hot_rlow | 5.373 dB, ss_hot_rlow | | missed |
 
 NF is met at tt (4.73 dB extracted), ss_cold and ff_cold, and missed at both hot corners
 (5.36 dB at ss_hot, extracted). Three recorded attempts did not close it (design note 12), so
-the row stays in `signoff/pending` with its best figure. The drawn core's own configuration,
+the row stays in `signoff/pending` with its best figure. The model's NF at 1 GHz agrees with
+`.noise` on the extraction within 0.02 to 0.11 dB over the corners; its imbalance spread
+over 1,000 mismatch samples at tt is set beside the 30-sample SPICE run in
+`doc/datasheet.md`. The drawn core's own configuration,
 `signoff run signoff/rajah_balun_core.toml`, ends SIGNOFF PASS: DRC clean in the kit's KLayout
 deck and in Magic's full rules, LVS matched, and its imbalance row met on the extraction (0.448
 dB at ss_hot_rlow). The core measures 35,984 um^2 (`rajah_balun.area_um2`, reported and not
 binding), and C(OUTP) - C(OUTN) on the extraction is -1.24 to +2.96 fF over the corners.
+
+The datasheet, `doc/datasheet.md`, has the pins, operating conditions, integration notes,
+the same table with its sources, and the main curves (gain, imbalance, phase error, S11 and NF
+against frequency, IIP3 against level, and the model's mismatch histogram), all written by
+`make datasheet`.
 
 ![The drawn core](doc/layout.png)
 
@@ -132,6 +144,9 @@ headroom deck (`make headroom`) reads device parameters and runs on the schemati
 | startup | `settle_ns` | from a 1 us supply ramp until VBN, VBC, VBS, OUTP and OUTN stay within 1 % |
 | | `vbn_final_v` | VBN after start-up |
 | | `step_overshoot_pct`, `step_settle_ns` | VBN's overshoot and settling after a 5 % step of I_REF |
+| model | `nf_sim_db` | NF at 1 GHz from `.noise` on the core, as the noise bench forms it |
+| | `nf_model_db`, `nf_error_db` | the model's NF at 1 GHz, and its distance from `nf_sim_db` |
+| | `imbalance_db`, `model_gain_db`, `model_phase_error_deg` | the model's band figures |
 
 ## Use
 
@@ -143,10 +158,22 @@ in `signoff/pending`).
 
 - Main job: `make` netlists the five leaves from xschem into `build/xschem/`, draws the core
   into `build/layout/` and runs every bench once at the typical corner on the extraction.
-- Tests: `make test` builds from source, runs the known-answer tests of the benches' own
-  arithmetic (`tests/test_benches.py`, pytest and numpy), then `signoff run` on every
-  configuration in `signoff/`, and prints `signoff/pending`. CI (`.ci/run`) installs what is
-  missing (Debian packages, and pytest and numpy in a venv under `build/`) and calls it.
+- Tests: `make test` builds from source, makes the Python venv (`build/venv`, the packages
+  of `requirements.txt` from PyPI: numpy, scipy, scikit-rf, matplotlib and pytest), runs the
+  known-answer tests in `tests/`, then `signoff run` on every configuration in `signoff/`,
+  and prints `signoff/pending`. CI (`.ci/run`) installs the Debian packages that are missing
+  and calls it.
+
+The model runs from the command line on any operating-point file that the `model` bench
+writes (`op.toml` in its run folder, for example after `signoff sim signoff/rajah_balun.toml
+model --corner tt --out build/model`):
+
+    build/venv/bin/python -m model figures build/model/spec/model/tt/op.toml
+    build/venv/bin/python -m model sweep build/model/spec/model/tt/op.toml --samples 1000
+
+The records, each a make target on the machine's tools and not run in CI: `make datasheet`
+(the curves and tables of `doc/datasheet.md`), `make headroom`, `make crossings`,
+`make iip3-sweep` and `make layout-png`.
 
 While working, `signoff sim signoff/rajah_balun.toml BENCH --corner tt` runs one bench at one
 corner on the extraction, and `signoff sim config/schematic.toml BENCH --corner tt` on the
@@ -161,12 +188,22 @@ schematic.
   unchanged) and the pending list
 - `config/` the benches and the project's own rows shared by both views, and the schematic-view
   configurations for the records (not run in CI)
-- `scripts/` the generators of the records in `doc/` and of the layout picture
+- `model/` the Python model (`doc/model.md`), and `benches/model.py` with `benches/model/` the
+  bench that writes its operating points
+- `scripts/` the generators of the records in `doc/`, of the datasheet's curves and tables,
+  and of the layout picture
 - `tests/test_benches.py` and `tests/cases/`: each bench deck, unchanged, run through
   `signoff sim` on hand-written ideal cores whose figures are worked out on paper (both orders
   where a deck picks a worst, and missing or garbled cores, which must give no figure), and
   the record scripts' readers
+- `tests/test_model.py`: the model on hand-written operating points. A perfectly balanced
+  case cancels M_CG's noise exactly, doubling gm_CS moves the NF by the closed form's amount,
+  the worst-case picks hold in either input order, and garbled files (a missing field, a
+  non-number, a truncated file, an empty file) are refused. `tests/test_model_bench.py` and
+  `tests/test_datasheet.py` test the model bench's and the datasheet script's own arithmetic.
 - `tests/faults/` planted faults, applied by signoff to a copy: `bleed_double` (M_B drawn with
-  twice M_L's width in the schematic and the layout, caught by the imbalance row at 2.57 dB)
-  and `bleed_to_outn` (M_B's drain strap on OUTN, caught by LVS)
-- `doc/` design notes, the review table, the records and the layout picture
+  twice M_L's width in the schematic and the layout, caught by the imbalance row at 2.57 dB),
+  `bleed_to_outn` (M_B's drain strap on OUTN, caught by LVS) and `cs_one_unit` (M_CS drawn as
+  one CG unit in the schematic and the layout, caught by the model's imbalance at 11.3 dB)
+- `doc/` the datasheet and its curves, the model's description, design notes, the review
+  table, the records and the layout picture

@@ -105,31 +105,33 @@ high); ss_hot_rlow (the same with them low); ss_cold (1.71 V, -40 C); ff_cold (1
 -40 C). The mismatch row takes the worst of 30 fixed-seed samples at tt. The tag after each
 figure says which view made it: *extracted* is Magic's extraction of the drawn core,
 *schematic* the xschem leaves with the core's estimated wire loads, and *model* the Python
-model's bench.
+model. The model column gives the model's own band figures, worst over the corners, on the
+operating points that the `model` bench takes from the extraction.
 
 <!-- results table: written by scripts/datasheet.py -->
 
-Written by `make datasheet` (scripts/datasheet.py) from `build/signoff/rajah_balun/spec/values.csv` (`signoff run signoff/rajah_balun.toml`, extracted) and `build/signoff/rajah_balun-schematic/spec/values.csv` (`signoff run config/schematic.toml --only spec`, schematic). Do not edit by hand.
+Written by `make datasheet` (scripts/datasheet.py) from `build/signoff/rajah_balun/spec/values.csv` (`signoff run signoff/rajah_balun.toml`, extracted), `build/signoff/rajah_balun-schematic/spec/values.csv` (`signoff run config/schematic.toml --only spec`, schematic) and the model bench at every corner (`signoff sim signoff/rajah_balun.toml model`, model). Do not edit by hand.
 
-| Row | Limit | `signoff run signoff/rajah_balun.toml` | `signoff run config/schematic.toml --only spec` | Status |
-|---|---|---|---|---|
-| `function_tt`: Whole LNA in a transient, 1 GHz tone, differential gain from the input pin, typical | >= 13 dB | 22.30 dB, tt (extracted) | 22.33 dB, tt (schematic) | met |
-| `function`: Whole LNA in a transient, 1 GHz tone, differential gain from the input pin | >= 13 dB | 19.80 dB, ss_hot_rlow (extracted) | 19.95 dB, ss_hot_rlow (schematic) | met |
-| `gain`: Differential gain from the input pin, least over 0.1-1.2 GHz | >= 13 dB | 19.30 dB, ss_hot_rlow (extracted) | 19.53 dB, ss_hot_rlow (schematic) | met |
-| `phase_error`: Phase error from 180 degrees between the outputs, largest over 0.1-1.2 GHz | <= 6 deg | 2.788 deg, ss_hot_rlow (extracted) | 1.801 deg, ss_hot (schematic) | met |
-| `imbalance`: Gain imbalance between the outputs, largest over 0.1-1.2 GHz | <= 1 dB | 0.4484 dB, ss_hot_rlow (extracted) | 0.3008 dB, ss_hot_rlow (schematic) | met |
-| `imbalance_mismatch`: Gain imbalance, largest over 0.1-1.2 GHz, every sample of a fixed-seed mismatch run at typical | <= 1 dB | 0.5831 dB, tt sample 15 (extracted) | 0.3904 dB, tt sample 8 (schematic) | met |
-| `s11`: Input reflection S11, largest over 0.1-1.2 GHz | <= -8 dB | -12.01 dB, ss_hot_rlow (extracted) | -12.81 dB, ss_hot_rlow (schematic) | met |
-| `nf`: Noise figure from .noise, largest over 0.1-1.2 GHz | <= 5 dB | 5.603 dB, ss_hot_rlow (extracted) | 5.373 dB, ss_hot_rlow (schematic) | missed, pending |
-| `iip3`: Input third-order intercept, two tones at 1.0 and 1.1 GHz | >= -10 dBm | -0.08380 dBm, ss_hot (extracted) | -0.2874 dBm, ss_hot (schematic) | met |
-| `power`: Supply power at typical, the reference current included | <= 23 mW | 8.791 mW, tt (extracted) | 8.791 mW, tt (schematic) | met |
-| `k_factor`: Rollett factor K of the input-to-differential-output two-port, least over 10 MHz-10 GHz | >= 1 | 168.7, ss_hot (extracted) | 163.0, ss_hot (schematic) | met |
-| `delta`: \|Delta\| of the input-to-differential-output two-port, largest over 10 MHz-10 GHz | <= 1 | 0.6645, ss_hot (extracted) | 0.6065, ss_hot (schematic) | met |
-| `model_nf`: Model NF at 1 GHz against .noise on the same netlist, absolute difference | <= 0.5 dB | not run (model) | not run (model) | not run, pending |
-| `power_stretch` | <= 12 mW | 8.791 mW, tt (extracted) | 8.791 mW, tt (schematic) | met (stretch, gates nothing) |
-| `nf_stretch` | <= 3.8 dB | 5.603 dB, ss_hot_rlow (extracted) | 5.373 dB, ss_hot_rlow (schematic) | missed (stretch, gates nothing) |
-| `bias_startup`: Bias and outputs within 1 % of their final values, from the start of a 1 us supply ramp | <= 10000 ns | 5849 ns, ss_cold (extracted) | 5466 ns, ss_cold (schematic) | met |
-| `bias_step_overshoot`: VBN's overshoot after a 5 % step of the reference current, in percent of its final change | <= 20 % | 13.78 %, ff_cold (extracted) | 10.72 %, ff_cold (schematic) | met |
+| Row | Limit | `signoff run signoff/rajah_balun.toml` | `signoff run config/schematic.toml --only spec` | `python -m model` on the model bench's operating points | Status |
+|---|---|---|---|---|---|
+| `function_tt`: Whole LNA in a transient, 1 GHz tone, differential gain from the input pin, typical | >= 13 dB | 22.30 dB, tt (extracted) | 22.33 dB, tt (schematic) |  | met |
+| `function`: Whole LNA in a transient, 1 GHz tone, differential gain from the input pin | >= 13 dB | 19.80 dB, ss_hot_rlow (extracted) | 19.95 dB, ss_hot_rlow (schematic) |  | met |
+| `gain`: Differential gain from the input pin, least over 0.1-1.2 GHz | >= 13 dB | 19.30 dB, ss_hot_rlow (extracted) | 19.53 dB, ss_hot_rlow (schematic) | 19.54 dB, ss_hot_rlow (model) | met |
+| `phase_error`: Phase error from 180 degrees between the outputs, largest over 0.1-1.2 GHz | <= 6 deg | 2.788 deg, ss_hot_rlow (extracted) | 1.801 deg, ss_hot (schematic) | 2.891 deg, ss_hot_rlow (model) | met |
+| `imbalance`: Gain imbalance between the outputs, largest over 0.1-1.2 GHz | <= 1 dB | 0.4484 dB, ss_hot_rlow (extracted) | 0.3008 dB, ss_hot_rlow (schematic) | 0.4407 dB, ss_hot_rlow (model) | met |
+| `imbalance_mismatch`: Gain imbalance, largest over 0.1-1.2 GHz, every sample of a fixed-seed mismatch run at typical | <= 1 dB | 0.5831 dB, tt sample 15 (extracted) | 0.3904 dB, tt sample 8 (schematic) | 0.7455 dB, largest of 1000 samples at tt (model) | met |
+| `s11`: Input reflection S11, largest over 0.1-1.2 GHz | <= -8 dB | -12.01 dB, ss_hot_rlow (extracted) | -12.81 dB, ss_hot_rlow (schematic) | -12.07 dB, ss_hot_rlow (model) | met |
+| `nf`: Noise figure from .noise, largest over 0.1-1.2 GHz | <= 5 dB | 5.603 dB, ss_hot_rlow (extracted) | 5.373 dB, ss_hot_rlow (schematic) | 5.481 dB, ss_hot_rlow (model) | missed, pending |
+| `iip3`: Input third-order intercept, two tones at 1.0 and 1.1 GHz | >= -10 dBm | -0.08380 dBm, ss_hot (extracted) | -0.2874 dBm, ss_hot (schematic) |  | met |
+| `power`: Supply power at typical, the reference current included | <= 23 mW | 8.791 mW, tt (extracted) | 8.791 mW, tt (schematic) |  | met |
+| `k_factor`: Rollett factor K of the input-to-differential-output two-port, least over 10 MHz-10 GHz | >= 1 | 168.7, ss_hot (extracted) | 163.0, ss_hot (schematic) |  | met |
+| `delta`: \|Delta\| of the input-to-differential-output two-port, largest over 10 MHz-10 GHz | <= 1 | 0.6645, ss_hot (extracted) | 0.6065, ss_hot (schematic) |  | met |
+| `model_nf`: Model NF at 1 GHz against .noise on the same netlist, absolute difference | <= 0.5 dB | 0.1055 dB, ss_hot_rlow (model) | 0.08580 dB, ss_hot_rlow (model) |  | met |
+| `power_stretch` | <= 12 mW | 8.791 mW, tt (extracted) | 8.791 mW, tt (schematic) |  | met (stretch, gates nothing) |
+| `nf_stretch` | <= 3.8 dB | 5.603 dB, ss_hot_rlow (extracted) | 5.373 dB, ss_hot_rlow (schematic) |  | missed (stretch, gates nothing) |
+| `bias_startup`: Bias and outputs within 1 % of their final values, from the start of a 1 us supply ramp | <= 10000 ns | 5849 ns, ss_cold (extracted) | 5466 ns, ss_cold (schematic) |  | met |
+| `bias_step_overshoot`: VBN's overshoot after a 5 % step of the reference current, in percent of its final change | <= 20 % | 13.78 %, ff_cold (extracted) | 10.72 %, ff_cold (schematic) |  | met |
+| `model_imbalance`: Model gain imbalance, largest over 0.1-1.2 GHz, at the specification's imbalance limit | <= 1 dB | 0.08530 dB, tt (model) | no such row |  | met |
 
 <!-- end of results table -->
 
@@ -176,3 +178,51 @@ ss_hot_rlow (`make iip3-sweep`). The bench measures at -40 and -46 dBm per tone,
 cubic region where the curve is flat. Above -30 to -27 dBm per tone, higher-order terms of
 M_CS's stack take over and the bench withholds its figure (the dots mark the levels where it
 prints one). The row's worst corner, ss_hot, is not in this sweep.
+
+## Model
+
+A Python model (`model/`, described in `doc/model.md`) gives the same band figures without
+SPICE, for system work over many mismatch samples. At each corner the `model` bench simulates
+the five leaves alone at the extracted core's operating point, adds the extraction's wiring
+and junction capacitance, and writes an operating-point file (`op.toml` in the bench's run
+folder). The model solves the small-signal circuit from that file. Its NF at 1 GHz is held
+within 0.5 dB of `.noise` on the extraction at every corner (row `model_nf`), and its
+imbalance at tt is held to the specification's 1 dB (row `model_imbalance`), so that a slip
+which moves the model is caught. The model column of the results table is the model's own
+band figure at every corner.
+
+For example, on the operating point of tt:
+
+    build/venv/bin/python -m model figures OP.toml
+    build/venv/bin/python -m model sweep OP.toml --samples 1000 --seed 1 --histogram imbalance.png
+
+![Imbalance under mismatch](model_mismatch.png)
+
+The model draws the kit's local mismatch (threshold, resistor and MIM coefficients, and the
+bias chain from the reference through the replicas) over 1,000 samples at tt, in about two
+seconds. The histogram sets its worst imbalance over the band per sample beside the 30
+fixed-seed samples of the SPICE mismatch run on the extraction.
+
+<!-- mismatch table: written by scripts/datasheet.py -->
+
+Written by `make datasheet` (scripts/datasheet.py) from the model bench's operating point at tt (`python -m model sweep --samples 1000 --seed 1`, model) and the imbalance_mismatch samples of `signoff run signoff/rajah_balun.toml` (extracted). Do not edit by hand.
+
+| Figure | Model | SPICE, extracted |
+|---|---|---|
+| Nominal imbalance (no mismatch) | 0.085 dB | 0.062 dB |
+| Mean of the worst \|imbalance\| | 0.204 dB | 0.239 dB |
+| Sigma | 0.131 dB | 0.175 dB |
+| Largest | 0.745 dB of 1000 | 0.583 dB of 30 |
+| Largest of 30, median over 33 groups of draws | 0.539 dB |  |
+
+<!-- end of mismatch table -->
+
+The model and the transistors agree on the shape of the spread and on what a 30-sample run
+finds: the largest of 30 model draws is 0.54 dB in the median group, against 0.58 dB in the
+SPICE run. The model's spread is narrower, with a sigma of 0.13 dB against 0.18 dB. Part of
+that is the SPICE run's own scatter (a sigma taken from 30 samples is uncertain by about
+13 %), and part is what the model leaves out under mismatch: it moves gm, gds, id and the
+loads to first order, but keeps every capacitance and the mirror's cascode legs at their
+nominal values. The nominal imbalance at tt differs by 0.02 dB (0.085 dB model, 0.062 dB
+extracted). For a system budget, the model's 1,000-sample tail (0.75 dB at its largest) is
+the better guide, and it stays under the specification's 1 dB.
