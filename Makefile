@@ -34,7 +34,7 @@ PORTS_rb_load   := VDD OUTP OUTN BLD VSS
         iip3-sweep crossings datasheet
 .DELETE_ON_ERROR:
 
-BENCHES  := ac noise sp tran twotone startup
+BENCHES  := ac noise sp tran twotone startup model
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: typical
