@@ -10,7 +10,7 @@
 
 VDD vdd 0 {vdd}
 xdut in outp outn iref vdd 0 rajah_balun
-xrig src in outp outn xdut.bld iref vdd 0 rb_rig
+xrig src in outp outn iref vdd 0 rb_rig
 VSRC src 0 dc 0 ac 1
 
 * Spare mixer input, isolated from the LNA: VCL holds it at the operating V(OUTN) (set
@@ -29,10 +29,10 @@ set num_threads=1
 op
 let vout_dc = v(outp)
 let voutn_dc = v(outn)
-* The rig's dummy mixer input is wired to xdut.bld; a core without that node leaves a new,
-* floating top-level node of the name, held near 0 V by the mixer switches' junctions, and no
-* figure may come out then. The core's BLD hangs from VDD through R_L (about 1.2 V at tt), so
-* V(xdut.bld) under a quarter of VDD stops the run with an error.
+* ICB is wired to xdut.bld; a core without that node leaves a new, floating top-level node
+* of the name, held near 0 V by gmin, and no figure may come out then. The core's BLD hangs
+* from VDD through R_L (about 1.2 V at tt), so V(xdut.bld) under a quarter of VDD stops the
+* run with an error.
 if v(xdut.bld) lt 0.25*v(vdd)
   echo "Error: V(xdut.bld) is under a quarter of VDD: BLD is not the core's bleed node"
   let bld_outn_mv = bld_is_not_the_core_node

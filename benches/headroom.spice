@@ -16,7 +16,7 @@
 
 VDD vdd 0 {vdd}
 xdut in outp outn iref vdd 0 rajah_balun
-xrig src in outp outn xdut.bld iref vdd 0 rb_rig
+xrig src in outp outn iref vdd 0 rb_rig
 
 BSRC src 0 V = {amp}*sin(2*pi*{f0}*time) * (time < {tramp} ? 0.5-0.5*cos(pi*time/{tramp}) : 1)
 

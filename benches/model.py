@@ -29,7 +29,7 @@ PROBES.update({"IN": "v(in)", "OUTP": "v(outp)", "OUTN": "v(outn)"})
 SIGNAL_DEVICES = {"rb_cg": ("XMCG", "XMCGC"), "rb_cs": ("XMCS", "XML", "XMB")}
 BIAS_DEVICES = ("XMG", "XMS", "XMPG", "XMPS", "XMPD", "XMN", "XMR")
 MIRROR_OUTPUTS = ("VBN", "VBC", "VBS")
-MIXER_NODES = ("OUTP", "OUTN", "BLD")
+MIXER_NODES = ("OUTP", "OUTN")
 
 # BSIM4 values read from each device
 DEVICE_KEYS = ("id", "gm", "gmbs", "gds", "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg",
@@ -633,6 +633,8 @@ def transistor_items(name, device):
                          % (name, values["vds"]))
     gm_vgs = device["gm_vgs"] if kind == "nfet" else -device["gm_vgs"]
     items = [("block", device["block"]), ("kind", kind)]
+    if model.endswith("_lvt"):
+        items.append(("flavour", "01v8_lvt"))
     if device["block"] == "rb_mirror":
         items += [("drain", "0"), ("gate", "0"), ("source", "0")]
     else:

@@ -1,8 +1,8 @@
 * RAJAH-BALUN bench rig: what surrounds the core on every bench.
 * Include after the core; instantiate `xrig` once in a deck, beside `xdut ... rajah_balun`:
-*    xrig src in outp outn xdut.bld iref vdd 0 rb_rig
+*    xrig src in outp outn iref vdd 0 rb_rig
 * (the deck drives SRC; rb_rig holds Rs, the choke, the reference current and the mixer
-* loads; BLD is the core's inner node xdut.bld, which carries the bleed's dummy mixer input)
+* loads on the two outputs; the macro's inner nodes, BLD among them, carry no load)
 * Bench parameters (override with .param in the deck before use):
 *   dcr  choke DC resistance (ohm), default 2
 .param dcr=2
@@ -34,7 +34,7 @@ XMO  IREF NG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=20 nf=2 ad=2.9 as=5.8 pd=20.5
 *   own noise and refers F to T0 = 290 K itself, whatever Rs is simulated at.
 *   Choke: 470 nH, DCR {dcr} in series, 8.86 kohm across it (Q = 30 at 100 MHz).
 *   IREF: from rb_iref above.
-.subckt rb_rig SRC IN OUTP OUTN BLD IREF VDD VSS
+.subckt rb_rig SRC IN OUTP OUTN IREF VDD VSS
 RS    SRC IN 50 temp=16.85
 LCH   IN LCHX 470n
 RDCR  LCHX VSS {dcr}
@@ -42,5 +42,4 @@ RP    IN VSS 8.86k
 XIREF IREF VDD VSS rb_iref
 XMOP  OUTP VSS rb_mixer_in
 XMON  OUTN VSS rb_mixer_in
-XMOB  BLD  VSS rb_mixer_in
 .ends rb_rig

@@ -19,7 +19,7 @@
 
 VDD vdd 0 {vdd}
 xdut in outp outn iref vdd 0 rajah_balun
-xrig src in outp outn xdut.bld iref vdd 0 rb_rig
+xrig src in outp outn iref vdd 0 rb_rig
 
 VP1 p1 0 dc 0 ac 1 portnum 1 z0 50
 CB1 p1 in 1u

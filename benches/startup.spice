@@ -16,7 +16,7 @@
 
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
 xdut in outp outn iref vdd 0 rajah_balun
-xrig src in outp outn xdut.bld iref vdd 0 rb_rig
+xrig src in outp outn iref vdd 0 rb_rig
 VSRC src 0 dc 0
 ISTEP vdd iref PWL(0 0 30u 0 30.001u 5u)
 

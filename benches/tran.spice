@@ -17,7 +17,7 @@
 
 VDD vdd 0 {vdd}
 xdut in outp outn iref vdd 0 rajah_balun
-xrig src in outp outn xdut.bld iref vdd 0 rb_rig
+xrig src in outp outn iref vdd 0 rb_rig
 
 * Tone EMF on SRC, 0 V at DC; raised-cosine envelope over tramp.
 BSRC src 0 V = {amp}*sin(2*pi*{f0}*time) * (time < {tramp} ? 0.5-0.5*cos(pi*time/{tramp}) : 1)

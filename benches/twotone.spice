@@ -21,7 +21,7 @@
 
 VDD vdd 0 {vdd}
 xdut in outp outn iref vdd 0 rajah_balun
-xrig src in outp outn xdut.bld iref vdd 0 rb_rig
+xrig src in outp outn iref vdd 0 rb_rig
 
 * The levels reach the control block as the DC values of three idle sources.
 VUPPER upper 0 {level_upper}

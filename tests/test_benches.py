@@ -164,7 +164,8 @@ def highpass(f, fp):
 def ac_hand(outp, outn, i0, g, c_in, alpha, bld_mv, outp_dc, outn_dc, mixer_c, viref, c_fix):
     """outp(f, v0) and outn(f) give each output over v(IN) at IN's DC level v0 (OUTP's
     gain may depend on it), i0 the DC pushed into IN, g and c_in the fixture at IN, viref
-    the fixture's V(IREF), c_fix its own capacitance on OUTP, OUTN and BLD (F)."""
+    the fixture's V(IREF), c_fix its own capacitance on OUTP, OUTN and BLD (F). The rig
+    loads the two output pins with a mixer input each, and BLD, an inner node, with none."""
     want = {}
     vdc = {d: v_in_dc(i0, g, d) for d in (DCR, 0.5, 4.0)}
     v0 = vdc[DCR]
@@ -181,9 +182,9 @@ def ac_hand(outp, outn, i0, g, c_in, alpha, bld_mv, outp_dc, outn_dc, mixer_c, v
     want["s11_db"] = s11_db(BAND, g, c_in).max()
     want["c_load_ff"] = mixer_c(want["voutn_dc"])
     want["alpha"] = alpha
-    v_node = (want["vout_dc"], want["voutn_dc"], want["voutn_dc"] + 1e-3 * bld_mv)
-    for name, c, v in zip(("c_outp_ff", "c_outn_ff", "c_bld_ff"), c_fix, v_node):
+    for name, c, v in zip(("c_outp_ff", "c_outn_ff"), c_fix, (want["vout_dc"], want["voutn_dc"])):
         want[name] = 1e15 * c + mixer_c(v)
+    want["c_bld_ff"] = 1e15 * c_fix[2]
     want["c_outp_outn_ff"] = want["c_outp_ff"] - want["c_outn_ff"]
     want["imbalance_dcr0p5_db"] = np.abs(db(outp(BAND, vdc[0.5]) / n)).max()
     want["imbalance_dcr4_db"] = np.abs(db(outp(BAND, vdc[4.0]) / n)).max()

@@ -7,7 +7,7 @@
 
 VDD vdd 0 {vdd}
 xdut in outp outn iref vdd 0 rajah_balun
-xrig src in outp outn xdut.bld iref vdd 0 rb_rig
+xrig src in outp outn iref vdd 0 rb_rig
 VSRC src 0 dc 0
 
 .control
