@@ -10,7 +10,7 @@
 #                  tests (pytest), `signoff run` on every configuration in signoff/, then
 #                  the pending list
 #   make layout-png  doc/layout.png, drawn from the GDS by KLayout (scripts/layout_png.py)
-#   make headroom, make iip3-sweep, make crossings
+#   make headroom, make iip3-sweep, make crossings, make nf-search
 #                  records on the schematic view (config/), written to doc/; not in CI
 #   make datasheet the curves in doc/*.png and the results table in doc/datasheet.md; not in CI
 # `signoff` (installed on the machine) is the project's sign-off; only SIGNOFF PASS signs off.
@@ -31,7 +31,7 @@ PORTS_rb_bias   := IN VBN VBC VBS GCG GCS GCAS VSS
 PORTS_rb_load   := VDD OUTP OUTN BLD VSS
 
 .PHONY: all test netlist typical signoff benchtests layout lvs-schematic layout-png headroom venv \
-        iip3-sweep crossings datasheet
+        iip3-sweep crossings nf-search datasheet
 .DELETE_ON_ERROR:
 
 BENCHES  := ac noise sp tran twotone startup model
@@ -91,6 +91,11 @@ iip3-sweep: netlist venv
 # judges their rows (config/crossings.toml).
 crossings: netlist venv
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) build/crossings doc/crossings.md
+
+# A bounded search over the sizes that set NF's band edges: noise, ac and headroom at the two
+# hot corners for each point, its best points at all five. Every point is in doc/nf-search.md.
+nf-search: netlist venv
+	$(PYTHON) scripts/nf_search.py --jobs $(JOBS) build/nf-search doc/nf-search.md
 
 # The ac and noise benches on the extraction at tt and at each curve's worst corner, drawn
 # into doc/ with make iip3-sweep's data, and the results table from the values files of

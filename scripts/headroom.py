@@ -18,7 +18,7 @@ TABLE_HEAD = ["| Device | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len
 STARTUP_DEVICES = ("xdut.xmir.xmsu",)
 STARTUP_MAX_UA = 1.0
 
-DEVICE = re.compile(r"^m\.(xdut\.\S+)\.msky130_fd_pr__[np]fet_01v8:$|^m\.(\S+):$")
+DEVICE = re.compile(r"^m\.(xdut\.\S+)\.msky130_fd_pr__[np]fet_01v8(?:_lvt)?:$|^m\.(\S+):$")
 PARAMETER = re.compile(r"^\s+(vds|vdsat|id)\s+(\S+)$")
 MODEL = re.compile(r"^\s+model\s+=\s+\S+$")
 TONE = re.compile(r"^tone: (\S+) (\S+) (\S+)$")
