@@ -1,41 +1,41 @@
 # RAJAH-BALUN core layout, drawn from the SKY130 device generators (Magic, batch).
 
-# Device sizes: W in um over all fingers, L in um
-set size(MCG)  {w 104.4 nf 29 l 0.18}
-set size(MCGC) {w 32    nf 4  l 0.5}
-set size(MCS)  {w 450   nf 75 l 0.18}
-set size(ML)   {w 32    nf 4  l 0.5}
-set size(MB)   {w 32    nf 4  l 0.5}
+# Device sizes: W in um over all fingers, L in um, and the low-Vt flavour where it is used
+set size(MCG)  {w 104.4 nf 29 l 0.18 flavour lvt}
+set size(MCGC) {w 32    nf 4  l 0.35 flavour lvt}
+set size(MCS)  {w 450   nf 75 l 0.15 flavour lvt}
+set size(ML)   {w 32    nf 4  l 0.35 flavour lvt}
+set size(MB)   {w 32    nf 4  l 0.35 flavour lvt}
 set size(MR)   {w 7.2   nf 2  l 0.18}
 set size(MRC)  {w 48    nf 8  l 0.18}
 set size(MN)   {w 7.2   nf 2  l 0.18}
 set size(MNC)  {w 48    nf 8  l 0.18}
-set size(MS)   {w 24    nf 4  l 0.18}
-set size(MSC)  {w 72    nf 12 l 0.18}
-set size(MG)   {w 14.4  nf 4  l 0.18}
-set size(MGC)  {w 96    nf 16 l 0.18}
+set size(MS)   {w 48    nf 8  l 0.15 flavour lvt}
+set size(MSC)  {w 144   nf 24 l 0.18}
+set size(MG)   {w 28.8  nf 8  l 0.18 flavour lvt}
+set size(MGC)  {w 192   nf 32 l 0.18}
 set size(MBR)  {w 12    nf 2  l 0.18}
-set size(MBC)  {w 1.07  nf 1  l 0.5}
+set size(MBC)  {w 0.93  nf 1  l 0.35 flavour lvt}
 set size(MSU)  {w 1     nf 1  l 0.5}
 set size(MPD)  {w 320   nf 4  l 0.5}
 set size(MPC)  {w 160   nf 2  l 0.5}
 set size(MPR)  {w 80    nf 1  l 0.5}
-set size(MPS)  {w 480   nf 6  l 0.5}
-set size(MPG)  {w 640   nf 8  l 0.5}
-set size(RLP1) {l 5.865}
-set size(RLP2) {l 5.865}
-set size(RLN1) {l 5.865}
-set size(RLN2) {l 5.865}
-set size(RLB1) {l 5.865}
-set size(RLB2) {l 5.865}
+set size(MPS)  {w 1059.6 nf 12 l 0.5}
+set size(MPG)  {w 1472  nf 16 l 0.5}
+set size(RLP1) {l 6.45}
+set size(RLP2) {l 6.45}
+set size(RLN1) {l 6.45}
+set size(RLN2) {l 6.45}
+set size(RLB1) {l 6.45}
+set size(RLB2) {l 6.45}
 set size(RBG)  {l 20}
 set size(RBS)  {l 43}
 set size(RBC)  {l 10}
 set size(RC)   {l 3.78}
-set size(CC)   {w 55 l 55 m 2}
+set size(CC)   {w 65 l 65 m 2}
 set size(CG)   {w 30 l 30 m 6}
 set size(CAS)  {w 30 l 30 m 3}
-set size(CD)   {w 7  l 7  m 1}
+set size(CD)   {w 5  l 5  m 1}
 
 # Drawing choices
 set dummies  1                   ;# dummy fingers at each end of a MOSFET
@@ -132,11 +132,13 @@ proc centre_y {r} { expr {([lindex $r 1] + [lindex $r 3]) / 2.0} }
 proc make_mos {cell type spec d} {
     global info
     set nf [dict get $spec nf]
-    make $cell sky130_fd_pr__${type}fet_01v8 [list w [expr {double([dict get $spec w]) / $nf}] \
+    set lvt [expr {[dict exists $spec flavour] && [dict get $spec flavour] eq "lvt"}]
+    make $cell sky130_fd_pr__${type}fet_01v8[expr {$lvt ? "_lvt" : ""}] \
+        [list w [expr {double([dict get $spec w]) / $nf}] \
         l [dict get $spec l] nf [expr {$nf + 2 * $d}] guard 1 viagt 100 viagb 100]
     set columns [lsort -real -index 0 [lmap r [shapes $cell ${type}diffc] {
         list [centre_x $r] [lindex $r 1] [lindex $r 3]}]]
-    set gates [lsort -real [lmap r [shapes $cell ${type}mos] {centre_x $r}]]
+    set gates [lsort -real [lmap r [shapes $cell ${type}mos[expr {$lvt ? "lvt" : ""}]] {centre_x $r}]]
     set pads {}
     foreach r [shapes $cell polycont] {
         set x [centre_x $r]
@@ -540,7 +542,7 @@ set count(P) 0; set count(N) 0; set count(B) 0
 set pitch [expr {[ring_width rb_rlp1] + 0.77}]
 set lane_w 0.8
 set lane_pitch 1.2
-set lane_y0 [expr {$y_cas + [dict get $info(rb_mcgc) ring_top] + 0.715}]
+set lane_y0 [expr {$y_cas + [dict get $info(rb_mcgc) ring_top] + 0.815}]
 set stack_bottom [expr {$lane_y0 - $lane_w / 2}]
 set stack_top [expr {$lane_y0 + 4 * $lane_pitch + $lane_w / 2}]
 set ring_y [expr {$stack_top + 0.6}]
@@ -861,9 +863,12 @@ pin GCG m3 [expr {$gcg_x - 0.4}] $y_b [expr {$gcg_x + 0.4}] [expr {$y_b + 1.0}]
 
 # GCAS: the cascode gate run, R_BC's top and C_CAS's upper stub, on a fourth-metal
 # riser right of the block
+# The run goes on in second metal past M_L's last gate pad, so that the third-metal stub
+# keeps clear of X's riser at M_L's centre.
 lassign [dict get $dev(ML) gate_bottom] x0 y0 x1 y1
-via2 [expr {$x1 - 0.4}] $gcas_y 0.3 0.28
-hwire m3 $gcas_y [expr {$x1 - 0.6}] [expr {$gcas_x + 0.4}] 0.6
+rect m2 [expr {$x1 - 0.1}] $y0 [expr {$x1 + 1.0}] $y1
+via2 [expr {$x1 + 0.6}] $gcas_y 0.3 0.28
+hwire m3 $gcas_y [expr {$x1 + 0.4}] [expr {$gcas_x + 0.4}] 0.6
 via3 $gcas_x $gcas_y 0.4 0.4
 set x [lindex $last(RBC) 0]
 via3 $x $tap_y 0.4 0.4

@@ -38,18 +38,19 @@ from .opfile import BIAS, SIGNAL_PATH, OperatingPoint
 
 # Pelgrom coefficients, sigma = A / sqrt(W L), W the instance's total width, in um:
 # SKY130 PDK model library, global parameters, "Matching constants"
-A_VTH = {"nfet": 3.356e-3, "pfet": 5.856e-3}     # V um
+A_VTH = {("nfet", "01v8"): 3.356e-3, ("nfet", "01v8_lvt"): 5.456e-3,   # V um
+         ("pfet", "01v8"): 5.856e-3, ("pfet", "01v8_lvt"): 1.389e-2}
 A_RES_HIGH_PO = 2.06e-2                           # relative, um
 A_MIM = 4.7e-3                                    # relative, um
 
 # rb_load: each R_L is two res_high_po_2p85 segments in parallel
 LOAD_NODES = ("OUTP", "OUTN", "BLD")
 LOAD_SEGMENTS = 2
-LOAD_SEGMENT_W_UM, LOAD_SEGMENT_L_UM = 2.85, 5.865
+LOAD_SEGMENT_W_UM, LOAD_SEGMENT_L_UM = 2.85, 6.45
 
-# rb_bias: C_c is two 55 x 55 um MIM units
+# rb_bias: C_c is two 65 x 65 um MIM units
 CC_UNITS = 2
-CC_UNIT_W_UM, CC_UNIT_L_UM = 55.0, 55.0
+CC_UNIT_W_UM, CC_UNIT_L_UM = 65.0, 65.0
 
 DEVICES = SIGNAL_PATH + BIAS
 CHUNK = 100
@@ -73,7 +74,7 @@ def draw(op: OperatingPoint, samples: int, rng: np.random.Generator) -> Draw:
     for name, z in zip(DEVICES, z_devices):
         t = op.transistors.get(name)
         if t is not None:
-            dvth[name] = A_VTH[t.kind] / np.sqrt(t.w_um * t.l_um) * z
+            dvth[name] = A_VTH[t.kind, t.flavour] / np.sqrt(t.w_um * t.l_um) * z
 
     # parallel segments: dg/g = -mean(dR/R)
     sigma_segment = A_RES_HIGH_PO / np.sqrt(LOAD_SEGMENT_W_UM * LOAD_SEGMENT_L_UM)

@@ -6,6 +6,8 @@ import math
 import pathlib
 import tomllib
 
+# The kit's 1.8 V device flavours that a transistor may name
+FLAVOURS = ("01v8", "01v8_lvt")
 NODES = ("IN", "GCS", "GCG", "GCAS", "DCG", "X", "OUTP", "OUTN", "BLD", "VBN", "VBC", "VBS")
 GROUND = "0"
 
@@ -68,6 +70,7 @@ class Transistor:
     sid_a2_per_hz: float = 0.0
     sid_flicker_a2: float = 0.0
     c_intrinsic_f: tuple | None = None
+    flavour: str = "01v8"
 
     @property
     def gm_id(self) -> float:
@@ -228,6 +231,11 @@ class _Reader:
         }
         if fields["kind"] not in ("nfet", "pfet"):
             self.fail(f"{prefix}.kind", f"must be nfet or pfet, not {fields['kind']!r}")
+        if "flavour" in table:
+            fields["flavour"] = self.text(table, prefix, "flavour")
+            if fields["flavour"] not in FLAVOURS:
+                self.fail(f"{prefix}.flavour",
+                          f"must be one of {' '.join(FLAVOURS)}, not {fields['flavour']!r}")
         for key in BIAS_KEYS:
             fields[key] = self.number(table, prefix, key)
         for key in SMALL_SIGNAL_KEYS:

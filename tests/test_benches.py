@@ -650,6 +650,14 @@ def show_log(mirror="0.470052", tone_cs="0.429202", startup="2.1e-16", edit=None
     return text
 
 
+def test_headroom_parser_reads_low_vt_devices():
+    """M_CS as nfet_01v8_lvt: its block is read like any other device's, not dropped."""
+    text = show_log(edit=("m.xdut.xcs.xmcs.msky130_fd_pr__nfet_01v8:",
+                          "m.xdut.xcs.xmcs.msky130_fd_pr__nfet_01v8_lvt:"))
+    points, _ = HEADROOM.parse_log(text)
+    assert points["xdut.xcs.xmcs"] == pytest.approx((0.457193, 0.0927064, 0.0028))
+
+
 def test_headroom_parser_known_answer():
     """A log in the deck's form: the rig's switch is left out, the core's four devices
     are read (a pfet's Vds and Vdsat as `show` gives them, both positive), and each

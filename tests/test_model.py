@@ -135,6 +135,7 @@ def test_garbled_file_fails(case, named):
     (("sid_a2_per_hz = 8e-22", "sid_a2_per_hz = 8e-22, sid_flicker_a2 = -1e-14"),
      "transistor.m_cs.sid_flicker_a2"),
     (("gm_s = 0.04,", "gm_s = nan,"), "transistor.m_cs.gm_s"),
+    (("w_um = 450.0", 'flavour = "01v8_fast", w_um = 450.0'), "transistor.m_cs.flavour"),
     (("gm_s = 0.04,", "gm_s = 0.04, c_intrinsic_f = [[1.0, 2.0], [3.0, 4.0]],"),
      "transistor.m_cs.c_intrinsic_f"),
 ])
@@ -236,6 +237,24 @@ def test_sweep_is_reproducible_and_draws_the_bias_chain():
     alone = model.sweep(signal_only, 40, seed=3)
     assert not alone.bias_drawn
     assert not np.allclose(alone.figures["imbalance_db"], first.figures["imbalance_db"])
+
+
+def test_low_vt_flavour_takes_its_own_threshold_spread():
+    """M_S as nfet_01v8_lvt: with one seed every device draws the same normal deviate, so its
+    threshold shift grows by exactly the coefficients' ratio 5.456 / 3.356 and no other
+    device's moves."""
+    from model.mismatch import draw
+    op = model.read_op(CASES / "model_typical.toml")
+    replica = op.transistors["m_s"]
+    assert replica.flavour == "01v8"
+    low = dataclasses.replace(op, transistors=op.transistors | {
+        "m_s": dataclasses.replace(replica, flavour="01v8_lvt")})
+    base = draw(op, 20, np.random.default_rng(5))
+    moved = draw(low, 20, np.random.default_rng(5))
+    np.testing.assert_allclose(moved.dvth["m_s"], base.dvth["m_s"] * 5.456 / 3.356, rtol=1e-12)
+    for name in base.dvth:
+        if name != "m_s":
+            np.testing.assert_array_equal(moved.dvth[name], base.dvth[name])
 
 
 # ---------------------------------------------------------------- 1/f part of sid

@@ -39,8 +39,8 @@ C {devices/lab_pin.sym} 550 -70 0 1 {name=l7 sig_type=std_logic lab=GCS}
 C {devices/lab_pin.sym} 530 -100 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 550 40 0 0 {name=CC
 model=cap_mim_m3_1
-W=55
-L=55
+W=65
+L=65
 MF=2
 spiceprefix=X}
 C {devices/lab_pin.sym} 550 10 0 1 {name=l9 sig_type=std_logic lab=GCS}
@@ -66,7 +66,7 @@ T {R_BG, C_G: VBN to the CG gate;
 T {R_BS: VBS to the CS gate, 44 kohm: R_BS (C_c + C_in,CS)^2
 >= 1e-18 ohm F^2 keeps its noise small at 0.1 GHz, and
 the bias settles within 5.5 us (87 kohm took 10 us).
-C_c: 12 pF, alpha about 0.92. Top plate on GCS,
+C_c: 17 pF, alpha about 0.94. Top plate on GCS,
 bottom plate (and its parasitic) on IN} 450 110 0 0 0.3 0.3 {}
 T {R_BC, C_CAS: VBC to the
 cascode gates, filtered} 900 110 0 0 0.3 0.3 {}

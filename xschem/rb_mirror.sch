@@ -119,9 +119,9 @@ C {devices/lab_pin.sym} 720 -590 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 680 -560 0 0 {name=l22 sig_type=std_logic lab=NP}
 C {devices/lab_pin.sym} 720 -530 0 1 {name=l23 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 720 -560 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MBC
-L=0.5
-W=1.07
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=MBC
+L=0.35
+W=0.93
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -130,7 +130,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -330 0 1 {name=l25 sig_type=std_logic lab=VBC}
@@ -201,8 +201,8 @@ C {devices/lab_pin.sym} 1020 -390 0 1 {name=l42 sig_type=std_logic lab=VBR}
 C {devices/lab_pin.sym} 1020 -420 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -560 0 0 {name=MPS
 L=0.5
-W=480
-nf=6
+W=1059.6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -219,8 +219,8 @@ C {devices/lab_pin.sym} 1320 -530 0 1 {name=l46 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 1320 -560 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=MSC
 L=0.18
-W=72
-nf=12
+W=144
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -235,10 +235,10 @@ C {devices/lab_pin.sym} 1320 -330 0 1 {name=l48 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l49 sig_type=std_logic lab=VBR}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l50 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -160 0 0 {name=MS
-L=0.18
-W=24
-nf=4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -160 0 0 {name=MS
+L=0.15
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -246,7 +246,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 -190 0 1 {name=l52 sig_type=std_logic lab=NS}
@@ -255,8 +255,8 @@ C {devices/lab_pin.sym} 1320 -130 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 -160 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -560 0 0 {name=MPG
 L=0.5
-W=640
-nf=8
+W=1472
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -273,8 +273,8 @@ C {devices/lab_pin.sym} 1720 -530 0 1 {name=l58 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1720 -560 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=MGC
 L=0.18
-W=96
-nf=16
+W=192
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -289,10 +289,10 @@ C {devices/lab_pin.sym} 1720 -330 0 1 {name=l60 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1680 -300 0 0 {name=l61 sig_type=std_logic lab=VBR}
 C {devices/lab_pin.sym} 1720 -270 0 1 {name=l62 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 1720 -300 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -160 0 0 {name=MG
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -160 0 0 {name=MG
 L=0.18
-W=14.4
-nf=4
+W=28.8
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -300,7 +300,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1720 -190 0 1 {name=l64 sig_type=std_logic lab=NG}
@@ -313,8 +313,8 @@ M_R and its copy M_N set the level of every leg
 but not I_CS/I_CG: both input devices' replicas
 hang from the same pfet diode M_PD} -320 -260 0 0 0.3 0.3 {}
 T {Copies of M_PD: VBC leg 50 uA, VBR leg 25 uA,
-VBS leg 150 uA, VBN leg 200 uA. L 0.5, 80 um
-fingers at 0.3 uA/um, so M_PC keeps VBC's
+VBS leg 331 uA, VBN leg 460 uA. L 0.5, 80 to
+92 um fingers at 0.3 uA/um, so M_PC keeps VBC's
 headroom at ss_hot. I_CS/I_CG rests on M_PS
 against M_PG and M_S against M_G only} 240 -760 0 0 0.3 0.3 {}
 T {VBC = NB + Vgs of M_BC, a replica of M_L at its
@@ -326,9 +326,10 @@ Cascodes M_RC, M_NC, M_SC, M_GC at M_BR's
 T {M_SU: start-up. Conducts only while IREF is
 above VBR by a threshold, which happens only
 with every leg dead; then I_REF lifts VBR} 1080 -460 0 0 0.3 0.3 {}
-T {VBS leg. M_S: four M_CS fingers at 150 uA,
-so M_CS runs at 6.25 uA/um} 1380 -180 0 0 0.3 0.3 {}
-T {VBN leg. M_G: four M_CG fingers at 200 uA,
-so M_CG runs at 13.9 uA/um. M_G and M_S
-take four fingers each because their Vth
-spread sets the imbalance over mismatch} 1780 -180 0 0 0.3 0.3 {}
+T {VBS leg. M_S: eight M_CS fingers at 331 uA,
+so M_CS runs at 6.9 uA/um} 1380 -180 0 0 0.3 0.3 {}
+T {VBN leg. M_G: eight M_CG fingers at 460 uA,
+so M_CG runs at 16 uA/um. M_G and M_S
+take eight fingers each because their Vth
+spread (low-Vt, 1.6 x the standard device's)
+sets the imbalance over mismatch} 1780 -180 0 0 0.3 0.3 {}

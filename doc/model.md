@@ -83,17 +83,18 @@ same file.
 
 `model.sweep(op, samples, seed)` draws local mismatch at the operating point and returns the
 band figures of each sample. The coefficients are the kit's, applied as sigma = A / sqrt(W L)
-with W the device's total width:
+with W the device's total width. A transistor of the low-Vt flavour carries `flavour = "01v8_lvt"` in the op file and takes its own coefficient:
 
 | Device | A | Source |
 |---|---|---|
 | nfet_01v8 threshold | 3.356 mV um | SKY130 PDK model library, global parameters, "Matching constants" |
+| nfet_01v8_lvt threshold | 5.456 mV um | the same |
 | pfet_01v8 threshold | 5.856 mV um | the same |
 | res_high_po resistance | 2.06 % um | the same |
 | cap_mim_m3_1 capacitance | 0.47 % um | the same |
 
-Each R_L is two res_high_po_2p85 segments in parallel (W 2.85 um, L 5.865 um), so its
-conductance moves by minus the mean of the segments' shifts. C_c is two 55 x 55 um MIM units.
+Each R_L is two res_high_po_2p85 segments in parallel (W 2.85 um, L 6.45 um), so its
+conductance moves by minus the mean of the segments' shifts. C_c is two 65 x 65 um MIM units.
 Each device draws its threshold shift dV (for a pfet, the shift of |Vth|), and the bias chain
 moves the input devices' overdrive to first order:
 
