@@ -1,7 +1,7 @@
 # RAJAH-BALUN core layout, drawn from the SKY130 device generators (Magic, batch).
 
 # Device sizes: W in um over all fingers, L in um, and the low-Vt flavour where it is used
-set size(MCG)  {w 104.4 nf 29 l 0.18 flavour lvt}
+set size(MCG)  {w 104.4 nf 29 l 0.17 flavour lvt}
 set size(MCGC) {w 32    nf 4  l 0.35 flavour lvt}
 set size(MCS)  {w 450   nf 75 l 0.15 flavour lvt}
 set size(ML)   {w 32    nf 4  l 0.35 flavour lvt}
@@ -12,7 +12,7 @@ set size(MN)   {w 7.2   nf 2  l 0.18}
 set size(MNC)  {w 48    nf 8  l 0.18}
 set size(MS)   {w 48    nf 8  l 0.15 flavour lvt}
 set size(MSC)  {w 144   nf 24 l 0.18}
-set size(MG)   {w 28.8  nf 8  l 0.18 flavour lvt}
+set size(MG)   {w 28.8  nf 8  l 0.17 flavour lvt}
 set size(MGC)  {w 192   nf 32 l 0.18}
 set size(MBR)  {w 12    nf 2  l 0.18}
 set size(MBC)  {w 0.93  nf 1  l 0.35 flavour lvt}

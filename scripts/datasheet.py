@@ -25,6 +25,11 @@ END = "<!-- end of results table -->"
 
 BAND_FILES = {"ac": "ac_band.txt", "noise": "noise_band.txt"}
 
+DCR_BEGIN = "<!-- choke DCR table: written by scripts/datasheet.py -->"
+DCR_END = "<!-- end of choke DCR table -->"
+DCR_FIGURES = [("0.5 ohm", "imbalance_dcr0p5_db"), ("2 ohm", "imbalance_db"),
+               ("4 ohm", "imbalance_dcr4_db")]
+
 # Each plot: the row whose worst corner it shows, the curve file's column, the deck's own
 # figure for that curve and how the deck reduces the curve to it.
 CURVES = [
@@ -324,6 +329,21 @@ def check_curve(folder, curve):
     return frequency, columns[curve["column"]]
 
 
+def dcr_table(figures):
+    """The ac bench's imbalance at the three choke DCRs, {corner: printed figures} in, one
+    table row a corner with the spread over the three (dB)."""
+    lines = ["| Corner | " + " | ".join(f"DCR {name}" for name, _ in DCR_FIGURES) +
+             " | Spread |", "|---|" + "---|" * (len(DCR_FIGURES) + 1)]
+    for corner, printed_figures in figures.items():
+        missing = [key for _, key in DCR_FIGURES if key not in printed_figures]
+        if missing:
+            raise Failure(f"ac at {corner} printed no {', '.join(missing)}")
+        values = [printed_figures[key] for _, key in DCR_FIGURES]
+        lines.append(f"| {corner} | " + " | ".join(f"{v:.3f}" for v in values) +
+                     f" | {max(values) - min(values):.3f} |")
+    return lines
+
+
 def worst_corners(config, values):
     """The corner where each curve's row is worst on the extraction."""
     found = {}
@@ -594,8 +614,17 @@ def main():
         corners = corners_by_bench.setdefault(curve["bench"], ["tt"])
         if worst_at[curve["row"]] not in corners:
             corners.append(worst_at[curve["row"]])
+    # The ac bench at every corner, for the choke DCR table
+    corners = [c["name"] for c in configs[EXTRACTED]["corner"]]
+    corners_by_bench["ac"] = corners_by_bench["ac"] + [
+        c for c in corners if c not in corners_by_bench["ac"]]
     if not args.reuse:
         simulate(out, args.jobs, corners_by_bench)
+
+    dcr = {c: printed(run_folder(out, "ac", c) / "run.log") for c in corners}
+    write_between(target, DCR_BEGIN, DCR_END, dcr_table(dcr),
+                  f"the ac bench at every corner (`signoff sim {EXTRACTED} ac`, extracted)")
+    print(f"datasheet: wrote the choke DCR table in {target}")
 
     specs = {s["name"]: s for s in configs[EXTRACTED]["spec"]}
     for curve in CURVES:
@@ -611,7 +640,6 @@ def main():
     print(f"datasheet: wrote {doc / IIP3_PNG}")
 
     # The model at every corner, on the model bench's operating points of the extraction
-    corners = [c["name"] for c in configs[EXTRACTED]["corner"]]
     points = model_points(out, args.jobs, corners) if not args.reuse else \
         {c: next(iter(sorted((out / "model" / "spec" / "model" / c).glob("*.toml"))), None)
          for c in corners}

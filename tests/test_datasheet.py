@@ -239,3 +239,21 @@ def test_garbled_iip3_data_fails(tmp_path):
     path.write_text(head + "\ntt,-45,3.4,3.5,3.0,3.0,3.0,3.0,"
                            "\ntt,-42,3.3,3.6,3.0,3.0,3.0,3.0,3.3\n")
     assert datasheet.read_iip3(path) == {"tt": [(-45.0, 3.4, False), (-42.0, 3.3, True)]}
+
+
+def test_dcr_table_known_answer():
+    """Two corners with the three imbalances in different orders: each row keeps its own
+    order and its spread is the greatest less the least."""
+    lines = datasheet.dcr_table({
+        "tt": {"imbalance_dcr0p5_db": 0.281, "imbalance_db": 0.164, "imbalance_dcr4_db": 0.070},
+        "ss_cold": {"imbalance_dcr0p5_db": 0.524, "imbalance_db": 0.638,
+                    "imbalance_dcr4_db": 0.782}})
+    assert lines[0] == "| Corner | DCR 0.5 ohm | DCR 2 ohm | DCR 4 ohm | Spread |"
+    assert lines[2] == "| tt | 0.281 | 0.164 | 0.070 | 0.211 |"
+    assert lines[3] == "| ss_cold | 0.524 | 0.638 | 0.782 | 0.258 |"
+
+
+def test_dcr_table_without_a_figure_fails():
+    with pytest.raises(datasheet.Failure, match="ss_hot printed no imbalance_dcr4_db"):
+        datasheet.dcr_table({"ss_hot": {"imbalance_dcr0p5_db": 0.25, "imbalance_db": 0.27}})
+

@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 380 -200 0 0 {name=l2 sig_type=std_logic lab=GCAS}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l3 sig_type=std_logic lab=DCG}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -40 0 0 {name=MCG
-L=0.18
+L=0.17
 W=104.4
 nf=29
 mult=1
@@ -58,8 +58,10 @@ C {devices/lab_pin.sym} 700 -90 0 1 {name=l10 sig_type=std_logic lab=VSS}
 T {M_CGC: the same device as M_L and M_B in rb_cs (low-Vt,
 L 0.35), so OUTP, OUTN and BLD carry equal drain capacitance} 480 -250 0 0 0.3 0.3 {}
 T {M_CG: source on IN, (gm + gmb) = 1/Rs = 20 mS.
-29 fingers of 3.6 um at 57.5 uA each, low-Vt like M_CS,
-so that the two gm track over temperature and process.
+29 fingers of 3.6 um at 57.5 uA each, low-Vt like M_CS.
+L 0.17, near M_CS's 0.15 so that the two gm track over
+temperature and process; at 0.15 its replica's DIBL makes
+VBN overshoot a step of I_REF by 37 % (ff_cold)
 Denser than M_CS: I_CG = I_CS/2} 480 -60 0 0 0.3 0.3 {}
 T {C_D: 50 fF on DCG, so that DCG's pole (1/gm of M_CGC)
 matches X's, which carries M_CS's wide drain} 780 -140 0 0 0.3 0.3 {}

@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 1680 -300 0 0 {name=l61 sig_type=std_logic lab=VBR}
 C {devices/lab_pin.sym} 1720 -270 0 1 {name=l62 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 1720 -300 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -160 0 0 {name=MG
-L=0.18
+L=0.17
 W=28.8
 nf=8
 mult=1

@@ -2,8 +2,9 @@
 
 A wideband noise-cancelling balun LNA hard macro on SKY130: 0.1 to 1.2 GHz from a
 single-ended 50 ohm pin to a balanced differential output, at least 13 dB of gain, for a
-sub-GHz receiver whose next stage is a passive mixer. All devices are 1.8 V (nfet_01v8,
-pfet_01v8 in the bias mirror, res_high_po, cap_mim_m3_1); supply 1.71-1.89 V, -40 to 85 C; the balance is untrimmed.
+sub-GHz receiver whose next stage is a passive mixer. All devices are 1.8 V (nfet_01v8_lvt for
+the input devices, the cascodes and their replicas, nfet_01v8 and pfet_01v8 in the bias
+mirror, res_high_po, cap_mim_m3_1); supply 1.71-1.89 V, -40 to 85 C; the balance is untrimmed.
 
 Its technique is the current-bleeding split cascode. The common-gate device matches the input
 ((gm + gmb)_CG = 1/Rs) and drives OUTP; the common-source device, coupled through C_c, has
@@ -35,11 +36,13 @@ the CG device's noise and distortion cancel in OUTP - OUTN.
 | `rb_load` | `xschem/rb_load.sch` | VDD OUTP OUTN BLD VSS |
 | `rajah_balun` | `spice/rajah_balun.spice`, drawn by `layout/rajah_balun.tcl` | IN OUTP OUTN IREF VDD VSS |
 
-The CG and the CS run at equal currents (about 1.45 mA each on OUTP and OUTN), so both outputs
+The CG and the CS run at equal currents (about 1.6 mA each on OUTP and OUTN), so both outputs
 sit at the same DC level for the mixer's switches. The CS runs at a lower current density than
 the CG, set by a replica of its own (VBS), because the balance asks alpha x gm_CS / 2 =
 (gm + gmb)_CG. Both replicas hang from one pfet diode, so the reference path's mismatch moves
-the two input currents together. The mirror is a wide-swing cascode mirror whose cascode bias
+the two input currents together. The input devices and the cascodes are of the kit's low-Vt
+flavour, whose flicker noise is about a third of the standard device's. A bounded search over
+the sizes that set NF's band edges chose it (`make nf-search`, design note 26). The mirror is a wide-swing cascode mirror whose cascode bias
 comes from legs of its own. IREF sits near 0.85 V, at least 0.83 V under VDD, and a start-up
 device lifts the bias when every leg is dead. The schematic view of the core adds `rb_wires`,
 estimated wire capacitance on IN, GCS, X, DCG, OUTP, OUTN and BLD. The drawn core drops it, and
@@ -78,16 +81,17 @@ compare the model with the view named in the column head.
 | power_stretch (gates nothing) | <= 12 mW | 8.79 mW | 8.79 mW | | met |
 | nf_stretch (gates nothing) | <= 3.8 dB | 5.603 dB, ss_hot_rlow | 5.373 dB, ss_hot_rlow | | missed |
 
-NF is met at tt (4.73 dB extracted), ss_cold and ff_cold, and missed at both hot corners
-(5.36 dB at ss_hot, extracted). Three recorded attempts did not close it (design note 12), so
-the row stays in `signoff/pending` with its best figure. The model's NF at 1 GHz agrees with
-`.noise` on the extraction within 0.02 to 0.11 dB over the corners; its imbalance spread
-over 1,000 mismatch samples at tt is set beside the 30-sample SPICE run in
-`doc/datasheet.md`. The drawn core's own configuration,
-`signoff run signoff/rajah_balun_core.toml`, ends SIGNOFF PASS: DRC clean in the kit's KLayout
-deck and in Magic's full rules, LVS matched, and its imbalance row met on the extraction (0.448
-dB at ss_hot_rlow). The core measures 35,984 um^2 (`rajah_balun.area_um2`, reported and not
-binding), and C(OUTP) - C(OUTN) on the extraction is -1.24 to +2.96 fF over the corners.
+Every binding row is met on the extraction at every corner, and `signoff run
+signoff/rajah_balun.toml` ends SIGNOFF PASS. NF, the last row to close, is 4.750 dB at worst
+(ss_hot_rlow, 1.2 GHz) and 3.85 dB at tt. The model's NF at 1 GHz agrees with `.noise` on the
+extraction within 0.04 to 0.10 dB over the corners, and its imbalance spread over 1,000
+mismatch samples at tt is set beside the 30-sample SPICE run in `doc/datasheet.md`. The drawn
+core's own configuration, `signoff run signoff/rajah_balun_core.toml`, ends SIGNOFF PASS: DRC
+clean in the kit's KLayout deck and in Magic's full rules, LVS matched, and its imbalance row
+met on the extraction (0.458 dB at ff_cold). The core measures 47,332 um^2
+(`rajah_balun.area_um2`, reported and not binding). C(OUTP) - C(OUTN) on the extraction is
+-0.93 to +5.97 fF over the corners. The 5.97 fF at ss_hot is the devices' own, since the
+schematic gives 7.49 fF there (design review R10).
 
 The datasheet, `doc/datasheet.md`, has the pins, operating conditions, integration notes,
 the same table with its sources, and the main curves (gain, imbalance, phase error, S11 and NF
@@ -105,15 +109,17 @@ review's findings and their runs are in `doc/design_review.rst`, and the failure
 design, with cause and fix, in `doc/design-notes.md`. The schematic-view records are
 `doc/headroom.md` (`make headroom`: Vds - Vdsat of every device at every corner),
 `doc/crossings.md` (`make crossings`: the ac, noise and tran benches at the crossings of the
-specification's ranges, two NF misses among them) and `doc/iip3-sweep.md` (`make iip3-sweep`:
-IIP3 and the IM3 slope against level).
+specification's ranges), `doc/iip3-sweep.md` (`make iip3-sweep`: IIP3 and the IM3 slope
+against level) and `doc/nf-search.md` (`make nf-search`: every point of the search over the
+sizes that set NF's band edges, misses too).
 
 ## Benches
 
 Every bench is a plain ngspice deck in `benches/` around the rig `benches/rig.spice`: a 50 ohm
-source, the 470 nH choke with 2 ohm of DCR and 8.86 kohm across it, passive-mixer switch inputs
-of about 150 fF on OUTP, OUTN and BLD, and 100 uA into IREF from a pfet mirror off VDD
-(`rb_iref`). These decks probe nets only, so they run on the extraction as on the schematic. The
+source, the 470 nH choke with 2 ohm of DCR and 8.86 kohm across it, a passive-mixer switch
+input of about 150 fF on each of OUTP and OUTN, and 100 uA into IREF from a pfet mirror off VDD
+(`rb_iref`). The rig loads the macro's pins only, so the inner node BLD carries its own
+capacitance alone. These decks probe nets only, so they run on the extraction as on the schematic. The
 headroom deck (`make headroom`) reads device parameters and runs on the schematic alone.
 
 | Bench | Figure | Meaning |
@@ -173,7 +179,7 @@ model --corner tt --out build/model`):
 
 The records, each a make target on the machine's tools and not run in CI: `make datasheet`
 (the curves and tables of `doc/datasheet.md`), `make headroom`, `make crossings`,
-`make iip3-sweep` and `make layout-png`.
+`make iip3-sweep`, `make nf-search` and `make layout-png`.
 
 While working, `signoff sim signoff/rajah_balun.toml BENCH --corner tt` runs one bench at one
 corner on the extraction, and `signoff sim config/schematic.toml BENCH --corner tt` on the
@@ -202,8 +208,8 @@ schematic.
   non-number, a truncated file, an empty file) are refused. `tests/test_model_bench.py` and
   `tests/test_datasheet.py` test the model bench's and the datasheet script's own arithmetic.
 - `tests/faults/` planted faults, applied by signoff to a copy: `bleed_double` (M_B drawn with
-  twice M_L's width in the schematic and the layout, caught by the imbalance row at 2.57 dB),
+  twice M_L's width in the schematic and the layout, caught by the imbalance row at 1.64 dB),
   `bleed_to_outn` (M_B's drain strap on OUTN, caught by LVS) and `cs_one_unit` (M_CS drawn as
-  one CG unit in the schematic and the layout, caught by the model's imbalance at 11.3 dB)
+  one CG unit in the schematic and the layout, caught by the model's imbalance at 10.8 dB)
 - `doc/` the datasheet and its curves, the model's description, design notes, the review
   table, the records and the layout picture

@@ -18,16 +18,16 @@ The locked corners pair each process extreme with the supply, temperature and pa
 
 | Row | Limit | Unit | ss_cold_rlow | ss_cold | ff_hot_lowvdd_rlow | ff_hot_lowvdd | tt_rlow | tt_rhigh | ff_cold_rlow |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | at least 13 | dB | 21.75 (met) | 23.841 (met) | 20.28 (met) | 22.33 (met) | 21.109 (met) | 23.225 (met) | 22.39 (met) |
-| function | at least 13 | dB | 21.75 (met) | 23.841 (met) | 20.28 (met) | 22.33 (met) | 21.109 (met) | 23.225 (met) | 22.39 (met) |
-| gain | at least 13 | dB | 21.411 (met) | 23.315 (met) | 19.938 (met) | 21.794 (met) | 20.768 (met) | 22.695 (met) | 22.116 (met) |
-| phase_error | at most 6 | deg | 0.20385 (met) | 1.4232 (met) | 0.25233 (met) | 1.6759 (met) | 0.19636 (met) | 1.6984 (met) | 0.20052 (met) |
-| imbalance | at most 1 | dB | 0.026824 (met) | 0.14196 (met) | 0.18799 (met) | 0.098426 (met) | 0.022879 (met) | 0.16767 (met) | 0.15077 (met) |
-| s11 | at most -8 | dB | -14.189 (met) | -14.062 (met) | -12.589 (met) | -12.647 (met) | -13.61 (met) | -13.604 (met) | -13.917 (met) |
-| nf | at most 5 | dB | 4.321 (met) | 4.1489 (met) | 5.3289 (missed) | 5.025 (missed) | 4.8591 (met) | 4.6425 (met) | 4.3419 (met) |
-| power | at most 23 | mW | 8.1729 (met) | 8.1425 (met) | 8.3328 (met) | 8.2887 (met) | 8.8124 (met) | 8.7734 (met) | 9.1535 (met) |
-| power_stretch | at most 12 | mW | 8.1729 (met, stretch) | 8.1425 (met, stretch) | 8.3328 (met, stretch) | 8.2887 (met, stretch) | 8.8124 (met, stretch) | 8.7734 (met, stretch) | 9.1535 (met, stretch) |
-| nf_stretch | at most 3.8 | dB | 4.321 (missed, stretch) | 4.1489 (missed, stretch) | 5.3289 (missed, stretch) | 5.025 (missed, stretch) | 4.8591 (missed, stretch) | 4.6425 (missed, stretch) | 4.3419 (missed, stretch) |
+| function_tt | at least 13 | dB | 24.137 (met) | 26.054 (met) | 21.783 (met) | 23.527 (met) | 23.047 (met) | 24.98 (met) | 24.269 (met) |
+| function | at least 13 | dB | 24.137 (met) | 26.054 (met) | 21.783 (met) | 23.527 (met) | 23.047 (met) | 24.98 (met) | 24.269 (met) |
+| gain | at least 13 | dB | 23.798 (met) | 25.528 (met) | 21.462 (met) | 23.043 (met) | 22.718 (met) | 24.469 (met) | 23.997 (met) |
+| phase_error | at most 6 | deg | 0.46724 (met) | 0.92811 (met) | 0.23533 (met) | 2.6824 (met) | 0.31159 (met) | 1.2677 (met) | 0.36222 (met) |
+| imbalance | at most 1 | dB | 0.45132 (met) | 0.58542 (met) | 0.75136 (met) | 0.94304 (met) | 0.076569 (met) | 0.1253 (met) | 0.27785 (met) |
+| s11 | at most -8 | dB | -14.272 (met) | -13.942 (met) | -14.444 (met) | -14.007 (met) | -14.851 (met) | -14.525 (met) | -14.215 (met) |
+| nf | at most 5 | dB | 3.0986 (met) | 2.9512 (met) | 4.4298 (met) | 4.0949 (met) | 3.8078 (met) | 3.6084 (met) | 2.9964 (met) |
+| power | at most 23 | mW | 9.9786 (met) | 9.9159 (met) | 10.284 (met) | 10.159 (met) | 10.832 (met) | 10.744 (met) | 11.445 (met) |
+| power_stretch | at most 12 | mW | 9.9786 (met, stretch) | 9.9159 (met, stretch) | 10.284 (met, stretch) | 10.159 (met, stretch) | 10.832 (met, stretch) | 10.744 (met, stretch) | 11.445 (met, stretch) |
+| nf_stretch | at most 3.8 | dB | 3.0986 (met, stretch) | 2.9512 (met, stretch) | 4.4298 (missed, stretch) | 4.0949 (missed, stretch) | 3.8078 (missed, stretch) | 3.6084 (met, stretch) | 2.9964 (met, stretch) |
 
 ## Printed figures
 
@@ -35,33 +35,32 @@ Every figure that the three benches print, as the rows above read some of them.
 
 | Figure | ss_cold_rlow | ss_cold | ff_hot_lowvdd_rlow | ff_hot_lowvdd | tt_rlow | tt_rhigh | ff_cold_rlow |
 |---|---|---|---|---|---|---|---|
-| ac.vout_dc | 1.248 | 1.1 | 1.206 | 1.045 | 1.311 | 1.154 | 1.419 |
-| ac.voutn_dc | 1.238 | 1.085 | 1.201 | 1.038 | 1.304 | 1.144 | 1.409 |
-| ac.vout_diff_mv | 10.85 | 14.62 | 5.263 | 7.597 | 7.489 | 10.29 | 9.445 |
-| ac.viref_margin_v | 0.8264 | 0.8306 | 0.9228 | 0.9286 | 0.9681 | 0.9726 | 1.051 |
-| ac.bld_outn_mv | -1.51e-11 | 6.484e-11 | -5.129e-11 | 2.731e-11 | -2.22e-13 | -3.109e-12 | 1.199e-11 |
-| ac.gain_db | 21.41 | 23.31 | 19.94 | 21.79 | 20.77 | 22.69 | 22.12 |
-| ac.phase_error_deg | 0.2039 | 1.423 | 0.2523 | 1.676 | 0.1964 | 1.698 | 0.2005 |
-| ac.imbalance_db | 0.02682 | 0.142 | 0.188 | 0.09843 | 0.02288 | 0.1677 | 0.1508 |
-| ac.s11_db | -14.19 | -14.06 | -12.59 | -12.65 | -13.61 | -13.6 | -13.92 |
-| ac.c_load_ff | 156.7 | 160.6 | 140.8 | 144.1 | 147.8 | 151.3 | 136 |
-| ac.alpha | 0.9204 | 0.9354 | 0.9171 | 0.9325 | 0.9182 | 0.9335 | 0.9165 |
-| ac.c_outp_ff | 203.7 | 210.7 | 188 | 197.9 | 194.5 | 201.7 | 180.3 |
-| ac.c_outn_ff | 202.3 | 208.5 | 185.5 | 193.1 | 192.6 | 198.7 | 179 |
-| ac.c_outp_outn_ff | 1.445 | 2.23 | 2.523 | 4.843 | 1.827 | 2.974 | 1.288 |
-| ac.c_bld_ff | 202.3 | 208.5 | 185.5 | 193.1 | 192.6 | 198.7 | 179 |
-| ac.imbalance_dcr0p5_db | 0.1427 | 0.04381 | 0.2751 | 0.192 | 0.1241 | 0.05929 | 0.01596 |
-| ac.imbalance_dcr4_db | 0.1187 | 0.2889 | 0.07926 | 0.137 | 0.1165 | 0.3015 | 0.3147 |
-| noise.nf_db | 4.321 | 4.149 | 5.329 | 5.025 | 4.859 | 4.642 | 4.342 |
-| noise.nf_0p1g_db | 4.321 | 4.149 | 5.329 | 5.025 | 4.859 | 4.642 | 4.342 |
-| noise.nf_1p2g_db | 3.66 | 3.496 | 5.109 | 4.855 | 4.435 | 4.236 | 3.495 |
-| noise.nf_1g_db | 3.582 | 3.413 | 4.965 | 4.697 | 4.324 | 4.118 | 3.432 |
-| tran.gain_db | 21.75 | 23.84 | 20.28 | 22.33 | 21.11 | 23.22 | 22.39 |
-| tran.power_mw | 8.173 | 8.143 | 8.333 | 8.289 | 8.812 | 8.773 | 9.153 |
-| tran.bld_outn_mv | 9.095e-12 | -3.052e-11 | 1.013e-12 | 1.996e-11 | -2.889e-11 | 1.1e-11 | 8.225e-12 |
-| tran.vout_dc | 1.247 | 1.098 | 1.206 | 1.044 | 1.31 | 1.153 | 1.418 |
+| ac.vout_dc | 1.131 | 0.9464 | 1.072 | 0.8718 | 1.183 | 0.9872 | 1.29 |
+| ac.voutn_dc | 1.124 | 0.938 | 1.072 | 0.875 | 1.18 | 0.9845 | 1.274 |
+| ac.vout_diff_mv | 6.593 | 8.396 | 0.03006 | -3.223 | 2.66 | 2.631 | 16.46 |
+| ac.viref_margin_v | 0.8266 | 0.8309 | 0.9232 | 0.9291 | 0.9684 | 0.9729 | 1.051 |
+| ac.bld_outn_mv | 8.138e-07 | 8.368e-07 | 0.003397 | 0.002883 | 6.003e-05 | 5.685e-05 | 2.05e-06 |
+| ac.gain_db | 23.8 | 25.53 | 21.46 | 23.04 | 22.72 | 24.47 | 24 |
+| ac.phase_error_deg | 0.4672 | 0.9281 | 0.2353 | 2.682 | 0.3116 | 1.268 | 0.3622 |
+| ac.imbalance_db | 0.4513 | 0.5854 | 0.7514 | 0.943 | 0.07657 | 0.1253 | 0.2778 |
+| ac.s11_db | -14.27 | -13.94 | -14.44 | -14.01 | -14.85 | -14.52 | -14.22 |
+| ac.c_load_ff | 159.5 | 165 | 143.4 | 148 | 150.5 | 155.3 | 138.2 |
+| ac.alpha | 0.9467 | 0.9565 | 0.9485 | 0.9575 | 0.9472 | 0.9568 | 0.948 |
+| ac.c_outp_ff | 206.3 | 215.9 | 190.8 | 207.5 | 197 | 207 | 182.3 |
+| ac.c_outn_ff | 204.8 | 213.4 | 187.7 | 199.6 | 194.9 | 203.3 | 180.8 |
+| ac.c_outp_outn_ff | 1.552 | 2.474 | 3.187 | 7.93 | 2.114 | 3.673 | 1.53 |
+| ac.c_bld_ff | 45.32 | 48.69 | 44.35 | 52.16 | 44.52 | 48.23 | 42.64 |
+| ac.imbalance_dcr0p5_db | 0.3307 | 0.4746 | 0.8352 | 0.9958 | 0.1838 | 0.2334 | 0.4121 |
+| ac.imbalance_dcr4_db | 0.6002 | 0.7254 | 0.6442 | 0.8624 | 0.1197 | 0.2396 | 0.114 |
+| noise.nf_db | 3.099 | 2.951 | 4.43 | 4.095 | 3.808 | 3.608 | 2.996 |
+| noise.nf_0p1g_db | 2.97 | 2.778 | 4.192 | 3.774 | 3.625 | 3.375 | 2.893 |
+| noise.nf_1p2g_db | 3.099 | 2.951 | 4.43 | 4.095 | 3.808 | 3.608 | 2.996 |
+| noise.nf_1g_db | 3.044 | 2.889 | 4.337 | 3.985 | 3.734 | 3.526 | 2.947 |
+| tran.gain_db | 24.14 | 26.05 | 21.78 | 23.53 | 23.05 | 24.98 | 24.27 |
+| tran.power_mw | 9.979 | 9.916 | 10.28 | 10.16 | 10.83 | 10.74 | 11.45 |
+| tran.bld_outn_mv | 0.06212 | 0.3535 | 0.05686 | 0.4189 | 0.05089 | 0.307 | 0.03774 |
+| tran.vout_dc | 1.13 | 0.945 | 1.071 | 0.8709 | 1.182 | 0.9859 | 1.289 |
 
 ## Misses
 
-- nf at ff_hot_lowvdd_rlow: 5.3289 dB, at most 5; missed on the schematic
-- nf at ff_hot_lowvdd: 5.025 dB, at most 5; missed on the schematic
+No binding row is missed.

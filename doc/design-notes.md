@@ -291,7 +291,7 @@ and meant to carry nothing, so the saturation budget does not apply to it.
 off (|Id| at most 1 uA, 1 % of I_REF) instead of to the budget. It carries 0.03 aA to 8.6 fA
 over the corners (`make headroom`, doc/headroom.md). A core without M_SU stops the script.
 
-## 19. NF misses at two crossings (open)
+## 19. NF misses at two crossings
 
 *Seen:* `make crossings` on the final circuit (doc/crossings.md, schematic view): NF 5.33 dB
 at ff, 1.71 V, 85 C with the passives low and 5.03 dB with them high, both at 0.1 GHz. Every
@@ -300,8 +300,9 @@ at least 0.83 V under VDD. The run at ff, 1.89 V, -40 C with the passives low (r
 meets every row (ac gain 22.1 dB, tran gain 22.4 dB, NF 4.34 dB).
 *Cause:* as at the locked hot corners (note 12). Hot devices are 1.23 times noisier, and at
 1.71 V the loads and the CS carry less current headroom than at 1.8 V.
-*Not fixed:* the cases stay listed in `signoff/pending` (crossing_ff_hot_lowvdd_rlow,
-crossing_ff_hot_lowvdd) with the NF row of the locked corners.
+*Not fixed* on that circuit: the cases stood in `signoff/pending` with the NF row of the
+locked corners until the low-Vt devices of note 26 met NF at every crossing (4.43 dB at worst,
+ff, 1.71 V, 85 C, passives low; note 27).
 
 ## 20. Dummy fingers with their gates on VSS failed LVS
 
@@ -433,3 +434,66 @@ coefficient through the two points (`sid_flicker_a2`); the model adds K (1/f - 1
 sid. At tt the model now gives 4.69 dB at 0.1 GHz and 4.47 dB at 1.2 GHz against 4.73 and
 4.54 dB on the extraction (`signoff sim signoff/rajah_balun.toml model noise --corner tt`),
 and its NF at 1 GHz is unchanged.
+
+## 26. NF at the hot corners closed by a search: the low-Vt devices
+
+*Seen:* after the three attempts of note 12, NF was 5.603 dB at ss_hot_rlow and 5.358 dB at
+ss_hot on the extraction (1.2 GHz), and 5.373 and 5.073 dB on the schematic (0.1 GHz). At
+ss_hot_rlow the band's least was 4.91 dB (0.4 GHz, extracted), so each edge held about half a
+decibel: flicker noise at 0.1 GHz and X's capacitance at 1.2 GHz.
+*Search:* `make nf-search` (doc/nf-search.md) varied the sizes that set the two edges. These
+were M_CS's fingers, L and flavour, the three cascodes' W, L and flavour, M_CG's flavour, the
+current of both input devices, a trim of I_CS, R_L, C_c and C_D. It ran 302 points at the two
+hot corners with the noise, ac and headroom benches, and its finalists ran at all five corners.
+Each point was held to S11, phase error, imbalance, output offset and headroom.
+*Cause:* the flavour is the lever. In this kit's models nfet_01v8_lvt has a flicker coefficient
+(noia) of 9.0e41 against 2.5e42 for nfet_01v8, so the 0.1 GHz edge nearly vanishes. At
+ss_hot_rlow it fell from 0.50 dB to 0.04 dB above the band's least on the schematic. The lower
+threshold also gives the stack room. The cascodes can then be shorter (L 0.35) at the same
+VBC, which lowers X's capacitance, and R_L can be 10 % higher. A low-Vt M_CS against a
+standard M_CG lost the balance over temperature (1.17 and 1.27 dB at ss_cold for p285 and
+p258). With both input devices low-Vt the gm ratio tracks. M_CS at L 0.15 runs at a higher Vds
+than its replica, so I_CS came out 5 % high and the outputs 25 to 53 mV apart, and I_CS is
+trimmed by 4 % (M_PS).
+*Fix:* the search's best point p301. Both input devices and the three cascodes (with their
+replica M_BC) are low-Vt. M_CS is at L 0.15, the cascodes at L 0.35, R_L 6.45 um, C_c two
+65 um units, C_D 5 um. Both input currents are 1.15 times higher, and I_CS is trimmed by 0.96.
+The low-Vt threshold spread is 5.456 mV um against 3.356. The replicas M_S and M_G were
+drawn with eight fingers instead of four, with their cascodes and pfet copies doubled. This
+took the schematic's imbalance over the 30 mismatch samples from 0.651 to 0.483 dB, for
+0.71 mW. M_CG and M_G were then moved to L 0.17 for the crossings (note 27).
+
+| View, run | NF ss_hot_rlow | NF ss_hot | Imbalance, worst corner | Mismatch, 30 at tt | Power at tt |
+|---|---|---|---|---|---|
+| Before, extracted (`signoff run signoff/rajah_balun.toml`) | 5.603 | 5.358 | 0.448 | 0.583 | 8.79 mW |
+| p301 in the search, schematic, estimated wires | 4.521 | 4.238 | 0.77 (ss_cold) | 0.651 | 10.07 mW |
+| p301 in the search, schematic, extracted loads | 4.714 | 4.418 | | | |
+| Drawn with M_CG at L 0.17 (note 27), schematic (`signoff run config/schematic.toml --only spec`) | 4.523 | 4.243 | 0.585 (ss_cold) | 0.490 | 10.79 mW |
+| The same, extracted (`signoff run signoff/rajah_balun.toml`) | 4.750 | 4.461 | 0.458 (ff_cold) | 0.706 | 10.79 mW |
+
+The extracted NF is 3.850 (tt), 4.461 (ss_hot), 4.750 (ss_hot_rlow), 3.054 (ss_cold) and
+2.937 dB (ff_cold), each at 1.2 GHz, so the row is met at every corner and leaves
+`signoff/pending`. IIP3 fell from -0.08 to -3.98 dBm at ss_hot, still 6 dB above the limit.
+The imbalance over the 30 mismatch samples at tt rose from 0.583 to 0.706 dB on the
+extraction, because the low-Vt devices' threshold spread is 1.6 times larger.
+The wire estimates of `rb_wires` read low against the extraction (review D13). The search's
+extracted loads put the start point at 5.549 dB (extracted 5.603) and p301 at 4.714 dB
+(drawn, 4.750), so the finalists were ranked on those loads.
+
+## 27. The crossings after the search: imbalance at ff, hot, low supply
+
+*Seen:* `make crossings` on the search's best point (note 26): imbalance 1.154 dB at ff,
+1.71 V, 85 C with the passives high, and 0.922 dB with them low, OUTP the louder over the
+whole band. Before the search the same crossings gave at most 0.19 dB. NF now met at every
+crossing, where two had missed before (note 19).
+*Cause:* M_CS is at L 0.15 and M_CG at L 0.18. The two gm move apart with temperature and
+process, with OUTN the louder at ss_cold (0.76 dB) and OUTP at ff and 85 C. Copies of the
+leaves with M_CG and its replica M_G at L 0.15 took the crossing to 0.39 dB and ss_cold to
+0.55 dB. But the row `bias_step_overshoot` then failed at ff_cold (37 % against 20 %). After a
+step of I_REF, VBN answers within 10 ns, while NB, and with it VBR and M_G's drain NG, follow
+about 200 ns later behind VBC's bypass. At L 0.15 M_G's DIBL turns NG's 17 mV rise into a
+fall of VBN, so VBN first overshoots its final value by a third. A capacitor on VBN or on VBR
+made it no better, because it does not change which node is late.
+*Fix:* M_CG and M_G at L 0.17. On the schematic (`signoff sim` on copies of the leaves, ac,
+noise and startup) the crossing reads 0.943 dB, ss_cold 0.585 dB and the overshoot 14.2 % at
+ff_cold, with NF unchanged (4.522 dB at ss_hot_rlow). L 0.16 gave 0.74 dB and 20.8 %.
