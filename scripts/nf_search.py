@@ -16,23 +16,23 @@ HOT = ["ss_hot_rlow", "ss_hot"]
 CORNERS = ["tt", "ss_hot", "ss_hot_rlow", "ss_cold", "ff_cold"]
 BENCHES = ["noise", "ac", "headroom"]
 
-# Knobs: name, values, the landed circuit's value, what it sets
+# Knobs: name, values, the start point's value, what it sets
 KNOBS = [
     ("cs_fingers", [60, 68, 75, 84, 92, 100, 110], 75, "M_CS fingers of 6 um; I_CS held, so its density"),
     ("cs_l", [0.15, 0.18, 0.22, 0.26], 0.18, "M_CS and its replica M_S, L (um)"),
     ("cs_flavour", ["nfet_01v8", "nfet_01v8_lvt"], "nfet_01v8", "M_CS and M_S"),
     ("cg_flavour", ["nfet_01v8", "nfet_01v8_lvt"], "nfet_01v8", "M_CG and its replica M_G"),
-    ("current", [0.85, 1.0, 1.15, 1.3], 1.0, "I_CG and I_CS together (M_PG, M_PS), times the landed"),
+    ("current", [0.85, 1.0, 1.15, 1.3], 1.0, "I_CG and I_CS together (M_PG, M_PS), times the start"),
     ("cs_trim", [0.92, 0.96, 1.0, 1.04], 1.0, "I_CS alone (M_PS), times the above"),
     ("cas_w", [24, 32, 40, 48], 32, "M_CGC, M_L, M_B, W (um, 4 fingers); M_BC follows"),
     ("cas_l", [0.35, 0.5, 0.7], 0.5, "the three cascodes and M_BC, L (um)"),
     ("cas_flavour", ["nfet_01v8", "nfet_01v8_lvt"], "nfet_01v8", "the three cascodes and M_BC"),
-    ("r_l", [0.9, 1.0, 1.1, 1.2], 1.0, "R_L segment length, times the landed 5.865 um"),
+    ("r_l", [0.9, 1.0, 1.1, 1.2], 1.0, "R_L segment length, times the start's 5.865 um"),
     ("c_c", [45, 55, 65], 55, "C_c, side of each of its two MIM units (um)"),
     ("c_d", [0, 5, 7, 9], 7, "C_D on DCG, MIM side (um), 0 for none"),
 ]
 NAMES = [k[0] for k in KNOBS]
-LANDED = {k[0]: k[2] for k in KNOBS}
+START = {k[0]: k[2] for k in KNOBS}
 
 # Limits every point is held to, and the search's fixed counts
 S11_MAX_DB = -9.0
@@ -40,10 +40,10 @@ PHASE_MAX_DEG = 5.0
 IMBALANCE_MAX_DB = 0.8
 OFFSET_MAX_MV = 30.0
 HEADROOM_MIN_MV = hr.BUDGET_MV
-# The landed core's extraction at ss_hot_rlow, as rb_wires: each net's wiring to VSS, the
+# The start point's drawn core, extracted at ss_hot_rlow, as rb_wires: each net's wiring to VSS, the
 # two couplings that matter (GCS-X and IN-DCG), and on IN, X and DCG the junction that the
-# drawn devices carry beyond the leaves' formula (design note 24). With these the landed
-# circuit's schematic gives 5.55 dB where its extraction gives 5.60.
+# drawn devices carry beyond the leaves' formula (design note 24). With these the start
+# point's schematic gives 5.55 dB where its extraction gives 5.60.
 WIRES_EXTRACTED = [("IN", "VSS", 128), ("GCS", "VSS", 71), ("X", "VSS", 244), ("DCG", "VSS", 63),
                    ("GCS", "X", 15), ("IN", "DCG", 22), ("OUTP", "VSS", 21), ("OUTN", "VSS", 21),
                    ("BLD", "VSS", 21)]
@@ -62,9 +62,9 @@ def label(point):
     parts = []
     for name in NAMES:
         value = point[name]
-        if value != LANDED[name]:
+        if value != START[name]:
             parts.append(f"{name} {'lvt' if value == 'nfet_01v8_lvt' else value}")
-    return ", ".join(parts) or "landed circuit"
+    return ", ".join(parts) or "start point"
 
 
 # ---------------------------------------------------------------- netlists
@@ -102,15 +102,20 @@ def patched(cell, text, point):
                                nf=p["cs_fingers"]),
                   "XML": dict(model=p["cas_flavour"], L=p["cas_l"], W=p["cas_w"]),
                   "XMB": dict(model=p["cas_flavour"], L=p["cas_l"], W=p["cas_w"])},
-        "rb_cg": {"XMCG": dict(model=p["cg_flavour"]),
+        "rb_cg": {"XMCG": dict(model=p["cg_flavour"], L=0.18),
                   "XMCGC": dict(model=p["cas_flavour"], L=p["cas_l"], W=p["cas_w"]),
                   "XCD": dict(W=p["c_d"], L=p["c_d"])},
         "rb_load": {f"XRL{s}{i}": dict(L=5.865 * p["r_l"]) for s in "PNB" for i in (1, 2)},
         "rb_bias": {"XCC": dict(W=p["c_c"], L=p["c_c"])},
-        "rb_mirror": {"XMS": dict(model=p["cs_flavour"], L=p["cs_l"]),
-                      "XMPS": dict(W=480 * 75 / p["cs_fingers"] * p["current"] * p["cs_trim"]),
-                      "XMG": dict(model=p["cg_flavour"]),
-                      "XMPG": dict(W=640 * p["current"]),
+        # The replicas, their cascodes and the pfet copies as at the start point (M_CG's L
+        # above likewise), whatever the project's leaves hold now
+        "rb_mirror": {"XMS": dict(model=p["cs_flavour"], L=p["cs_l"], W=24, nf=4),
+                      "XMSC": dict(W=72, nf=12),
+                      "XMGC": dict(W=96, nf=16),
+                      "XMPS": dict(W=480 * 75 / p["cs_fingers"] * p["current"] * p["cs_trim"],
+                                   nf=6),
+                      "XMG": dict(model=p["cg_flavour"], L=0.18, W=14.4, nf=4),
+                      "XMPG": dict(W=640 * p["current"], nf=8),
                       "XMBC": dict(model=p["cas_flavour"], L=p["cas_l"], W=w_bc)},
     }[cell]
     out, seen = [], set()
@@ -139,7 +144,7 @@ def write_point(root, index, point, wires):
     if wires == "extracted":
         cells.append("rb_wires")
         (folder / "rb_wires.spice").write_text(
-            "* Generated by scripts/nf_search.py: the landed core's extracted loads\n"
+            "* Generated by scripts/nf_search.py: the start point's extracted loads\n"
             ".subckt rb_wires IN GCS X DCG OUTP OUTN BLD VSS\n" +
             "".join(f"CW{i} {a} {b} {c}f\n" for i, (a, b, c) in enumerate(WIRES_EXTRACTED)) +
             ".ends rb_wires\n")
@@ -249,9 +254,9 @@ def judge(result):
 # ---------------------------------------------------------------- the search
 
 def sampled_points():
-    """The landed circuit, then SAMPLED points drawn with a fixed seed, no repeats."""
+    """The start point, then SAMPLED points drawn with a fixed seed, no repeats."""
     rng = random.Random(SEED)
-    points, seen = [dict(LANDED)], {knob_values(LANDED)}
+    points, seen = [dict(START)], {knob_values(START)}
     while len(points) < SAMPLED + 1:
         point = {name: rng.choice(values) for name, values, _, _ in KNOBS}
         if knob_values(point) not in seen:
@@ -383,16 +388,21 @@ def document(search, best, command, tools):
         "# NF search", "",
         f"Generated by `make nf-search` (scripts/nf_search.py, `{command}`) with {tools} on "
         "the schematic view: the xschem leaves with junction areas and the core's estimated "
-        "wire loads, each point's leaves patched from the landed ones in its own run folder. "
+        "wire loads, each point's leaves patched from the project's in its own run folder. "
         "Do not edit by hand.", "",
-        "NF misses at the two hot corners at the edges of the band: flicker noise at 0.1 GHz "
-        "and X's capacitance at 1.2 GHz. Both edges move with the sizes below, so we search "
-        "them. Each point keeps the balance's structure. I_CS/2 = I_CG holds by the "
-        "replicas, so M_CS's density moves with its width and with the current knob, and "
-        "the CG stays the matched device of the landed circuit.", "",
-        "| Knob | Values | Landed | What it sets |", "|---|---|---|---|"]
-    for name, values, landed, what in KNOBS:
-        lines.append(f"| {name} | {', '.join(map(str, values))} | {landed} | {what} |")
+        "The start point is the circuit as it stood before the search: every input device "
+        "and cascode of the standard nfet_01v8, M_CS at L 0.18, the cascodes at L 0.5, and the "
+        "replicas M_S and M_G of four fingers. Its NF missed the specification's 5.0 dB at the "
+        "two hot corners, at the edges of the band: flicker noise at 0.1 GHz and X's "
+        "capacitance at 1.2 GHz. Both edges move with the sizes below, so we search them. "
+        "Each point keeps the balance's structure. I_CS/2 = I_CG holds by the replicas, so "
+        "M_CS's density moves with its width and the current knob, and M_CG stays the matched "
+        "device. M_CG's flavour and the trim of I_CS are knobs too, because once M_CS changes "
+        "flavour the balance and the output levels can only track with them. The best point "
+        "is drawn with both replicas doubled (design note 26).", "",
+        "| Knob | Values | Start | What it sets |", "|---|---|---|---|"]
+    for name, values, start, what in KNOBS:
+        lines.append(f"| {name} | {', '.join(map(str, values))} | {start} | {what} |")
     lines += [
         "",
         f"Each point runs the noise, ac and headroom benches at {' and '.join(HOT)} and is held "
@@ -400,12 +410,12 @@ def document(search, best, command, tools):
         f"imbalance at most {IMBALANCE_MAX_DB:g} dB, |V(OUTP) - V(OUTN)| at most "
         f"{OFFSET_MAX_MV:g} mV and Vds - Vdsat at least "
         f"{HEADROOM_MIN_MV:g} mV for every device, at the operating point and over the tran "
-        "bench's tone. The search has a fixed count of points. It takes the landed circuit and "
+        "bench's tone. The search has a fixed count of points. It takes the start point and "
         f"{SAMPLED} points drawn with seed {SEED}, then up to {ROUNDS} rounds of every "
         "one-knob change around the best point that holds, stopping when a round finds "
-        f"nothing better. The {FINALISTS} best points and the landed circuit then run at all "
-        "five corners against the same limits, and again at the hot corners with the landed "
-        "core's extracted loads in place of the wire estimates (below). Up to "
+        f"nothing better. The {FINALISTS} best points and the start point then run at all "
+        "five corners against the same limits, and again at the hot corners with the start "
+        "point's extracted loads in place of the wire estimates (below). Up to "
         f"{REFINE_ROUNDS} more rounds of one-knob changes run the same way around the best of "
         "them, ranked first by whether a point holds every limit, then by how far it misses "
         "them (each excess over its limit as a fraction of the limit, S11 in dB), then by NF "
@@ -427,13 +437,13 @@ def document(search, best, command, tools):
 
     lines += ["## Extracted loads", "",
               "The estimated wires are the core's rb_wires (IN 60 fF, X, GCS and DCG 15 fF, the "
-              "outputs 25 fF). The landed core's extraction carries far more, most of it the "
+              "outputs 25 fF). The start point's extraction carries far more, most of it the "
               "drawn devices' own junction on X, so the finalists run once more at the hot "
               "corners with its loads as rb_wires (femtofarads):", "",
               "| Net | " + " | ".join(f"{a}-{b}" for a, b, _ in WIRES_EXTRACTED) + " |",
               "|---|" + "---|" * len(WIRES_EXTRACTED),
               "| C | " + " | ".join(str(c) for _, _, c in WIRES_EXTRACTED) + " |", "",
-              "With these loads the landed circuit's schematic gives within about 0.05 dB of "
+              "With these loads the start point's schematic gives within about 0.05 dB of "
               "its extraction's NF at ss_hot_rlow. In the tables below each point's NF is the "
               "band's worst at each corner, the last two NF columns on the extracted loads, and "
               "the other limits at their worst corner over both runs.", ""]

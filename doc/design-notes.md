@@ -448,7 +448,7 @@ hot corners with the noise, ac and headroom benches, and its finalists ran at al
 Each point was held to S11, phase error, imbalance, output offset and headroom.
 *Cause:* the flavour is the lever. In this kit's models nfet_01v8_lvt has a flicker coefficient
 (noia) of 9.0e41 against 2.5e42 for nfet_01v8, so the 0.1 GHz edge nearly vanishes. At
-ss_hot_rlow it fell from 0.50 dB to 0.04 dB above the band's least on the schematic. The lower
+ss_hot_rlow it fell from 0.50 dB to 0.05 dB above the band's least on the schematic. The lower
 threshold also gives the stack room. The cascodes can then be shorter (L 0.35) at the same
 VBC, which lowers X's capacitance, and R_L can be 10 % higher. A low-Vt M_CS against a
 standard M_CG lost the balance over temperature (1.17 and 1.27 dB at ss_cold for p285 and
