@@ -62,24 +62,24 @@ compare the model with the view named in the column head.
 
 | Row | Limit | Extracted | Schematic | Model | Status |
 |---|---|---|---|---|---|
-| function_tt (tran gain, 1 GHz tone at -30 dBm, tt) | >= 13 dB | 22.30 dB | 22.33 dB | | met |
-| function (the same at every corner) | >= 13 dB | 19.80 dB, ss_hot_rlow | 19.95 dB, ss_hot_rlow | | met |
-| gain (0.1-1.2 GHz) | >= 13 dB | 19.30 dB, ss_hot_rlow | 19.53 dB, ss_hot_rlow | 19.54 dB, ss_hot_rlow | met |
-| phase_error | <= 6 deg | 2.79 deg, ss_hot_rlow | 1.80 deg, ss_hot | 2.89 deg, ss_hot_rlow | met |
-| imbalance | <= 1.0 dB | 0.448 dB, ss_hot_rlow | 0.301 dB, ss_hot_rlow | 0.441 dB, ss_hot_rlow | met |
-| imbalance_mismatch (tt) | <= 1.0 dB | 0.583 dB, sample 15 of 30 | 0.390 dB, sample 8 of 30 | 0.745 dB, largest of 1,000 | met |
-| s11 | <= -8 dB | -12.01 dB, ss_hot_rlow | -12.81 dB, ss_hot_rlow | -12.07 dB, ss_hot_rlow | met |
-| nf (.noise, 0.1-1.2 GHz) | <= 5.0 dB | 5.603 dB, ss_hot_rlow | 5.373 dB, ss_hot_rlow | 5.481 dB, ss_hot_rlow | missed, pending |
-| iip3 (1.0 and 1.1 GHz) | >= -10 dBm | -0.08 dBm, ss_hot | -0.29 dBm, ss_hot | | met |
-| power (tt) | <= 23 mW | 8.79 mW | 8.79 mW | | met |
-| k_factor (10 MHz-10 GHz) | >= 1 | 168.7, ss_hot | 163.0, ss_hot | | met |
-| delta (10 MHz-10 GHz) | <= 1 | 0.665, ss_hot | 0.607, ss_hot | | met |
-| model_nf (model against .noise at 1 GHz) | <= 0.5 dB | 0.106 dB, ss_hot_rlow | 0.086 dB, ss_hot_rlow | | met |
-| model_imbalance (own row, tt) | <= 1.0 dB | | | 0.085 dB | met |
-| bias_startup (own row) | <= 10 us | 5.85 us, ss_cold | 5.47 us, ss_cold | | met |
-| bias_step_overshoot (own row) | <= 20 % | 13.8 %, ff_cold | 10.7 %, ff_cold | | met |
-| power_stretch (gates nothing) | <= 12 mW | 8.79 mW | 8.79 mW | | met |
-| nf_stretch (gates nothing) | <= 3.8 dB | 5.603 dB, ss_hot_rlow | 5.373 dB, ss_hot_rlow | | missed |
+| function_tt (tran gain, 1 GHz tone at -30 dBm, tt) | >= 13 dB | 24.26 dB | 24.18 dB | | met |
+| function (the same at every corner) | >= 13 dB | 21.93 dB, ss_hot_rlow | 21.94 dB, ss_hot_rlow | | met |
+| gain (0.1-1.2 GHz) | >= 13 dB | 21.50 dB, ss_hot_rlow | 21.55 dB, ss_hot_rlow | 21.74 dB, ss_hot_rlow | met |
+| phase_error | <= 6 deg | 2.76 deg, ss_hot_rlow | 1.59 deg, ss_hot | 2.76 deg, ss_hot_rlow | met |
+| imbalance | <= 1.0 dB | 0.458 dB, ff_cold | 0.585 dB, ss_cold | 0.198 dB, tt | met |
+| imbalance_mismatch (tt) | <= 1.0 dB | 0.706 dB, sample 10 of 30 | 0.490 dB, sample 18 of 30 | 0.991 dB, largest of 1,000 | met |
+| s11 | <= -8 dB | -12.66 dB, ss_cold | -13.94 dB, ss_cold | -12.96 dB, ss_hot_rlow | met |
+| nf (.noise, 0.1-1.2 GHz) | <= 5.0 dB | 4.750 dB, ss_hot_rlow | 4.522 dB, ss_hot_rlow | 4.634 dB, ss_hot_rlow | met |
+| iip3 (1.0 and 1.1 GHz) | >= -10 dBm | -3.98 dBm, ss_hot | -3.64 dBm, ss_hot | | met |
+| power (tt) | <= 23 mW | 10.79 mW | 10.79 mW | | met |
+| k_factor (10 MHz-10 GHz) | >= 1 | 61.3, ss_hot | 58.6, ss_hot | | met |
+| delta (10 MHz-10 GHz) | <= 1 | 0.637, ff_cold | 0.596, ff_cold | | met |
+| model_nf (model against .noise at 1 GHz) | <= 0.5 dB | 0.104 dB, ss_hot_rlow | 0.070 dB, ss_hot_rlow | | met |
+| model_imbalance (own row, tt) | <= 1.0 dB | | | 0.198 dB | met |
+| bias_startup (own row) | <= 10 us | 7.97 us, ss_cold | 7.41 us, ss_cold | | met |
+| bias_step_overshoot (own row) | <= 20 % | 16.4 %, ff_cold | 14.2 %, ff_cold | | met |
+| power_stretch (gates nothing) | <= 12 mW | 10.79 mW | 10.79 mW | | met |
+| nf_stretch (gates nothing) | <= 3.8 dB | 4.750 dB, ss_hot_rlow | 4.522 dB, ss_hot_rlow | | missed |
 
 Every binding row is met on the extraction at every corner, and `signoff run
 signoff/rajah_balun.toml` ends SIGNOFF PASS. NF, the last row to close, is 4.750 dB at worst
@@ -94,9 +94,9 @@ met on the extraction (0.458 dB at ff_cold). The core measures 47,332 um^2
 schematic gives 7.49 fF there (design review R10).
 
 The datasheet, `doc/datasheet.md`, has the pins, operating conditions, integration notes,
-the same table with its sources, and the main curves (gain, imbalance, phase error, S11 and NF
-against frequency, IIP3 against level, and the model's mismatch histogram), all written by
-`make datasheet`.
+the same table with its sources, the imbalance against the choke's DCR at every corner, and
+the main curves (gain, imbalance, phase error, S11 and NF against frequency, IIP3 against
+level, and the model's mismatch histogram), all written by `make datasheet`.
 
 ![The drawn core](doc/layout.png)
 

@@ -7,19 +7,21 @@ no trimming.
 
 The input pin IN feeds two paths. A common-gate device (M_CG) matches the 50 ohm source, since
 its (gm + gmb) is set to 1/Rs, and drives OUTP through its cascode. A common-source device
-(M_CS), coupled to IN through C_c (12 pF), amplifies the same signal with the opposite sign.
+(M_CS), coupled to IN through C_c (17 pF), amplifies the same signal with the opposite sign.
 Its drain current is split equally by two identical cascodes, one to OUTN and one to BLD,
 which returns to VDD through a third load. So OUTP, OUTN and BLD each see one load resistor
-R_L of about 400 ohm and one identical cascode, and the two outputs carry equal parasitics and
+R_L of about 440 ohm and one identical cascode, and the two outputs carry equal parasitics and
 equal poles. The split halves the CS's signal current, so the balance holds when
-alpha gm_CS / 2 = (gm + gmb)_CG, with alpha = C_c / (C_c + C_in,CS) about 0.92. The CG
+alpha gm_CS / 2 = (gm + gmb)_CG, with alpha = C_c / (C_c + C_in,CS) about 0.95. The CG
 device's channel noise and distortion appear in phase on OUTP and OUTN and cancel in
 OUTP - OUTN, so the matching device adds little noise of its own and no inductor is needed
-on chip.
+on chip. Both input devices and the cascodes are of the kit's low-Vt flavour (nfet_01v8_lvt),
+whose flicker noise is about a third of the standard device's, so NF stays flat down to
+0.1 GHz.
 
 The bias comes from one 100 uA reference on IREF. A wide-swing cascode mirror makes the CG's
 and the CS's gate bias from replicas of each, hung from one pfet diode, so that the two input
-currents track each other and both outputs sit at the same DC level (about 1.45 mA in each
+currents track each other and both outputs sit at the same DC level (about 1.6 mA in each
 load). A start-up device lifts the mirror when every leg is dead, and it carries only
 femtoamperes in operation.
 
@@ -27,20 +29,20 @@ femtoamperes in operation.
 
 The picture is drawn from the GDS by `make layout-png`. C_c's two MIM units are on the left,
 the bypass capacitors on the right and the mirror's pfet block in the middle, with the input
-devices, cascodes and the three loads between them. The core measures 35,984 um^2
+devices, cascodes and the three loads between them. The core measures 47,332 um^2
 (`rajah_balun.area_um2` from `signoff run signoff/rajah_balun_core.toml`). The area is
 reported and is not a requirement.
 
 ## Pins
 
 DC levels are those of the ac bench at tt on the extracted core (`signoff run
-signoff/rajah_balun.toml`), except IN, which comes from a probe copy of the same deck.
+signoff/rajah_balun.toml`), except IN, which is I_CG times the choke's nominal 2 ohm.
 
 | Pin | Direction | DC level at tt | Connects to |
 |---|---|---|---|
-| IN | input | 2.7 mV | The 50 ohm RF source and the off-chip 470 nH choke to ground, which carries the CG's DC current |
-| OUTP | output | 1.230 V | One mixer input (in phase with IN) |
-| OUTN | output | 1.221 V | The other mixer input (inverted) |
+| IN | input | about 3.3 mV | The 50 ohm RF source and the off-chip 470 nH choke to ground, which carries the CG's DC current |
+| OUTP | output | 1.082 V | One mixer input (in phase with IN) |
+| OUTN | output | 1.079 V | The other mixer input (inverted) |
 | IREF | input | 0.828 V | A 100 uA reference current sourced from VDD |
 | VDD | supply | 1.8 V | Supply |
 | VSS | ground | 0 V | Ground, also the substrate tap |
@@ -55,19 +57,20 @@ signoff/rajah_balun.toml`), except IN, which comes from a probe copy of the same
 | Source impedance | 50 ohm, single-ended |
 | Input choke (off chip) | 470 nH, Q 30 at 100 MHz (8.86 kohm across it), DCR 2 ohm nominal |
 | Load on each output | one passive-mixer input, about 150 fF (two off nfet_01v8 switches of W 150 um) |
-| Supply power at tt | 8.79 mW, the reference current included (extracted, `tran` bench) |
+| Supply power at tt | 10.79 mW, the reference current included (extracted, `tran` bench) |
 
 Every bench (`benches/rig.spice`) surrounds the core with these: the source, the choke with
-its DCR in series and its loss across it, the mixer inputs as the two switches held off, and
-a pfet mirror off VDD that feeds IREF, as a reference block on the chip would.
+its DCR in series and its loss across it, one mixer input on each output pin as the two
+switches held off, and a pfet mirror off VDD that feeds IREF, as a reference block on the chip
+would. Nothing else is loaded: the benches see the macro's pins only.
 
 ## Integration notes
 
 **Output DC levels.** Both outputs sit at the same level for the mixer's switches.
-On the extraction (ac bench, `signoff run signoff/rajah_balun.toml`), V(OUTP) is 1.046 V
-(ss_hot) to 1.261 V (ff_cold), and V(OUTP) - V(OUTN) is +6.9 mV (ss_hot_rlow) to +15.4 mV
-(ss_cold). Over the 30 fixed-seed mismatch samples at tt, V(OUTP) - V(OUTN) spreads from
--69 to +72 mV with a sigma of 33 mV, so the mixer should not rely on a tighter match than
+On the extraction (ac bench, `signoff run signoff/rajah_balun.toml`), V(OUTP) is 0.879 V
+(ss_hot) to 1.096 V (ff_cold), and V(OUTP) - V(OUTN) is -6.8 mV (ss_hot) to +21.0 mV
+(ff_cold). Over the 30 fixed-seed mismatch samples at tt, V(OUTP) - V(OUTN) spreads from
+-78 to +81 mV with a sigma of 28 mV, so the mixer should not rely on a tighter match than
 that.
 
 **Reference input.** IREF is the gate of a diode-connected replica, so it sits near 0.83 V
@@ -78,24 +81,38 @@ benches, needs about 0.2 V of it.
 
 **Choke DCR.** The CG's DC current drops across the choke's DCR and lifts IN, which the
 mirror does not see, so I_CG falls a little against I_CS as the DCR grows. The ac bench
-repeats its band at 0.5 and 4 ohm. On the extraction the imbalance moves by 0.11 dB (tt) to
-0.20 dB (ss_hot) over that range, and the worst is 0.535 dB at 0.5 ohm and ss_hot_rlow,
-within the 1 dB limit. Keep the DCR between 0.5 and 4 ohm. A bias tap that follows the choke's
-drop was not built (design note 15).
+repeats its band at 0.5 and 4 ohm, and the table gives the worst imbalance over the band at
+each DCR. The worst is 0.60 dB (4 ohm at ss_cold, 0.5 ohm at ff_cold), within the 1 dB limit,
+so keep the DCR between 0.5 and 4 ohm. A bias tap that follows the choke's drop was not built
+(design note 15).
+
+<!-- choke DCR table: written by scripts/datasheet.py -->
+
+Written by `make datasheet` (scripts/datasheet.py) from the ac bench at every corner (`signoff sim signoff/rajah_balun.toml ac`, extracted). Do not edit by hand.
+
+| Corner | DCR 0.5 ohm | DCR 2 ohm | DCR 4 ohm | Spread |
+|---|---|---|---|---|
+| tt | 0.291 | 0.173 | 0.053 | 0.239 |
+| ss_hot | 0.237 | 0.172 | 0.183 | 0.064 |
+| ss_hot_rlow | 0.167 | 0.088 | 0.040 | 0.127 |
+| ss_cold | 0.340 | 0.457 | 0.605 | 0.264 |
+| ff_cold | 0.601 | 0.458 | 0.284 | 0.317 |
+
+<!-- end of choke DCR table -->
 
 **BLD is internal.** The third load and the bleed cascode's drain (BLD) are inside the
-macro and are not brought out, so nothing needs to be connected to them. The benches hang a
-dummy mixer input (about 150 fF) on BLD so that all three loads see the same capacitance.
-A probe copy of the ac bench without it (extracted, tt, ss_hot and ss_hot_rlow) moves the
-imbalance by at most 0.006 dB and lowers the phase error (2.79 to 2.32 deg at ss_hot_rlow),
-so the macro does not depend on a load there.
+macro and are not brought out, so nothing needs to be connected to them. The benches load the
+pins only, so BLD carries its own 38 to 52 fF against about 180 fF on each output. Its pole
+lies far above the band, and the split into M_L and M_B stays even: V(BLD) - V(OUTN) is
+under 2 uV at every corner (ac bench, extracted).
 
 **Mixer load.** The outputs are designed for about 150 fF each; the ac bench measures one
-mixer input at 139 fF (ff_cold) to 164 fF (ss_hot) at its operating V(OUTN). The output pole
-with this load lies near 2 GHz. A heavier load lowers the gain at the top of the band, and
+mixer input at 142 fF (ff_cold) to 169 fF (ss_hot) at its operating V(OUTN). The output pole
+with this load lies near 1.8 GHz. A heavier load lowers the gain at the top of the band, and
 unequal loads on OUTP and OUTN show up directly as imbalance and phase error, because the
-balance rests on equal poles. On the extraction, C(OUTP) - C(OUTN) is -1.24 to +2.96 fF over
-the corners.
+balance rests on equal poles. On the extraction, C(OUTP) - C(OUTN) is -0.93 to +5.97 fF over
+the corners. The 5.97 fF at ss_hot comes from the devices (the schematic gives 7.49 fF there),
+and the imbalance there is 0.17 dB.
 
 ## Results
 
@@ -114,29 +131,30 @@ Written by `make datasheet` (scripts/datasheet.py) from `build/signoff/rajah_bal
 
 | Row | Limit | `signoff run signoff/rajah_balun.toml` | `signoff run config/schematic.toml --only spec` | `python -m model` on the model bench's operating points | Status |
 |---|---|---|---|---|---|
-| `function_tt`: Whole LNA in a transient, 1 GHz tone, differential gain from the input pin, typical | >= 13 dB | 22.30 dB, tt (extracted) | 22.33 dB, tt (schematic) |  | met |
-| `function`: Whole LNA in a transient, 1 GHz tone, differential gain from the input pin | >= 13 dB | 19.80 dB, ss_hot_rlow (extracted) | 19.95 dB, ss_hot_rlow (schematic) |  | met |
-| `gain`: Differential gain from the input pin, least over 0.1-1.2 GHz | >= 13 dB | 19.30 dB, ss_hot_rlow (extracted) | 19.53 dB, ss_hot_rlow (schematic) | 19.54 dB, ss_hot_rlow (model) | met |
-| `phase_error`: Phase error from 180 degrees between the outputs, largest over 0.1-1.2 GHz | <= 6 deg | 2.788 deg, ss_hot_rlow (extracted) | 1.801 deg, ss_hot (schematic) | 2.891 deg, ss_hot_rlow (model) | met |
-| `imbalance`: Gain imbalance between the outputs, largest over 0.1-1.2 GHz | <= 1 dB | 0.4484 dB, ss_hot_rlow (extracted) | 0.3008 dB, ss_hot_rlow (schematic) | 0.4407 dB, ss_hot_rlow (model) | met |
-| `imbalance_mismatch`: Gain imbalance, largest over 0.1-1.2 GHz, every sample of a fixed-seed mismatch run at typical | <= 1 dB | 0.5831 dB, tt sample 15 (extracted) | 0.3904 dB, tt sample 8 (schematic) | 0.7455 dB, largest of 1000 samples at tt (model) | met |
-| `s11`: Input reflection S11, largest over 0.1-1.2 GHz | <= -8 dB | -12.01 dB, ss_hot_rlow (extracted) | -12.81 dB, ss_hot_rlow (schematic) | -12.07 dB, ss_hot_rlow (model) | met |
-| `nf`: Noise figure from .noise, largest over 0.1-1.2 GHz | <= 5 dB | 5.603 dB, ss_hot_rlow (extracted) | 5.373 dB, ss_hot_rlow (schematic) | 5.481 dB, ss_hot_rlow (model) | missed, pending |
-| `iip3`: Input third-order intercept, two tones at 1.0 and 1.1 GHz | >= -10 dBm | -0.08380 dBm, ss_hot (extracted) | -0.2874 dBm, ss_hot (schematic) |  | met |
-| `power`: Supply power at typical, the reference current included | <= 23 mW | 8.791 mW, tt (extracted) | 8.791 mW, tt (schematic) |  | met |
-| `k_factor`: Rollett factor K of the input-to-differential-output two-port, least over 10 MHz-10 GHz | >= 1 | 168.7, ss_hot (extracted) | 163.0, ss_hot (schematic) |  | met |
-| `delta`: \|Delta\| of the input-to-differential-output two-port, largest over 10 MHz-10 GHz | <= 1 | 0.6645, ss_hot (extracted) | 0.6065, ss_hot (schematic) |  | met |
-| `model_nf`: Model NF at 1 GHz against .noise on the same netlist, absolute difference | <= 0.5 dB | 0.1055 dB, ss_hot_rlow (model) | 0.08580 dB, ss_hot_rlow (model) |  | met |
-| `power_stretch` | <= 12 mW | 8.791 mW, tt (extracted) | 8.791 mW, tt (schematic) |  | met (stretch, gates nothing) |
-| `nf_stretch` | <= 3.8 dB | 5.603 dB, ss_hot_rlow (extracted) | 5.373 dB, ss_hot_rlow (schematic) |  | missed (stretch, gates nothing) |
-| `bias_startup`: Bias and outputs within 1 % of their final values, from the start of a 1 us supply ramp | <= 10000 ns | 5849 ns, ss_cold (extracted) | 5466 ns, ss_cold (schematic) |  | met |
-| `bias_step_overshoot`: VBN's overshoot after a 5 % step of the reference current, in percent of its final change | <= 20 % | 13.78 %, ff_cold (extracted) | 10.72 %, ff_cold (schematic) |  | met |
-| `model_imbalance`: Model gain imbalance, largest over 0.1-1.2 GHz, at the specification's imbalance limit | <= 1 dB | 0.08530 dB, tt (model) | no such row |  | met |
+| `function_tt`: Whole LNA in a transient, 1 GHz tone, differential gain from the input pin, typical | >= 13 dB | 24.26 dB, tt (extracted) | 24.18 dB, tt (schematic) |  | met |
+| `function`: Whole LNA in a transient, 1 GHz tone, differential gain from the input pin | >= 13 dB | 21.93 dB, ss_hot_rlow (extracted) | 21.94 dB, ss_hot_rlow (schematic) |  | met |
+| `gain`: Differential gain from the input pin, least over 0.1-1.2 GHz | >= 13 dB | 21.50 dB, ss_hot_rlow (extracted) | 21.55 dB, ss_hot_rlow (schematic) | 21.74 dB, ss_hot_rlow (model) | met |
+| `phase_error`: Phase error from 180 degrees between the outputs, largest over 0.1-1.2 GHz | <= 6 deg | 2.755 deg, ss_hot_rlow (extracted) | 1.592 deg, ss_hot (schematic) | 2.763 deg, ss_hot_rlow (model) | met |
+| `imbalance`: Gain imbalance between the outputs, largest over 0.1-1.2 GHz | <= 1 dB | 0.4584 dB, ff_cold (extracted) | 0.5854 dB, ss_cold (schematic) | 0.1984 dB, tt (model) | met |
+| `imbalance_mismatch`: Gain imbalance, largest over 0.1-1.2 GHz, every sample of a fixed-seed mismatch run at typical | <= 1 dB | 0.7057 dB, tt sample 10 (extracted) | 0.4897 dB, tt sample 18 (schematic) | 0.9915 dB, largest of 1000 samples at tt (model) | met |
+| `s11`: Input reflection S11, largest over 0.1-1.2 GHz | <= -8 dB | -12.66 dB, ss_cold (extracted) | -13.94 dB, ss_cold (schematic) | -12.96 dB, ss_hot_rlow (model) | met |
+| `nf`: Noise figure from .noise, largest over 0.1-1.2 GHz | <= 5 dB | 4.750 dB, ss_hot_rlow (extracted) | 4.522 dB, ss_hot_rlow (schematic) | 4.634 dB, ss_hot_rlow (model) | met |
+| `iip3`: Input third-order intercept, two tones at 1.0 and 1.1 GHz | >= -10 dBm | -3.984 dBm, ss_hot (extracted) | -3.644 dBm, ss_hot (schematic) |  | met |
+| `power`: Supply power at typical, the reference current included | <= 23 mW | 10.79 mW, tt (extracted) | 10.79 mW, tt (schematic) |  | met |
+| `k_factor`: Rollett factor K of the input-to-differential-output two-port, least over 10 MHz-10 GHz | >= 1 | 61.27, ss_hot (extracted) | 58.63, ss_hot (schematic) |  | met |
+| `delta`: \|Delta\| of the input-to-differential-output two-port, largest over 10 MHz-10 GHz | <= 1 | 0.6373, ff_cold (extracted) | 0.5963, ff_cold (schematic) |  | met |
+| `model_nf`: Model NF at 1 GHz against .noise on the same netlist, absolute difference | <= 0.5 dB | 0.1036 dB, ss_hot_rlow (model) | 0.07030 dB, ss_hot_rlow (model) |  | met |
+| `power_stretch` | <= 12 mW | 10.79 mW, tt (extracted) | 10.79 mW, tt (schematic) |  | met (stretch, gates nothing) |
+| `nf_stretch` | <= 3.8 dB | 4.750 dB, ss_hot_rlow (extracted) | 4.522 dB, ss_hot_rlow (schematic) |  | missed (stretch, gates nothing) |
+| `bias_startup`: Bias and outputs within 1 % of their final values, from the start of a 1 us supply ramp | <= 10000 ns | 7967 ns, ss_cold (extracted) | 7412 ns, ss_cold (schematic) |  | met |
+| `bias_step_overshoot`: VBN's overshoot after a 5 % step of the reference current, in percent of its final change | <= 20 % | 16.41 %, ff_cold (extracted) | 14.17 %, ff_cold (schematic) |  | met |
+| `model_imbalance`: Model gain imbalance, largest over 0.1-1.2 GHz, at the specification's imbalance limit | <= 1 dB | 0.1984 dB, tt (model) | no such row |  | met |
 
 <!-- end of results table -->
 
-NF is met at tt, ss_cold and ff_cold and missed at both hot corners, where it peaks at
-1.2 GHz. That row stays open with its reasons in `signoff/pending` (design notes 1 and 12).
+Every binding row is met at every corner on the extraction. NF peaks at 1.2 GHz, at
+4.75 dB at ss_hot_rlow, where the limit leaves 0.25 dB. The stretch row for NF (3.8 dB) is
+missed at the hot corners, as the design review expected (R7).
 
 ## Curves
 
@@ -145,15 +163,17 @@ corner where each row is worst (`make datasheet`). The footer of each plot names
 
 ![Gain](gain.png)
 
-The gain from the input pin falls by about 2 dB across the band as the output pole at
-about 2 GHz approaches. At ss_hot_rlow, where the resistors are low and the devices slow, it
-stays more than 6 dB above the limit.
+The gain from the input pin falls by about 1.6 dB across the band as the output pole at
+about 1.8 GHz approaches. At ss_hot_rlow, where the resistors are low and the devices slow, it
+stays more than 8 dB above the limit.
 
 ![Imbalance](imbalance.png)
 
-The imbalance is signed here, positive where OUTP is the louder output. At ss_hot_rlow the
-CG side is louder over the whole band, because the ratio of the two input devices' gm drifts
-with temperature.
+The imbalance is signed here, positive where OUTP is the louder output. At ff_cold the CG
+side is louder over the whole band, and at ss_cold (0.46 dB) the CS side is, because the
+ratio of the two input devices' gm drifts with temperature and process. M_CG at L 0.17 against
+M_CS's 0.15 keeps that drift within the limit at the crossings of the ranges too (design
+note 27).
 
 ![Phase error](phase_error.png)
 
@@ -167,15 +187,16 @@ capacitance (mostly M_CS's gate) does, so the worst point is at 1.2 GHz.
 
 ![Noise figure](nf.png)
 
-NF is referred to 290 K with the source resistor's own noise removed. Flicker noise of M_CS
-and the split cascodes raises the bottom of the band, and the capacitance at IN and X the top.
-At ss_hot_rlow the curve crosses the 5 dB limit below 0.22 GHz and above 0.63 GHz.
+NF is referred to 290 K with the source resistor's own noise removed. The low-Vt devices'
+flicker noise lifts the bottom of the band by only about 0.04 dB. The capacitance at IN and
+X raises the top, so the worst point is 1.2 GHz, where ss_hot_rlow stays 0.25 dB under the
+limit.
 
 ![IIP3 against level](iip3.png)
 
 IIP3 against the upper level of the two-tone test, on the schematic view at tt and
 ss_hot_rlow (`make iip3-sweep`). The bench measures at -40 and -46 dBm per tone, deep in the
-cubic region where the curve is flat. Above -30 to -27 dBm per tone, higher-order terms of
+cubic region where the curve is flat. Above -30 dBm per tone, higher-order terms of
 M_CS's stack take over and the bench withholds its figure (the dots mark the levels where it
 prints one). The row's worst corner, ss_hot, is not in this sweep.
 
@@ -209,20 +230,20 @@ Written by `make datasheet` (scripts/datasheet.py) from the model bench's operat
 
 | Figure | Model | SPICE, extracted |
 |---|---|---|
-| Nominal imbalance (no mismatch) | 0.085 dB | 0.062 dB |
-| Mean of the worst \|imbalance\| | 0.204 dB | 0.239 dB |
-| Sigma | 0.131 dB | 0.175 dB |
-| Largest | 0.745 dB of 1000 | 0.583 dB of 30 |
-| Largest of 30, median over 33 groups of draws | 0.539 dB |  |
+| Nominal imbalance (no mismatch) | 0.198 dB | 0.173 dB |
+| Mean of the worst \|imbalance\| | 0.289 dB | 0.227 dB |
+| Sigma | 0.172 dB | 0.135 dB |
+| Largest | 0.991 dB of 1000 | 0.706 dB of 30 |
+| Largest of 30, median over 33 groups of draws | 0.726 dB |  |
 
 <!-- end of mismatch table -->
 
 The model and the transistors agree on the shape of the spread and on what a 30-sample run
-finds: the largest of 30 model draws is 0.54 dB in the median group, against 0.58 dB in the
-SPICE run. The model's spread is narrower, with a sigma of 0.13 dB against 0.18 dB. Part of
-that is the SPICE run's own scatter (a sigma taken from 30 samples is uncertain by about
-13 %), and part is what the model leaves out under mismatch: it moves gm, gds, id and the
-loads to first order, but keeps every capacitance and the mirror's cascode legs at their
-nominal values. The nominal imbalance at tt differs by 0.02 dB (0.085 dB model, 0.062 dB
-extracted). For a system budget, the model's 1,000-sample tail (0.75 dB at its largest) is
-the better guide, and it stays under the specification's 1 dB.
+finds: the largest of 30 model draws is 0.73 dB in the median group, against 0.71 dB in the
+SPICE run. The model's spread is a little wider, with a sigma of 0.17 dB against 0.14 dB. A
+sigma taken from 30 samples is uncertain by about 13 %, and the model moves gm, gds, id and
+the loads to first order but keeps every capacitance and the mirror's cascode legs at their
+nominal values. The nominal imbalance at tt differs by 0.03 dB (0.198 dB model, 0.173 dB
+extracted). For a system budget the model's 1,000-sample tail is the better guide. It reaches
+0.99 dB at its largest, just under the specification's 1 dB, since the low-Vt input devices and
+replicas carry 1.6 times the threshold spread of the standard device.

@@ -117,7 +117,8 @@ whichever devices the file holds.
   density at 1 GHz and at 0.1 GHz and writes the 1/f coefficient through the two
   (`sid_flicker_a2`), so the model's NF at the bottom of the band follows the transistors':
   4.69 dB at 0.1 GHz against 4.73 dB on the extraction at tt, where it was 3.90 dB with sid
-  taken as white (`signoff sim signoff/rajah_balun.toml model noise --corner tt`).
+  taken as white (`signoff sim signoff/rajah_balun.toml model noise --corner tt`, on the
+  circuit before the low-Vt devices, design note 25).
 - The frequency dependence of each branch, lumped at 1 GHz.
 - Gate-induced noise and its correlation with sid, the devices' body-resistance networks, and
   every node of the mirror other than its three outputs.
@@ -145,7 +146,8 @@ output noise (below 1e-20 of it) and that a 2 % imbalance leaves the share its e
 that the ideal case's NF at x = 1 and x = 2 and the change between them agree with the closed
 form above to 1e-6; that the band picks and the sweep's worst sample hold in either input order;
 that the four garbled files (a missing field, a non-number, a truncated file, an empty file),
-and a bad node, size, noise density and matrix, are refused with the key or the file named,
+and a bad node, size, noise density, matrix and flavour, are refused with the key or the file named,
 and that the command line exits non-zero on them. It also checks the low-frequency gain of the
 typical case against the first-order hand formula, a transcapacitance against its phase, the
-input port against the ac bench's S11, and that a sweep repeats with its seed.
+input port against the ac bench's S11, that a sweep repeats with its seed, and that a low-Vt
+replica draws its threshold shift larger by exactly the ratio of the two coefficients.
