@@ -18,11 +18,13 @@ BENCHES = ["noise", "ac", "headroom"]
 
 # Knobs: name, values, the start point's value, what it sets
 KNOBS = [
-    ("cs_fingers", [60, 68, 75, 84, 92, 100, 110], 75, "M_CS fingers of 6 um; I_CS held, so its density"),
+    ("cs_fingers", [60, 68, 75, 84, 92, 100, 110], 75,
+     "M_CS fingers of 6 um; I_CS held, so its density"),
     ("cs_l", [0.15, 0.18, 0.22, 0.26], 0.18, "M_CS and its replica M_S, L (um)"),
     ("cs_flavour", ["nfet_01v8", "nfet_01v8_lvt"], "nfet_01v8", "M_CS and M_S"),
     ("cg_flavour", ["nfet_01v8", "nfet_01v8_lvt"], "nfet_01v8", "M_CG and its replica M_G"),
-    ("current", [0.85, 1.0, 1.15, 1.3], 1.0, "I_CG and I_CS together (M_PG, M_PS), times the start"),
+    ("current", [0.85, 1.0, 1.15, 1.3], 1.0,
+     "I_CG and I_CS together (M_PG, M_PS), times the start"),
     ("cs_trim", [0.92, 0.96, 1.0, 1.04], 1.0, "I_CS alone (M_PS), times the above"),
     ("cas_w", [24, 32, 40, 48], 32, "M_CGC, M_L, M_B, W (um, 4 fingers); M_BC follows"),
     ("cas_l", [0.35, 0.5, 0.7], 0.5, "the three cascodes and M_BC, L (um)"),
@@ -40,10 +42,11 @@ PHASE_MAX_DEG = 5.0
 IMBALANCE_MAX_DB = 0.8
 OFFSET_MAX_MV = 30.0
 HEADROOM_MIN_MV = hr.BUDGET_MV
-# The start point's drawn core, extracted at ss_hot_rlow, as rb_wires: each net's wiring to VSS, the
-# two couplings that matter (GCS-X and IN-DCG), and on IN, X and DCG the junction that the
-# drawn devices carry beyond the leaves' formula (design note 24). With these the start
-# point's schematic gives 5.55 dB where its extraction gives 5.60.
+
+# The start point's drawn core, extracted at ss_hot_rlow, as rb_wires: each net's wiring to
+# VSS, the two couplings that matter (GCS-X and IN-DCG), and on IN, X and DCG the junction
+# that the drawn devices carry beyond the leaves' formula (design note 24). With these the
+# start point's schematic gives 5.55 dB where its extraction gives 5.60.
 WIRES_EXTRACTED = [("IN", "VSS", 128), ("GCS", "VSS", 71), ("X", "VSS", 244), ("DCG", "VSS", 63),
                    ("GCS", "X", 15), ("IN", "DCG", 22), ("OUTP", "VSS", 21), ("OUTN", "VSS", 21),
                    ("BLD", "VSS", 21)]
@@ -294,9 +297,9 @@ class Search:
             for index, result in pool.map(evaluate, tasks):
                 store[index] = result
                 held, worst, _ = judge(result)
-                print(f"nf-search: p{index:03d} {'holds' if held else 'misses'} "
-                      f"{worst if worst is None else round(worst, 3)} ({label(self.points[index])})",
-                      flush=True)
+                shown = worst if worst is None else round(worst, 3)
+                print(f"nf-search: p{index:03d} {'holds' if held else 'misses'} {shown} "
+                      f"({label(self.points[index])})", flush=True)
 
     def best_hot(self, count=1):
         ranked = []
@@ -375,8 +378,10 @@ def hot_row(index, point, result):
         else:
             cells += [fmt(f["nf_0p1g_db"], 2), fmt(f["nf_least_db"], 2), fmt(f["nf_1p2g_db"], 2),
                       fmt(f["nf_db"], 3)]
-    worst_of = lambda key, pick: pick((f[key] for f in result.values() if not isinstance(f, str)),
-                                      default=None)
+
+    def worst_of(key, pick):
+        return pick((f[key] for f in result.values() if not isinstance(f, str)), default=None)
+
     cells += [fmt(worst_of("s11_db", max), 1), fmt(worst_of("phase_error_deg", max), 1),
               fmt(worst_of("imbalance_db", max), 2), fmt(worst_of("headroom_mv", min), 0),
               "holds" if held else "; ".join(reasons)]

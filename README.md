@@ -205,8 +205,9 @@ schematic.
 - `tests/test_model.py`: the model on hand-written operating points. A perfectly balanced
   case cancels M_CG's noise exactly, doubling gm_CS moves the NF by the closed form's amount,
   the worst-case picks hold in either input order, and garbled files (a missing field, a
-  non-number, a truncated file, an empty file) are refused. `tests/test_model_bench.py` and
-  `tests/test_datasheet.py` test the model bench's and the datasheet script's own arithmetic.
+  non-number, a truncated file, an empty file) are refused. `tests/test_model_bench.py`,
+  `tests/test_datasheet.py` and `tests/test_nf_search.py` test the model bench's, the datasheet
+  script's and the NF search's own arithmetic.
 - `tests/faults/` planted faults, applied by signoff to a copy: `bleed_double` (M_B drawn with
   twice M_L's width in the schematic and the layout, caught by the imbalance row at 1.64 dB),
   `bleed_to_outn` (M_B's drain strap on OUTN, caught by LVS) and `cs_one_unit` (M_CS drawn as
