@@ -132,13 +132,13 @@ proc centre_y {r} { expr {([lindex $r 1] + [lindex $r 3]) / 2.0} }
 proc make_mos {cell type spec d} {
     global info
     set nf [dict get $spec nf]
-    set lvt [expr {[dict exists $spec flavour] && [dict get $spec flavour] eq "lvt"}]
-    make $cell sky130_fd_pr__${type}fet_01v8[expr {$lvt ? "_lvt" : ""}] \
+    set lvt [expr {[dict exists $spec flavour] && [dict get $spec flavour] eq "lvt" ? "lvt" : ""}]
+    make $cell sky130_fd_pr__${type}fet_01v8[expr {$lvt eq "" ? "" : "_lvt"}] \
         [list w [expr {double([dict get $spec w]) / $nf}] \
         l [dict get $spec l] nf [expr {$nf + 2 * $d}] guard 1 viagt 100 viagb 100]
     set columns [lsort -real -index 0 [lmap r [shapes $cell ${type}diffc] {
         list [centre_x $r] [lindex $r 1] [lindex $r 3]}]]
-    set gates [lsort -real [lmap r [shapes $cell ${type}mos[expr {$lvt ? "lvt" : ""}]] {centre_x $r}]]
+    set gates [lsort -real [lmap r [shapes $cell ${type}mos$lvt] {centre_x $r}]]
     set pads {}
     foreach r [shapes $cell polycont] {
         set x [centre_x $r]
