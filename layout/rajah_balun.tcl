@@ -1,37 +1,38 @@
 # RAJAH-BALUN core layout, drawn from the SKY130 device generators (Magic, batch).
 
 # Device sizes: W in um over all fingers, L in um, and the low-Vt flavour where it is used
-set size(MCG)  {w 104.4 nf 29 l 0.17 flavour lvt}
-set size(MCGC) {w 32    nf 4  l 0.35 flavour lvt}
-set size(MCS)  {w 450   nf 75 l 0.15 flavour lvt}
-set size(ML)   {w 32    nf 4  l 0.35 flavour lvt}
-set size(MB)   {w 32    nf 4  l 0.35 flavour lvt}
+set size(MCG)  {w 115.2 nf 32 l 0.15 flavour lvt}
+set size(MCGC) {w 32    nf 4  l 0.25 flavour lvt}
+set size(MCS)  {w 450   nf 75 l 0.16 flavour lvt}
+set size(ML)   {w 32    nf 4  l 0.25 flavour lvt}
+set size(MB)   {w 32    nf 4  l 0.25 flavour lvt}
 set size(MR)   {w 7.2   nf 2  l 0.18}
 set size(MRC)  {w 48    nf 8  l 0.18}
 set size(MN)   {w 7.2   nf 2  l 0.18}
 set size(MNC)  {w 48    nf 8  l 0.18}
-set size(MS)   {w 48    nf 8  l 0.15 flavour lvt}
-set size(MSC)  {w 144   nf 24 l 0.18}
-set size(MG)   {w 28.8  nf 8  l 0.17 flavour lvt}
-set size(MGC)  {w 192   nf 32 l 0.18}
-set size(MBR)  {w 12    nf 2  l 0.18}
-set size(MBC)  {w 0.93  nf 1  l 0.35 flavour lvt}
+set size(MS)   {w 96    nf 16 l 0.16 flavour lvt}
+set size(MSC)  {w 288   nf 48 l 0.18}
+set size(MG)   {w 57.6  nf 16 l 0.15 flavour lvt}
+set size(MGC)  {w 384   nf 64 l 0.18}
+set size(MBR)  {w 48    nf 8  l 0.18}
+set size(MBC)  {w 0.93  nf 1  l 0.25 flavour lvt}
 set size(MSU)  {w 1     nf 1  l 0.5}
 set size(MPD)  {w 320   nf 4  l 0.5}
 set size(MPC)  {w 160   nf 2  l 0.5}
-set size(MPR)  {w 80    nf 1  l 0.5}
-set size(MPS)  {w 1059.6 nf 12 l 0.5}
-set size(MPG)  {w 1472  nf 16 l 0.5}
-set size(RLP1) {l 6.45}
-set size(RLP2) {l 6.45}
-set size(RLN1) {l 6.45}
-set size(RLN2) {l 6.45}
-set size(RLB1) {l 6.45}
-set size(RLB2) {l 6.45}
+set size(MPR)  {w 320   nf 4  l 0.5}
+set size(MPS)  {w 2119.2 nf 24 l 0.5}
+set size(MPG)  {w 2668  nf 32 l 0.5}
+set size(RLP1) {l 5.675}
+set size(RLP2) {l 5.675}
+set size(RLN1) {l 5.675}
+set size(RLN2) {l 5.675}
+set size(RLB1) {l 5.675}
+set size(RLB2) {l 5.675}
 set size(RBG)  {l 20}
 set size(RBS)  {l 43}
 set size(RBC)  {l 10}
-set size(RC)   {l 3.78}
+set size(RC)   {l 5.67}
+set size(RR)   {l 2.835}
 set size(CC)   {w 65 l 65 m 2}
 set size(CG)   {w 30 l 30 m 6}
 set size(CAS)  {w 30 l 30 m 3}
@@ -201,7 +202,7 @@ foreach name {RLP1 RLP2 RLN1 RLN2 RLB1 RLB2} {
     make_res rb_[string tolower $name] sky130_fd_pr__res_high_po_2p85 [dict get $size($name) l] 1
 }
 make_res rb_rld sky130_fd_pr__res_high_po_2p85 [dict get $size(RLP1) l] 1
-foreach name {RBG RBS RBC RC} {
+foreach name {RBG RBS RBC RC RR} {
     set n [expr {[info exists segments($name)] ? $segments($name) : 1}]
     make_res rb_[string tolower $name] sky130_fd_pr__res_high_po_0p35 \
         [expr {double([dict get $size($name) l]) / $n}] $n
@@ -306,6 +307,8 @@ proc mos {name cell x y side} {
     set jy0 [expr {[tcl::mathfunc::min {*}$rows] - 0.15}]
     set jy1 [expr {[tcl::mathfunc::max {*}$rows] + 0.15}]
     vwire m2 $joiner $jy0 $jy1 0.4
+    # A short single finger has its gate pad on one side only
+    foreach row {top bottom} { if {![info exists link($row)]} { set link($row) {} } }
     return [dict create source $band(source) drain $band(drain) \
         gate_top $link(top) gate_bottom $link(bottom) \
         joiner [list [expr {$joiner - 0.2}] $jy0 [expr {$joiner + 0.2}] $jy1] \
@@ -388,6 +391,7 @@ proc gate_drop {device net end} {
     lassign [dict get $device joiner] x0 y0 x1 y1
     set x [expr {($x0 + $x1) / 2}]
     set y [expr {$end eq "top" ? $y1 - 0.3 : $y0 + 0.3}]
+    if {$y1 - $y0 < 0.9} { set y [expr {($y0 + $y1) / 2}] }
     via2 $x $y 0.3 0.3
     drop $net $x $y
 }
@@ -466,9 +470,9 @@ foreach name [concat $input_row {DUMA MCGC MB ML DUMB}] {
 # bias resistors (row 2).  The replicas' drops reach the channel through a corridor
 # kept clear in row 2; row 1 starts right of it.
 set row1 {MR MN MRC MNC MSC MGC MBR MBC MSU}
-set row2_left {RBG RC}
+set row2_left {RBG RC RR}
 set row2_right {RBC RBS}
-set buses {VSS NR NN NS NG NB VBR IREF VBN VBC VBS NP}
+set buses {VSS NR NN NS NG NB NBR VBR IREF VBN VBC VBS NP}
 
 set low [tcl::mathfunc::min {*}[lmap name $row1 {ring $name bottom}]]
 set high [tcl::mathfunc::max {*}[lmap name $row1 {ring $name top}]]
@@ -688,7 +692,7 @@ foreach {name gate drain} {MG VBN NG  MS VBS NS} {
 }
 foreach {name gate drain source} {
     MR IREF NR VSS  MN IREF NN VSS  MRC VBR IREF NR  MNC VBR NP NN  MSC VBR VBS NS
-    MGC VBR VBN NG  MBR VBR VBR NB  MBC VBC VBC NB  MSU IREF IREF VBR
+    MGC VBR VBN NG  MBR VBR VBR NBR  MBC VBC VBC NB  MSU IREF IREF VBR
 } {
     gate_drop $dev($name) $gate top
     band_drop $dev($name) source $source [expr {[lindex [dict get $dev($name) source] 0] + 0.45}]
@@ -698,12 +702,14 @@ foreach {name gate drain source} {
 
 # Bias resistors: the mirror end of each down to its bus, the gate ends up to the taps
 # over row 2 (R_C returns its top to its ring, VSS side)
-foreach {name net} {RBG VBN RBS VBS RBC VBC RC NB} {
+foreach {name net} {RBG VBN RBS VBS RBC VBC RC NB RR NBR} {
     lassign [chain $bias($name) $res_y($name)] first last($name)
     drop $net [lindex $first 0] [expr {[lindex $first 3] + 0.3}] m1
     drop VSS [expr {$abs($name) + [ring $name left]}] [expr {$y_b + 0.6}] m1
 }
-res_tie $last(RC) [expr {$res_y(RC) + [ring RC top]}]
+foreach name {RC RR} {
+    res_tie $last($name) [expr {$res_y($name) + [ring $name top]}]
+}
 foreach name {RBG RBS RBC} {
     set contact $last($name)
     up_to $contact $tap_y

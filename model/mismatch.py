@@ -46,7 +46,7 @@ A_MIM = 4.7e-3                                    # relative, um
 # rb_load: each R_L is two res_high_po_2p85 segments in parallel
 LOAD_NODES = ("OUTP", "OUTN", "BLD")
 LOAD_SEGMENTS = 2
-LOAD_SEGMENT_W_UM, LOAD_SEGMENT_L_UM = 2.85, 6.45
+LOAD_SEGMENT_W_UM, LOAD_SEGMENT_L_UM = 2.85, 5.675
 
 # rb_bias: C_c is two 65 x 65 um MIM units
 CC_UNITS = 2

@@ -12,7 +12,7 @@ C {devices/opin.sym} -120 -180 0 0 {name=p4 lab=BLD sim_pinnumber=4}
 C {devices/opin.sym} -120 -140 0 0 {name=p5 lab=X sim_pinnumber=5}
 C {devices/iopin.sym} -120 -100 0 0 {name=p6 lab=VSS sim_pinnumber=6}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=ML
-L=0.35
+L=0.25
 W=32
 nf=4
 mult=1
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 280 -200 0 0 {name=l2 sig_type=std_logic lab=GCAS}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l3 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -200 0 0 {name=MB
-L=0.35
+L=0.25
 W=32
 nf=4
 mult=1
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 680 -200 0 0 {name=l6 sig_type=std_logic lab=GCAS}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l7 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -40 0 0 {name=MCS
-L=0.15
+L=0.16
 W=450
 nf=75
 mult=1
@@ -66,12 +66,14 @@ C {devices/lab_pin.sym} 480 -40 0 0 {name=l10 sig_type=std_logic lab=GCS}
 C {devices/lab_pin.sym} 520 -10 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 -40 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {M_L, M_B: identical, split M_CS's current half to OUTN
-and half to BLD. Low-Vt, L 0.35, W 32: little flicker, and
-X keeps M_CS's headroom under a VBC that stays 0.15 V below
-VDD at ss_hot. Half of each one's channel noise reaches
-OUTN, so they stay narrow (gm about 7 mS)} 860 -260 0 0 0.3 0.3 {}
+and half to BLD. Low-Vt, L 0.25, W 32: little flicker, little
+capacitance on X, and a low Vdsat that leaves the outputs
+room at ss_hot. Half of each one's channel noise reaches
+OUTN, so they stay narrow (gm about 8 mS)} 860 -260 0 0 0.3 0.3 {}
 T {M_CS: alpha gm_CS / 2 = (gm + gmb)_CG. 75 fingers of 6 um,
-low-Vt at L 0.15 for its flicker noise, biased from VBS at
-6.9 uA/um, trimmed so that OUTN sits at OUTP's level
-(its Vds is higher than its replica's). Wider at the same gm
-loses S11 and NF at 1.2 GHz through C_in and X} 620 -60 0 0 0.3 0.3 {}
+low-Vt for its flicker noise, biased from VBS at 6.9 uA/um,
+trimmed so that OUTN sits at OUTP's level (its Vds is higher
+than its replica's). L 0.16, one step longer than M_CG, so
+that its drain conductance against M_L and M_B tracks
+M_CG's against M_CGC. Wider at the same gm loses S11 and
+NF at 1.2 GHz through C_in and X} 620 -60 0 0 0.3 0.3 {}

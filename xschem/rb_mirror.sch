@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 680 -560 0 0 {name=l22 sig_type=std_logic lab=NP}
 C {devices/lab_pin.sym} 720 -530 0 1 {name=l23 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 720 -560 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=MBC
-L=0.35
+L=0.25
 W=0.93
 nf=1
 mult=1
@@ -139,8 +139,8 @@ C {devices/lab_pin.sym} 720 -270 0 1 {name=l27 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -560 0 0 {name=MPR
 L=0.5
-W=80
-nf=1
+W=320
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -157,8 +157,8 @@ C {devices/lab_pin.sym} 1020 -530 0 1 {name=l31 sig_type=std_logic lab=VBR}
 C {devices/lab_pin.sym} 1020 -560 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MBR
 L=0.18
-W=12
-nf=2
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -171,16 +171,24 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -330 0 1 {name=l33 sig_type=std_logic lab=VBR}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l34 sig_type=std_logic lab=VBR}
-C {devices/lab_pin.sym} 1020 -270 0 1 {name=l35 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 1020 -270 0 1 {name=l35 sig_type=std_logic lab=NBR}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 850 -160 0 0 {name=RC
-L=3.78
+L=5.67
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 850 -190 0 1 {name=l37 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 850 -130 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 830 -160 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1150 -160 0 0 {name=RR
+L=2.835
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1150 -190 0 1 {name=l68 sig_type=std_logic lab=NBR}
+C {devices/lab_pin.sym} 1150 -130 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1130 -160 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -420 0 0 {name=MSU
 L=0.5
 W=1
@@ -201,8 +209,8 @@ C {devices/lab_pin.sym} 1020 -390 0 1 {name=l42 sig_type=std_logic lab=VBR}
 C {devices/lab_pin.sym} 1020 -420 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -560 0 0 {name=MPS
 L=0.5
-W=1059.6
-nf=12
+W=2119.2
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -219,8 +227,8 @@ C {devices/lab_pin.sym} 1320 -530 0 1 {name=l46 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 1320 -560 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=MSC
 L=0.18
-W=144
-nf=24
+W=288
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -236,9 +244,9 @@ C {devices/lab_pin.sym} 1280 -300 0 0 {name=l49 sig_type=std_logic lab=VBR}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l50 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -160 0 0 {name=MS
-L=0.15
-W=48
-nf=8
+L=0.16
+W=96
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -255,8 +263,8 @@ C {devices/lab_pin.sym} 1320 -130 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 -160 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -560 0 0 {name=MPG
 L=0.5
-W=1472
-nf=16
+W=2668
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -273,8 +281,8 @@ C {devices/lab_pin.sym} 1720 -530 0 1 {name=l58 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1720 -560 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=MGC
 L=0.18
-W=192
-nf=32
+W=384
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -290,9 +298,9 @@ C {devices/lab_pin.sym} 1680 -300 0 0 {name=l61 sig_type=std_logic lab=VBR}
 C {devices/lab_pin.sym} 1720 -270 0 1 {name=l62 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 1720 -300 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -160 0 0 {name=MG
-L=0.17
-W=28.8
-nf=8
+L=0.15
+W=57.6
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -312,24 +320,29 @@ its cascode M_RC, so it sits at a CG finger's Vgs.
 M_R and its copy M_N set the level of every leg
 but not I_CS/I_CG: both input devices' replicas
 hang from the same pfet diode M_PD} -320 -260 0 0 0.3 0.3 {}
-T {Copies of M_PD: VBC leg 50 uA, VBR leg 25 uA,
-VBS leg 331 uA, VBN leg 460 uA. L 0.5, 80 to
-92 um fingers at 0.3 uA/um, so M_PC keeps VBC's
+T {Copies of M_PD: VBC leg 50 uA, VBR leg 100 uA,
+VBS leg 662 uA, VBN leg 834 uA. L 0.5, 80 to
+89 um fingers at 0.3 uA/um, so M_PC keeps VBC's
 headroom at ss_hot. I_CS/I_CG rests on M_PS
 against M_PG and M_S against M_G only} 240 -760 0 0 0.3 0.3 {}
 T {VBC = NB + Vgs of M_BC, a replica of M_L at its
-density, so X = NB. VBR = NB + Vgs of M_BR.
-R_C: NB about 0.3 V at tt, the most that leaves
-M_PC saturated at ss_hot (VBC under VDD - 0.15).
+density, so X = NB. R_C: NB about 0.33 V at tt,
+the most that leaves M_PC saturated at ss_hot
+(VBC under VDD - 0.15).
+VBR = NBR + Vgs of M_BR, on its own R_R at NB's
+level. Behind VBC's filter NB lags a step of I_REF
+by 200 ns, and M_G's DIBL at L 0.15 turns a late NG
+into VBN overshoot, so VBR stays off that node and
+its leg runs at 100 uA to follow VBN within 10 ns.
 Cascodes M_RC, M_NC, M_SC, M_GC at M_BR's
 2.1 uA/um, so NR, NN, NS and NG all sit at NB} 560 -100 0 0 0.3 0.3 {}
 T {M_SU: start-up. Conducts only while IREF is
 above VBR by a threshold, which happens only
 with every leg dead; then I_REF lifts VBR} 1080 -460 0 0 0.3 0.3 {}
-T {VBS leg. M_S: eight M_CS fingers at 331 uA,
+T {VBS leg. M_S: sixteen M_CS fingers at 662 uA,
 so M_CS runs at 6.9 uA/um} 1380 -180 0 0 0.3 0.3 {}
-T {VBN leg. M_G: eight M_CG fingers at 460 uA,
-so M_CG runs at 16 uA/um. M_G and M_S
-take eight fingers each because their Vth
+T {VBN leg. M_G: sixteen M_CG fingers at 834 uA,
+so M_CG runs at 14.5 uA/um. The replicas' Vth
 spread (low-Vt, 1.6 x the standard device's)
-sets the imbalance over mismatch} 1780 -180 0 0 0.3 0.3 {}
+sets most of the imbalance over mismatch: M_S has
+2.1 and M_G 1.8 times the area they first had} 1780 -180 0 0 0.3 0.3 {}
