@@ -10,8 +10,10 @@
 #                  tests (pytest), `signoff run` on every configuration in signoff/, then
 #                  the pending list
 #   make layout-png  doc/layout.png, drawn from the GDS by KLayout (scripts/layout_png.py)
-#   make headroom, make iip3-sweep, make crossings, make nf-search
+#   make headroom, make nf-search
 #                  records on the schematic view (config/), written to doc/; not in CI
+#   make iip3-sweep, make crossings, make mismatch-corners
+#                  records on the drawn core's extraction, written to doc/; not in CI
 #   make datasheet the curves in doc/*.png and the results table in doc/datasheet.md; not in CI
 # `signoff` (installed on the machine) is the project's sign-off; only SIGNOFF PASS signs off.
 
@@ -31,7 +33,7 @@ PORTS_rb_bias   := IN VBN VBC VBS GCG GCS GCAS VSS
 PORTS_rb_load   := VDD OUTP OUTN BLD VSS
 
 .PHONY: all test netlist typical signoff benchtests layout lvs-schematic layout-png headroom venv \
-        iip3-sweep crossings nf-search datasheet
+        iip3-sweep crossings mismatch-corners nf-search datasheet
 .DELETE_ON_ERROR:
 
 BENCHES  := ac noise sp tran twotone startup model
@@ -73,8 +75,9 @@ signoff: netlist layout venv
 
 netlist: $(NETLISTS)
 
-# The records below run the schematic view from config/ (the leaves with rb_wires), two
-# simulations at a time, and write their files in doc/, misses included.
+# The records below run two simulations at a time and write their files in doc/, misses
+# included. The headroom and NF search records take the schematic view from config/ (the
+# leaves with rb_wires), since they read device parameters or patch the leaves.
 JOBS ?= 2
 
 # Vds - Vdsat of every MOSFET in the core at every corner, and over the tran bench's tone
@@ -83,14 +86,20 @@ headroom: netlist venv
 	signoff sim config/headroom.toml headroom -j $(JOBS) --out build/headroom
 	$(PYTHON) scripts/headroom.py build/headroom/spec/headroom doc/headroom.md
 
-# IIP3 and the IM3 slope against the two-tone level, -45 to -15 dBm, at tt and ss_hot_rlow.
-iip3-sweep: netlist venv
+# IIP3 and the IM3 slope against the two-tone level, -45 to -15 dBm, at tt, ss_hot and
+# ss_hot_rlow, on the extraction.
+iip3-sweep: netlist layout venv
 	$(PYTHON) scripts/iip3_sweep.py --jobs $(JOBS) build/iip3-sweep doc/iip3-sweep.md
 
 # The ac, noise and tran benches at the crossings of the specification's ranges, as signoff
-# judges their rows (config/crossings.toml).
-crossings: netlist venv
+# judges their rows, on the extraction (config/crossings.toml).
+crossings: netlist layout venv
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) build/crossings doc/crossings.md
+
+# The ac bench's 30 fixed-seed mismatch samples at tt, ss_hot_rlow, ss_cold and ff_cold, on
+# the extraction. make datasheet reads their figures from build/mismatch-corners/.
+mismatch-corners: netlist layout venv
+	$(PYTHON) scripts/mismatch_corners.py --jobs $(JOBS) build/mismatch-corners doc/mismatch-corners.md
 
 # A bounded search over the sizes that set NF's band edges: noise, ac and headroom at the two
 # hot corners for each point, its best points at all five. Every point is in doc/nf-search.md.
@@ -100,8 +109,8 @@ nf-search: netlist venv
 # The ac and noise benches on the extraction at tt and at each curve's worst corner, drawn
 # into doc/ with make iip3-sweep's data, and the results table from the values files of
 # both views' signoff runs (override with EXTRACTED_VALUES=..., SCHEMATIC_VALUES=...). The
-# model's mismatch histogram comes last and fails while the model is missing. Needs
-# matplotlib in $(PYTHON).
+# model's mismatch tables take the model bench at every corner and make mismatch-corners'
+# samples, and fail while either is missing. Needs matplotlib in $(PYTHON).
 EXTRACTED_VALUES ?= build/signoff/rajah_balun/spec/values.csv
 SCHEMATIC_VALUES ?= build/signoff/rajah_balun-schematic/spec/values.csv
 
