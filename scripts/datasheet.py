@@ -465,6 +465,11 @@ MISMATCH_BEGIN = "<!-- mismatch table: written by scripts/datasheet.py -->"
 MISMATCH_END = "<!-- end of mismatch table -->"
 MODEL_SEED = 1
 SPICE_SAMPLES_ROW = "imbalance_mismatch"
+CORNERS_BEGIN = "<!-- mismatch table at every corner: written by scripts/datasheet.py -->"
+CORNERS_END = "<!-- end of mismatch table at every corner -->"
+CORNER_SAMPLES = 10000
+CORNER_SEED = 7
+CORNER_COLUMNS = ["corner", "sample", "imbalance_db", "phase_error_deg", "gain_db"]
 
 
 def spice_samples(values):
@@ -527,15 +532,15 @@ def model_cells(points, specs):
     return cells
 
 
-def model_sweep(point):
-    """The model's own mismatch sweep of the operating point at tt: the nominal worst
-    imbalance and each sample's, in dB."""
+def model_sweep(point, samples=MODEL_SAMPLES, seed=MODEL_SEED):
+    """The model's own mismatch sweep of one operating point: the nominal worst imbalance
+    and each sample's, in dB."""
     import numpy as np
     model = import_model()
     try:
         op = model.read_op(point)
         nominal = abs(model.band_figures(op)["imbalance_db"])
-        result = model.sweep(op, MODEL_SAMPLES, MODEL_SEED)
+        result = model.sweep(op, samples, seed)
     except (model.OpFileError, ValueError) as error:
         raise Failure(f"the model's mismatch sweep failed: {error}")
     return nominal, np.abs(result.figures["imbalance_db"])
@@ -581,6 +586,87 @@ def model_mismatch(swept, png, target, spice, spice_nominal):
                   f"{SPICE_SAMPLES_ROW} samples of `{RUNS[EXTRACTED]}` (extracted)")
 
 
+def read_mismatch(path, corners, draws):
+    """make mismatch-corners' data: {corner: (nominal, samples)} as worst |imbalance| in dB,
+    in the order of corners. Every corner in the file must hold sample 0 (nominal) and the
+    samples 1 to draws, each once."""
+    import numpy as np
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise Failure(f"{path}: no mismatch data at the corners (make mismatch-corners)")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != CORNER_COLUMNS:
+        raise Failure(f"{path}: not the mismatch data file (head "
+                      f"{lines[0] if lines else 'missing'})")
+    found = {}
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(CORNER_COLUMNS):
+            raise Failure(f"{path}:{number}: garbled line {line}")
+        if line[0] not in corners:
+            raise Failure(f"{path}:{number}: {line[0]} is not a corner of {EXTRACTED}")
+        try:
+            sample = int(line[1])
+            figures = [float(field) for field in line[2:]]
+        except ValueError:
+            raise Failure(f"{path}:{number}: garbled line {line}") from None
+        if not all(math.isfinite(figure) for figure in figures):
+            raise Failure(f"{path}:{number}: not a number in {line}")
+        samples = found.setdefault(line[0], {})
+        if sample in samples:
+            raise Failure(f"{path}:{number}: {line[0]} sample {sample} given twice")
+        samples[sample] = abs(figures[0])
+    if not found:
+        raise Failure(f"{path}: no samples")
+    result = {}
+    for corner in corners:
+        if corner not in found:
+            continue
+        numbers = sorted(found[corner])
+        if numbers != list(range(draws + 1)):
+            raise Failure(f"{path}: {corner} holds {len(numbers)} samples numbered "
+                          f"{numbers[0]} to {numbers[-1]}, not 0 (nominal) to {draws}")
+        result[corner] = (found[corner][0],
+                          np.array([found[corner][i] for i in range(1, draws + 1)]))
+    return result
+
+
+def tail(samples, limit):
+    """The statistics of the table at every corner, with mean + 3 sigma and the count of
+    samples beyond the limit."""
+    import numpy as np
+    samples = np.abs(np.asarray(samples, dtype=float))
+    if len(samples) < 2:
+        raise Failure(f"{len(samples)} samples give no sigma")
+    found = statistics(samples)
+    found["budget"] = found["mean"] + 3 * found["sigma"]
+    found["over"] = int((samples > limit).sum())
+    found["count"] = len(samples)
+    return found
+
+
+def corner_table(model, spice, limit):
+    """The model's sweep at every corner beside the SPICE samples: {corner: (nominal,
+    samples)} each, one row per corner of model. A corner missing from spice gets empty
+    SPICE cells."""
+    heads = ["nominal (dB)", "mean (dB)", "sigma (dB)", "mean + 3 sigma (dB)", "largest (dB)",
+             f"over {limit:g} dB"]
+    lines = ["| Corner | " + " | ".join(f"Model {h}" for h in heads) + " | "
+             + " | ".join(f"SPICE {h}" for h in heads) + " |",
+             "|---|" + "---|" * 2 * len(heads)]
+
+    def cells(nominal, samples):
+        found = tail(samples, limit)
+        return [f"{abs(nominal):.3f}"] + [f"{found[key]:.3f}" for key in
+                                          ("mean", "sigma", "budget", "largest")] + \
+            [f"{found['over']} of {found['count']}"]
+
+    for corner, (nominal, samples) in model.items():
+        theirs = cells(*spice[corner]) if corner in spice else [""] * len(heads)
+        lines.append(f"| {corner} | " + " | ".join(cells(nominal, samples) + theirs) + " |")
+    return lines
+
+
 # ---------------------------------------------------------------- main
 
 def arguments():
@@ -593,6 +679,8 @@ def arguments():
                         help=f"values file of `{RUNS[SCHEMATIC]}`")
     parser.add_argument("--iip3", default=f"build/iip3-sweep/{iip3_sweep.DATA}",
                         help="data file of make iip3-sweep")
+    parser.add_argument("--mismatch", default="build/mismatch-corners/mismatch_corners.csv",
+                        help="data file of make mismatch-corners")
     parser.add_argument("out")
     parser.add_argument("target")
     return parser.parse_args()
@@ -607,6 +695,10 @@ def main():
     given = {EXTRACTED: args.extracted, SCHEMATIC: args.schematic}
     values = {path: read_values(ROOT / given[path]) for path in configs}
     sweep = read_iip3(ROOT / args.iip3)
+    mismatch_row = next(s for s in configs[EXTRACTED]["spec"] if s["name"] == SPICE_SAMPLES_ROW)
+    spice_corners = read_mismatch(ROOT / args.mismatch,
+                                  [c["name"] for c in configs[EXTRACTED]["corner"]],
+                                  mismatch_row["samples"])
 
     worst_at = worst_corners(configs[EXTRACTED], values[EXTRACTED])
     corners_by_bench = {}
@@ -628,11 +720,11 @@ def main():
 
     specs = {s["name"]: s for s in configs[EXTRACTED]["spec"]}
     for curve in CURVES:
-        corners = ["tt"] + ([worst_at[curve["row"]]] if worst_at[curve["row"]] != "tt" else [])
-        runs = {c: check_curve(run_folder(out, curve["bench"], c), curve) for c in corners}
+        drawn = ["tt"] + ([worst_at[curve["row"]]] if worst_at[curve["row"]] != "tt" else [])
+        runs = {c: check_curve(run_folder(out, curve["bench"], c), curve) for c in drawn}
         note = (f"scripts/datasheet.py: {EXTRACTED}, {curve['bench']} bench, "
-                f"{and_list(corners)}, extracted")
-        plot_band(curve, specs[curve["row"]], corners, runs, doc / curve["png"], note)
+                f"{and_list(drawn)}, extracted")
+        plot_band(curve, specs[curve["row"]], drawn, runs, doc / curve["png"], note)
         print(f"datasheet: wrote {doc / curve['png']}")
     note = (f"scripts/datasheet.py from make iip3-sweep: {iip3_sweep.CONFIG}, twotone bench, "
             f"{and_list(list(sweep))}, schematic")
@@ -663,6 +755,19 @@ def main():
         raise Failure("the extracted values file holds no imbalance at tt")
     model_mismatch(swept, doc / MODEL_PNG, target, spice_samples(values[EXTRACTED]), nominal[0])
     print(f"datasheet: wrote {doc / MODEL_PNG} and the mismatch table in {target}")
+
+    # The model's sweep at every corner against the SPICE samples where they exist. At tt
+    # the sign-off run's own samples are shown, so that both tables agree there.
+    model = {c: model_sweep(points[c], CORNER_SAMPLES, CORNER_SEED) for c in corners}
+    spice_corners["tt"] = (nominal[0], spice_samples(values[EXTRACTED]))
+    write_between(target, CORNERS_BEGIN, CORNERS_END,
+                  corner_table(model, spice_corners, mismatch_row["max"]),
+                  f"the model bench's operating point at every corner (`python -m model sweep "
+                  f"--samples {CORNER_SAMPLES} --seed {CORNER_SEED}`, model), the "
+                  f"{SPICE_SAMPLES_ROW} samples of `{RUNS[EXTRACTED]}` at tt and "
+                  f"`{shown(ROOT / args.mismatch)}` (`make mismatch-corners`) at the other "
+                  f"corners (extracted)")
+    print(f"datasheet: wrote the mismatch table at every corner in {target}")
     return 0
 
 

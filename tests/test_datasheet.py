@@ -1,9 +1,12 @@
 """Known-answer tests of scripts/datasheet.py's own arithmetic: no SPICE.
 
 The cases in tests/cases/datasheet/ are written by hand: two values files whose worst
-entries come first in one and last in the other, a garbled one, and a curve file in
+entries come first in one and last in the other, a garbled one, a curve file in
 ngspice's wrdata layout whose columns are straight lines (gain 20 - 2 f, signed imbalance
-0.3 - f, phase error 1 + f, S11 -20 + 5 f, f in GHz) with the run log that matches them.
+0.3 - f, phase error 1 + f, S11 -20 + 5 f, f in GHz) with the run log that matches them,
+and make mismatch-corners' data for two corners with three draws each, its lines out of
+order. Its |imbalance| draws are 0.75, 0.25, 1.25 dB at ss_cold (mean 0.75, sigma 0.5) and
+0.5, 1.5, 1.0 dB at ff_cold (mean 1.0, sigma 0.5), some of them negative.
 """
 import importlib.util
 import pathlib
@@ -257,3 +260,129 @@ def test_dcr_table_without_a_figure_fails():
     with pytest.raises(datasheet.Failure, match="ss_hot printed no imbalance_dcr4_db"):
         datasheet.dcr_table({"ss_hot": {"imbalance_dcr0p5_db": 0.25, "imbalance_db": 0.27}})
 
+
+
+# ---------------------------------------------------------------- mismatch at every corner
+
+ALL_CORNERS = ["tt", "ss_hot", "ss_hot_rlow", "ss_cold", "ff_cold"]
+HEAD = ",".join(datasheet.CORNER_COLUMNS)
+
+
+def fields(line):
+    return [field.strip() for field in line.strip("|").split("|")]
+
+
+def test_corner_statistics_known_answer():
+    found = datasheet.tail([0.5, 1.5, 1.0], 1.0)
+    assert (found["mean"], found["sigma"], found["budget"]) == (1.0, 0.5, 2.5)
+    assert (found["largest"], found["over"], found["count"]) == (1.5, 1, 3)
+
+
+@pytest.mark.parametrize("samples", [[0.2, 0.9, 0.4], [0.4, 0.9, 0.2]])
+def test_corner_largest_in_either_order(samples):
+    assert datasheet.tail(samples, 1.0)["largest"] == 0.9
+
+
+def test_negative_imbalance_counts_by_magnitude():
+    found = datasheet.tail([-0.5, 1.5, -1.0], 1.0)
+    assert (found["mean"], found["sigma"], found["largest"]) == (1.0, 0.5, 1.5)
+    assert datasheet.tail([-1.25, 0.5, 0.75], 1.0)["over"] == 1
+
+
+def test_over_the_limit_is_strictly_beyond_it():
+    assert datasheet.tail([1.0, 1.0, 0.999, 1.001, 2.0], 1.0)["over"] == 2
+    assert datasheet.tail([1.0, 1.0, 0.999, 1.001, 2.0], 0.5)["over"] == 5
+
+
+def test_one_sample_has_no_sigma():
+    with pytest.raises(datasheet.Failure, match="sigma"):
+        datasheet.tail([0.4], 1.0)
+
+
+def test_mismatch_data_reads_back_in_corner_order():
+    found = datasheet.read_mismatch(CASES / "mismatch_corners.csv", ALL_CORNERS, 3)
+    assert list(found) == ["ss_cold", "ff_cold"]
+    assert found["ss_cold"][0] == 0.25 and list(found["ss_cold"][1]) == [0.75, 0.25, 1.25]
+    assert found["ff_cold"][0] == 0.4 and list(found["ff_cold"][1]) == [0.5, 1.5, 1.0]
+
+
+def test_corner_table_known_answer():
+    spice = datasheet.read_mismatch(CASES / "mismatch_corners.csv", ALL_CORNERS, 3)
+    model = {"tt": (-0.2, [0.5, 1.5, 1.0]), "ss_hot": (0.3, [0.25, 0.75, 1.25]),
+             "ss_cold": (0.1, [1.0, 1.5, 0.5]), "ff_cold": (0.6, [-1.25, 0.75, 0.25])}
+    lines = datasheet.corner_table(model, spice, 1.0)
+    head = fields(lines[0])
+    assert head[0] == "Corner" and len(head) == 13 and len(fields(lines[1])) == 13
+    assert head[6] == "Model over 1 dB" and head[12] == "SPICE over 1 dB"
+    assert [fields(line)[0] for line in lines[2:]] == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert fields(lines[2]) == ["tt", "0.200", "1.000", "0.500", "2.500", "1.500", "1 of 3"] \
+        + [""] * 6
+    assert fields(lines[3])[7:] == [""] * 6
+    assert fields(lines[4]) == ["ss_cold", "0.100", "1.000", "0.500", "2.500", "1.500",
+                                "1 of 3", "0.250", "0.750", "0.500", "2.250", "1.250",
+                                "1 of 3"]
+    assert fields(lines[5]) == ["ff_cold", "0.600", "0.750", "0.500", "2.250", "1.250",
+                                "1 of 3", "0.400", "1.000", "0.500", "2.500", "1.500",
+                                "1 of 3"]
+
+
+def test_corner_table_has_its_markers_in_the_datasheet(tmp_path):
+    text = (ROOT / "doc" / "datasheet.md").read_text()
+    assert text.count(datasheet.CORNERS_BEGIN) == 1 and text.count(datasheet.CORNERS_END) == 1
+    assert text.index(datasheet.MISMATCH_END) < text.index(datasheet.CORNERS_BEGIN) \
+        < text.index(datasheet.CORNERS_END)
+    doc = tmp_path / "datasheet.md"
+    doc.write_text(text)
+    datasheet.write_between(doc, datasheet.CORNERS_BEGIN, datasheet.CORNERS_END,
+                            ["| Corner |", "|---|"], "the runs")
+    head, rest = doc.read_text().split(datasheet.CORNERS_BEGIN)
+    body, tail = rest.split(datasheet.CORNERS_END)
+    assert head == text.split(datasheet.CORNERS_BEGIN)[0]
+    assert tail == text.split(datasheet.CORNERS_END)[1]
+    assert "Do not edit by hand" in body and "| Corner |\n|---|" in body
+
+
+def test_model_sweep_takes_its_samples_and_seed():
+    nominal, drawn = datasheet.model_sweep(ROOT / "tests" / "cases" / "model_typical.toml",
+                                           50, datasheet.CORNER_SEED)
+    assert len(drawn) == 50 and (drawn >= 0).all() and nominal >= 0
+    again = datasheet.model_sweep(ROOT / "tests" / "cases" / "model_typical.toml", 50, 8)[1]
+    assert (drawn != again).any()
+
+
+def mismatch_lines():
+    return (CASES / "mismatch_corners.csv").read_text().splitlines()
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda lines: None, "no mismatch data"),
+    (lambda lines: [], "not the mismatch data file"),
+    (lambda lines: [HEAD], "no samples"),
+    (lambda lines: [HEAD.replace("imbalance_db", "imb_db")] + lines[1:],
+     "not the mismatch data file"),
+    (lambda lines: [HEAD + ",vout_diff_mv"] + lines[1:], "not the mismatch data file"),
+    (lambda lines: lines[:2] + ["ss_cold,0,x,1.0,22.0"] + lines[3:], "garbled"),
+    (lambda lines: lines[:2] + ["ss_cold,0,nan,1.0,22.0"] + lines[3:], "not a number"),
+    (lambda lines: lines[:2] + ["ss_cold,0,0.25,1.0,"] + lines[3:], "garbled"),
+    (lambda lines: lines[:2] + ["ss_cold,zero,0.25,1.0,22.0"] + lines[3:], "garbled"),
+    (lambda lines: lines[:2] + ["ss_cold,0,0.25,1.0"] + lines[3:], "garbled"),
+    (lambda lines: lines + ["ss_cold,4,0.5,1.0,22.0"], "ss_cold holds 5 samples"),
+    (lambda lines: [line for line in lines if not line.startswith("ff_cold,3,")],
+     "ff_cold holds 3 samples"),
+    (lambda lines: [line for line in lines if not line.startswith("ss_cold,0,")],
+     "ss_cold holds 3 samples numbered 1 to 3"),
+    (lambda lines: lines + ["ss_cold,2,0.5,1.0,22.0"], "ss_cold sample 2 given twice"),
+    (lambda lines: lines + ["tt_cold,0,0.5,1.0,22.0"], "tt_cold is not a corner"),
+])
+def test_garbled_mismatch_data_fails(tmp_path, change, reason):
+    path = tmp_path / "mismatch_corners.csv"
+    lines = change(mismatch_lines())
+    if lines is not None:
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(datasheet.Failure, match=reason):
+        datasheet.read_mismatch(path, ALL_CORNERS, 3)
+
+
+def test_mismatch_data_with_another_count_fails():
+    with pytest.raises(datasheet.Failure, match="not 0 \\(nominal\\) to 30"):
+        datasheet.read_mismatch(CASES / "mismatch_corners.csv", ALL_CORNERS, 30)

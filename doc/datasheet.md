@@ -247,3 +247,12 @@ nominal values. The nominal imbalance at tt differs by 0.03 dB (0.198 dB model, 
 extracted). For a system budget the model's 1,000-sample tail is the better guide. It reaches
 0.99 dB at its largest, just under the specification's 1 dB, since the low-Vt input devices and
 replicas carry 1.6 times the threshold spread of the standard device.
+
+The table below repeats the model's sweep over 10,000 samples (seed 7) on the operating
+point of each corner, so that the tail shows where it is longest. The budget for mismatch is
+a mean plus three sigma of at most 1.0 dB, and the count gives the samples that go beyond the
+limit. The SPICE columns hold the extraction's samples: the sign-off run's at tt and those of
+`make mismatch-corners` at the other corners. A corner without a SPICE run is left empty.
+
+<!-- mismatch table at every corner: written by scripts/datasheet.py -->
+<!-- end of mismatch table at every corner -->
