@@ -105,7 +105,7 @@ def patched(cell, text, point):
                                nf=p["cs_fingers"]),
                   "XML": dict(model=p["cas_flavour"], L=p["cas_l"], W=p["cas_w"]),
                   "XMB": dict(model=p["cas_flavour"], L=p["cas_l"], W=p["cas_w"])},
-        "rb_cg": {"XMCG": dict(model=p["cg_flavour"], L=0.18),
+        "rb_cg": {"XMCG": dict(model=p["cg_flavour"], L=0.18, W=104.4, nf=29),
                   "XMCGC": dict(model=p["cas_flavour"], L=p["cas_l"], W=p["cas_w"]),
                   "XCD": dict(W=p["c_d"], L=p["c_d"])},
         "rb_load": {f"XRL{s}{i}": dict(L=5.865 * p["r_l"]) for s in "PNB" for i in (1, 2)},
@@ -119,18 +119,30 @@ def patched(cell, text, point):
                                    nf=6),
                       "XMG": dict(model=p["cg_flavour"], L=0.18, W=14.4, nf=4),
                       "XMPG": dict(W=640 * p["current"], nf=8),
-                      "XMBC": dict(model=p["cas_flavour"], L=p["cas_l"], W=w_bc)},
+                      "XMBC": dict(model=p["cas_flavour"], L=p["cas_l"], W=w_bc),
+                      # The VBR leg as it stood: 25 uA, sharing R_C with the VBC leg
+                      "XMPR": dict(W=80, nf=1),
+                      "XMBR": dict(W=12, nf=2),
+                      "XRC": dict(L=3.78)},
     }[cell]
+    dropped = {"rb_mirror": {"XRR"}}.get(cell, set())
     out, seen = [], set()
     for line in joined(text):
         name = line.split()[0].upper() if line.strip() else ""
+        if name in dropped:
+            seen.add(name)
+            continue
         if name in edits:
             seen.add(name)
             if name == "XCD" and p["c_d"] == 0:
                 continue
             line = set_params(line, **edits[name])
+            if name == "XMBR":
+                words = line.split()
+                words[3] = "NB"
+                line = " ".join(words)
         out.append(line)
-    missing = set(edits) - seen
+    missing = (set(edits) | dropped) - seen
     if missing:
         raise ValueError(f"{cell}: no instance {', '.join(sorted(missing))}")
     return "\n".join(out) + "\n"

@@ -51,15 +51,21 @@ def test_patched_leaf_without_an_instance_fails():
 def test_start_point_reproduces_the_start_leaves():
     """The project's leaves patched to the start point give the start's sizes, whatever the
     leaves hold now: M_CS at L 0.18 and 75 fingers, the CS replica at four fingers and 150 uA
-    (M_PS 480 um), the cascodes at L 0.5."""
+    (M_PS 480 um), M_CG of 29 fingers at L 0.18, the cascodes at L 0.5, and the VBR leg
+    at 25 uA on R_C."""
     point = dict(search.START)
     cs = search.patched("rb_cs", (ROOT / "build/xschem/rb_cs.spice").read_text(), point)
+    cg = search.patched("rb_cg", (ROOT / "build/xschem/rb_cg.spice").read_text(), point)
     mirror = search.patched("rb_mirror", (ROOT / "build/xschem/rb_mirror.spice").read_text(),
                             point)
     assert "sky130_fd_pr__nfet_01v8 L=0.18 W=450 nf=75 " in cs
     assert "sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=4 " in cs
+    assert "XMCG DCG GCG IN VSS sky130_fd_pr__nfet_01v8 L=0.18 W=104.4 nf=29 " in cg
     assert "XMS NS VBS VSS VSS sky130_fd_pr__nfet_01v8 L=0.18 W=24 nf=4 " in mirror
     assert "XMPS VBS NP VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=480 nf=6 " in mirror
+    assert "XMBR VBR VBR NB VSS sky130_fd_pr__nfet_01v8 L=0.18 W=12 nf=2 " in mirror
+    assert "XRC VSS NB VSS sky130_fd_pr__res_high_po_0p35 L=3.78 " in mirror
+    assert "XRR " not in mirror and "NBR" not in mirror
 
 
 # ---------------------------------------------------------------- figures
