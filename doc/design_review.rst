@@ -4,9 +4,12 @@ Design review
 The plan of RAJAH-BALUN was reviewed before any circuit existed (R1 to R12). The first circuit
 was then read from its netlists, operating points and waveforms (D1 to D6), and the plan of the
 corners and layout stage was read against that circuit and the sign-off command (S1, D7 to
-D11). The drawn core and the model were read last, from their netlists, extracted loads and
-results (D12 to D15). Each finding is listed with its failing case, a severity, the fix or the reason for none,
-and the test or run that covers it.
+D11). The drawn core and the model were read from their netlists, extracted loads and
+results (D12 to D15). The core that the NF search left was then read with its model sweeps,
+and the plan for its balance and output room against the second macro's (D23 to D31).
+Findings D16 to D22 concern the second macro and the datasheet's further views, and are
+listed with that work. Each finding is listed with its failing case, a severity, the fix or
+the reason for none, and the test or run that covers it.
 
 Severity is *high* where a row would pass falsely or fail on silicon, *medium* where a margin or
 a check would be lost, and *low* for bookkeeping. Figures marked *extracted* come from
@@ -30,7 +33,7 @@ records written to ``doc/``.
        and K was taken on a dead amplifier.
      - high
      - Each sp port sits behind a 1 uF DC block, and the deck prints ``vout_dc``.
-     - ``sp`` against ``ac`` ``vout_dc``: +0.9 to +1.5 mV at the five corners (extracted),
+     - ``sp`` against ``ac`` ``vout_dc``: +0.8 to +1.3 mV at the five corners (extracted),
        limit 10 mV.
      - met
    * - R2
@@ -40,36 +43,36 @@ records written to ``doc/``.
        drop was not built, because its replica would sit on IN and add its current and noise
        there (design note 15).
      - ``ac`` prints the imbalance at DCR 0.5, 2 and 4 ohm, and the datasheet lists it at
-       every corner. Spread 0.05 dB (ss_hot) to 0.32 dB (ff_cold), worst 0.60 dB (4 ohm at
-       ss_cold, 0.5 ohm at ff_cold), extracted.
+       every corner. Worst 0.358 dB (0.5 ohm at ss_hot_rlow) and 0.305 dB (4 ohm at
+       ss_cold), extracted.
      - no fix, with reason (D15)
    * - R3
      - The balance condition left out the coupling divider alpha, so OUTN would sit 0.7 to
        1.6 dB low.
      - high
      - alpha gm_CS / 2 = (gm + gmb)_CG, C_c of 17 pF (two MIM units).
-     - ``ac`` prints ``alpha``: 0.943 to 0.953 (extracted). Row ``imbalance``: 0.458 dB at
-       worst (ff_cold, extracted).
+     - ``ac`` prints ``alpha``: 0.941 to 0.953 (extracted). Row ``imbalance``: 0.249 dB at
+       worst (ss_hot_rlow, extracted).
      - met
    * - R4
      - M_B's drain on VDD against M_L's on R_L split the current and signal unevenly.
      - high
      - BLD returns through a third equal R_L.
-     - ``tran`` and ``ac`` print ``bld_outn_mv``: under 2 uV at every corner; -14.4 to
-       +18.3 mV (sigma 8.5 mV) over the 30 mismatch samples at tt (extracted).
+     - ``tran`` and ``ac`` print ``bld_outn_mv``: under 1 uV at every corner; -20.1 to
+       +14.8 mV (sigma 9.4 mV) over the 30 mismatch samples at tt (extracted).
      - met
    * - R5
      - The corners had res_high_po's temperature coefficient backwards.
      - high
      - ss_hot takes res and cap high, ss_hot_rlow low (locked corners).
      - ``make crossings`` (``doc/crossings.md``): ac, noise and tran at ff, 1.89 V, -40 C,
-       res and cap low meet every row (gain 22.1 dB, tran gain 22.4 dB).
+       res and cap low meet every row (gain 23.7 dB, tran gain 23.9 dB, extracted).
      - met
    * - R6
      - R_BS's noise on GCS is not cancelled and is largest at 0.1 GHz.
      - medium
      - R_BS (C_c + C_in,CS)^2 of about 1.4e-17 ohm F^2, above the 1e-18 bound.
-     - ``noise`` prints NF at 0.1, 1 and 1.2 GHz. At tt 3.51 / 3.73 / 3.85 dB (extracted).
+     - ``noise`` prints NF at 0.1, 1 and 1.2 GHz. At tt 3.72 / 3.91 / 4.02 dB (extracted).
      - met
    * - R7
      - The NF budget left out the CS's divider, the load term at res low and the CG noise left
@@ -84,26 +87,23 @@ records written to ``doc/``.
      - high
      - DFT on the 100 MHz grid with a Hann window over two whole periods, 0.5 ps steps,
        reltol 1e-5, and the slope gate (D3).
-     - ``twotone`` prints ``im3_slope`` (3.004 to 3.026) and ``floor_margin_db`` (29.9 dB at
+     - ``twotone`` prints ``im3_slope`` (2.967 to 2.985) and ``floor_margin_db`` (29.9 dB at
        least), extracted.
      - met
    * - R9
      - The stretch power had no margin.
      - low
      - Both input devices at a gm/Id of 11 or more. The mirror draws about 1.1 mA, over the
-       plan's 0.2 mA, so that its replicas match (design notes 23 and 26).
-     - Rows ``power`` and ``power_stretch``: 10.79 mW at tt (extracted).
+       plan's 0.2 mA, so that its replicas match (design notes 23, 26 and 28).
+     - Rows ``power`` and ``power_stretch``: 11.79 mW at tt (extracted).
      - met
    * - R10
      - The outputs would be drawn differently, and 22 fF of difference gives 2.2 degrees.
      - high
      - M_CGC, M_L and M_B are identical cells, OUTP and OUTN are mirror-image lanes with equal
        neighbours, and C_c's bottom plate is on IN.
-     - ``ac`` prints ``c_outp_outn_ff``: -0.93 to +5.97 fF (extracted), limit 5 fF. The
-       5.97 fF at ss_hot is the devices' own, not the drawing's: the schematic gives 7.49 fF
-       there, where the low-Vt cascodes at L 0.35 see DCG and X through different source
-       impedances. The imbalance row holds it (0.172 dB at ss_hot).
-     - met for the drawing
+     - ``ac`` prints ``c_outp_outn_ff``: -0.56 to +1.55 fF (extracted), limit 5 fF.
+     - met
    * - R11
      - ``rb_wires`` could not load X and DCG, which were inside their leaves.
      - low
@@ -138,7 +138,7 @@ records written to ``doc/``.
      - Wide-swing mirror with its own VBC and VBR legs and a start-up device. The rig feeds
        IREF from a pfet mirror off VDD.
      - ``ac`` prints ``viref_margin_v``: 0.83 V at worst (ss_cold). Rows ``bias_startup``
-       (7.97 us at worst, ss_cold) and ``bias_step_overshoot`` (16.4 % at ff_cold), extracted.
+       (7.91 us at worst, ss_cold) and ``bias_step_overshoot`` (13.5 % at ff_cold), extracted.
        ``make headroom``.
      - met
    * - D3
@@ -165,8 +165,8 @@ records written to ``doc/``.
      - V(OUTP) - V(OUTN) was 145 to 167 mV, because M_L and M_B carried more than the CG.
      - medium
      - I_CS/2 = I_CG, with the CS at its own density from the VBS leg (design note 11).
-     - ``ac`` prints ``vout_diff_mv``: -6.8 to +21.0 mV (extracted), limit 30 mV. Sigma
-       27.7 mV over the 30 mismatch samples at tt.
+     - ``ac`` prints ``vout_diff_mv``: -11.4 to -0.4 mV (extracted), limit 30 mV. Sigma
+       22.6 mV over the 30 mismatch samples at tt.
      - met at the corners
    * - D7
      - The planted faults would stop reaching what is simulated once the core is drawn.
@@ -174,7 +174,7 @@ records written to ``doc/``.
      - ``bleed_double`` widens M_B in the schematic and the layout script, with
        ``build = "make netlist layout"``. ``bleed_to_outn`` is a layout patch with
        ``build = "make layout"``.
-     - Both faults caught: imbalance 1.52 dB at ss_hot_rlow, and lvs.
+     - Both faults caught: imbalance 2.32 dB at ss_hot_rlow, and lvs.
      - met
    * - D8
      - The model bench cannot simulate one block alone on a flat extraction.
@@ -185,8 +185,7 @@ records written to ``doc/``.
        carry beyond the leaves' (design note 24), and compares the model with ``.noise`` on
        the extraction, Rs's own noise removed. The datasheet takes each figure's tag from its
        configuration.
-     - Row ``model_nf``: 0.045 to 0.104 dB over the five corners (extracted), limit 0.5 dB;
-       0.046 to 0.070 dB on the schematic view.
+     - Row ``model_nf``: 0.042 to 0.094 dB over the five corners (extracted), limit 0.5 dB.
      - met
    * - D9
      - A fault's command has no operating point to read.
@@ -195,7 +194,7 @@ records written to ``doc/``.
        specification's 1.0 dB) and the fault ``cs_one_unit``, a patch of the schematic and the
        layout script with ``build = "make netlist layout"``, so signoff reruns the model bench
        on the patched copy.
-     - ``cs_one_unit`` caught: model imbalance 10.78 dB at tt (0.198 dB without the fault).
+     - ``cs_one_unit`` caught: model imbalance 10.78 dB at tt (0.151 dB without the fault).
      - met
    * - D10
      - The new reference source would break the known-answer tran cases.
@@ -216,7 +215,7 @@ records written to ``doc/``.
      - low
      - The rig loads the pins only, and every figure was taken again without it.
      - Every row on the extraction (``signoff run signoff/rajah_balun.toml``). ``ac`` prints
-       ``c_bld_ff`` of 38 to 52 fF, the macro's own (178 fF with the dummy load before).
+       ``c_bld_ff`` of 38 to 44 fF, the macro's own (178 fF with the dummy load before).
      - met
    * - D13
      - NF's rise toward 1.2 GHz was thought to be the layout's wiring, which the schematic's
@@ -235,11 +234,12 @@ records written to ``doc/``.
      - high
      - A bounded search over M_CS's fingers, L and flavour, the cascodes' W, L and flavour,
        M_CG's flavour, the input current and its trim, R_L, C_c and C_D, with its best point
-       drawn (design note 26).
+       drawn (design note 26). The balance work of D24 and D25 later spent some of its
+       margin (design notes 28 and 30).
      - ``make nf-search``, then ``signoff run signoff/rajah_balun.toml`` (SIGNOFF PASS, row
-       ``nf`` 4.750 dB at worst), ``make crossings`` (every row met at the seven crossings,
-       design note 27) and ``signoff run signoff/rajah_balun_core.toml`` (DRC and
-       LVS clean).
+       ``nf`` 4.750 dB at worst on the searched point, 4.920 dB now), ``make crossings``
+       (every row met at the seven crossings) and ``signoff run
+       signoff/rajah_balun_core.toml`` (DRC and LVS clean).
      - met
    * - D15
      - A plan trigger (R2's 0.1 dB of DCR spread) stood in the pending list, which is for
@@ -249,4 +249,84 @@ records written to ``doc/``.
        the imbalance at DCR 0.5, 2 and 4 ohm at every corner.
      - ``ac`` ``imbalance_dcr0p5_db`` and ``imbalance_dcr4_db`` at every corner (extracted),
        in ``doc/datasheet.md``.
+     - met
+   * - D23
+     - The second macro's power and NF budgets were set on the standard-Vt base, whose power
+       was 8.79 mW; the searched base draws 10.79 mW and meets NF at every corner.
+     - medium
+     - The second macro's budget is the base's tran power at tt in the same run less the CG's
+       saving of 2.1 mW, and its NF is held at every corner like the base's.
+     - Open with the second macro (``rajah_balun_lf`` in ``signoff/pending``). The base now
+       draws 11.79 mW at tt (``tran``, extracted).
+     - open
+   * - D24
+     - The balance drifted with temperature and process: 0.46 dB at both cold corners
+       (extracted), 0.94 dB at ff, 1.71 V, 85 C (schematic), and the model's mean + 3 sigma
+       1.28-1.29 dB at the cold corners.
+     - medium
+     - M_CG at L 0.15 against M_CS at L 0.16, so their drain-conductance losses track; the
+       replicas at 16 fingers each (design note 28).
+     - Row ``imbalance``: 0.249 dB at worst (ss_hot_rlow, extracted), at most 0.3 at each
+       corner. ``make crossings``: 0.237 dB at worst (extracted). The model's sweep: mean +
+       3 sigma 0.68-0.80 dB (``doc/datasheet.md``).
+     - met
+   * - D25
+     - IIP3 at ss_hot (-3.98 dBm, extracted) was set by the output stack, the cascodes 99 mV
+       from triode.
+     - medium
+     - R_L 12 % shorter and the cascodes at L 0.25; X lowered instead lost IIP3 at
+       ss_hot_rlow (design note 30).
+     - Row ``iip3``: +2.21 dBm at ss_hot, +1.52 dBm at worst (ss_cold, extracted).
+       ``make iip3-sweep`` at tt, ss_hot and ss_hot_rlow on the extraction.
+     - met
+   * - D26
+     - The datasheet gave the mismatch tail at tt only, and nowhere the share of samples over
+       1 dB.
+     - low
+     - The model's sweep (10,000 samples, seed 7) at every corner, with mean, sigma, mean +
+       3 sigma, the largest and the count over 1.0 dB, beside the SPICE samples.
+     - ``make datasheet`` and ``make mismatch-corners`` (30 samples at tt, ss_hot_rlow,
+       ss_cold and ff_cold, at most 0.612 dB, extracted).
+     - met
+   * - D27
+     - Grown replicas alone could not bring mean + 3 sigma to 1.0 dB within 12 mW.
+     - high
+     - The nominal first (D24), then the replicas: M_S 2.1 and M_G 1.8 times their area, for
+       0.85 mW.
+     - The model's sweep at each corner, 0.80 dB at worst (ss_hot_rlow); power 11.79 mW at tt
+       (extracted).
+     - met
+   * - D28
+     - A power ratio for the second macro breaks once the base's replicas grow.
+     - medium
+     - The second macro's budget is a difference, the base's tran power at tt in the same run
+       less 2.1 mW.
+     - Open with the second macro.
+     - open
+   * - D29
+     - Neither one L nor a temperature trim alone reaches 0.3 dB at the corners and 0.5 dB at
+       the crossings, and one L broke VBN's step answer (37 %).
+     - medium
+     - One L gave a spread of 0.94 dB and the trim 0.83 dB (design note 28); M_CS one step
+       longer than M_CG reaches both targets without a trim. The VBR leg has its own resistor
+       and 100 uA, so NG no longer lags VBN (design note 29).
+     - Row ``bias_step_overshoot``: 13.5 % at ff_cold, under 0.01 % elsewhere; row
+       ``bias_startup``: 7.9 us at worst (extracted).
+     - met
+   * - D30
+     - The base's bias fix does not carry to the second macro, whose balance follows
+       gm_CG/g_L with the cascodes.
+     - medium
+     - The second macro takes its own VBN from a replica that includes the cascode, with its
+       own start-up and overshoot runs.
+     - Open with the second macro.
+     - open
+   * - D31
+     - The crossings were judged on the schematic and the corners on the extraction, which
+       differ by up to 0.17 dB in imbalance.
+     - medium
+     - ``make crossings`` runs ``config/crossings.toml``, which holds the drawn core with its
+       layout.
+     - ``doc/crossings.md`` on the extraction: every row met at the six crossings, imbalance
+       0.237 dB at worst.
      - met

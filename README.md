@@ -42,9 +42,14 @@ the CG, set by a replica of its own (VBS), because the balance asks alpha x gm_C
 (gm + gmb)_CG. Both replicas hang from one pfet diode, so the reference path's mismatch moves
 the two input currents together. The input devices and the cascodes are of the kit's low-Vt
 flavour, whose flicker noise is about a third of the standard device's. A bounded search over
-the sizes that set NF's band edges chose it (`make nf-search`, design note 26). The mirror is a wide-swing cascode mirror whose cascode bias
-comes from legs of its own. IREF sits near 0.85 V, at least 0.83 V under VDD, and a start-up
-device lifts the bias when every leg is dead. The schematic view of the core adds `rb_wires`,
+the sizes that set NF's band edges chose it (`make nf-search`, design note 26). M_CG is at
+L 0.15 and M_CS one step longer, at L 0.16. Each input device loses some signal current into
+its own drain conductance against its cascodes, and with M_CS's two cascodes against M_CG's
+one, those losses track over process and temperature only at that pairing of lengths (design
+note 28). The mirror is a wide-swing cascode mirror whose cascode bias comes from legs of its
+own. The VBR leg has a resistor of its own and runs at 100 uA, so that VBN answers a step of
+the reference without overshoot (design note 29). IREF sits near 0.85 V, at least 0.83 V under
+VDD, and a start-up device lifts the bias when every leg is dead. The schematic view of the core adds `rb_wires`,
 estimated wire capacitance on IN, GCS, X, DCG, OUTP, OUTN and BLD. The drawn core drops it, and
 the extraction's own capacitance takes its place.
 
@@ -82,21 +87,23 @@ compare the model with the view named in the column head.
 | nf_stretch (gates nothing) | <= 3.8 dB | 4.750 dB, ss_hot_rlow | 4.522 dB, ss_hot_rlow | | missed |
 
 Every binding row is met on the extraction at every corner, and `signoff run
-signoff/rajah_balun.toml` ends SIGNOFF PASS. NF, the last row to close, is 4.750 dB at worst
-(ss_hot_rlow, 1.2 GHz) and 3.85 dB at tt. The model's NF at 1 GHz agrees with `.noise` on the
-extraction within 0.04 to 0.10 dB over the corners, and its imbalance spread over 1,000
-mismatch samples at tt is set beside the 30-sample SPICE run in `doc/datasheet.md`. The drawn
-core's own configuration, `signoff run signoff/rajah_balun_core.toml`, ends SIGNOFF PASS: DRC
-clean in the kit's KLayout deck and in Magic's full rules, LVS matched, and its imbalance row
-met on the extraction (0.458 dB at ff_cold). The core measures 47,332 um^2
-(`rajah_balun.area_um2`, reported and not binding). C(OUTP) - C(OUTN) on the extraction is
--0.93 to +5.97 fF over the corners. The 5.97 fF at ss_hot is the devices' own, since the
-schematic gives 7.49 fF there (design review R10).
+signoff/rajah_balun.toml` ends SIGNOFF PASS. NF is 4.920 dB at worst (ss_hot_rlow, 1.2 GHz)
+and 4.02 dB at tt. The nominal imbalance stays within 0.25 dB at every corner and within
+0.24 dB at the six crossings of the specification's ranges (`make crossings`), and IIP3 is
++1.52 dBm at its worst corner (ss_cold), all on the extraction. The model's NF at 1 GHz agrees
+with `.noise` on the extraction within 0.04 to 0.09 dB over the corners. Its mismatch sweep of
+10,000 samples at each corner gives mean + 3 sigma of 0.68 to 0.80 dB, set beside the SPICE
+samples in `doc/datasheet.md`. The drawn core's own configuration, `signoff run
+signoff/rajah_balun_core.toml`, ends SIGNOFF PASS: DRC clean in the kit's KLayout deck and in
+Magic's full rules, LVS matched, and its imbalance row met on the extraction. The core
+measures 55,947 um^2 (`rajah_balun.area_um2`, reported and not binding). C(OUTP) - C(OUTN) on
+the extraction is -0.56 to +1.55 fF over the corners.
 
 The datasheet, `doc/datasheet.md`, has the pins, operating conditions, integration notes,
 the same table with its sources, the imbalance against the choke's DCR at every corner, and
 the main curves (gain, imbalance, phase error, S11 and NF against frequency, IIP3 against
-level, and the model's mismatch histogram), all written by `make datasheet`.
+level, and the model's mismatch histogram), and the model's mismatch tail at every corner,
+all written by `make datasheet`.
 
 ![The drawn core](doc/layout.png)
 
@@ -106,12 +113,16 @@ the middle, and the input devices, cascodes and loads between them.
 
 Not met or not built yet, with reasons, is in `signoff/pending`, which CI prints. The design
 review's findings and their runs are in `doc/design_review.rst`, and the failures met in
-design, with cause and fix, in `doc/design-notes.md`. The schematic-view records are
-`doc/headroom.md` (`make headroom`: Vds - Vdsat of every device at every corner),
+design, with cause and fix, in `doc/design-notes.md`. The records on the extraction are
 `doc/crossings.md` (`make crossings`: the ac, noise and tran benches at the crossings of the
 specification's ranges), `doc/iip3-sweep.md` (`make iip3-sweep`: IIP3 and the IM3 slope
-against level) and `doc/nf-search.md` (`make nf-search`: every point of the search over the
-sizes that set NF's band edges, misses too).
+against level at tt, ss_hot and ss_hot_rlow) and `doc/mismatch-corners.md` (`make
+mismatch-corners`: the ac bench's 30 fixed-seed mismatch samples at tt, ss_hot_rlow, ss_cold
+and ff_cold). The records on the schematic view are `doc/headroom.md` (`make headroom`:
+Vds - Vdsat of every device at every corner) and `doc/nf-search.md` (`make nf-search`: every
+point of the search over the sizes that set NF's band edges, misses too, taken on the leaves
+before the work of design notes 28 to 30, whose later changes the search undoes in each
+point's leaves).
 
 ## Benches
 
@@ -179,7 +190,9 @@ model --corner tt --out build/model`):
 
 The records, each a make target on the machine's tools and not run in CI: `make datasheet`
 (the curves and tables of `doc/datasheet.md`), `make headroom`, `make crossings`,
-`make iip3-sweep`, `make nf-search` and `make layout-png`.
+`make iip3-sweep`, `make mismatch-corners`, `make nf-search` and `make layout-png`.
+`make datasheet` reads the data of `make iip3-sweep` and `make mismatch-corners`, so those
+run first.
 
 While working, `signoff sim signoff/rajah_balun.toml BENCH --corner tt` runs one bench at one
 corner on the extraction, and `signoff sim config/schematic.toml BENCH --corner tt` on the
@@ -209,7 +222,7 @@ schematic.
   `tests/test_datasheet.py` and `tests/test_nf_search.py` test the model bench's, the datasheet
   script's and the NF search's own arithmetic.
 - `tests/faults/` planted faults, applied by signoff to a copy: `bleed_double` (M_B drawn with
-  twice M_L's width in the schematic and the layout, caught by the imbalance row at 1.64 dB),
+  twice M_L's width in the schematic and the layout, caught by the imbalance row at 2.32 dB),
   `bleed_to_outn` (M_B's drain strap on OUTN, caught by LVS) and `cs_one_unit` (M_CS drawn as
   one CG unit in the schematic and the layout, caught by the model's imbalance at 10.8 dB)
 - `doc/` the datasheet and its curves, the model's description, design notes, the review

@@ -10,14 +10,16 @@ its (gm + gmb) is set to 1/Rs, and drives OUTP through its cascode. A common-sou
 (M_CS), coupled to IN through C_c (17 pF), amplifies the same signal with the opposite sign.
 Its drain current is split equally by two identical cascodes, one to OUTN and one to BLD,
 which returns to VDD through a third load. So OUTP, OUTN and BLD each see one load resistor
-R_L of about 440 ohm and one identical cascode, and the two outputs carry equal parasitics and
+R_L of about 390 ohm and one identical cascode, and the two outputs carry equal parasitics and
 equal poles. The split halves the CS's signal current, so the balance holds when
 alpha gm_CS / 2 = (gm + gmb)_CG, with alpha = C_c / (C_c + C_in,CS) about 0.95. The CG
 device's channel noise and distortion appear in phase on OUTP and OUTN and cancel in
 OUTP - OUTN, so the matching device adds little noise of its own and no inductor is needed
 on chip. Both input devices and the cascodes are of the kit's low-Vt flavour (nfet_01v8_lvt),
 whose flicker noise is about a third of the standard device's, so NF stays flat down to
-0.1 GHz.
+0.1 GHz. M_CG is at L 0.15 and M_CS at L 0.16, so that the share of signal current each loses
+into its own drain conductance is the same at every corner, and the balance holds over
+process and temperature.
 
 The bias comes from one 100 uA reference on IREF. A wide-swing cascode mirror makes the CG's
 and the CS's gate bias from replicas of each, hung from one pfet diode, so that the two input
@@ -29,7 +31,7 @@ femtoamperes in operation.
 
 The picture is drawn from the GDS by `make layout-png`. C_c's two MIM units are on the left,
 the bypass capacitors on the right and the mirror's pfet block in the middle, with the input
-devices, cascodes and the three loads between them. The core measures 47,332 um^2
+devices, cascodes and the three loads between them. The core measures 55,947 um^2
 (`rajah_balun.area_um2` from `signoff run signoff/rajah_balun_core.toml`). The area is
 reported and is not a requirement.
 
@@ -41,9 +43,9 @@ signoff/rajah_balun.toml`), except IN, which is I_CG times the choke's nominal 2
 | Pin | Direction | DC level at tt | Connects to |
 |---|---|---|---|
 | IN | input | about 3.3 mV | The 50 ohm RF source and the off-chip 470 nH choke to ground, which carries the CG's DC current |
-| OUTP | output | 1.082 V | One mixer input (in phase with IN) |
-| OUTN | output | 1.079 V | The other mixer input (inverted) |
-| IREF | input | 0.828 V | A 100 uA reference current sourced from VDD |
+| OUTP | output | 1.177 V | One mixer input (in phase with IN) |
+| OUTN | output | 1.183 V | The other mixer input (inverted) |
+| IREF | input | 0.827 V | A 100 uA reference current sourced from VDD |
 | VDD | supply | 1.8 V | Supply |
 | VSS | ground | 0 V | Ground, also the substrate tap |
 
@@ -57,7 +59,7 @@ signoff/rajah_balun.toml`), except IN, which is I_CG times the choke's nominal 2
 | Source impedance | 50 ohm, single-ended |
 | Input choke (off chip) | 470 nH, Q 30 at 100 MHz (8.86 kohm across it), DCR 2 ohm nominal |
 | Load on each output | one passive-mixer input, about 150 fF (two off nfet_01v8 switches of W 150 um) |
-| Supply power at tt | 10.79 mW, the reference current included (extracted, `tran` bench) |
+| Supply power at tt | 11.79 mW, the reference current included (extracted, `tran` bench) |
 
 Every bench (`benches/rig.spice`) surrounds the core with these: the source, the choke with
 its DCR in series and its loss across it, one mixer input on each output pin as the two
@@ -67,22 +69,22 @@ would. Nothing else is loaded: the benches see the macro's pins only.
 ## Integration notes
 
 **Output DC levels.** Both outputs sit at the same level for the mixer's switches.
-On the extraction (ac bench, `signoff run signoff/rajah_balun.toml`), V(OUTP) is 0.879 V
-(ss_hot) to 1.096 V (ff_cold), and V(OUTP) - V(OUTN) is -6.8 mV (ss_hot) to +21.0 mV
+On the extraction (ac bench, `signoff run signoff/rajah_balun.toml`), V(OUTP) is 0.985 V
+(ss_hot) to 1.210 V (ff_cold), and V(OUTP) - V(OUTN) is -11.4 mV (ss_hot) to -0.4 mV
 (ff_cold). Over the 30 fixed-seed mismatch samples at tt, V(OUTP) - V(OUTN) spreads from
--78 to +81 mV with a sigma of 28 mV, so the mixer should not rely on a tighter match than
+-62 to +38 mV with a sigma of 23 mV, so the mixer should not rely on a tighter match than
 that.
 
 **Reference input.** IREF is the gate of a diode-connected replica, so it sits near 0.83 V
 and the source feeding it must work with its output at that level. The ac bench prints the
 room it has, V(VDD) - V(IREF) (`viref_margin_v`): 0.83 V at worst (ss_cold, extracted) and
-at least 0.96 V over the mismatch samples at tt. A pfet mirror copy off VDD, as in the
+at least 0.97 V over the mismatch samples at tt. A pfet mirror copy off VDD, as in the
 benches, needs about 0.2 V of it.
 
 **Choke DCR.** The CG's DC current drops across the choke's DCR and lifts IN, which the
 mirror does not see, so I_CG falls a little against I_CS as the DCR grows. The ac bench
 repeats its band at 0.5 and 4 ohm, and the table gives the worst imbalance over the band at
-each DCR. The worst is 0.60 dB (4 ohm at ss_cold, 0.5 ohm at ff_cold), within the 1 dB limit,
+each DCR. The worst is 0.36 dB (0.5 ohm at ss_hot_rlow), within the 1 dB limit,
 so keep the DCR between 0.5 and 4 ohm. A bias tap that follows the choke's drop was not built
 (design note 15).
 
@@ -102,17 +104,16 @@ Written by `make datasheet` (scripts/datasheet.py) from the ac bench at every co
 
 **BLD is internal.** The third load and the bleed cascode's drain (BLD) are inside the
 macro and are not brought out, so nothing needs to be connected to them. The benches load the
-pins only, so BLD carries its own 38 to 52 fF against about 180 fF on each output. Its pole
+pins only, so BLD carries its own 38 to 44 fF against about 190 fF on each output. Its pole
 lies far above the band, and the split into M_L and M_B stays even: V(BLD) - V(OUTN) is
-under 2 uV at every corner (ac bench, extracted).
+under 1 uV at every corner (ac bench, extracted).
 
 **Mixer load.** The outputs are designed for about 150 fF each; the ac bench measures one
-mixer input at 142 fF (ff_cold) to 169 fF (ss_hot) at its operating V(OUTN). The output pole
-with this load lies near 1.8 GHz. A heavier load lowers the gain at the top of the band, and
+mixer input at 139 fF (ff_cold) to 165 fF (ss_hot) at its operating V(OUTN). The output pole
+with this load lies near 2.1 GHz. A heavier load lowers the gain at the top of the band, and
 unequal loads on OUTP and OUTN show up directly as imbalance and phase error, because the
-balance rests on equal poles. On the extraction, C(OUTP) - C(OUTN) is -0.93 to +5.97 fF over
-the corners. The 5.97 fF at ss_hot comes from the devices (the schematic gives 7.49 fF there),
-and the imbalance there is 0.17 dB.
+balance rests on equal poles. On the extraction, C(OUTP) - C(OUTN) is -0.56 to +1.55 fF over
+the corners.
 
 ## Results
 

@@ -497,3 +497,97 @@ made it no better, because it does not change which node is late.
 *Fix:* M_CG and M_G at L 0.17. On the schematic (`signoff sim` on copies of the leaves, ac,
 noise and startup) the crossing reads 0.943 dB, ss_cold 0.585 dB and the overshoot 14.2 % at
 ff_cold, with NF unchanged (4.522 dB at ss_hot_rlow). L 0.16 gave 0.74 dB and 20.8 %.
+
+## 28. The balance over process and temperature: M_CS one step longer than M_CG
+
+*Seen:* after note 27 the nominal imbalance on the extraction was 0.17 dB at tt and ss_hot,
+-0.46 dB at ss_cold (OUTN the louder) and +0.46 dB at ff_cold (OUTP the louder), and the
+crossing ff, 1.71 V, 85 C read 0.94 dB on the schematic. The model's 10,000-sample sweep on
+the extracted operating points (`python -m model sweep OP --samples 10000 --seed 7`) put
+mean + 3 sigma at 0.81 dB at tt and 1.28 and 1.29 dB at the two cold corners. The design
+review's targets are 0.3 dB at each corner, 0.5 dB at each crossing, and 1.0 dB for the
+model's mean + 3 sigma (D24, D27, D29).
+
+*Attempts:* each on copies of the leaves through `signoff sim`, ac at the five corners and
+the six crossings, spread being the largest minus the least signed imbalance over the band
+and all eleven corners (schematic view; a centring trim moves every corner alike, so half
+the spread is what a design can reach).
+
+| Attempt | Spread | ss_cold | ff, 1.71 V, 85 C |
+|---|---|---|---|
+| Before (M_CG at L 0.17, M_CS at 0.15) | 1.53 dB | -0.59 dB | +0.94 dB |
+| 1: one L, M_CG and M_G at 0.15 | 0.94 dB | -0.55 dB | +0.39 dB |
+| 2: the same with R_L 14 % shorter and a V_GS/R trim stealing 15 % of the VBS leg | 0.83 dB | -0.59 dB | +0.18 dB |
+| 3: as 2 without the trim, M_CS and M_S at L 0.17 against M_CG at 0.15 | 0.36 dB | -0.58 dB | -0.59 dB |
+
+The trim of attempt 2 (a res_high_po from VBS to VSS, whose current rises cold and at ss)
+moves process and temperature the right way, but adds the resistor's own corner: ss_cold
+with the passives high read -0.47 dB at 0.1 GHz against -0.23 dB with them low.
+
+*Cause:* each input device loses part of its signal current into its own drain conductance,
+against its cascodes' input impedance: i = (gm + gmb) v / (1 + gds Z), with Z_X = 1 / 2gm_c
+on M_CS's drain and Z_D = 1 / gm_c on M_CG's. From the operating points, gds Z is 0.19 on
+M_CS at ss_cold and 0.32 at ff_cold, against 0.13 to 0.15 on M_CG, so OUTN alone swings
+by about 0.9 dB over process. At these short L the drain conductance follows DIBL and so
+scales with gm. The two losses then track only if gm_CS Z_X = gm_CG Z_D, and identical
+cascodes leave M_CS's side about 1.3 times larger. At one L the process part therefore stays.
+One step more L on M_CS lowers its DIBL by about that factor, after which both losses move
+together over process and temperature. The cold-side trim was not needed after this.
+
+*Fix:* M_CG and its replica M_G at L 0.15, M_CS and M_S at L 0.16 (L 0.17 tracks as well but
+costs 0.09 dB of NF at ss_hot_rlow), with M_CG at 32 fingers to centre the balance at the
+same current. Because the search's wire estimates read low (D13), the final choice was made
+with the extraction's own loads in rb_wires (the model bench's wiring at tt), which put the
+old core within 0.05 dB of its extraction. The replicas grew to 16 fingers each (M_S 2.1,
+M_G 1.8 times their area), R_L is 12 % shorter and the cascodes are at L 0.25 (note 30).
+
+| Extracted (`signoff run signoff/rajah_balun.toml`) | tt | ss_hot | ss_hot_rlow | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Imbalance before, 0.1 / 1.2 GHz (dB, signed) | +0.17 / +0.09 | +0.17 / -0.13 | +0.07 / +0.09 | -0.29 / -0.46 | +0.46 / +0.32 |
+| Imbalance now, 0.1 / 1.2 GHz (dB, signed) | +0.13 / +0.09 | +0.20 / +0.09 | +0.21 / +0.25 | -0.03 / -0.12 | +0.03 / -0.06 |
+| Model mean + 3 sigma, 10,000 samples, seed 7 (dB) | 0.68 | 0.73 | 0.80 | 0.69 | 0.73 |
+
+The crossings on the extraction (`make crossings`) read at most 0.237 dB (ff, 1.71 V, 85 C,
+passives low), and the 30 SPICE samples at four corners (`make mismatch-corners`) at most
+0.612 dB (ss_hot_rlow).
+
+## 29. VBN's step answer with M_G at L 0.15
+
+*Seen:* with M_G at L 0.15 (note 28) the row `bias_step_overshoot` read 40 % at ff_cold on
+the schematic, as in note 27. Giving the VBR leg a resistor of its own, so that VBR no longer
+waits 200 ns behind VBC's filter, took every corner under 8 % and the settling from 240 to
+25 ns, but left 35 % at ff_cold.
+*Cause:* a 5 % step of I_REF moves VBN by only 1.5 mV at ff_cold, because M_G's drain NG
+rises 15 mV with VBR and M_G's DIBL takes most of VBN's change back. VBN answers in about
+3 ns and VBR in about 10 ns (the cascode gates on it), so VBN first reaches 2.0 mV. A lead of
+half a millivolt is a third of a change that small.
+*Fix:* the VBR leg at 100 uA instead of 25 (M_PR four fingers, M_BR eight, R_R 2.835 um),
+which makes VBR about as fast as VBN: 8.3 % on the schematic and 13.5 % on the extraction at
+ff_cold, under 0.01 % at the other corners, for 0.14 mW. Two times the current gave 18.6 %.
+
+## 30. The outputs' room at ss_hot
+
+*Seen:* IIP3 at ss_hot was -3.98 dBm on the extraction, the outputs at 0.88 V under 1.71 V
+and the cascodes 99 mV from triode (D25).
+*Cause and attempts:* at ss_hot R_L is at its highest and VDD at its lowest, while R_C, also
+high, lifts X. Lowering X instead (R_C 15 and 30 % shorter, with R_L 8 % shorter) gave the
+cascodes room but took it from M_CS, whose own IM3 then set IIP3 at ss_hot_rlow (-0.05 and
+-2.3 dBm). R_L 14 % shorter gave +0.65 dBm at ss_hot with NF 4.78 dB at ss_hot_rlow
+(schematic, L 0.17 for M_CS).
+*Fix:* R_L 12 % shorter (5.675 um segments, about 390 ohm) and the three cascodes with their
+replica M_BC at L 0.25, whose lower Vdsat and smaller drain capacitance give back both room
+and NF. On the extraction IIP3 is now +2.21 dBm at ss_hot and +1.52 dBm at worst (ss_cold),
+and NF 4.920 dB at ss_hot_rlow (4.750 before), 0.08 dB inside the specification's 5.0 dB.
+The cascodes' Vds - Vdsat at ss_hot rose from 151 to 327 mV (`make headroom`, schematic).
+Power at tt rose from 10.79 to 11.79 mW, of which the replicas take 0.85 mW and the VBR leg
+0.14 mW.
+
+## 31. A short single-finger device has its gate pad on one side
+
+*Seen:* with M_BC at L 0.25 the layout script stopped: no gate link on the lower side.
+After that was mended, DRC flagged M_BC's gate via to the bias channel (via2 enclosure).
+*Cause:* for one short finger the kit's generator draws the gate contact at the top only, so
+the script's joiner was one row high and the via sat on its edge.
+*Fix:* `mos` returns an empty link for a side without pads, and `gate_drop` centres the via
+on a joiner shorter than 0.9 um. DRC and LVS are clean (`signoff run
+signoff/rajah_balun_core.toml`).

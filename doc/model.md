@@ -93,7 +93,7 @@ with W the device's total width. A transistor of the low-Vt flavour carries `fla
 | res_high_po resistance | 2.06 % um | the same |
 | cap_mim_m3_1 capacitance | 0.47 % um | the same |
 
-Each R_L is two res_high_po_2p85 segments in parallel (W 2.85 um, L 6.45 um), so its
+Each R_L is two res_high_po_2p85 segments in parallel (W 2.85 um, L 5.675 um), so its
 conductance moves by minus the mean of the segments' shifts. C_c is two 65 x 65 um MIM units.
 Each device draws its threshold shift dV (for a pfet, the shift of |Vth|), and the bias chain
 moves the input devices' overdrive to first order:
