@@ -432,12 +432,17 @@ def read_iip3(path):
     return sweep
 
 
+def sweep_view():
+    """The view that make iip3-sweep simulates, as the datasheet tags it."""
+    return "extracted" if iip3_sweep.CONFIG == EXTRACTED else "schematic"
+
+
 def plot_iip3(sweep, spec, target, note):
     plt, figure, axes = new_figure()
     for corner, colour in zip(sweep, ("tab:blue", "tab:orange", "tab:green")):
         points = sorted(sweep[corner])
         axes.plot([p[0] for p in points], [p[1] for p in points], color=colour,
-                  linewidth=1.2, label=f"{corner}, schematic")
+                  linewidth=1.2, label=f"{corner}, {sweep_view()}")
         kept = [p for p in points if p[2]]
         axes.plot([p[0] for p in kept], [p[1] for p in kept], "o", color=colour,
                   markersize=4)

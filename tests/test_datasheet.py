@@ -386,3 +386,9 @@ def test_garbled_mismatch_data_fails(tmp_path, change, reason):
 def test_mismatch_data_with_another_count_fails():
     with pytest.raises(datasheet.Failure, match="not 0 \\(nominal\\) to 30"):
         datasheet.read_mismatch(CASES / "mismatch_corners.csv", ALL_CORNERS, 30)
+
+
+def test_iip3_sweep_view_follows_its_configuration(monkeypatch):
+    assert datasheet.sweep_view() == "extracted"
+    monkeypatch.setattr(datasheet.iip3_sweep, "CONFIG", SCHEMATIC)
+    assert datasheet.sweep_view() == "schematic"

@@ -67,24 +67,24 @@ compare the model with the view named in the column head.
 
 | Row | Limit | Extracted | Schematic | Model | Status |
 |---|---|---|---|---|---|
-| function_tt (tran gain, 1 GHz tone at -30 dBm, tt) | >= 13 dB | 24.26 dB | 24.18 dB | | met |
-| function (the same at every corner) | >= 13 dB | 21.93 dB, ss_hot_rlow | 21.94 dB, ss_hot_rlow | | met |
-| gain (0.1-1.2 GHz) | >= 13 dB | 21.50 dB, ss_hot_rlow | 21.55 dB, ss_hot_rlow | 21.74 dB, ss_hot_rlow | met |
-| phase_error | <= 6 deg | 2.76 deg, ss_hot_rlow | 1.59 deg, ss_hot | 2.76 deg, ss_hot_rlow | met |
-| imbalance | <= 1.0 dB | 0.458 dB, ff_cold | 0.585 dB, ss_cold | 0.198 dB, tt | met |
-| imbalance_mismatch (tt) | <= 1.0 dB | 0.706 dB, sample 10 of 30 | 0.490 dB, sample 18 of 30 | 0.991 dB, largest of 1,000 | met |
-| s11 | <= -8 dB | -12.66 dB, ss_cold | -13.94 dB, ss_cold | -12.96 dB, ss_hot_rlow | met |
-| nf (.noise, 0.1-1.2 GHz) | <= 5.0 dB | 4.750 dB, ss_hot_rlow | 4.522 dB, ss_hot_rlow | 4.634 dB, ss_hot_rlow | met |
-| iip3 (1.0 and 1.1 GHz) | >= -10 dBm | -3.98 dBm, ss_hot | -3.64 dBm, ss_hot | | met |
-| power (tt) | <= 23 mW | 10.79 mW | 10.79 mW | | met |
-| k_factor (10 MHz-10 GHz) | >= 1 | 61.3, ss_hot | 58.6, ss_hot | | met |
-| delta (10 MHz-10 GHz) | <= 1 | 0.637, ff_cold | 0.596, ff_cold | | met |
-| model_nf (model against .noise at 1 GHz) | <= 0.5 dB | 0.104 dB, ss_hot_rlow | 0.070 dB, ss_hot_rlow | | met |
-| model_imbalance (own row, tt) | <= 1.0 dB | | | 0.198 dB | met |
-| bias_startup (own row) | <= 10 us | 7.97 us, ss_cold | 7.41 us, ss_cold | | met |
-| bias_step_overshoot (own row) | <= 20 % | 16.4 %, ff_cold | 14.2 %, ff_cold | | met |
-| power_stretch (gates nothing) | <= 12 mW | 10.79 mW | 10.79 mW | | met |
-| nf_stretch (gates nothing) | <= 3.8 dB | 4.750 dB, ss_hot_rlow | 4.522 dB, ss_hot_rlow | | missed |
+| function_tt (tran gain, 1 GHz tone at -30 dBm, tt) | >= 13 dB | 23.80 dB | 23.70 dB | | met |
+| function (the same at every corner) | >= 13 dB | 21.54 dB, ss_hot_rlow | 21.51 dB, ss_hot_rlow | | met |
+| gain (0.1-1.2 GHz) | >= 13 dB | 21.19 dB, ss_hot_rlow | 21.19 dB, ss_hot_rlow | 21.44 dB, ss_hot_rlow | met |
+| phase_error | <= 6 deg | 3.33 deg, ss_hot_rlow | 1.66 deg, ss_hot_rlow | 3.29 deg, ss_hot_rlow | met |
+| imbalance | <= 1.0 dB | 0.249 dB, ss_hot_rlow | 0.245 dB, ss_cold | 0.271 dB, ss_hot_rlow | met |
+| imbalance_mismatch (tt) | <= 1.0 dB | 0.583 dB, sample 16 of 30 | 0.438 dB, sample 1 of 30 | 0.821 dB, largest of 1,000 | met |
+| s11 | <= -8 dB | -12.39 dB, ss_cold | -13.71 dB, ss_cold | -12.08 dB, ss_cold | met |
+| nf (.noise, 0.1-1.2 GHz) | <= 5.0 dB | 4.920 dB, ss_hot_rlow | 4.720 dB, ss_hot_rlow | 4.816 dB, ss_hot_rlow | met |
+| iip3 (1.0 and 1.1 GHz) | >= -10 dBm | 1.52 dBm, ss_cold | 2.01 dBm, ss_cold | | met |
+| power (tt) | <= 23 mW | 11.79 mW | 11.80 mW | | met |
+| k_factor (10 MHz-10 GHz) | >= 1 | 74.9, ff_cold | 75.9, ff_cold | | met |
+| delta (10 MHz-10 GHz) | <= 1 | 0.648, ss_hot | 0.595, ff_cold | | met |
+| model_nf (model against .noise at 1 GHz) | <= 0.5 dB | 0.094 dB, ss_hot_rlow | 0.067 dB, ss_hot_rlow | | met |
+| model_imbalance (own row, tt) | <= 1.0 dB | | | 0.151 dB | met |
+| bias_startup (own row) | <= 10 us | 7.91 us, ss_cold | 7.37 us, ss_cold | | met |
+| bias_step_overshoot (own row) | <= 20 % | 13.5 %, ff_cold | 4.7 %, ff_cold | | met |
+| power_stretch (gates nothing) | <= 12 mW | 11.79 mW | 11.80 mW | | met |
+| nf_stretch (gates nothing) | <= 3.8 dB | 4.920 dB, ss_hot_rlow | 4.720 dB, ss_hot_rlow | | missed |
 
 Every binding row is met on the extraction at every corner, and `signoff run
 signoff/rajah_balun.toml` ends SIGNOFF PASS. NF is 4.920 dB at worst (ss_hot_rlow, 1.2 GHz)

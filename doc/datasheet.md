@@ -94,11 +94,11 @@ Written by `make datasheet` (scripts/datasheet.py) from the ac bench at every co
 
 | Corner | DCR 0.5 ohm | DCR 2 ohm | DCR 4 ohm | Spread |
 |---|---|---|---|---|
-| tt | 0.291 | 0.173 | 0.053 | 0.239 |
-| ss_hot | 0.237 | 0.172 | 0.183 | 0.064 |
-| ss_hot_rlow | 0.167 | 0.088 | 0.040 | 0.127 |
-| ss_cold | 0.340 | 0.457 | 0.605 | 0.264 |
-| ff_cold | 0.601 | 0.458 | 0.284 | 0.317 |
+| tt | 0.264 | 0.127 | 0.077 | 0.187 |
+| ss_hot | 0.312 | 0.198 | 0.056 | 0.256 |
+| ss_hot_rlow | 0.358 | 0.249 | 0.113 | 0.244 |
+| ss_cold | 0.132 | 0.123 | 0.305 | 0.182 |
+| ff_cold | 0.186 | 0.062 | 0.246 | 0.185 |
 
 <!-- end of choke DCR table -->
 
@@ -132,29 +132,29 @@ Written by `make datasheet` (scripts/datasheet.py) from `build/signoff/rajah_bal
 
 | Row | Limit | `signoff run signoff/rajah_balun.toml` | `signoff run config/schematic.toml --only spec` | `python -m model` on the model bench's operating points | Status |
 |---|---|---|---|---|---|
-| `function_tt`: Whole LNA in a transient, 1 GHz tone, differential gain from the input pin, typical | >= 13 dB | 24.26 dB, tt (extracted) | 24.18 dB, tt (schematic) |  | met |
-| `function`: Whole LNA in a transient, 1 GHz tone, differential gain from the input pin | >= 13 dB | 21.93 dB, ss_hot_rlow (extracted) | 21.94 dB, ss_hot_rlow (schematic) |  | met |
-| `gain`: Differential gain from the input pin, least over 0.1-1.2 GHz | >= 13 dB | 21.50 dB, ss_hot_rlow (extracted) | 21.55 dB, ss_hot_rlow (schematic) | 21.74 dB, ss_hot_rlow (model) | met |
-| `phase_error`: Phase error from 180 degrees between the outputs, largest over 0.1-1.2 GHz | <= 6 deg | 2.755 deg, ss_hot_rlow (extracted) | 1.592 deg, ss_hot (schematic) | 2.763 deg, ss_hot_rlow (model) | met |
-| `imbalance`: Gain imbalance between the outputs, largest over 0.1-1.2 GHz | <= 1 dB | 0.4584 dB, ff_cold (extracted) | 0.5854 dB, ss_cold (schematic) | 0.1984 dB, tt (model) | met |
-| `imbalance_mismatch`: Gain imbalance, largest over 0.1-1.2 GHz, every sample of a fixed-seed mismatch run at typical | <= 1 dB | 0.7057 dB, tt sample 10 (extracted) | 0.4897 dB, tt sample 18 (schematic) | 0.9915 dB, largest of 1000 samples at tt (model) | met |
-| `s11`: Input reflection S11, largest over 0.1-1.2 GHz | <= -8 dB | -12.66 dB, ss_cold (extracted) | -13.94 dB, ss_cold (schematic) | -12.96 dB, ss_hot_rlow (model) | met |
-| `nf`: Noise figure from .noise, largest over 0.1-1.2 GHz | <= 5 dB | 4.750 dB, ss_hot_rlow (extracted) | 4.522 dB, ss_hot_rlow (schematic) | 4.634 dB, ss_hot_rlow (model) | met |
-| `iip3`: Input third-order intercept, two tones at 1.0 and 1.1 GHz | >= -10 dBm | -3.984 dBm, ss_hot (extracted) | -3.644 dBm, ss_hot (schematic) |  | met |
-| `power`: Supply power at typical, the reference current included | <= 23 mW | 10.79 mW, tt (extracted) | 10.79 mW, tt (schematic) |  | met |
-| `k_factor`: Rollett factor K of the input-to-differential-output two-port, least over 10 MHz-10 GHz | >= 1 | 61.27, ss_hot (extracted) | 58.63, ss_hot (schematic) |  | met |
-| `delta`: \|Delta\| of the input-to-differential-output two-port, largest over 10 MHz-10 GHz | <= 1 | 0.6373, ff_cold (extracted) | 0.5963, ff_cold (schematic) |  | met |
-| `model_nf`: Model NF at 1 GHz against .noise on the same netlist, absolute difference | <= 0.5 dB | 0.1036 dB, ss_hot_rlow (model) | 0.07030 dB, ss_hot_rlow (model) |  | met |
-| `power_stretch` | <= 12 mW | 10.79 mW, tt (extracted) | 10.79 mW, tt (schematic) |  | met (stretch, gates nothing) |
-| `nf_stretch` | <= 3.8 dB | 4.750 dB, ss_hot_rlow (extracted) | 4.522 dB, ss_hot_rlow (schematic) |  | missed (stretch, gates nothing) |
-| `bias_startup`: Bias and outputs within 1 % of their final values, from the start of a 1 us supply ramp | <= 10000 ns | 7967 ns, ss_cold (extracted) | 7412 ns, ss_cold (schematic) |  | met |
-| `bias_step_overshoot`: VBN's overshoot after a 5 % step of the reference current, in percent of its final change | <= 20 % | 16.41 %, ff_cold (extracted) | 14.17 %, ff_cold (schematic) |  | met |
-| `model_imbalance`: Model gain imbalance, largest over 0.1-1.2 GHz, at the specification's imbalance limit | <= 1 dB | 0.1984 dB, tt (model) | no such row |  | met |
+| `function_tt`: Whole LNA in a transient, 1 GHz tone, differential gain from the input pin, typical | >= 13 dB | 23.80 dB, tt (extracted) | 23.70 dB, tt (schematic) |  | met |
+| `function`: Whole LNA in a transient, 1 GHz tone, differential gain from the input pin | >= 13 dB | 21.54 dB, ss_hot_rlow (extracted) | 21.51 dB, ss_hot_rlow (schematic) |  | met |
+| `gain`: Differential gain from the input pin, least over 0.1-1.2 GHz | >= 13 dB | 21.19 dB, ss_hot_rlow (extracted) | 21.19 dB, ss_hot_rlow (schematic) | 21.44 dB, ss_hot_rlow (model) | met |
+| `phase_error`: Phase error from 180 degrees between the outputs, largest over 0.1-1.2 GHz | <= 6 deg | 3.335 deg, ss_hot_rlow (extracted) | 1.661 deg, ss_hot_rlow (schematic) | 3.287 deg, ss_hot_rlow (model) | met |
+| `imbalance`: Gain imbalance between the outputs, largest over 0.1-1.2 GHz | <= 1 dB | 0.2487 dB, ss_hot_rlow (extracted) | 0.2448 dB, ss_cold (schematic) | 0.2707 dB, ss_hot_rlow (model) | met |
+| `imbalance_mismatch`: Gain imbalance, largest over 0.1-1.2 GHz, every sample of a fixed-seed mismatch run at typical | <= 1 dB | 0.5834 dB, tt sample 16 (extracted) | 0.4376 dB, tt sample 1 (schematic) | 0.8207 dB, largest of 1000 samples at tt (model) | met |
+| `s11`: Input reflection S11, largest over 0.1-1.2 GHz | <= -8 dB | -12.39 dB, ss_cold (extracted) | -13.71 dB, ss_cold (schematic) | -12.08 dB, ss_cold (model) | met |
+| `nf`: Noise figure from .noise, largest over 0.1-1.2 GHz | <= 5 dB | 4.920 dB, ss_hot_rlow (extracted) | 4.720 dB, ss_hot_rlow (schematic) | 4.816 dB, ss_hot_rlow (model) | met |
+| `iip3`: Input third-order intercept, two tones at 1.0 and 1.1 GHz | >= -10 dBm | 1.518 dBm, ss_cold (extracted) | 2.015 dBm, ss_cold (schematic) |  | met |
+| `power`: Supply power at typical, the reference current included | <= 23 mW | 11.79 mW, tt (extracted) | 11.80 mW, tt (schematic) |  | met |
+| `k_factor`: Rollett factor K of the input-to-differential-output two-port, least over 10 MHz-10 GHz | >= 1 | 74.86, ff_cold (extracted) | 75.87, ff_cold (schematic) |  | met |
+| `delta`: \|Delta\| of the input-to-differential-output two-port, largest over 10 MHz-10 GHz | <= 1 | 0.6476, ss_hot (extracted) | 0.5954, ff_cold (schematic) |  | met |
+| `model_nf`: Model NF at 1 GHz against .noise on the same netlist, absolute difference | <= 0.5 dB | 0.09410 dB, ss_hot_rlow (model) | 0.06680 dB, ss_hot_rlow (model) |  | met |
+| `power_stretch` | <= 12 mW | 11.79 mW, tt (extracted) | 11.80 mW, tt (schematic) |  | met (stretch, gates nothing) |
+| `nf_stretch` | <= 3.8 dB | 4.920 dB, ss_hot_rlow (extracted) | 4.720 dB, ss_hot_rlow (schematic) |  | missed (stretch, gates nothing) |
+| `bias_startup`: Bias and outputs within 1 % of their final values, from the start of a 1 us supply ramp | <= 10000 ns | 7907 ns, ss_cold (extracted) | 7366 ns, ss_cold (schematic) |  | met |
+| `bias_step_overshoot`: VBN's overshoot after a 5 % step of the reference current, in percent of its final change | <= 20 % | 13.54 %, ff_cold (extracted) | 4.720 %, ff_cold (schematic) |  | met |
+| `model_imbalance`: Model gain imbalance, largest over 0.1-1.2 GHz, at the specification's imbalance limit | <= 1 dB | 0.1507 dB, tt (model) | no such row |  | met |
 
 <!-- end of results table -->
 
 Every binding row is met at every corner on the extraction. NF peaks at 1.2 GHz, at
-4.75 dB at ss_hot_rlow, where the limit leaves 0.25 dB. The stretch row for NF (3.8 dB) is
+4.92 dB at ss_hot_rlow, where the limit leaves 0.08 dB. The stretch row for NF (3.8 dB) is
 missed at the hot corners, as the design review expected (R7).
 
 ## Curves
@@ -164,17 +164,18 @@ corner where each row is worst (`make datasheet`). The footer of each plot names
 
 ![Gain](gain.png)
 
-The gain from the input pin falls by about 1.6 dB across the band as the output pole at
-about 1.8 GHz approaches. At ss_hot_rlow, where the resistors are low and the devices slow, it
+The gain from the input pin falls by about 1.3 dB across the band as the output pole at
+about 2.1 GHz approaches. At ss_hot_rlow, where the resistors are low and the devices slow, it
 stays more than 8 dB above the limit.
 
 ![Imbalance](imbalance.png)
 
-The imbalance is signed here, positive where OUTP is the louder output. At ff_cold the CG
-side is louder over the whole band, and at ss_cold (0.46 dB) the CS side is, because the
-ratio of the two input devices' gm drifts with temperature and process. M_CG at L 0.17 against
-M_CS's 0.15 keeps that drift within the limit at the crossings of the ranges too (design
-note 27).
+The imbalance is signed here, positive where OUTP is the louder output. It stays within
+0.25 dB at every corner. The curves are tt and the worst corner, ss_hot_rlow, where OUTP is
+the louder. At ss_cold, which is not drawn, the CS side is the louder by up to 0.12 dB. Both input devices lose part of their signal current
+into their own drain conductance, and M_CS at L 0.16 against M_CG's 0.15 keeps those losses
+equal over process and temperature, at the crossings of the ranges too (at most 0.24 dB,
+`make crossings`, design note 28).
 
 ![Phase error](phase_error.png)
 
@@ -190,16 +191,17 @@ capacitance (mostly M_CS's gate) does, so the worst point is at 1.2 GHz.
 
 NF is referred to 290 K with the source resistor's own noise removed. The low-Vt devices'
 flicker noise lifts the bottom of the band by only about 0.04 dB. The capacitance at IN and
-X raises the top, so the worst point is 1.2 GHz, where ss_hot_rlow stays 0.25 dB under the
+X raises the top, so the worst point is 1.2 GHz, where ss_hot_rlow stays 0.08 dB under the
 limit.
 
 ![IIP3 against level](iip3.png)
 
-IIP3 against the upper level of the two-tone test, on the schematic view at tt and
+IIP3 against the upper level of the two-tone test, on the extraction at tt, ss_hot and
 ss_hot_rlow (`make iip3-sweep`). The bench measures at -40 and -46 dBm per tone, deep in the
-cubic region where the curve is flat. Above -30 dBm per tone, higher-order terms of
-M_CS's stack take over and the bench withholds its figure (the dots mark the levels where it
-prints one). The row's worst corner, ss_hot, is not in this sweep.
+cubic region where the curve is flat. Above -30 dBm per tone (-24 dBm at tt), higher-order
+terms take over and the bench withholds its figure (the dots mark the levels where it prints
+one). ss_hot, where the outputs sit lowest, reads +2.2 dBm, and the row's worst corner is
+ss_cold at +1.5 dBm.
 
 ## Model
 
@@ -231,29 +233,41 @@ Written by `make datasheet` (scripts/datasheet.py) from the model bench's operat
 
 | Figure | Model | SPICE, extracted |
 |---|---|---|
-| Nominal imbalance (no mismatch) | 0.198 dB | 0.173 dB |
-| Mean of the worst \|imbalance\| | 0.289 dB | 0.227 dB |
-| Sigma | 0.172 dB | 0.135 dB |
-| Largest | 0.991 dB of 1000 | 0.706 dB of 30 |
-| Largest of 30, median over 33 groups of draws | 0.726 dB |  |
+| Nominal imbalance (no mismatch) | 0.151 dB | 0.127 dB |
+| Mean of the worst \|imbalance\| | 0.232 dB | 0.171 dB |
+| Sigma | 0.150 dB | 0.140 dB |
+| Largest | 0.821 dB of 1000 | 0.583 dB of 30 |
+| Largest of 30, median over 33 groups of draws | 0.607 dB |  |
 
 <!-- end of mismatch table -->
 
 The model and the transistors agree on the shape of the spread and on what a 30-sample run
-finds: the largest of 30 model draws is 0.73 dB in the median group, against 0.71 dB in the
-SPICE run. The model's spread is a little wider, with a sigma of 0.17 dB against 0.14 dB. A
+finds: the largest of 30 model draws is 0.61 dB in the median group, against 0.58 dB in the
+SPICE run. The model's spread is a little wider, with a sigma of 0.150 dB against 0.140 dB. A
 sigma taken from 30 samples is uncertain by about 13 %, and the model moves gm, gds, id and
 the loads to first order but keeps every capacitance and the mirror's cascode legs at their
-nominal values. The nominal imbalance at tt differs by 0.03 dB (0.198 dB model, 0.173 dB
-extracted). For a system budget the model's 1,000-sample tail is the better guide. It reaches
-0.99 dB at its largest, just under the specification's 1 dB, since the low-Vt input devices and
-replicas carry 1.6 times the threshold spread of the standard device.
+nominal values. The nominal imbalance at tt differs by 0.02 dB (0.151 dB model, 0.127 dB
+extracted). For a system budget the model's tail is the better guide. Over 1,000 samples at
+tt it reaches 0.82 dB at its largest.
 
 The table below repeats the model's sweep over 10,000 samples (seed 7) on the operating
 point of each corner, so that the tail shows where it is longest. The budget for mismatch is
 a mean plus three sigma of at most 1.0 dB, and the count gives the samples that go beyond the
 limit. The SPICE columns hold the extraction's samples: the sign-off run's at tt and those of
 `make mismatch-corners` at the other corners. A corner without a SPICE run is left empty.
+Mean + 3 sigma stays within 0.68 to 0.80 dB, and 4 of the 50,000 model samples go beyond
+1.0 dB, at ss_hot_rlow and ff_cold.
 
 <!-- mismatch table at every corner: written by scripts/datasheet.py -->
+
+Written by `make datasheet` (scripts/datasheet.py) from the model bench's operating point at every corner (`python -m model sweep --samples 10000 --seed 7`, model), the imbalance_mismatch samples of `signoff run signoff/rajah_balun.toml` at tt and `build/mismatch-corners/mismatch_corners.csv` (`make mismatch-corners`) at the other corners (extracted). Do not edit by hand.
+
+| Corner | Model nominal (dB) | Model mean (dB) | Model sigma (dB) | Model mean + 3 sigma (dB) | Model largest (dB) | Model over 1 dB | SPICE nominal (dB) | SPICE mean (dB) | SPICE sigma (dB) | SPICE mean + 3 sigma (dB) | SPICE largest (dB) | SPICE over 1 dB |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.151 | 0.230 | 0.150 | 0.680 | 0.991 | 0 of 10000 | 0.127 | 0.171 | 0.140 | 0.590 | 0.583 | 0 of 30 |
+| ss_hot | 0.248 | 0.283 | 0.149 | 0.731 | 0.982 | 0 of 10000 |  |  |  |  |  |  |
+| ss_hot_rlow | 0.271 | 0.285 | 0.171 | 0.798 | 1.020 | 1 of 10000 | 0.249 | 0.257 | 0.134 | 0.659 | 0.612 | 0 of 30 |
+| ss_cold | 0.074 | 0.249 | 0.147 | 0.691 | 0.992 | 0 of 10000 | 0.123 | 0.219 | 0.129 | 0.607 | 0.529 | 0 of 30 |
+| ff_cold | 0.085 | 0.257 | 0.158 | 0.730 | 1.070 | 3 of 10000 | 0.062 | 0.196 | 0.123 | 0.564 | 0.574 | 0 of 30 |
+
 <!-- end of mismatch table at every corner -->
