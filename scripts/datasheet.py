@@ -11,6 +11,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import iip3_sweep  # noqa: E402
+import mismatch_corners  # noqa: E402
 
 EXTRACTED = "signoff/rajah_balun.toml"
 SCHEMATIC = "config/schematic.toml"
@@ -474,7 +475,7 @@ CORNERS_BEGIN = "<!-- mismatch table at every corner: written by scripts/datashe
 CORNERS_END = "<!-- end of mismatch table at every corner -->"
 CORNER_SAMPLES = 10000
 CORNER_SEED = 7
-CORNER_COLUMNS = ["corner", "sample", "imbalance_db", "phase_error_deg", "gain_db"]
+CORNER_COLUMNS = mismatch_corners.DATA_COLUMNS
 
 
 def spice_samples(values):
@@ -684,7 +685,7 @@ def arguments():
                         help=f"values file of `{RUNS[SCHEMATIC]}`")
     parser.add_argument("--iip3", default=f"build/iip3-sweep/{iip3_sweep.DATA}",
                         help="data file of make iip3-sweep")
-    parser.add_argument("--mismatch", default="build/mismatch-corners/mismatch_corners.csv",
+    parser.add_argument("--mismatch", default=f"build/mismatch-corners/{mismatch_corners.DATA}",
                         help="data file of make mismatch-corners")
     parser.add_argument("out")
     parser.add_argument("target")
