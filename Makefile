@@ -12,7 +12,8 @@
 #   make layout-png  doc/layout.png, drawn from the GDS by KLayout (scripts/layout_png.py)
 #   make headroom, make nf-search
 #                  records on the schematic view (config/), written to doc/; not in CI
-#   make iip3-sweep, make crossings, make mismatch-corners
+#   make iip3-sweep, make crossings, make mismatch-corners, make temperature,
+#   make iip2-mismatch
 #                  records on the drawn core's extraction, written to doc/; not in CI
 #   make datasheet the curves in doc/*.png and the results table in doc/datasheet.md; not in CI
 # `signoff` (installed on the machine) is the project's sign-off; only SIGNOFF PASS signs off.
@@ -33,10 +34,10 @@ PORTS_rb_bias   := IN VBN VBC VBS GCG GCS GCAS VSS
 PORTS_rb_load   := VDD OUTP OUTN BLD VSS
 
 .PHONY: all test netlist typical signoff benchtests layout lvs-schematic layout-png headroom venv \
-        iip3-sweep crossings mismatch-corners nf-search datasheet
+        iip3-sweep crossings mismatch-corners temperature iip2-mismatch nf-search datasheet
 .DELETE_ON_ERROR:
 
-BENCHES  := ac noise sp tran twotone startup model
+BENCHES  := ac noise sp tran twotone startup p1db iip2 model
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: typical
@@ -100,6 +101,16 @@ crossings: netlist layout venv
 # the extraction. make datasheet reads their figures from build/mismatch-corners/.
 mismatch-corners: netlist layout venv
 	$(PYTHON) scripts/mismatch_corners.py --jobs $(JOBS) build/mismatch-corners doc/mismatch-corners.md
+
+# The iip2 bench's 30 fixed-seed mismatch samples and its nominal run at tt, on the
+# extraction. make datasheet draws their histogram from build/iip2-mismatch/.
+iip2-mismatch: netlist layout venv
+	$(PYTHON) scripts/iip2_mismatch.py --jobs $(JOBS) build/iip2-mismatch doc/iip2-mismatch.md
+
+# The ac and noise benches from -40 to 85 C, typical at 1.8 V and slow at 1.71 V with the
+# passives nominal, on the extraction (config/temperature.toml). make datasheet draws its data.
+temperature: netlist layout venv
+	$(PYTHON) scripts/temperature.py --jobs $(JOBS) build/temperature doc/temperature.md
 
 # A bounded search over the sizes that set NF's band edges: noise, ac and headroom at the two
 # hot corners for each point, its best points at all five. Every point is in doc/nf-search.md.

@@ -111,6 +111,23 @@ end
 let c_bld_ff = imag(1/v(xdut.bld))/(2*pi*real(frequency))*1e15
 print c_bld_ff
 alter @icb[acmag] = 0
+
+* Supply rejection: 1 V ac on VDD, the source quiet. The outputs over the band in dB
+* relative to the ripple, differential and common mode, the largest of each. An output that
+* gives no answer at all is not fed from VDD, and the run stops.
+alter @vdd[acmag] = 1
+ac lin 111 100e6 1.2e9
+if (vecmax(abs(v(outp))) lt 1e-12) | (vecmax(abs(v(outn))) lt 1e-12)
+  echo "Error: an output does not answer the supply: the core's VDD is not connected"
+  let supply_diff_db = outputs_ignore_vdd
+end
+let supply_diff_v = db(v(outp) - v(outn))
+let supply_cm_v = db((v(outp) + v(outn))/2)
+let supply_diff_db = vecmax(supply_diff_v)
+let supply_cm_db = vecmax(supply_cm_v)
+print supply_diff_db supply_cm_db
+wrdata supply_band.txt supply_diff_v supply_cm_v
+alter @vdd[acmag] = 0
 alter vsrc ac = 1
 
 * Choke DCR sweep (the rig's default is 2 ohm); reset keeps this run's mismatch draw.

@@ -46,6 +46,12 @@ let k_min = vecmin(k_v)
 let delta_max = vecmax(abs(dd))
 print k_min delta_max
 
+* Reverse isolation over the band, differential port to port 1
+sp lin 111 100e6 1.2e9
+let s12_v = db((S_1_2 - S_1_3)/sqrt(2))
+let s12_db = vecmax(s12_v)
+print s12_db
+
 sp lin 1 1e9 1e9
 let s21d_db = db((S_2_1 - S_3_1)/sqrt(2))
 print s21d_db

@@ -7,8 +7,8 @@ corners and layout stage was read against that circuit and the sign-off command 
 D11). The drawn core and the model were read from their netlists, extracted loads and
 results (D12 to D15). The core that the NF search left was then read with its model sweeps,
 and the plan for its balance and output room against the second macro's (D23 to D31).
-Findings D16 to D22 concern the second macro and the datasheet's further views, and are
-listed with that work. Each finding is listed with its failing case, a severity, the fix or
+Findings D16 to D21 concern the second macro and are listed with that work; D22 and D32
+came with the datasheet's further views. Each finding is listed with its failing case, a severity, the fix or
 the reason for none, and the test or run that covers it.
 
 Severity is *high* where a row would pass falsely or fail on silicon, *medium* where a margin or
@@ -250,6 +250,17 @@ records written to ``doc/``.
      - ``ac`` ``imbalance_dcr0p5_db`` and ``imbalance_dcr4_db`` at every corner (extracted),
        in ``doc/datasheet.md``.
      - met
+   * - D22
+     - P1dB referred to the pin sees the CG device's own compression: its input conductance
+       falls as it compresses, so V(IN) rises against EMF/2 and a pin-referred gain reads
+       1.1 to 1.3 dB lower P1dB than the source sees.
+     - medium
+     - The ``p1db`` bench refers the gain to the available source power, V(SRC)/2, and
+       echoes the pin-referred gain beside it.
+     - ``tests/test_p1db.py``: a core whose input conductance rises with level gives
+       -8.83 dBm from the source against -5.03 dBm from the pin, and the deck matches the
+       former. Row ``p1db`` at every corner (extracted).
+     - met
    * - D23
      - The second macro's power and NF budgets were set on the standard-Vt base, whose power
        was 8.79 mW; the searched base draws 10.79 mW and meets NF at every corner.
@@ -330,3 +341,15 @@ records written to ``doc/``.
      - ``doc/crossings.md`` on the extraction: every row met at the six crossings, imbalance
        0.237 dB at worst.
      - met
+   * - D32
+     - The views' plan took a balun's IIP2 to follow its balance. The noise cancelling
+       removes M_CG's second-order current from OUTP - OUTN, but M_CS's own reaches OUTN
+       with nothing on OUTP to answer it, so IIP2 is +3.40 dBm at tt and mismatch moves it by
+       well under 1 dB.
+     - medium
+     - No fix in this macro (design note 32). A second-order term of the opposite sign in
+       the CS path, for example a complementary CS stage, was not tried. The stretch row
+       ``iip2_stretch`` prints the figure against the customary +20 dBm and gates nothing.
+     - Row ``iip2_stretch`` at tt (extracted); ``make iip2-mismatch``: 2.70 to 4.06 dBm over
+       30 samples (extracted).
+     - open

@@ -10,8 +10,10 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+import iip2_mismatch  # noqa: E402
 import iip3_sweep  # noqa: E402
 import mismatch_corners  # noqa: E402
+import temperature  # noqa: E402
 
 EXTRACTED = "signoff/rajah_balun.toml"
 SCHEMATIC = "config/schematic.toml"
@@ -47,6 +49,22 @@ CURVES = [
      "pick": "max", "label": "Noise figure, T0 = 290 K (dB)"},
 ]
 IIP3_PNG = "iip3.png"
+
+# The receiver views: the supply run of the ac bench, and the rows that print one figure a
+# corner, in the views table's column order
+SUPPLY_FILE = "supply_band.txt"
+SUPPLY_CURVES = [("supply_diff_v", "supply_diff_db", "differential"),
+                 ("supply_cm_v", "supply_cm_db", "common mode")]
+SUPPLY_PNG = "supply.png"
+VIEWS_BEGIN = "<!-- receiver views table: written by scripts/datasheet.py -->"
+VIEWS_END = "<!-- end of receiver views table -->"
+VIEW_ROWS = [("reverse_isolation", "S12 (dB)"), ("p1db", "P1dB (dBm)"),
+             ("iip2_stretch", "IIP2 (dBm)")]
+RECORDS_BEGIN = "<!-- records table: written by scripts/datasheet.py -->"
+RECORDS_END = "<!-- end of records table -->"
+RECORD_CORNERS = ["ss_hot_rlow", "ff_cold"]
+TEMPERATURE_PNG = "temperature.png"
+IIP2_PNG = "iip2_mismatch.png"
 MODEL_PNG = "model_mismatch.png"
 MODEL_SAMPLES = 1000
 
@@ -345,6 +363,107 @@ def dcr_table(figures):
     return lines
 
 
+def check_supply(folder):
+    """The supply run's two curves from one ac run, each checked against the figure that the
+    deck printed from it: (frequency, {figure: curve})."""
+    columns = read_curve(pathlib.Path(folder) / SUPPLY_FILE)
+    figures = printed(pathlib.Path(folder) / "run.log")
+    curves = {}
+    for column, figure, _ in SUPPLY_CURVES:
+        if column not in columns:
+            raise Failure(f"{folder}: no column {column}")
+        if figure not in figures:
+            raise Failure(f"{folder}: the deck printed no {figure}")
+        got = max(columns[column])
+        if abs(got - figures[figure]) > 1e-6 * max(1.0, abs(figures[figure])):
+            raise Failure(f"{folder}: the largest {column} is {got}, the deck printed "
+                          f"{figure} = {figures[figure]}")
+        curves[figure] = columns[column]
+    frequency = columns["frequency"]
+    if abs(frequency[0] - 100e6) > 1 or abs(frequency[-1] - 1.2e9) > 1:
+        raise Failure(f"{folder}: the supply curves do not span 0.1-1.2 GHz")
+    return frequency, curves
+
+
+def views_table(corners, specs, values, supply):
+    """The receiver views at every corner: the supply run's two figures ({corner: printed
+    figures of the ac run}) and the rows of VIEW_ROWS from the extracted values file. A row
+    that holds fewer corners leaves the others 'not run'; a missing figure fails."""
+    heads = ["Supply, differential (dB)", "Supply, common mode (dB)"] + \
+        [head for _, head in VIEW_ROWS]
+    lines = ["| Corner | " + " | ".join(heads) + " |", "|---|" + "---|" * len(heads)]
+    for corner in corners:
+        cells = []
+        for _, figure, _ in SUPPLY_CURVES:
+            if figure not in supply.get(corner, {}):
+                raise Failure(f"ac at {corner} printed no {figure}")
+            cells.append(f"{supply[corner][figure]:.2f}")
+        for row, _ in VIEW_ROWS:
+            if row not in specs:
+                raise Failure(f"no row {row} in {EXTRACTED}")
+            held = specs[row].get("corners") or corners
+            found = [value for where, value, _ in values.get(row, []) if where == corner]
+            if corner not in held:
+                cells.append("not run")
+            elif len(found) != 1:
+                raise Failure(f"row {row} has {len(found)} figures at {corner} in "
+                              f"{VALUES[EXTRACTED]}")
+            else:
+                cells.append(f"{found[0]:.2f}")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def iip2_lines(found):
+    """make iip2-mismatch's data, [(sample, iip2_dbm or None)] with sample 0 the nominal
+    run: the least and the median of the samples, the nominal run, and how many samples the
+    bench held back (no figure)."""
+    import statistics as stats
+    if not found or found[0][0] != 0 or found[0][1] is None:
+        raise Failure("make iip2-mismatch's data has no nominal figure")
+    given = [(value, sample) for sample, value in found[1:] if value is not None]
+    if not given:
+        raise Failure("make iip2-mismatch's data has no sample with a figure")
+    least = min(given)
+    held = len(found) - 1 - len(given)
+    return [f"| IIP2 over {len(found) - 1} mismatch samples, tt | least {least[0]:.2f} dBm "
+            f"(sample {least[1]}), median {stats.median(v for v, _ in given):.2f} dBm, nominal "
+            f"{found[0][1]:.2f} dBm, {held} held back by the bench | extracted | "
+            f"`make iip2-mismatch` |"]
+
+
+def temperature_lines(rows):
+    """The temperature record's least gain and largest NF, one line each for each process,
+    from the coldest to the hottest run."""
+    lines = []
+    processes = list(dict.fromkeys(row["process"] for row in rows))
+    for process in processes:
+        own = sorted((row for row in rows if row["process"] == process), key=lambda r: r["temp"])
+        where = f"{process}, {own[0]['vdd']:g} V, {own[0]['temp']:g} to {own[-1]['temp']:g} C"
+        for name, words in (("gain_db", "Least gain over the band"),
+                            ("nf_db", "Largest NF over the band")):
+            found = temperature.spread([(row["temp"], row[name]) for row in own])
+            lines.append(f"| {words}, {where} | {own[0][name]:.2f} to {own[-1][name]:.2f} dB, "
+                         f"spread {found['spread']:.2f} dB | extracted | `make temperature` |")
+    return lines
+
+
+def mismatch_lines(imbalance, phase, corners, draws):
+    """The largest imbalance and phase error of make mismatch-corners' samples at each of
+    corners, with the nominal run beside it; a corner missing from the data fails."""
+    lines = []
+    for corner in corners:
+        if corner not in imbalance or corner not in phase:
+            raise Failure(f"make mismatch-corners' data has no samples at {corner}")
+        for (nominal, samples), words, unit in ((imbalance[corner], "Imbalance", "dB"),
+                                                (phase[corner], "Phase error", "deg")):
+            largest = int(samples.argmax())
+            lines.append(f"| {words} over {draws} mismatch samples, {corner} | largest "
+                         f"{samples[largest]:.3f} {unit} (sample {largest + 1}), nominal "
+                         f"{nominal:.3f} {unit} | extracted | `make mismatch-corners` |")
+    return lines
+
+
 def worst_corners(config, values):
     """The corner where each curve's row is worst on the extraction."""
     found = {}
@@ -402,6 +521,24 @@ def plot_band(curve, spec, corners, runs, target, note):
     limit_lines(axes, spec, symmetric=curve["pick"] == "largest magnitude")
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel(curve["label"])
+    axes.set_xlim(0.1, 1.2)
+    axes.legend(fontsize=8, loc="best")
+    footer(figure, note)
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def plot_supply(runs, target, note):
+    """The supply run's curves, {corner: (frequency, {figure: curve})}, solid differential
+    and dashed common mode."""
+    plt, figure, axes = new_figure()
+    for corner, colour in zip(runs, ("tab:blue", "tab:orange")):
+        frequency, curves = runs[corner]
+        for (_, name, words), style in zip(SUPPLY_CURVES, ("-", "--")):
+            axes.plot([f / 1e9 for f in frequency], curves[name], style, color=colour,
+                      linewidth=1.4, label=f"{words}, {corner}, extracted")
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("Output over the ripple on VDD (dB)")
     axes.set_xlim(0.1, 1.2)
     axes.legend(fontsize=8, loc="best")
     footer(figure, note)
@@ -592,10 +729,10 @@ def model_mismatch(swept, png, target, spice, spice_nominal):
                   f"{SPICE_SAMPLES_ROW} samples of `{RUNS[EXTRACTED]}` (extracted)")
 
 
-def read_mismatch(path, corners, draws):
-    """make mismatch-corners' data: {corner: (nominal, samples)} as worst |imbalance| in dB,
-    in the order of corners. Every corner in the file must hold sample 0 (nominal) and the
-    samples 1 to draws, each once."""
+def read_mismatch(path, corners, draws, column="imbalance_db"):
+    """make mismatch-corners' data: {corner: (nominal, samples)} of one column, in the order
+    of corners; the imbalance by its magnitude (dB). Every corner in the file must hold
+    sample 0 (nominal) and the samples 1 to draws, each once."""
     import numpy as np
     path = pathlib.Path(path)
     if not path.exists():
@@ -621,7 +758,8 @@ def read_mismatch(path, corners, draws):
         samples = found.setdefault(line[0], {})
         if sample in samples:
             raise Failure(f"{path}:{number}: {line[0]} sample {sample} given twice")
-        samples[sample] = abs(figures[0])
+        value = figures[CORNER_COLUMNS.index(column) - 2]
+        samples[sample] = abs(value) if column == "imbalance_db" else value
     if not found:
         raise Failure(f"{path}: no samples")
     result = {}
@@ -687,6 +825,10 @@ def arguments():
                         help="data file of make iip3-sweep")
     parser.add_argument("--mismatch", default=f"build/mismatch-corners/{mismatch_corners.DATA}",
                         help="data file of make mismatch-corners")
+    parser.add_argument("--temperature", default=f"build/temperature/{temperature.DATA}",
+                        help="data file of make temperature")
+    parser.add_argument("--iip2-mismatch", default=f"build/iip2-mismatch/{iip2_mismatch.DATA}",
+                        help="data file of make iip2-mismatch")
     parser.add_argument("out")
     parser.add_argument("target")
     return parser.parse_args()
@@ -705,6 +847,14 @@ def main():
     spice_corners = read_mismatch(ROOT / args.mismatch,
                                   [c["name"] for c in configs[EXTRACTED]["corner"]],
                                   mismatch_row["samples"])
+    spice_phase = read_mismatch(ROOT / args.mismatch,
+                                [c["name"] for c in configs[EXTRACTED]["corner"]],
+                                mismatch_row["samples"], "phase_error_deg")
+    try:
+        temperature_rows = temperature.read_data(ROOT / args.temperature)
+        iip2_found = iip2_mismatch.read_data(ROOT / args.iip2_mismatch)
+    except (temperature.Failure, iip2_mismatch.Failure) as error:
+        raise Failure(str(error)) from None
 
     worst_at = worst_corners(configs[EXTRACTED], values[EXTRACTED])
     corners_by_bench = {}
@@ -719,12 +869,37 @@ def main():
     if not args.reuse:
         simulate(out, args.jobs, corners_by_bench)
 
-    dcr = {c: printed(run_folder(out, "ac", c) / "run.log") for c in corners}
-    write_between(target, DCR_BEGIN, DCR_END, dcr_table(dcr),
+    ac_figures = {c: printed(run_folder(out, "ac", c) / "run.log") for c in corners}
+    write_between(target, DCR_BEGIN, DCR_END, dcr_table(ac_figures),
                   f"the ac bench at every corner (`signoff sim {EXTRACTED} ac`, extracted)")
     print(f"datasheet: wrote the choke DCR table in {target}")
 
     specs = {s["name"]: s for s in configs[EXTRACTED]["spec"]}
+    supply = {c: check_supply(run_folder(out, "ac", c)) for c in corners}
+    write_between(target, VIEWS_BEGIN, VIEWS_END,
+                  views_table(corners, specs, values[EXTRACTED], ac_figures),
+                  f"the ac bench at every corner (`signoff sim {EXTRACTED} ac`, extracted) "
+                  f"and `{shown(ROOT / given[EXTRACTED])}` (`{RUNS[EXTRACTED]}`, extracted)")
+    print(f"datasheet: wrote the receiver views table in {target}")
+    loudest = max(corners, key=lambda c: ac_figures[c]["supply_diff_db"])
+    drawn = ["tt"] + ([loudest] if loudest != "tt" else [])
+    plot_supply({c: supply[c] for c in drawn}, doc / SUPPLY_PNG,
+                f"scripts/datasheet.py: {EXTRACTED}, ac bench with 1 V ac on VDD, "
+                f"{and_list(drawn)}, extracted")
+    print(f"datasheet: wrote {doc / SUPPLY_PNG}")
+
+    records = (iip2_lines(iip2_found) + temperature_lines(temperature_rows) +
+               mismatch_lines(spice_corners, spice_phase, RECORD_CORNERS,
+                              mismatch_row["samples"]))
+    write_between(target, RECORDS_BEGIN, RECORDS_END,
+                  ["| View | Figure | Tag | Run |", "|---|---|---|---|"] + records,
+                  f"`{shown(ROOT / args.iip2_mismatch)}`, `{shown(ROOT / args.temperature)}` "
+                  f"and `{shown(ROOT / args.mismatch)}` (extracted)")
+    print(f"datasheet: wrote the records table in {target}")
+    temperature.draw(ROOT / args.temperature, doc / TEMPERATURE_PNG)
+    iip2_mismatch.draw(ROOT / args.iip2_mismatch, doc / IIP2_PNG)
+    print(f"datasheet: wrote {doc / TEMPERATURE_PNG} and {doc / IIP2_PNG}")
+
     for curve in CURVES:
         drawn = ["tt"] + ([worst_at[curve["row"]]] if worst_at[curve["row"]] != "tt" else [])
         runs = {c: check_curve(run_folder(out, curve["bench"], c), curve) for c in drawn}

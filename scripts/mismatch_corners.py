@@ -2,15 +2,15 @@
 """Runs the ac bench's mismatch samples at four corners, on the extraction, and writes
 doc/mismatch-corners.md (make mismatch-corners)."""
 import csv
-import math
 import pathlib
-import re
 import statistics
 import subprocess
 import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import runinfo  # noqa: E402
 CONFIG = "signoff/rajah_balun.toml"
 LIMITS = "signoff/rajah_balun.limits.toml"
 CORNERS = ["tt", "ss_hot_rlow", "ss_cold", "ff_cold"]
@@ -44,21 +44,10 @@ def limits(path=ROOT / LIMITS):
 
 def read_log(log):
     """The figures of FIGURES that one run printed, as numbers."""
-    if not log.exists():
-        raise Failure(f"no run.log in {log.parent}")
-    printed = re.findall(r"^([A-Za-z_]\w*) = (\S+)\s*$", log.read_text(errors="replace"), re.M)
-    found = {}
-    for name in FIGURES:
-        values = [value for key, value in printed if key == name]
-        if len(values) != 1:
-            raise Failure(f"{log}: {name} printed {len(values)} times")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            raise Failure(f"{log}: {name} = {values[0]} is not a number") from None
-        if not math.isfinite(found[name]):
-            raise Failure(f"{log}: {name} = {values[0]} is not a number")
-    return found
+    try:
+        return runinfo.figures(log, FIGURES)
+    except runinfo.LogError as error:
+        raise Failure(str(error)) from None
 
 
 def read_corner(runs, corner, samples=SAMPLES):

@@ -1,5 +1,8 @@
 """What the record scripts share: their command line and the tools' versions."""
 import argparse
+import math
+import pathlib
+import re
 import subprocess
 
 
@@ -31,3 +34,34 @@ def ngspice_version(text):
         if "ngspice-" in line:
             return "ngspice-" + line.split("ngspice-")[1].split()[0]
     return ""
+
+
+class LogError(Exception):
+    """A run's log without a figure, with one printed twice, or with one that is not a number."""
+
+
+def figures(log, names, held=None):
+    """Each of names printed exactly once as 'name = number' in a run.log, as floats. held
+    maps a name to the line that the deck echoes when it holds that figure back; the name
+    is then None."""
+    log = pathlib.Path(log)
+    if not log.exists():
+        raise LogError(f"no run.log in {log.parent}")
+    text = log.read_text(errors="replace")
+    printed = re.findall(r"^([A-Za-z_]\w*) = (\S+)\s*$", text, re.M)
+    held = held or {}
+    found = {}
+    for name in names:
+        values = [value for key, value in printed if key == name]
+        if not values and name in held and re.search("^" + re.escape(held[name]), text, re.M):
+            found[name] = None
+            continue
+        if len(values) != 1:
+            raise LogError(f"{log}: {name} printed {len(values)} times")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            found[name] = math.nan
+        if not math.isfinite(found[name]):
+            raise LogError(f"{log}: {name} = {values[0]} is not a number")
+    return found

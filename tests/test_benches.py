@@ -161,11 +161,13 @@ def highpass(f, fp):
 
 # ---------------------------------------------------------------- ac
 
-def ac_hand(outp, outn, i0, g, c_in, alpha, bld_mv, outp_dc, outn_dc, mixer_c, viref, c_fix):
+def ac_hand(outp, outn, i0, g, c_in, alpha, bld_mv, outp_dc, outn_dc, mixer_c, viref, c_fix,
+            supply):
     """outp(f, v0) and outn(f) give each output over v(IN) at IN's DC level v0 (OUTP's
     gain may depend on it), i0 the DC pushed into IN, g and c_in the fixture at IN, viref
-    the fixture's V(IREF), c_fix its own capacitance on OUTP, OUTN and BLD (F). The rig
-    loads the two output pins with a mixer input each, and BLD, an inner node, with none."""
+    the fixture's V(IREF), c_fix its own capacitance on OUTP, OUTN and BLD (F), supply(f)
+    each output over the ripple on VDD (a pair). The rig loads the two output pins with a
+    mixer input each, and BLD, an inner node, with none."""
     want = {}
     vdc = {d: v_in_dc(i0, g, d) for d in (DCR, 0.5, 4.0)}
     v0 = vdc[DCR]
@@ -186,6 +188,9 @@ def ac_hand(outp, outn, i0, g, c_in, alpha, bld_mv, outp_dc, outn_dc, mixer_c, v
         want[name] = 1e15 * c + mixer_c(v)
     want["c_bld_ff"] = 1e15 * c_fix[2]
     want["c_outp_outn_ff"] = want["c_outp_ff"] - want["c_outn_ff"]
+    sp, sn = supply(BAND)
+    want["supply_diff_db"] = db(sp - sn).max()
+    want["supply_cm_db"] = db((sp + sn) / 2).max()
     want["imbalance_dcr0p5_db"] = np.abs(db(outp(BAND, vdc[0.5]) / n)).max()
     want["imbalance_dcr4_db"] = np.abs(db(outp(BAND, vdc[4.0]) / n)).max()
     return {k: float(v) for k, v in want.items()}
@@ -200,22 +205,30 @@ AC_TOL = {"vout_dc": 1e-5, "voutn_dc": 1e-5, "vout_diff_mv": 1e-2, "viref_margin
           "bld_outn_mv": 1e-3, "gain_db": 2e-3, "phase_error_deg": 2e-3, "imbalance_db": 2e-3,
           "s11_db": 2e-3, "c_load_ff": 0.01, "alpha": 1e-5, "c_outp_ff": 0.01,
           "c_outn_ff": 0.01, "c_bld_ff": 0.01, "c_outp_outn_ff": 0.01,
-          "imbalance_dcr0p5_db": 2e-3, "imbalance_dcr4_db": 2e-3}
+          "imbalance_dcr0p5_db": 2e-3, "imbalance_dcr4_db": 2e-3, "supply_diff_db": 2e-3,
+          "supply_cm_db": 2e-3}
+
+# The fixtures' supply paths: 1 kohm with 265.26 fF
+F_SUPPLY = 1 / (2 * np.pi * 1e3 * 265.26e-15)
 
 
 def test_ac_lag_on_outn():
     """ac_lag.spice: OUTP = 1.2 + 4 v + 50 v^2, OUTN = 1.25 - 2 v / (1 + j f/fp) with
     10 deg at 1.2 GHz, 10 mA into IN (so A moves with the DCR), GCS = 0.25 v(IN), IREF at
-    0.9 V, 40/10/25 fF of the fixture's own on OUTP/OUTN/BLD (OUTP the larger)."""
+    0.9 V, 40/10/25 fF of the fixture's own on OUTP/OUTN/BLD (OUTP the larger); the
+    supply's ripple on OUTP through a 600 MHz high pass, on OUTN flat, both positive."""
     fp = 1.2e9 / math.tan(math.radians(10))
     want = ac_hand(outp=lambda f, v0: (4 + 100 * v0) * np.ones_like(f),
                    outn=lambda f: -2 * lowpass(f, fp),
                    i0=10e-3, g=20e-3, c_in=0.0, alpha=0.25, bld_mv=7.0,
                    outp_dc=lambda v0: 1.2 + 4 * v0 + 50 * v0 ** 2,
                    outn_dc=lambda v0: 1.25 - 2 * v0, mixer_c=mixer_cv, viref=0.9,
-                   c_fix=(40e-15, 10e-15, 25e-15))
+                   c_fix=(40e-15, 10e-15, 25e-15),
+                   supply=lambda f: (0.5 * highpass(f, F_SUPPLY), 0.2 * np.ones_like(f)))
     # the figures this case stands on, as a guard on the hand formulas themselves
     assert abs(want["phase_error_deg"] - 10) < 1e-9
+    assert abs(want["supply_diff_db"] - db(0.2 + 0.2j)) < 1e-4
+    assert abs(want["supply_cm_db"] + 10) < 1e-4
     assert want["imbalance_dcr0p5_db"] < want["imbalance_db"] < want["imbalance_dcr4_db"]
     assert want["c_outp_outn_ff"] > 30 and want["vout_diff_mv"] > 0
     run = sim("ac_lag.spice", "ac", config="known_load", mixer="mixer_cv")
@@ -226,13 +239,15 @@ def test_ac_lead_on_outp():
     """ac_lead.spice: the other order: OUTP = 1.2 + 2 v jf/fp / (1 + jf/fp) with 20 deg lead
     at 0.1 GHz, OUTN = 0.9 - 4 v, 1.5 pF at IN (S11 worst at 1.2 GHz), GCS = -0.5 v(IN),
     BLD 7 mV below OUTN, no DC into IN (the DCR moves nothing), IREF at 1.4 V, 10/40/25 fF
-    of the fixture's own on OUTP/OUTN/BLD (OUTN the larger)."""
+    of the fixture's own on OUTP/OUTN/BLD (OUTN the larger); the supply's ripple on OUTP
+    through a 600 MHz low pass, on OUTN flat and negative (largest at 0.1 GHz)."""
     fp = 0.1e9 / math.tan(math.radians(70))
     want = ac_hand(outp=lambda f, v0: 2 * highpass(f, fp),
                    outn=lambda f: -4 * np.ones_like(f),
                    i0=0.0, g=20e-3, c_in=1.5e-12, alpha=0.5, bld_mv=-7.0,
                    outp_dc=lambda v0: 1.2, outn_dc=lambda v0: 0.9, mixer_c=mixer_cv,
-                   viref=1.4, c_fix=(10e-15, 40e-15, 25e-15))
+                   viref=1.4, c_fix=(10e-15, 40e-15, 25e-15),
+                   supply=lambda f: (0.3 * lowpass(f, F_SUPPLY), -0.1 * np.ones_like(f)))
     assert abs(want["phase_error_deg"] - 20) < 1e-9
     assert want["c_outp_outn_ff"] < -15 and want["viref_margin_v"] < 0.5
     run = sim("ac_lead.spice", "ac", config="known_load", mixer="mixer_cv")
@@ -328,8 +343,9 @@ def sp_hand(a, b, ro, gr, fr=None, c_in=0.0, f=SP_BAND):
     into IN; the rig's choke and RP at IN; the deck's 1 uF blocks in series with each port. The
     common mode does not reach port 1 or d, so the d block stands alone:
     Y = [[Yin, -gr H], [-(a+b)/(2 ro), 1/(2 ro)]], blocks added in Z (2 in series on d),
-    S = R^-1/2 (Z - R)(Z + R)^-1 R^1/2 with R = diag(50, 100). Returns K, |Delta|, S_d1."""
-    ks, ds, sd1 = [], [], []
+    S = R^-1/2 (Z - R)(Z + R)^-1 R^1/2 with R = diag(50, 100). Returns K, |Delta|, S_d1
+    and S_1d."""
+    ks, ds, sd1, s1d = [], [], [], []
     for fi in np.atleast_1d(f):
         w = 2 * np.pi * fi
         h = 1 if fr is None else 1 / (1 + 1j * fi / fr)
@@ -347,19 +363,21 @@ def sp_hand(a, b, ro, gr, fr=None, c_in=0.0, f=SP_BAND):
         ks.append((2 * yn[0, 0].real * yn[1, 1].real - p.real) / abs(p))
         ds.append(abs(d))
         sd1.append(s[1, 0])
-    return np.array(ks), np.array(ds), np.array(sd1)
+        s1d.append(s[0, 1])
+    return np.array(ks), np.array(ds), np.array(sd1), np.array(s1d)
 
 
 SP_TOL_REL = 1e-3
 
 
 def sp_case(fixture, a, b, ro, gr, fr=None, c_in=0.0):
-    k, d, _ = sp_hand(a, b, ro, gr, fr, c_in)
-    _, _, sd1 = sp_hand(a, b, ro, gr, fr, c_in, f=1e9)
+    k, d, _, _ = sp_hand(a, b, ro, gr, fr, c_in)
+    _, _, sd1, _ = sp_hand(a, b, ro, gr, fr, c_in, f=1e9)
+    _, _, _, s1d = sp_hand(a, b, ro, gr, fr, c_in, f=BAND)
     want = {"vout_dc": 1.2, "k_min": float(k.min()), "delta_max": float(d.max()),
-            "s21d_db": float(db(sd1[0]))}
+            "s12_db": float(db(s1d).max()), "s21d_db": float(db(sd1[0]))}
     tol = {"vout_dc": 1e-6, "k_min": SP_TOL_REL * want["k_min"],
-           "delta_max": SP_TOL_REL * want["delta_max"], "s21d_db": 2e-3}
+           "delta_max": SP_TOL_REL * want["delta_max"], "s12_db": 2e-3, "s21d_db": 2e-3}
     run = sim(fixture, "sp", config="known_load", mixer="mixer_open")
     compare(run, "sp", want, tol)
     return k, d
@@ -960,6 +978,14 @@ def test_outn_held_by_a_source(tmp_path):
                    subst=[("RON  on outn 1m", "VRON on outn 0")])
     assert_no_figure(sim(str(path), "ac", config="known_load", mixer="mixer_cv"), "ac",
                      "OUTN held by an ideal source")
+
+
+def test_outputs_ignore_the_supply(tmp_path):
+    """A core whose outputs take nothing from VDD: the supply run must stop, with no
+    figure, rather than print the log of zero."""
+    path = garbled(tmp_path, "ac_lag.spice", "no_supply.spice",
+                   subst=[(" + 0.5*v(rph)", ""), ("ERN  n4 vss rp vss 0.2", "VRN  n4 vss 0")])
+    assert_no_figure(sim(str(path), "ac"), "ac", "outputs deaf to VDD")
 
 
 def test_iref_open(tmp_path):

@@ -3,7 +3,8 @@
 The cases in tests/cases/datasheet/ are written by hand: two values files whose worst
 entries come first in one and last in the other, a garbled one, a curve file in
 ngspice's wrdata layout whose columns are straight lines (gain 20 - 2 f, signed imbalance
-0.3 - f, phase error 1 + f, S11 -20 + 5 f, f in GHz) with the run log that matches them,
+0.3 - f, phase error 1 + f, S11 -20 + 5 f, f in GHz) and the supply run's two curves
+(differential -40 + 10 f, common mode -0.5 - f) with the run log that matches them,
 and make mismatch-corners' data for two corners with three draws each, its lines out of
 order. Its |imbalance| draws are 0.75, 0.25, 1.25 dB at ss_cold (mean 0.75, sigma 0.5) and
 0.5, 1.5, 1.0 dB at ff_cold (mean 1.0, sigma 0.5), some of them negative.
@@ -212,6 +213,127 @@ def test_garbled_curve_fails(tmp_path, cut):
     (tmp_path / "ac_band.txt").write_text("\n".join(lines))
     with pytest.raises(datasheet.Failure):
         datasheet.read_curve(tmp_path / "ac_band.txt")
+
+
+# ---------------------------------------------------------------- receiver views
+
+def test_supply_curves_known_answer(tmp_path):
+    """The differential curve is largest at 1.2 GHz and the common mode at 0.1 GHz."""
+    shutil.copy(CASES / "supply_band.txt", tmp_path)
+    shutil.copy(CASES / "run.log", tmp_path)
+    frequency, curves = datasheet.check_supply(tmp_path)
+    assert len(frequency) == 12
+    assert max(curves["supply_diff_db"]) == pytest.approx(-28.0)
+    assert curves["supply_diff_db"].index(max(curves["supply_diff_db"])) == 11
+    assert max(curves["supply_cm_db"]) == pytest.approx(-0.6)
+    assert curves["supply_cm_db"].index(max(curves["supply_cm_db"])) == 0
+
+
+@pytest.mark.parametrize("old, new", [("supply_diff_db = -2.8", "supply_diff_db = -2.9"),
+                                      ("supply_cm_db = -6.0", "supply_cm_db = +6.0")])
+def test_supply_curve_against_another_figure_fails(tmp_path, old, new):
+    shutil.copy(CASES / "supply_band.txt", tmp_path)
+    (tmp_path / "run.log").write_text((CASES / "run.log").read_text().replace(old, new))
+    with pytest.raises(datasheet.Failure, match=new.split()[0]):
+        datasheet.check_supply(tmp_path)
+
+
+def test_supply_without_its_file_or_figure_fails(tmp_path):
+    shutil.copy(CASES / "run.log", tmp_path)
+    with pytest.raises(datasheet.Failure, match="no curve file"):
+        datasheet.check_supply(tmp_path)
+    shutil.copy(CASES / "supply_band.txt", tmp_path)
+    log = (CASES / "run.log").read_text().replace("supply_cm_db", "supply_xx_db")
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(datasheet.Failure, match="printed no supply_cm_db"):
+        datasheet.check_supply(tmp_path)
+
+
+VIEW_SPECS = {"reverse_isolation": {"name": "reverse_isolation", "max": -30},
+              "p1db": {"name": "p1db", "min": -20},
+              "iip2_stretch": {"name": "iip2_stretch", "min": 20, "corners": ["tt"]}}
+VIEW_VALUES = {"reverse_isolation": [("tt", -58.2, "dB"), ("ss_cold", -55.04, "dB")],
+               "p1db": [("ss_cold", -9.5, "dBm"), ("tt", -8.25, "dBm")],
+               "iip2_stretch": [("tt", 31.456, "dBm")]}
+VIEW_SUPPLY = {"tt": {"supply_diff_db": -31.889, "supply_cm_db": -0.228},
+               "ss_cold": {"supply_diff_db": -29.5, "supply_cm_db": -0.3}}
+
+
+def test_views_table_known_answer():
+    """Each corner takes its own entry whatever the values file's order; the row held at tt
+    alone is 'not run' elsewhere."""
+    lines = datasheet.views_table(["tt", "ss_cold"], VIEW_SPECS, VIEW_VALUES, VIEW_SUPPLY)
+    assert lines[0] == ("| Corner | Supply, differential (dB) | Supply, common mode (dB) | "
+                        "S12 (dB) | P1dB (dBm) | IIP2 (dBm) |")
+    assert lines[2] == "| tt | -31.89 | -0.23 | -58.20 | -8.25 | 31.46 |"
+    assert lines[3] == "| ss_cold | -29.50 | -0.30 | -55.04 | -9.50 | not run |"
+
+
+def test_views_table_missing_figure_fails():
+    values_ = dict(VIEW_VALUES, p1db=[("tt", -8.25, "dBm")])
+    with pytest.raises(datasheet.Failure, match="p1db has 0 figures at ss_cold"):
+        datasheet.views_table(["tt", "ss_cold"], VIEW_SPECS, values_, VIEW_SUPPLY)
+    supply = {"tt": VIEW_SUPPLY["tt"], "ss_cold": {"supply_diff_db": -29.5}}
+    with pytest.raises(datasheet.Failure, match="ss_cold printed no supply_cm_db"):
+        datasheet.views_table(["tt", "ss_cold"], VIEW_SPECS, VIEW_VALUES, supply)
+    specs = {k: v for k, v in VIEW_SPECS.items() if k != "iip2_stretch"}
+    with pytest.raises(datasheet.Failure, match="no row iip2_stretch"):
+        datasheet.views_table(["tt"], specs, VIEW_VALUES, VIEW_SUPPLY)
+
+
+def test_iip2_lines_known_answer():
+    """The least sample wherever it lies, the median of the samples with a figure (the
+    nominal run not among them), and a held-back sample counted."""
+    found = [(0, 3.4), (1, 4.0), (2, None), (3, 2.5), (4, 3.0), (5, 3.5)]
+    assert datasheet.iip2_lines(found) == [
+        "| IIP2 over 5 mismatch samples, tt | least 2.50 dBm (sample 3), median 3.25 dBm, "
+        "nominal 3.40 dBm, 1 held back by the bench | extracted | `make iip2-mismatch` |"]
+    reverse = [(0, 3.4), (1, 2.5), (2, 4.0), (3, 3.0)]
+    assert "least 2.50 dBm (sample 1), median 3.00 dBm" in datasheet.iip2_lines(reverse)[0]
+
+
+@pytest.mark.parametrize("found", [[(0, None), (1, 3.0)], [(0, 3.4), (1, None)], []])
+def test_iip2_lines_without_a_figure_fails(found):
+    with pytest.raises(datasheet.Failure):
+        datasheet.iip2_lines(found)
+
+
+def temperature_row(process, vdd, temp, gain, nf):
+    return {"process": process, "vdd": vdd, "temp": temp, "gain_db": gain, "nf_db": nf}
+
+
+def test_temperature_lines_known_answer():
+    """Rows in any order; the ends are the coldest and hottest runs, and the spread takes
+    the highest and lowest wherever they lie (tt's gain peaks at 27 C)."""
+    rows = [temperature_row("ss", 1.71, 85, 22.0, 4.9), temperature_row("tt", 1.8, 27, 25.0, 4.0),
+            temperature_row("tt", 1.8, -40, 24.0, 3.0), temperature_row("ss", 1.71, -40, 24.5, 3.2),
+            temperature_row("tt", 1.8, 85, 22.5, 4.75)]
+    lines = datasheet.temperature_lines(rows)
+    assert lines == [
+        "| Least gain over the band, ss, 1.71 V, -40 to 85 C | 24.50 to 22.00 dB, spread 2.50 dB "
+        "| extracted | `make temperature` |",
+        "| Largest NF over the band, ss, 1.71 V, -40 to 85 C | 3.20 to 4.90 dB, spread 1.70 dB "
+        "| extracted | `make temperature` |",
+        "| Least gain over the band, tt, 1.8 V, -40 to 85 C | 24.00 to 22.50 dB, spread 2.50 dB "
+        "| extracted | `make temperature` |",
+        "| Largest NF over the band, tt, 1.8 V, -40 to 85 C | 3.00 to 4.75 dB, spread 1.75 dB "
+        "| extracted | `make temperature` |"]
+
+
+def test_mismatch_lines_known_answer():
+    """The case's ff_cold draws: |imbalance| 0.5, 1.5, 1.0 (sample 2 the largest, though
+    signed -1.5), phase 2.2, 2.1, 2.3 (sample 3); nominal -0.4 dB and 2.0 deg."""
+    path = CASES / "mismatch_corners.csv"
+    imbalance = datasheet.read_mismatch(path, ["ss_cold", "ff_cold"], 3)
+    phase = datasheet.read_mismatch(path, ["ss_cold", "ff_cold"], 3, "phase_error_deg")
+    lines = datasheet.mismatch_lines(imbalance, phase, ["ff_cold"], 3)
+    assert lines == [
+        "| Imbalance over 3 mismatch samples, ff_cold | largest 1.500 dB (sample 2), nominal "
+        "0.400 dB | extracted | `make mismatch-corners` |",
+        "| Phase error over 3 mismatch samples, ff_cold | largest 2.300 deg (sample 3), nominal "
+        "2.000 deg | extracted | `make mismatch-corners` |"]
+    with pytest.raises(datasheet.Failure, match="no samples at ss_hot_rlow"):
+        datasheet.mismatch_lines(imbalance, phase, ["ss_hot_rlow"], 3)
 
 
 # ---------------------------------------------------------------- the document

@@ -10,6 +10,8 @@
 * OUTN = 1.25 - 2 v(LAG), LAG = v(IN) through 1 kohm and 23.386 fF (pole fp = 6.8055 GHz,
 *       so atan(f/fp) = 10 deg at 1.2 GHz).
 * BLD  = OUTN + 7 mV.   GCS = 0.25 v(IN).   IREF held at 0.9 V.
+* Supply: RP = V(VDD) - 1.8 (0 at the operating point); OUTP gains 0.5 RP through a
+*       600 MHz high pass (1 kohm, 265.26 fF), OUTN gains 0.2 RP, flat.
 * Each of OUTP, OUTN and BLD is driven through 1 mohm and carries a capacitor of its own:
 *       40 fF, 10 fF and 25 fF. The 1 mohm moves no gain or phase by more than 1e-4 deg (its
 *       pole with 200 fF lies near 800 THz) and lets the ac deck's 1 A test current read
@@ -34,17 +36,20 @@
 *   c_outp_outn_ff   33.129      OUTP the larger
 *   alpha            0.25
 *   imbalance_dcr0p5_db  7.158 dB,  imbalance_dcr4_db  11.552 dB (A above at 0.5 and 4 ohm)
+*   supply_diff_db   -10.969 dB  |0.5 jf/fc / (1 + jf/fc) - 0.2|, largest at 1.2 GHz
+*   supply_cm_db     -10.000 dB  |0.5 jf/fc / (1 + jf/fc) + 0.2| / 2, largest at 1.2 GHz
 .subckt rajah_balun IN OUTP OUTN IREF VDD VSS
 GIN  in vss in vss 20m
 IIN  vss in 10m
-BOP  op vss V = 1.2 + 4*v(in) + 50*v(in)*v(in)
+BOP  op vss V = 1.2 + 4*v(in) + 50*v(in)*v(in) + 0.5*v(rph)
 ROP  op outp 1m
 COP  outp vss 40f
 ELA  la vss in vss 1
 RLA  la lag 1k
 CLA  lag vss 23.386f
 EON  on n2 lag vss -2
-VON  n2 vss 1.25
+VON  n2 n4 1.25
+ERN  n4 vss rp vss 0.2
 RON  on outn 1m
 CON  outn vss 10f
 EBL  bl n3 outn vss 1
@@ -53,4 +58,7 @@ RBL  bl bld 1m
 CBL  bld vss 25f
 EGC  gcs vss in vss 0.25
 VIR  iref vss 0.9
+BRP  rp vss V = v(vdd) - 1.8
+CRH  rp rph 265.26f
+RRH  rph vss 1k
 .ends rajah_balun

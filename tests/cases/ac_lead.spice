@@ -7,6 +7,8 @@
 * OUTP = 1.2 + 2 v(HP), HP = v(IN) through 4.3728 pF into 1 kohm (high pass, fp =
 *       36.397 MHz: lead 90 - atan(f/fp) = 20 deg at 0.1 GHz, 1.74 deg at 1.2 GHz).
 * OUTN = 0.9 - 4 v(IN).   BLD = OUTN - 7 mV.   GCS = -0.5 v(IN).   IREF held at 1.4 V.
+* Supply: RP = V(VDD) - 1.8 (0 at the operating point); OUTP gains 0.3 RP through a
+*       600 MHz low pass (1 kohm, 265.26 fF), OUTN gains -0.1 RP, flat.
 * OUTP, OUTN and BLD each through 1 mohm, with 10 fF, 40 fF and 25 fF of their own (the
 * other order from ac_lag.spice: OUTN the larger).
 *
@@ -24,6 +26,8 @@
 *   c_outp_outn_ff   -18.0       OUTN the larger
 *   alpha            0.5         |V(GCS)/V(IN)|
 *   imbalance_dcr0p5_db = imbalance_dcr4_db = imbalance_db
+*   supply_diff_db   -8.070 dB   |0.3 / (1 + jf/fc) + 0.1|, largest at 0.1 GHz
+*   supply_cm_db     -20.089 dB  |0.3 / (1 + jf/fc) - 0.1| / 2, largest at 0.1 GHz
 .subckt rajah_balun IN OUTP OUTN IREF VDD VSS
 GIN  in vss in vss 20m
 CIN  in vss 1.5p
@@ -31,11 +35,13 @@ EHA  ha vss in vss 1
 CHP  ha hp 4.3728p
 RHP  hp vss 1k
 EOP  op n1 hp vss 2
-VOP  n1 vss 1.2
+VOP  n1 n4 1.2
+ERP  n4 vss rpl vss 0.3
 ROP  op outp 1m
 COP  outp vss 10f
 EON  on n2 in vss -4
-VON  n2 vss 0.9
+VON  n2 n5 0.9
+ERN  n5 vss rp vss -0.1
 RON  on outn 1m
 CON  outn vss 40f
 EBL  bl n3 outn vss 1
@@ -44,4 +50,7 @@ RBL  bl bld 1m
 CBL  bld vss 25f
 EGC  gcs vss in vss -0.5
 VIR  iref vss 1.4
+BRP  rp vss V = v(vdd) - 1.8
+RRL  rp rpl 1k
+CRL  rpl vss 265.26f
 .ends rajah_balun

@@ -55,6 +55,14 @@ deck = "benches/twotone.spice"
 name = "startup"
 deck = "benches/startup.spice"
 
+[[bench]]
+name = "p1db"
+deck = "benches/p1db.spice"
+
+[[bench]]
+name = "iip2"
+deck = "benches/iip2.spice"
+
 # The operating point of the five signal-path devices, for tran's headroom
 [[bench]]
 name = "vdsat"

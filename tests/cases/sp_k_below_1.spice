@@ -18,6 +18,8 @@
 * |Delta| = |det S| from the same two-port with the blocks: 0.29625 at 10 MHz, the most
 * (the choke, 29.5 ohm there, mismatches port 1), 0.25029 at 10 GHz, the least.
 * S_d1 at 1 GHz: s21d_db = 1.3955 dB.
+* S_1d over 0.1-1.2 GHz from the same two-port: s12_db = -9.0619 dB, the largest at 1.2 GHz
+* (-9.1156 at 0.1 GHz; the choke's admittance falls and y11 approaches 50 ohm's).
 .subckt rajah_balun IN OUTP OUTN IREF VDD VSS
 GIN  in vss in vss 20m
 GR   vss in outp outn 6m

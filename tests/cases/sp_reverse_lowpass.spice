@@ -12,6 +12,8 @@
 *   the 1 pF at IN moves only Im y11, so K is the same without it.
 * |Delta| = |det S|: largest at 10 GHz, 0.28145, where the 1 pF (15.9 ohm) mismatches
 * port 1 (0.18687 at 10 MHz).  s21d_db at 1 GHz: -0.6227 dB.
+* S_1d over 0.1-1.2 GHz falls with the 30 MHz low pass: s12_db = -19.603 dB at 0.1 GHz,
+* the other end from sp_k_below_1.spice (-40.67 dB at 1.2 GHz).
 .subckt rajah_balun IN OUTP OUTN IREF VDD VSS
 GIN  in vss in vss 20m
 CIN  in vss 1p

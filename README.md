@@ -63,7 +63,9 @@ figures from `signoff run config/schematic.toml --only spec` (the xschem leaves 
 areas and the core's estimated wire loads), both with signoff 1.6c and ngspice-45. Model
 figures are the Python model's own (`model/`, `doc/model.md`) on the operating points that the
 `model` bench takes from the extraction at each corner (`make datasheet`). The model rows
-compare the model with the view named in the column head.
+compare the model with the view named in the column head. The two supply rows are the ac
+bench's own figures in the logs of the same extracted run, printed at every corner and held
+to no limit.
 
 | Row | Limit | Extracted | Schematic | Model | Status |
 |---|---|---|---|---|---|
@@ -85,6 +87,11 @@ compare the model with the view named in the column head.
 | bias_step_overshoot (own row) | <= 20 % | 13.5 %, ff_cold | 4.7 %, ff_cold | | met |
 | power_stretch (gates nothing) | <= 12 mW | 11.79 mW | 11.80 mW | | met |
 | nf_stretch (gates nothing) | <= 3.8 dB | 4.920 dB, ss_hot_rlow | 4.720 dB, ss_hot_rlow | | missed |
+| reverse_isolation (own row, S12, 0.1-1.2 GHz) | <= -30 dB | -55.3 dB, ff_cold | -55.4 dB, ff_cold | | met |
+| p1db (own row, 1 GHz, from the available power) | >= -20 dBm | -11.58 dBm, ss_hot | -11.67 dBm, ss_hot | | met |
+| iip2_stretch (tt, gates nothing) | >= 20 dBm | 3.40 dBm | 3.50 dBm | | missed |
+| Supply, differential (ac, gates nothing) | | -27.3 dB, ff_cold | | | |
+| Supply, common mode (ac, gates nothing) | | -0.35 dB, ff_cold | | | |
 
 Every binding row is met on the extraction at every corner, and `signoff run
 signoff/rajah_balun.toml` ends SIGNOFF PASS. NF is 4.920 dB at worst (ss_hot_rlow, 1.2 GHz)
@@ -103,7 +110,10 @@ The datasheet, `doc/datasheet.md`, has the pins, operating conditions, integrati
 the same table with its sources, the imbalance against the choke's DCR at every corner, and
 the main curves (gain, imbalance, phase error, S11 and NF against frequency, IIP3 against
 level, and the model's mismatch histogram), and the model's mismatch tail at every corner,
-all written by `make datasheet`.
+all written by `make datasheet`. Its receiver views give S12, supply rejection, P1dB and
+IIP2 at every corner they run at, the supply rejection over the band, IIP2's histogram over
+30 mismatch samples, and gain and NF against temperature. IIP2 is +3.4 dBm at tt, about as
+low as IIP3: M_CS's own second-order current reaches OUTN uncancelled (design note 32).
 
 ![The drawn core](doc/layout.png)
 
@@ -116,9 +126,11 @@ review's findings and their runs are in `doc/design_review.rst`, and the failure
 design, with cause and fix, in `doc/design-notes.md`. The records on the extraction are
 `doc/crossings.md` (`make crossings`: the ac, noise and tran benches at the crossings of the
 specification's ranges), `doc/iip3-sweep.md` (`make iip3-sweep`: IIP3 and the IM3 slope
-against level at tt, ss_hot and ss_hot_rlow) and `doc/mismatch-corners.md` (`make
+against level at tt, ss_hot and ss_hot_rlow), `doc/mismatch-corners.md` (`make
 mismatch-corners`: the ac bench's 30 fixed-seed mismatch samples at tt, ss_hot_rlow, ss_cold
-and ff_cold). The records on the schematic view are `doc/headroom.md` (`make headroom`:
+and ff_cold), `doc/iip2-mismatch.md` (`make iip2-mismatch`: the iip2 bench's 30 fixed-seed
+mismatch samples at tt) and `doc/temperature.md` (`make temperature`: the ac and noise
+benches from -40 to 85 C at typical and slow process). The records on the schematic view are `doc/headroom.md` (`make headroom`:
 Vds - Vdsat of every device at every corner) and `doc/nf-search.md` (`make nf-search`: every
 point of the search over the sizes that set NF's band edges, misses too, taken on the leaves
 before the work of design notes 28 to 30, whose later changes the search undoes in each
@@ -146,10 +158,12 @@ headroom deck (`make headroom`) reads device parameters and runs on the schemati
 | | `alpha` | \|V(GCS)/V(IN)\| at 1 GHz, the coupling divider |
 | | `c_outp_ff`, `c_outn_ff`, `c_bld_ff`, `c_outp_outn_ff` | each node's capacitance to ground at 1 GHz, Im(Y)/omega, and C(OUTP) - C(OUTN) |
 | | `imbalance_dcr0p5_db`, `imbalance_dcr4_db` | imbalance with the choke's DCR at 0.5 and 4 ohm |
+| | `supply_diff_db`, `supply_cm_db` | largest 20log10 \|V(OUTP) - V(OUTN)\| and 20log10 \|(V(OUTP) + V(OUTN))/2\| over 0.1-1.2 GHz with 1 V ac on VDD and the source quiet, so in dB relative to the ripple |
 | noise | `nf_db` | largest NF over 0.1-1.2 GHz, referred to 290 K with the source's own noise removed |
 | | `nf_0p1g_db`, `nf_1g_db`, `nf_1p2g_db` | NF at 0.1, 1 and 1.2 GHz; the log also lists the ten largest contributors at 1 GHz |
 | sp | `k_min`, `delta_max` | least K and largest \|Delta\| of the input-to-differential two-port, 10 MHz-10 GHz |
 | | `vout_dc` | V(OUTP) with the DC-blocked ports in place |
+| | `s12_db` | largest \|S_1d\| over 0.1-1.2 GHz, the reverse isolation |
 | | `s21d_db` | \|S_d1\| at 1 GHz |
 | tran | `gain_db` | 1 GHz differential gain from the pin, tone at -30 dBm, over whole periods |
 | | `power_mw` | VDD x average I(VDD), the reference current included |
@@ -158,6 +172,11 @@ headroom deck (`make headroom`) reads device parameters and runs on the schemati
 | | `im3_slope`, `floor_slope` | IM3 slope between the two levels, and from the lower level to a floor level 10 dB down |
 | | `floor_margin_db` | how far the run's numerical floor lies under the lower level's IM3 |
 | | `iip3_dbm` | the lower IIP3, printed only when both slopes and the floor hold |
+| p1db | `gain_ss_db` | 1 GHz gain from the available source power, V(SRC)/2, at -50 dBm, printed only when -40 dBm agrees within 0.02 dB |
+| | `p1db_dbm` | available power at which that gain has fallen 1 dB, from a staircase of 1 dB steps up to -2 dBm in one transient, interpolated in power between the two levels around it |
+| iip2 | `iip2_upper_0p1g_dbm`, `iip2_upper_1p1g_dbm`, `iip2_lower_0p1g_dbm`, `iip2_lower_1p1g_dbm` | IIP2 at -40 and -46 dBm per tone (0.5 and 0.6 GHz), from the 0.1 GHz product against the 0.5 GHz tone and the 1.1 GHz product against the 0.6 GHz tone |
+| | `im2_slope`, `floor_slope`, `floor_margin_db` | IM2 slope between the two levels and to a floor level at -56 dBm, and the floor's margin |
+| | `iip2_dbm` | the least of the four, printed only when both slopes and the floor hold |
 | startup | `settle_ns` | from a 1 us supply ramp until VBN, VBC, VBS, OUTP and OUTN stay within 1 % |
 | | `vbn_final_v` | VBN after start-up |
 | | `step_overshoot_pct`, `step_settle_ns` | VBN's overshoot and settling after a 5 % step of I_REF |
@@ -190,9 +209,10 @@ model --corner tt --out build/model`):
 
 The records, each a make target on the machine's tools and not run in CI: `make datasheet`
 (the curves and tables of `doc/datasheet.md`), `make headroom`, `make crossings`,
-`make iip3-sweep`, `make mismatch-corners`, `make nf-search` and `make layout-png`.
-`make datasheet` reads the data of `make iip3-sweep` and `make mismatch-corners`, so those
-run first.
+`make iip3-sweep`, `make mismatch-corners`, `make iip2-mismatch`, `make temperature`,
+`make nf-search` and `make layout-png`. `make datasheet` reads the data of `make
+iip3-sweep`, `make mismatch-corners`, `make iip2-mismatch` and `make temperature`, and the
+values files of both views' signoff runs, so those run first.
 
 While working, `signoff sim signoff/rajah_balun.toml BENCH --corner tt` runs one bench at one
 corner on the extraction, and `signoff sim config/schematic.toml BENCH --corner tt` on the
@@ -220,7 +240,11 @@ schematic.
   the worst-case picks hold in either input order, and garbled files (a missing field, a
   non-number, a truncated file, an empty file) are refused. `tests/test_model_bench.py`,
   `tests/test_datasheet.py` and `tests/test_nf_search.py` test the model bench's, the datasheet
-  script's and the NF search's own arithmetic.
+  script's and the NF search's own arithmetic. `tests/test_p1db.py` and `tests/test_iip2.py`
+  run the p1db and iip2 decks on ideal cores in the same way (a core whose input conductance
+  moves with level checks that P1dB is referred to the source), and
+  `tests/test_iip2_mismatch.py`, `tests/test_temperature.py` and
+  `tests/test_mismatch_corners.py` test those records' readers.
 - `tests/faults/` planted faults, applied by signoff to a copy: `bleed_double` (M_B drawn with
   twice M_L's width in the schematic and the layout, caught by the imbalance row at 2.32 dB),
   `bleed_to_outn` (M_B's drain strap on OUTN, caught by LVS) and `cs_one_unit` (M_CS drawn as

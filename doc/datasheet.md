@@ -149,6 +149,9 @@ Written by `make datasheet` (scripts/datasheet.py) from `build/signoff/rajah_bal
 | `nf_stretch` | <= 3.8 dB | 4.920 dB, ss_hot_rlow (extracted) | 4.720 dB, ss_hot_rlow (schematic) |  | missed (stretch, gates nothing) |
 | `bias_startup`: Bias and outputs within 1 % of their final values, from the start of a 1 us supply ramp | <= 10000 ns | 7907 ns, ss_cold (extracted) | 7366 ns, ss_cold (schematic) |  | met |
 | `bias_step_overshoot`: VBN's overshoot after a 5 % step of the reference current, in percent of its final change | <= 20 % | 13.54 %, ff_cold (extracted) | 4.720 %, ff_cold (schematic) |  | met |
+| `reverse_isolation`: Reverse isolation S12 from the differential output to the input pin, largest over 0.1-1.2 GHz | <= -30 dB | -55.33 dB, ff_cold (extracted) | -55.39 dB, ff_cold (schematic) |  | met |
+| `p1db`: Input 1 dB compression at 1 GHz, gain referred to the available source power | >= -20 dBm | -11.58 dBm, ss_hot (extracted) | -11.67 dBm, ss_hot (schematic) |  | met |
+| `iip2_stretch`: Input second-order intercept, two tones at 0.5 and 0.6 GHz, products at 0.1 and 1.1 GHz | >= 20 dBm | 3.398 dBm, tt (extracted) | 3.502 dBm, tt (schematic) |  | missed (stretch, gates nothing) |
 | `model_imbalance`: Model gain imbalance, largest over 0.1-1.2 GHz, at the specification's imbalance limit | <= 1 dB | 0.1507 dB, tt (model) | no such row |  | met |
 
 <!-- end of results table -->
@@ -202,6 +205,88 @@ cubic region where the curve is flat. Above -30 dBm per tone (-24 dBm at tt), hi
 terms take over and the bench withholds its figure (the dots mark the levels where it prints
 one). ss_hot, where the outputs sit lowest, reads +2.2 dBm, and the row's worst corner is
 ss_cold at +1.5 dBm.
+
+## Receiver views
+
+These are the figures that a receiver designer checks before placing the LNA, beyond the
+specification's rows. The table gives them at every corner on the extraction. S12 is the
+largest over 0.1-1.2 GHz from the differential output back to the input pin (`sp` bench).
+The supply figures are the largest output over the band, differential and common mode, in dB
+relative to a ripple on VDD with the source quiet (`ac` bench). P1dB is the available source
+power at which the 1 GHz gain has fallen 1 dB under its small-signal value (`p1db` bench), and
+IIP2 takes two tones at 0.5 and 0.6 GHz with their products at 0.1 and 1.1 GHz (`iip2` bench,
+run at tt only).
+
+<!-- receiver views table: written by scripts/datasheet.py -->
+
+Written by `make datasheet` (scripts/datasheet.py) from the ac bench at every corner (`signoff sim signoff/rajah_balun.toml ac`, extracted) and `build/signoff/rajah_balun/spec/values.csv` (`signoff run signoff/rajah_balun.toml`, extracted). Do not edit by hand.
+
+| Corner | Supply, differential (dB) | Supply, common mode (dB) | S12 (dB) | P1dB (dBm) | IIP2 (dBm) |
+|---|---|---|---|---|---|
+| tt | -31.89 | -0.23 | -58.20 | -9.57 | 3.40 |
+| ss_hot | -31.45 | -0.26 | -56.43 | -11.58 | not run |
+| ss_hot_rlow | -34.33 | -0.19 | -58.92 | -10.28 | not run |
+| ss_cold | -31.22 | -0.22 | -60.30 | -10.85 | not run |
+| ff_cold | -27.29 | -0.35 | -55.33 | -9.68 | not run |
+
+<!-- end of receiver views table -->
+
+The cascodes isolate the input well: S12 stays under -55 dB at every corner, far inside
+the 30 dB that keeps a passive mixer's LO leakage off the antenna (row `reverse_isolation`).
+
+![Supply rejection](supply.png)
+
+The three loads tie both outputs to VDD, so a ripple on VDD reaches the outputs almost whole
+in common mode (-0.2 to -0.35 dB). The mixer's differential input rejects that, and the
+differential output sees the ripple 27 dB down at worst (ff_cold), falling by about 4 dB
+across the band. We therefore feed VDD from a supply that is clean at RF.
+
+P1dB lies between -11.6 dBm (ss_hot) and -9.6 dBm (tt). The gain is referred to the source's
+available power and not to the pin: M_CG's input conductance falls as it compresses, so the
+pin's voltage rises against EMF/2, and a pin-referred gain would put P1dB 1.1 to 1.3 dB lower
+at tt, ss_cold and ff_cold (review D22). P1dB sits 2.6 to 4.2 dB under IIP3 - 9.6 dB at the
+same corner, so the stage compresses more steeply than a pure cubic would. The `p1db` row holds it at -20 dBm, the P1dB that the
+specification's least IIP3 implies.
+
+![IIP2 under mismatch](iip2_mismatch.png)
+
+IIP2 is +3.4 dBm at tt, about as low as IIP3. The noise cancelling removes M_CG's
+second-order current from OUTP - OUTN along with its noise, but M_CS's own reaches OUTN
+with nothing on OUTP to answer it (design note 32). Mismatch therefore moves IIP2 little,
+from +2.7 to +4.1 dBm over the 30 samples at tt (`make iip2-mismatch`), and the customary
++20 dBm of the stretch row `iip2_stretch` is missed. Two strong blockers whose sum or
+difference falls in the band set the receiver's second-order budget here.
+
+![Gain and NF against temperature](temperature.png)
+
+From -40 to 85 C the least gain falls by 2.2 dB and the largest NF rises by about 1.5 dB,
+at typical and slow process alike (`make temperature`, `doc/temperature.md`). The 100 uA
+reference is fixed, so the input devices keep their currents while their gm falls with
+mobility as the die heats. Slow process at 1.71 V sits only about 0.2 dB below typical at
+every temperature, so temperature, not process, sets the spread.
+
+The records on the extraction are summed up below, each with the make target that wrote it.
+Imbalance and phase error over mismatch at the two extreme corners come from `make
+mismatch-corners` (`doc/mismatch-corners.md`), where the worst draw stays well inside the
+1 dB and 6 deg that the rows hold at tt and at the nominal corners.
+
+<!-- records table: written by scripts/datasheet.py -->
+
+Written by `make datasheet` (scripts/datasheet.py) from `build/iip2-mismatch/iip2_mismatch.csv`, `build/temperature/temperature.csv` and `build/mismatch-corners/mismatch_corners.csv` (extracted). Do not edit by hand.
+
+| View | Figure | Tag | Run |
+|---|---|---|---|
+| IIP2 over 30 mismatch samples, tt | least 2.70 dBm (sample 5), median 3.46 dBm, nominal 3.40 dBm, 0 held back by the bench | extracted | `make iip2-mismatch` |
+| Least gain over the band, tt, 1.8 V, -40 to 85 C | 24.70 to 22.46 dB, spread 2.24 dB | extracted | `make temperature` |
+| Largest NF over the band, tt, 1.8 V, -40 to 85 C | 3.19 to 4.71 dB, spread 1.53 dB | extracted | `make temperature` |
+| Least gain over the band, ss, 1.71 V, -40 to 85 C | 24.50 to 22.25 dB, spread 2.24 dB | extracted | `make temperature` |
+| Largest NF over the band, ss, 1.71 V, -40 to 85 C | 3.25 to 4.79 dB, spread 1.54 dB | extracted | `make temperature` |
+| Imbalance over 30 mismatch samples, ss_hot_rlow | largest 0.612 dB (sample 16), nominal 0.249 dB | extracted | `make mismatch-corners` |
+| Phase error over 30 mismatch samples, ss_hot_rlow | largest 3.923 deg (sample 16), nominal 3.335 deg | extracted | `make mismatch-corners` |
+| Imbalance over 30 mismatch samples, ff_cold | largest 0.574 dB (sample 16), nominal 0.062 dB | extracted | `make mismatch-corners` |
+| Phase error over 30 mismatch samples, ff_cold | largest 1.315 deg (sample 16), nominal 0.766 deg | extracted | `make mismatch-corners` |
+
+<!-- end of records table -->
 
 ## Model
 

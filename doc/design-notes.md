@@ -591,3 +591,18 @@ the script's joiner was one row high and the via sat on its edge.
 *Fix:* `mos` returns an empty link for a side without pads, and `gate_drop` centres the via
 on a joiner shorter than 0.9 um. DRC and LVS are clean (`signoff run
 signoff/rajah_balun_core.toml`).
+
+## 32. IIP2 is the CS device's own, not the balance's
+
+*Seen:* the iip2 bench reads +3.40 dBm at tt on the extraction, about as low as IIP3, and
+the 30 mismatch samples span only 2.70 to 4.06 dBm (`make iip2-mismatch`). We had expected
+a balun's IIP2 to follow its imbalance and to sit far above IIP3.
+*Cause:* noise cancelling removes M_CG's second-order current from OUTP - OUTN along with
+its noise, but M_CS's own second-order current flows into OUTN (and BLD) and nothing on
+OUTP answers it. On the schematic at -40 dBm per tone, OUTN's 0.1 GHz product is 11 dB above
+OUTP's, and the product at IN is far too small to account for it. The figure is therefore
+set by M_CS's square-law term against its gm, and mismatch moves it by well under 1 dB.
+*Fix:* none in this macro. Cancelling it needs a second-order term of the opposite sign
+in the CS path, for example a complementary nMOS/pMOS CS stage, which was not tried. The
+figure is printed against the customary +20 dBm by the stretch row `iip2_stretch`, which
+gates nothing.
