@@ -253,7 +253,8 @@ records written to ``doc/``.
    * - D22
      - P1dB referred to the pin sees the CG device's own compression: its input conductance
        falls as it compresses, so V(IN) rises against EMF/2 and a pin-referred gain reads
-       1.1 to 1.3 dB lower P1dB than the source sees.
+       1.1 to 1.3 dB lower P1dB than the source sees (the deck's echoed pin gains at tt,
+       ss_cold and ff_cold, extracted).
      - medium
      - The ``p1db`` bench refers the gain to the available source power, V(SRC)/2, and
        echoes the pin-referred gain beside it.

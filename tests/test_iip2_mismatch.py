@@ -13,6 +13,7 @@ import struct
 import sys
 
 import pytest
+from test_mismatch_corners import drop_line, edit
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "iip2_mismatch"
@@ -138,18 +139,6 @@ def log(folder, name="tt_sample_2"):
 
 def samples(folder):
     return folder / "samples" / "spec" / "iip2"
-
-
-def edit(path, old, new):
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
-
-
-def drop_line(path, start):
-    text = path.read_text()
-    assert any(line.startswith(start) for line in text.splitlines())
-    path.write_text("".join(line for line in text.splitlines(True) if not line.startswith(start)))
 
 
 @pytest.mark.parametrize("change, reason", [

@@ -154,8 +154,9 @@ def edit(path, old, new):
 
 
 def drop_line(path, start):
-    path.write_text("".join(line for line in path.read_text().splitlines(True)
-                            if not line.startswith(start)))
+    text = path.read_text()
+    assert any(line.startswith(start) for line in text.splitlines())
+    path.write_text("".join(line for line in text.splitlines(True) if not line.startswith(start)))
 
 
 def rename(folder, old, new):

@@ -25,6 +25,7 @@ import shutil
 import sys
 
 import pytest
+from test_mismatch_corners import drop_line, edit
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "temperature"
@@ -141,17 +142,6 @@ def noise_log(folder, corner="ss_m40"):
 
 def band(folder, corner="ss_m40"):
     return folder / "spec" / "ac" / corner / "ac_band.txt"
-
-
-def edit(path, old, new):
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
-
-
-def drop_line(path, start):
-    path.write_text("".join(line for line in path.read_text().splitlines(True)
-                            if not line.startswith(start)))
 
 
 @pytest.mark.parametrize("change, reason", [

@@ -112,8 +112,9 @@ the main curves (gain, imbalance, phase error, S11 and NF against frequency, IIP
 level, and the model's mismatch histogram), and the model's mismatch tail at every corner,
 all written by `make datasheet`. Its receiver views give S12, supply rejection, P1dB and
 IIP2 at every corner they run at, the supply rejection over the band, IIP2's histogram over
-30 mismatch samples, and gain and NF against temperature. IIP2 is +3.4 dBm at tt, about as
-low as IIP3: M_CS's own second-order current reaches OUTN uncancelled (design note 32).
+30 mismatch samples, and gain and NF against temperature. IIP2 is +3.4 dBm at tt (iip2
+bench, `signoff run signoff/rajah_balun.toml`, extracted), about as low as IIP3: M_CS's own
+second-order current reaches OUTN uncancelled (design note 32).
 
 ![The drawn core](doc/layout.png)
 

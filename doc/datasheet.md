@@ -231,7 +231,8 @@ Written by `make datasheet` (scripts/datasheet.py) from the ac bench at every co
 
 <!-- end of receiver views table -->
 
-The cascodes isolate the input well: S12 stays under -55 dB at every corner, far inside
+The cascodes isolate the input well: S12 stays under -55 dB at every corner (sp bench,
+`signoff run signoff/rajah_balun.toml`, extracted), far inside
 the 30 dB that keeps a passive mixer's LO leakage off the antenna (row `reverse_isolation`).
 
 ![Supply rejection](supply.png)
@@ -239,18 +240,21 @@ the 30 dB that keeps a passive mixer's LO leakage off the antenna (row `reverse_
 The three loads tie both outputs to VDD, so a ripple on VDD reaches the outputs almost whole
 in common mode (-0.2 to -0.35 dB). The mixer's differential input rejects that, and the
 differential output sees the ripple 27 dB down at worst (ff_cold), falling by about 4 dB
-across the band. We therefore feed VDD from a supply that is clean at RF.
+across the band (ac bench at every corner in `make datasheet`, extracted). We therefore feed VDD from a supply that is clean at RF.
 
-P1dB lies between -11.6 dBm (ss_hot) and -9.6 dBm (tt). The gain is referred to the source's
+P1dB lies between -11.6 dBm (ss_hot) and -9.6 dBm (tt) (p1db bench, `signoff run
+signoff/rajah_balun.toml`, extracted). The gain is referred to the source's
 available power and not to the pin: M_CG's input conductance falls as it compresses, so the
 pin's voltage rises against EMF/2, and a pin-referred gain would put P1dB 1.1 to 1.3 dB lower
-at tt, ss_cold and ff_cold (review D22). P1dB sits 2.6 to 4.2 dB under IIP3 - 9.6 dB at the
+at tt, ss_cold and ff_cold (the pin gains that the p1db bench echoes, `signoff sim
+signoff/rajah_balun.toml p1db`, extracted; review D22). P1dB sits 2.6 to 4.2 dB under IIP3 - 9.6 dB at the
 same corner, so the stage compresses more steeply than a pure cubic would. The `p1db` row holds it at -20 dBm, the P1dB that the
 specification's least IIP3 implies.
 
 ![IIP2 under mismatch](iip2_mismatch.png)
 
-IIP2 is +3.4 dBm at tt, about as low as IIP3. The noise cancelling removes M_CG's
+IIP2 is +3.4 dBm at tt (iip2 bench, `signoff run signoff/rajah_balun.toml`, extracted),
+about as low as IIP3. The noise cancelling removes M_CG's
 second-order current from OUTP - OUTN along with its noise, but M_CS's own reaches OUTN
 with nothing on OUTP to answer it (design note 32). Mismatch therefore moves IIP2 little,
 from +2.7 to +4.1 dBm over the 30 samples at tt (`make iip2-mismatch`), and the customary
@@ -260,7 +264,7 @@ difference falls in the band set the receiver's second-order budget here.
 ![Gain and NF against temperature](temperature.png)
 
 From -40 to 85 C the least gain falls by 2.2 dB and the largest NF rises by about 1.5 dB,
-at typical and slow process alike (`make temperature`, `doc/temperature.md`). The 100 uA
+at typical and slow process alike (`make temperature`, extracted, `doc/temperature.md`). The 100 uA
 reference is fixed, so the input devices keep their currents while their gm falls with
 mobility as the die heats. Slow process at 1.71 V sits only about 0.2 dB below typical at
 every temperature, so temperature, not process, sets the spread.

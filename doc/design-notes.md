@@ -599,9 +599,10 @@ the 30 mismatch samples span only 2.70 to 4.06 dBm (`make iip2-mismatch`). We ha
 a balun's IIP2 to follow its imbalance and to sit far above IIP3.
 *Cause:* noise cancelling removes M_CG's second-order current from OUTP - OUTN along with
 its noise, but M_CS's own second-order current flows into OUTN (and BLD) and nothing on
-OUTP answers it. On the schematic at -40 dBm per tone, OUTN's 0.1 GHz product is 11 dB above
-OUTP's, and the product at IN is far too small to account for it. The figure is therefore
-set by M_CS's square-law term against its gm, and mismatch moves it by well under 1 dB.
+OUTP answers it. At -40 dBm per tone, OUTN's 0.1 GHz product is 11 dB above OUTP's (iip2
+bench, `signoff sim config/schematic.toml iip2 --corner tt`, schematic), and the product at
+IN is far too small to account for it. The figure is therefore set by M_CS's square-law term
+against its gm, and mismatch moves it by well under 1 dB.
 *Fix:* none in this macro. Cancelling it needs a second-order term of the opposite sign
 in the CS path, for example a complementary nMOS/pMOS CS stage, which was not tried. The
 figure is printed against the customary +20 dBm by the stretch row `iip2_stretch`, which
