@@ -73,7 +73,11 @@ wrdata ac_band.txt gain_v imb_signed_v phase_v s11_v
 ac lin 1 1e9 1e9
 let c_load_ff = -imag(i(vcl))/(2*pi*real(frequency))*1e15
 let alpha = abs(v(xdut.gcs)/v(in))
-print c_load_ff alpha
+* The local loop's two factors: A from IN to X, beta from X to the CG gate. In the base
+* macro GCG sits on C_G, so its beta is near zero.
+let a_x = abs(v(xdut.x)/v(in))
+let beta = abs(v(xdut.gcg)/v(xdut.x))
+print c_load_ff alpha a_x beta
 
 * Node capacitances at 1 GHz: 1 A into one node at a time, the source quiet. Y = 1 A / V.
 * Each ac run makes a plot of its own, so C(OUTP) crosses to the next one as a variable.

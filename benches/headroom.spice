@@ -1,4 +1,4 @@
-* RAJAH-BALUN headroom bench: Vds - Vdsat of every MOSFET in the core, schematic view only
+* RAJAH-BALUN headroom bench: Vds - Vdsat of every MOSFET in the core and gm_CG/g_L', schematic view only
 
 .include ../spice/rajah_balun.spice
 .include ../build/xschem/rb_cg.spice
@@ -33,11 +33,25 @@ echo "headroom: operating point"
 show m : vds vdsat id
 echo "headroom: end"
 
+* Balance ratio gm_CG/g_L', g_L' = (gm + gmb + gds)/(1 + gds R_L) into one split cascode.
+* OUTN carries M_L's current alone at DC, so R_L = (VDD - OUTN)/I_D(M_L). The names assume
+* nfet_01v8_lvt for M_CG and M_L, as in both macros, and any other flavour voids the run.
+let gm_cg_ms = 1e3*@m.xdut.xcg.xmcg.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gmb_cg_ms = 1e3*@m.xdut.xcg.xmcg.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+let gm_ml_ms = 1e3*@m.xdut.xcs.xml.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gmb_ml_ms = 1e3*@m.xdut.xcs.xml.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+let gds_ml_ms = 1e3*@m.xdut.xcs.xml.msky130_fd_pr__nfet_01v8_lvt[gds]
+let rl_ohm = (v(vdd) - v(outn))/@m.xdut.xcs.xml.msky130_fd_pr__nfet_01v8_lvt[id]
+let gl_ms = (gm_ml_ms + gmb_ml_ms + gds_ml_ms)/(1 + 1e-3*gds_ml_ms*rl_ohm)
+let gm_cg_over_gl = gm_cg_ms/gl_ms
+print gm_cg_ms gmb_cg_ms gm_ml_ms gmb_ml_ms gds_ml_ms rl_ohm gl_ms gm_cg_over_gl
+
 * Vds of each device of rb_cg and rb_cs by its nets, at the operating point and at its
 * least over 10 periods of the tone (30-40 ns). VSS is node 0. show's Vds is the
 * intrinsic one, inside the source and drain resistances, so the script takes the fall
 * over the tone from these and the level from show. Every device of those two leaves
-* needs its line here, or scripts/headroom.py stops.
+* needs its line here, or scripts/headroom.py stops. The LF's off dummy on OUTP is held
+* to its current instead and has none.
 let vds = v(xdut.dcg) - v(in)
 set op_mcg = "$&vds"
 let vds = v(outp) - v(xdut.dcg)

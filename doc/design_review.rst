@@ -7,8 +7,10 @@ corners and layout stage was read against that circuit and the sign-off command 
 D11). The drawn core and the model were read from their netlists, extracted loads and
 results (D12 to D15). The core that the NF search left was then read with its model sweeps,
 and the plan for its balance and output room against the second macro's (D23 to D31).
-Findings D16 to D21 concern the second macro and are listed with that work; D22 and D32
-came with the datasheet's further views. Each finding is listed with its failing case, a severity, the fix or
+Findings D16 to D21 concern the second macro, RAJAH-BALUN-LF, and are listed with its first
+cut, whose figures come from ``signoff run signoff/rajah_balun_lf.toml`` (its schematic view,
+all five corners) and ``make lf-budgets`` (both macros on the schematic). D22 and D32 came
+with the datasheet's further views. Each finding is listed with its failing case, a severity, the fix or
 the reason for none, and the test or run that covers it.
 
 Severity is *high* where a row would pass falsely or fail on silicon, *medium* where a margin or
@@ -250,6 +252,60 @@ records written to ``doc/``.
      - ``ac`` ``imbalance_dcr0p5_db`` and ``imbalance_dcr4_db`` at every corner (extracted),
        in ``doc/datasheet.md``.
      - met
+   * - D16
+     - The boosted CG's cascode, kept identical to the split cascodes at a quarter of the
+       current, puts DCG's pole at 2-3 GHz and 12-23 deg of phase error at 1.2 GHz.
+     - high
+     - M_CGC is short (L 0.15, four 4 um fingers) with no C_D, and the off device M_DUM
+       returns its missing drain capacitance to OUTP. OUTP still lags OUTN by 3 deg at
+       1.2 GHz, two thirds of the CG current carrying X's and beta's lag (design note 34).
+     - Row ``phase_error``: at most 4.73 deg (ss_hot), 3.59 deg at tt; ac ``c_outp_outn_ff``
+       -4.25 to +3.34 fF over the corners (schematic). ``make lf-budgets``: 3.59 deg at
+       1.2 GHz at tt against the base's 0.70.
+     - row met; budget open
+   * - D17
+     - The boosted balance rests on gm_CG/g_L', which drifts over the corners with nothing
+       between M_CG and M_L.
+     - high
+     - The LF's own VBN replica (D30) and a balance centred over the corners. The drift is
+       g_L''s: M_L's gds against R_L at ss_hot (design note 33).
+     - Row ``imbalance``: 0.15 to 0.42 dB over the corners; ``imbalance_mismatch`` 0.79 dB
+       at worst of 30 (schematic). ``make headroom``: gm_CG/g_L' 0.712 to 0.789 in
+       ``doc/headroom-lf.md``. Spread 0.266 dB against the base's 0.206 (``make lf-budgets``).
+     - row met; budget open
+   * - D18
+     - At k = 1/2 the boost leaves NF at low frequency unchanged, so the LF inherits the
+       base's NF at the hot corners.
+     - high
+     - NF is held at every corner (D23) and compared with the base on the same view.
+     - Row ``nf``: 4.72 dB at worst (ss_hot_rlow, schematic). At 1.2 GHz under the base's at
+       four corners, and 0.002 dB over it at ss_hot_rlow (``make lf-budgets``).
+     - row met; budget open
+   * - D19
+     - A fixed-bias post-distortion device cannot give +3 dB of IIP3 at every corner.
+     - medium
+     - M_A at X with a bias leg that follows the CS stack's IM3, and IIP3 swept against its
+       bias at ss_hot and ss_cold before the sizes freeze.
+     - Not built in this first cut: IIP3 -3.1 to -5.4 dBm against the base's +2.0 to +4.5
+       (schematic, design note 36), in ``signoff/pending``.
+     - open
+   * - D20
+     - The plan's power budget counted the mirror in the CG's saving.
+     - medium
+     - The budget became a difference (D23, D28); the ac bench prints A and beta.
+     - Row ``power``: 8.82 mW at tt (LF, schematic) against 11.80 mW for the base, a saving
+       of 2.98 mW (``make lf-budgets``). ac ``a_x`` 2.30-2.52 and ``beta`` 0.88-0.91.
+     - met
+   * - D21
+     - No phase margin can be read from a loop whose gain never crosses unity.
+     - medium
+     - The ``loop`` bench prints the modulus margin, the least |1 + T| over 10 MHz-10 GHz,
+       from Middlebrook's double injection across R_G, with the 50 ohm source and with the
+       pin open.
+     - Row ``loop_margin``: 0.878 at worst (ss_cold, open pin, schematic). The planted
+       fault ``feedback_from_outn`` reads 0.27-0.47 there and 6.4-10.5 dB of imbalance.
+       ``tests/test_loop.py`` on ideal loops.
+     - met
    * - D22
      - P1dB referred to the pin sees the CG device's own compression: its input conductance
        falls as it compresses, so V(IN) rises against EMF/2 and a pin-referred gain reads
@@ -268,9 +324,10 @@ records written to ``doc/``.
      - medium
      - The second macro's budget is the base's tran power at tt in the same run less the CG's
        saving of 2.1 mW, and its NF is held at every corner like the base's.
-     - Open with the second macro (``rajah_balun_lf`` in ``signoff/pending``). The base now
-       draws 11.79 mW at tt (``tran``, extracted).
-     - open
+     - ``make lf-budgets``: 8.82 mW at tt for the LF against 11.80 mW for the base (both
+       schematic), NF at most 5.0 dB at every corner; NF at 1.2 GHz is open at
+       ss_hot_rlow (D18).
+     - met; NF budget open
    * - D24
      - The balance drifted with temperature and process: 0.46 dB at both cold corners
        (extracted), 0.94 dB at ff, 1.71 V, 85 C (schematic), and the model's mean + 3 sigma
@@ -289,7 +346,8 @@ records written to ``doc/``.
      - R_L 12 % shorter and the cascodes at L 0.25; X lowered instead lost IIP3 at
        ss_hot_rlow (design note 30).
      - Row ``iip3``: +2.21 dBm at ss_hot, +1.52 dBm at worst (ss_cold, extracted).
-       ``make iip3-sweep`` at tt, ss_hot and ss_hot_rlow on the extraction.
+       ``make iip3-sweep`` at tt, ss_hot and ss_hot_rlow on the extraction. In the LF the
+       sweep against M_A's bias is open with M_A (D19).
      - met
    * - D26
      - The datasheet gave the mismatch tail at tt only, and nowhere the share of samples over
@@ -313,8 +371,8 @@ records written to ``doc/``.
      - medium
      - The second macro's budget is a difference, the base's tran power at tt in the same run
        less 2.1 mW.
-     - Open with the second macro.
-     - open
+     - ``make lf-budgets``: 8.82 mW against 11.80 - 2.1 = 9.70 mW (schematic).
+     - met
    * - D29
      - Neither one L nor a temperature trim alone reaches 0.3 dB at the corners and 0.5 dB at
        the crossings, and one L broke VBN's step answer (37 %).
@@ -329,10 +387,12 @@ records written to ``doc/``.
      - The base's bias fix does not carry to the second macro, whose balance follows
        gm_CG/g_L with the cascodes.
      - medium
-     - The second macro takes its own VBN from a replica that includes the cascode, with its
-       own start-up and overshoot runs.
-     - Open with the second macro.
-     - open
+     - The second macro takes its own VBN from a replica of its CG stack, five M_CG fingers
+       under a cascode. That cascode is gated from VBR, since a copy of M_CGC on VBC let VBN
+       overshoot 60 % (design note 35).
+     - Rows ``bias_startup`` (7.3 us at worst) and ``bias_step_overshoot`` (10.2 % at
+       ff_cold) on the LF at every corner (schematic).
+     - met
    * - D31
      - The crossings were judged on the schematic and the corners on the extraction, which
        differ by up to 0.17 dB in imbalance.

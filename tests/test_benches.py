@@ -6,9 +6,9 @@ each with its hand answer and derivation in its comments); tests/cases/known.tom
 the rig's passive-mixer loads, tests/cases/known_load.toml replaces them too. The hand
 answers below are those derivations in code: the rig's Rs, choke (470 nH, 2 ohm DCR,
 8.86 kohm across) and the fixture's element values, nothing measured by a deck. The
-exception is the headroom deck: each device's Vdsat is read by a separate operating point
-(tests/cases/vdsat_probe.spice), and the deck with scripts/headroom.py must combine it
-with the hand Vds.
+exception is the headroom deck: each device's Vdsat, and the gm, gmbs, gds and Id of
+XMCG and XML, are read by a separate operating point (tests/cases/headroom_probe.spice),
+and the deck with scripts/headroom.py must combine them with the hand Vds and R_L.
 
 Needs signoff, ngspice, the SKY130 kit and the leaves' netlists in build/xschem/ (`make
 netlist`), which the decks include; python3 with pytest and numpy. Run from anywhere:
@@ -162,7 +162,7 @@ def highpass(f, fp):
 # ---------------------------------------------------------------- ac
 
 def ac_hand(outp, outn, i0, g, c_in, alpha, bld_mv, outp_dc, outn_dc, mixer_c, viref, c_fix,
-            supply):
+            supply, a_x, beta):
     """outp(f, v0) and outn(f) give each output over v(IN) at IN's DC level v0 (OUTP's
     gain may depend on it), i0 the DC pushed into IN, g and c_in the fixture at IN, viref
     the fixture's V(IREF), c_fix its own capacitance on OUTP, OUTN and BLD (F), supply(f)
@@ -184,6 +184,8 @@ def ac_hand(outp, outn, i0, g, c_in, alpha, bld_mv, outp_dc, outn_dc, mixer_c, v
     want["s11_db"] = s11_db(BAND, g, c_in).max()
     want["c_load_ff"] = mixer_c(want["voutn_dc"])
     want["alpha"] = alpha
+    want["a_x"] = a_x
+    want["beta"] = beta
     for name, c, v in zip(("c_outp_ff", "c_outn_ff"), c_fix, (want["vout_dc"], want["voutn_dc"])):
         want[name] = 1e15 * c + mixer_c(v)
     want["c_bld_ff"] = 1e15 * c_fix[2]
@@ -203,7 +205,7 @@ def mixer_cv(v):
 
 AC_TOL = {"vout_dc": 1e-5, "voutn_dc": 1e-5, "vout_diff_mv": 1e-2, "viref_margin_v": 1e-5,
           "bld_outn_mv": 1e-3, "gain_db": 2e-3, "phase_error_deg": 2e-3, "imbalance_db": 2e-3,
-          "s11_db": 2e-3, "c_load_ff": 0.01, "alpha": 1e-5, "c_outp_ff": 0.01,
+          "s11_db": 2e-3, "c_load_ff": 0.01, "alpha": 1e-5, "a_x": 1e-5, "beta": 1e-5, "c_outp_ff": 0.01,
           "c_outn_ff": 0.01, "c_bld_ff": 0.01, "c_outp_outn_ff": 0.01,
           "imbalance_dcr0p5_db": 2e-3, "imbalance_dcr4_db": 2e-3, "supply_diff_db": 2e-3,
           "supply_cm_db": 2e-3}
@@ -224,7 +226,8 @@ def test_ac_lag_on_outn():
                    outp_dc=lambda v0: 1.2 + 4 * v0 + 50 * v0 ** 2,
                    outn_dc=lambda v0: 1.25 - 2 * v0, mixer_c=mixer_cv, viref=0.9,
                    c_fix=(40e-15, 10e-15, 25e-15),
-                   supply=lambda f: (0.5 * highpass(f, F_SUPPLY), 0.2 * np.ones_like(f)))
+                   supply=lambda f: (0.5 * highpass(f, F_SUPPLY), 0.2 * np.ones_like(f)),
+                   a_x=1.5, beta=0.6)
     # the figures this case stands on, as a guard on the hand formulas themselves
     assert abs(want["phase_error_deg"] - 10) < 1e-9
     assert abs(want["supply_diff_db"] - db(0.2 + 0.2j)) < 1e-4
@@ -247,7 +250,8 @@ def test_ac_lead_on_outp():
                    i0=0.0, g=20e-3, c_in=1.5e-12, alpha=0.5, bld_mv=-7.0,
                    outp_dc=lambda v0: 1.2, outn_dc=lambda v0: 0.9, mixer_c=mixer_cv,
                    viref=1.4, c_fix=(10e-15, 40e-15, 25e-15),
-                   supply=lambda f: (0.3 * lowpass(f, F_SUPPLY), -0.1 * np.ones_like(f)))
+                   supply=lambda f: (0.3 * lowpass(f, F_SUPPLY), -0.1 * np.ones_like(f)),
+                   a_x=0.5, beta=2.0)
     assert abs(want["phase_error_deg"] - 20) < 1e-9
     assert want["c_outp_outn_ff"] < -15 and want["viref_margin_v"] < 0.5
     run = sim("ac_lead.spice", "ac", config="known_load", mixer="mixer_cv")
@@ -653,6 +657,14 @@ m.xdut.xcg.xmcg.msky130_fd_pr__nfet_01v8:
       vdsat             0.0915503
          id           0.00145
 headroom: end
+gm_cg_ms = 8.0000000000e+00
+gmb_cg_ms = 1.0000000000e+00
+gm_ml_ms = 1.0000000000e+01
+gmb_ml_ms = 1.5000000000e+00
+gds_ml_ms = 5.0000000000e-01
+rl_ohm = 4.0000000000e+02
+gl_ms = 1.0000000000e+01
+gm_cg_over_gl = 8.0000000000e-01
 Note: Starting dynamic gmin stepping
 tone: xdut.xcs.xmcs 0.459395 {tone_cs}
 tone: xdut.xcg.xmcg 0.525088 0.503407
@@ -707,12 +719,112 @@ def test_headroom_startup_device_held_off():
     """The start-up device is held to |Id| <= 1 uA, not to the saturation budget: off at
     0.2 fA, on at 2 uA of either sign (a pfet's Id is negative in show)."""
     points, _ = HEADROOM.parse_log(show_log())
-    assert HEADROOM.startup_current(points)["xdut.xmir.xmsu"] == (pytest.approx(2.1e-10), True)
+    assert HEADROOM.off_current(points)["xdut.xmir.xmsu"] == (pytest.approx(2.1e-10), True)
     for value in ("2e-06", "-2e-06"):
         points, _ = HEADROOM.parse_log(show_log(startup=value))
-        assert HEADROOM.startup_current(points)["xdut.xmir.xmsu"] == (pytest.approx(2.0), False)
+        assert HEADROOM.off_current(points)["xdut.xmir.xmsu"] == (pytest.approx(2.0), False)
     points, _ = HEADROOM.parse_log(show_log(startup="9e-07"))
-    assert HEADROOM.startup_current(points)["xdut.xmir.xmsu"][1] is True
+    assert HEADROOM.off_current(points)["xdut.xmir.xmsu"][1] is True
+
+
+DUMMY = """m.xdut.xcg.xmdum.msky130_fd_pr__nfet_01v8_lvt:
+    model              = xdut.xcg.xmdum:nlowvt_model.6
+        vds               1.59436
+      vdsat              0.041901
+         id           {id}
+headroom: end
+"""
+
+
+def test_headroom_off_dummy():
+    """The LF's dummy on OUTP (rb_cg_lf, gate at VSS) needs no tone line and has no
+    headroom row. It is held to its current like the start-up device: off at 23 pA, on at
+    3 uA."""
+    points, tone = HEADROOM.parse_log(show_log(edit=("headroom: end\n", DUMMY.format(id="2.3e-11"))))
+    assert "xdut.xcg.xmdum" in points and "xdut.xcg.xmdum" not in tone
+    assert "xdut.xcg.xmdum" not in HEADROOM.headroom(points, tone)
+    assert HEADROOM.off_current(points)["xdut.xcg.xmdum"] == (pytest.approx(2.3e-5), True)
+    points, _ = HEADROOM.parse_log(show_log(edit=("headroom: end\n", DUMMY.format(id="3e-06"))))
+    assert HEADROOM.off_current(points)["xdut.xcg.xmdum"] == (pytest.approx(3.0), False)
+
+
+def test_headroom_balance_known_answer():
+    """The deck's ratio and its parts as printed: g_L' = (10 + 1.5 + 0.5)/(1 + 0.5 mS x
+    400 ohm) = 10 mS, gm_CG/g_L' = 8/10 = 0.8."""
+    values = HEADROOM.balance(show_log())
+    assert values == {"gm_cg_ms": 8.0, "gmb_cg_ms": 1.0, "gm_ml_ms": 10.0, "gmb_ml_ms": 1.5,
+                      "gds_ml_ms": 0.5, "rl_ohm": 400.0, "gl_ms": 10.0, "gm_cg_over_gl": 0.8}
+
+
+@pytest.mark.parametrize("edit, says", [
+    (("gds_ml_ms = 5.0000000000e-01\n", ""), "gds_ml_ms printed 0 times"),
+    (("rl_ohm = 4.0000000000e+02\n", "rl_ohm = 4.0000000000e+02\n" * 2), "rl_ohm printed 2"),
+    (("rl_ohm = 4.0000000000e+02", "rl_ohm = nan"), "nan"),
+    (("rl_ohm = 4.0000000000e+02", "rl_ohm = 4.0e+02x"), "not a number"),
+    (("rl_ohm = 4.0000000000e+02", "rl_ohm = -4.0000000000e+02"), "must be positive"),
+    (("gm_cg_ms = 8.0000000000e+00", "gm_cg_ms = 0"), "must be positive"),
+    (("gl_ms = 1.0000000000e+01", "gl_ms = 1.2000000000e+01"), "gl_ms .* disagrees"),
+    (("gm_cg_over_gl = 8.0000000000e-01", "gm_cg_over_gl = 1.2500000000e+00"),
+     "gm_cg_over_gl .* disagrees"),
+    (("gm_cg_over_gl = 8.0000000000e-01", "gm_cg_over_gl = 1.6000000000e+00"),
+     "gm_cg_over_gl .* disagrees"),
+])
+def test_headroom_balance_garbled(edit, says):
+    """A figure missing, printed twice, not a number, of the wrong sign, or out of step
+    with its parts (g_L' without the 1 + gds R_L, the ratio inverted or doubled): each
+    must stop."""
+    with pytest.raises(HEADROOM.LogError, match=says):
+        HEADROOM.balance(show_log(edit=edit))
+
+
+def test_headroom_balance_spread_in_both_orders():
+    """The least and greatest ratio are found whichever corner holds them: 0.7 and 0.9 are
+    20 log(9/7) = 2.183 dB apart."""
+    ratios = {"tt": 0.8, "ss_hot": 0.7, "ss_hot_rlow": 0.75, "ss_cold": 0.85, "ff_cold": 0.9}
+    low, high, spread_db = HEADROOM.spread(ratios)
+    assert low == ("ss_hot", 0.7) and high == ("ff_cold", 0.9)
+    assert spread_db == pytest.approx(2.1829, abs=1e-4)
+    swapped = {"tt": 0.8, "ss_hot": 0.9, "ss_hot_rlow": 0.75, "ss_cold": 0.85, "ff_cold": 0.7}
+    low, high, spread_db = HEADROOM.spread(swapped)
+    assert low == ("ff_cold", 0.7) and high == ("ss_hot", 0.9)
+    assert spread_db == pytest.approx(2.1829, abs=1e-4)
+
+
+def write_corner_logs(folder, scale):
+    """A run folder with one log a corner, gm_CG scaled by scale[corner] (so the ratio is
+    0.8 x scale)."""
+    for corner in HEADROOM.CORNERS:
+        gm = 8.0 * scale[corner]
+        text = show_log(edit=("gm_cg_ms = 8.0000000000e+00", f"gm_cg_ms = {gm:.10e}"))
+        text = text.replace("gm_cg_over_gl = 8.0000000000e-01",
+                            f"gm_cg_over_gl = {gm / 10:.10e}")
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "run.log").write_text(text)
+
+
+def test_headroom_record_tabulates_the_ratio(tmp_path):
+    """The LF's record from five corners' logs: the ratio's row at each corner and its
+    spread, 0.72 (ss_hot) to 0.88 (ff_cold), 22.2 % or 1.74 dB apart."""
+    scale = {"tt": 1.0, "ss_hot": 0.9, "ss_hot_rlow": 0.95, "ss_cold": 1.05, "ff_cold": 1.1}
+    write_corner_logs(tmp_path / "run", scale)
+    target = tmp_path / "headroom-lf.md"
+    assert HEADROOM.main(["headroom.py", "--macro", "lf", str(tmp_path / "run"), str(target)]) == 0
+    text = target.read_text()
+    assert text.startswith("# Headroom, RAJAH-BALUN-LF\n")
+    assert "| tt | 8.000 | 1.000 | 10.000 | 1.500 | 0.500 | 400.0 | 10.000 | 0.8000 |" in text
+    assert "| ss_hot | 7.200 | 1.000 | 10.000 | 1.500 | 0.500 | 400.0 | 10.000 | 0.7200 |" in text
+    assert "from 0.7200 (ss_hot) to 0.8800 (ff_cold), 22.2 % or 1.74 dB apart" in text
+
+
+def test_headroom_record_stops_without_the_ratio(tmp_path):
+    """One corner's log without the ratio's lines (as when the deck cannot read M_L's
+    parameters): the script fails and writes nothing."""
+    write_corner_logs(tmp_path / "run", dict.fromkeys(HEADROOM.CORNERS, 1.0))
+    log = tmp_path / "run" / "ss_cold" / "run.log"
+    log.write_text(log.read_text().replace("gm_cg_over_gl = 8.0000000000e-01\n", ""))
+    target = tmp_path / "headroom.md"
+    assert HEADROOM.main(["headroom.py", str(tmp_path / "run"), str(target)]) == 1
+    assert not target.exists()
 
 
 @pytest.mark.parametrize("edit, says", [
@@ -739,15 +851,24 @@ def test_headroom_parser_garbled(edit, says):
         HEADROOM.parse_log(show_log(edit=edit))
 
 
+def headroom_probe(fixture):
+    """An lvt fixture's operating point as tests/cases/headroom_probe.spice reads it."""
+    run = sim(fixture, "headroom_probe", config="headroom_known")
+    probe = run.figures("headroom_probe")
+    assert run.rc == 0 and len(probe) == 17, run.stdout
+    return probe
+
+
 def headroom_case(fixture, heads):
     """Runs the headroom deck on a fixture; heads(vin_dc, amp) gives each signal-path
     device's least Vds by its nets (amp = 0: at the operating point). The device's own
     Vds and Vdsat come from the separate probe; the deck's log, parsed by
     scripts/headroom.py, must agree."""
-    probe = operating_point(fixture)
-    run = sim(fixture, "headroom")
+    probe = headroom_probe(fixture)
+    run = sim(fixture, "headroom", config="headroom_known")
     assert run.rc == 0, run.stdout
     points, tone = HEADROOM.parse_log(run.log("headroom"))
+    HEADROOM.balance(run.log("headroom"))
     rows = HEADROOM.headroom(points, tone)
     vin_dc, amp = probe["vin_dc"], tran_amp_in()
     want = {}
@@ -765,7 +886,7 @@ def headroom_case(fixture, heads):
 
 
 def test_headroom_xmb_in_triode():
-    """tran_xmb_triode.spice: M_B pushed into triode, the last signal-path device: its
+    """headroom_xmb_triode.spice: M_B pushed into triode, the last signal-path device: its
     headroom is negative at the operating point and over the tone."""
     cos30 = math.cos(math.radians(30))
 
@@ -776,13 +897,13 @@ def test_headroom_xmb_in_triode():
                 "mcs": 1.0,                               # X = 1.0 V
                 "ml": 0.25 - 2 * vdc - 2 * lag,           # OUTN - X
                 "mb": 0.257 - 2 * vdc - 2 * lag}          # BLD - X, BLD = OUTN + 7 mV
-    rows = headroom_case("tran_xmb_triode.spice", heads)
+    rows = headroom_case("headroom_xmb_triode.spice", heads)
     assert HEADROOM.least(rows)[0] == "xdut.xcs.xmb" and rows["xdut.xcs.xmb"][1] < -50
 
 
 def test_headroom_xmcg_limits():
-    """tran_xmcg_limits.spice: the other way round: XMCG, the first device, has the least
-    headroom, positive."""
+    """headroom_xmcg_limits.spice: the other way round: XMCG, the first device, has the
+    least headroom, positive."""
     def heads(vdc, amp):
         lag = amp * math.cos(math.radians(45))
         return {"mcg": 0.3 - vdc - amp,                    # DCG = 0.3 V, source at IN
@@ -790,15 +911,15 @@ def test_headroom_xmcg_limits():
                 "mcs": 0.5,                                # X = 0.5 V
                 "ml": 0.75 - 4 * vdc - 4 * amp,            # OUTN - X, OUTN = 1.25 - 4 v(IN)
                 "mb": 0.743 - 4 * vdc - 4 * amp}           # BLD = OUTN - 7 mV
-    rows = headroom_case("tran_xmcg_limits.spice", heads)
+    rows = headroom_case("headroom_xmcg_limits.spice", heads)
     assert HEADROOM.least(rows)[0] == "xdut.xcg.xmcg" and rows["xdut.xcg.xmcg"][1] > 50
 
 
 def test_headroom_missing_device_xmb(tmp_path):
     """The core without XMB: the deck's tone line for it names no device, so the log
     must not parse."""
-    path = garbled(tmp_path, "tran_xmb_triode.spice", "no_xmb.spice", drop=["XMB"])
-    run = sim(str(path), "headroom")
+    path = garbled(tmp_path, "headroom_xmb_triode.spice", "no_xmb.spice", drop=["XMB"])
+    run = sim(str(path), "headroom", config="headroom_known")
     with pytest.raises(HEADROOM.LogError, match="xdut.xcs.xmb"):
         HEADROOM.parse_log(run.log("headroom"))
 
@@ -807,20 +928,54 @@ def test_headroom_new_device_needs_a_tone_line(tmp_path):
     """A device added to rb_cs later (here a second bleed cascode) shows up in the
     operating-point table without a tone line, so the log must not parse; one added
     outside rb_cg and rb_cs only gains a row."""
-    path = garbled(tmp_path, "tran_xmb_triode.spice", "extra_cs.spice", subst=[(
-        "XMB  BLD  GB  X   VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1\n",
-        "XMB  BLD  GB  X   VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1\n"
-        "XMB2 BLD  GB  X   VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1\n")])
-    run = sim(str(path), "headroom")
+    path = garbled(tmp_path, "headroom_xmb_triode.spice", "extra_cs.spice", subst=[(
+        "XMB  BLD  GB  X   VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1\n",
+        "XMB  BLD  GB  X   VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1\n"
+        "XMB2 BLD  GB  X   VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1\n")])
+    run = sim(str(path), "headroom", config="headroom_known")
     with pytest.raises(HEADROOM.LogError, match="xdut.xcs.xmb2"):
         HEADROOM.parse_log(run.log("headroom"))
 
-    path = garbled(tmp_path, "tran_xmb_triode.spice", "extra_bias.spice", subst=[(
+    path = garbled(tmp_path, "headroom_xmb_triode.spice", "extra_bias.spice", subst=[(
         "VIR  iref vss 0\n",
         "VIR  iref vss 0\nXMD  x gcs vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1\n")])
-    run = sim(str(path), "headroom")
+    run = sim(str(path), "headroom", config="headroom_known")
     points, tone = HEADROOM.parse_log(run.log("headroom"))
     assert "xdut.xmd" in points and "xdut.xmd" not in tone
+
+
+def test_headroom_balance_deck_known_answer():
+    """headroom_balance.spice: XML drives OUTN through 1 kohm from VDD, so the deck's R_L is
+    1 kohm (within the rig's leakage into OUTN), and its g_L' and ratio follow from the
+    probe's gm, gmbs and gds: about 0.9945 mS and 2.324."""
+    probe = headroom_probe("headroom_balance.spice")
+    run = sim("headroom_balance.spice", "headroom", config="headroom_known")
+    assert run.rc == 0, run.stdout
+    values = HEADROOM.balance(run.log("headroom"))
+    rl = 1e3
+    gl = 1e3 * (probe["gm_ml"] + probe["gmbs_ml"] + probe["gds_ml"]) / (1 + probe["gds_ml"] * rl)
+    want = {"gm_cg_ms": 1e3 * probe["gm_mcg"], "gmb_cg_ms": 1e3 * probe["gmbs_mcg"],
+            "gm_ml_ms": 1e3 * probe["gm_ml"], "gmb_ml_ms": 1e3 * probe["gmbs_ml"],
+            "gds_ml_ms": 1e3 * probe["gds_ml"], "rl_ohm": rl, "gl_ms": gl,
+            "gm_cg_over_gl": 1e3 * probe["gm_mcg"] / gl}
+    print(f"{run.cmd}\nhand {want}\ndeck {values}")
+    assert values["rl_ohm"] == pytest.approx(rl, abs=0.01)
+    for key, value in want.items():
+        assert values[key] == pytest.approx(value, rel=1e-5), (key, values[key], value)
+    assert 0.99 < gl < 1.0 and 2.3 < want["gm_cg_over_gl"] < 2.35
+
+
+def test_headroom_balance_needs_lvt_cascode(tmp_path):
+    """XML of the standard flavour: the deck cannot read M_L's parameters, so the run
+    must give no ratio and the log must not parse."""
+    path = garbled(tmp_path, "headroom_balance.spice", "ml_standard.spice", subst=[(
+        "XML  OUTN GL  X   VSS sky130_fd_pr__nfet_01v8_lvt ",
+        "XML  OUTN GL  X   VSS sky130_fd_pr__nfet_01v8 ")])
+    run = sim(str(path), "headroom", config="headroom_known")
+    print(f"{run.cmd}\nrc={run.rc}\n{run.stdout}")
+    assert run.rc != 0 and "gm_cg_over_gl" not in run.figures("headroom")
+    with pytest.raises(HEADROOM.LogError, match="printed 0 times"):
+        HEADROOM.balance(run.log("headroom"))
 
 
 # ---------------------------------------------------------------- records (make iip3-sweep, crossings)
@@ -957,6 +1112,12 @@ def test_missing_outn_port(tmp_path):
                    subst=[(".subckt rajah_balun IN OUTP OUTN IREF VDD VSS",
                            ".subckt rajah_balun IN OUTP IREF VDD VSS")])
     assert_no_figure(sim(str(path), "ac"), "ac", "core without OUTN")
+
+
+def test_missing_x_node(tmp_path):
+    """The core without the node X: ac's A and beta must not come out."""
+    path = garbled(tmp_path, "ac_lag.spice", "no_x.spice", drop=["EXX", "EGG"])
+    assert_no_figure(sim(str(path), "ac"), "ac", "core without X")
 
 
 def test_missing_gcs_node(tmp_path):

@@ -10,6 +10,7 @@
 * OUTN = 1.25 - 2 v(LAG), LAG = v(IN) through 1 kohm and 23.386 fF (pole fp = 6.8055 GHz,
 *       so atan(f/fp) = 10 deg at 1.2 GHz).
 * BLD  = OUTN + 7 mV.   GCS = 0.25 v(IN).   IREF held at 0.9 V.
+* X    = -1.5 v(IN).   GCG = 0.6 v(X), so A = 1.5 and beta = 0.6.
 * Supply: RP = V(VDD) - 1.8 (0 at the operating point); OUTP gains 0.5 RP through a
 *       600 MHz high pass (1 kohm, 265.26 fF), OUTN gains 0.2 RP, flat.
 * Each of OUTP, OUTN and BLD is driven through 1 mohm and carries a capacitor of its own:
@@ -35,6 +36,8 @@
 *   c_bld_ff         173.799     25 + 100 (1 + 1.21997/2.5)
 *   c_outp_outn_ff   33.129      OUTP the larger
 *   alpha            0.25
+*   a_x              1.5
+*   beta             0.6
 *   imbalance_dcr0p5_db  7.158 dB,  imbalance_dcr4_db  11.552 dB (A above at 0.5 and 4 ohm)
 *   supply_diff_db   -10.969 dB  |0.5 jf/fc / (1 + jf/fc) - 0.2|, largest at 1.2 GHz
 *   supply_cm_db     -10.000 dB  |0.5 jf/fc / (1 + jf/fc) + 0.2| / 2, largest at 1.2 GHz
@@ -57,6 +60,8 @@ VBL  n3 vss 7m
 RBL  bl bld 1m
 CBL  bld vss 25f
 EGC  gcs vss in vss 0.25
+EXX  x vss in vss -1.5
+EGG  gcg vss x vss 0.6
 VIR  iref vss 0.9
 BRP  rp vss V = v(vdd) - 1.8
 CRH  rp rph 265.26f

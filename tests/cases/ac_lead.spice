@@ -7,6 +7,7 @@
 * OUTP = 1.2 + 2 v(HP), HP = v(IN) through 4.3728 pF into 1 kohm (high pass, fp =
 *       36.397 MHz: lead 90 - atan(f/fp) = 20 deg at 0.1 GHz, 1.74 deg at 1.2 GHz).
 * OUTN = 0.9 - 4 v(IN).   BLD = OUTN - 7 mV.   GCS = -0.5 v(IN).   IREF held at 1.4 V.
+* X    = 0.5 v(IN).   GCG = -2 v(X), so A = 0.5 and beta = 2 (the other order from ac_lag).
 * Supply: RP = V(VDD) - 1.8 (0 at the operating point); OUTP gains 0.3 RP through a
 *       600 MHz low pass (1 kohm, 265.26 fF), OUTN gains -0.1 RP, flat.
 * OUTP, OUTN and BLD each through 1 mohm, with 10 fF, 40 fF and 25 fF of their own (the
@@ -25,6 +26,8 @@
 *   c_bld_ff         160.72      25 + 100 (1 + 0.893/2.5)
 *   c_outp_outn_ff   -18.0       OUTN the larger
 *   alpha            0.5         |V(GCS)/V(IN)|
+*   a_x              0.5         |V(X)/V(IN)|
+*   beta             2           |V(GCG)/V(X)|
 *   imbalance_dcr0p5_db = imbalance_dcr4_db = imbalance_db
 *   supply_diff_db   -8.070 dB   |0.3 / (1 + jf/fc) + 0.1|, largest at 0.1 GHz
 *   supply_cm_db     -20.089 dB  |0.3 / (1 + jf/fc) - 0.1| / 2, largest at 0.1 GHz
@@ -49,6 +52,8 @@ VBL  n3 vss -7m
 RBL  bl bld 1m
 CBL  bld vss 25f
 EGC  gcs vss in vss -0.5
+EXX  x vss in vss 0.5
+EGG  gcg vss x vss -2
 VIR  iref vss 1.4
 BRP  rp vss V = v(vdd) - 1.8
 RRL  rp rpl 1k

@@ -1,5 +1,4 @@
-* Known-answer fixture for benches/tran.spice and benches/headroom.spice: M_B in triode,
-* so the headroom is negative and set by XMB, the last of the five signal-path devices.
+* Known-answer fixture for benches/tran.spice: M_B in triode.
 * Run by tests/test_benches.py with tests/cases/known.toml (the rig as it is), together
 * with tests/cases/vdsat_probe.spice for each device's Vds and Vdsat at the operating point.
 *
@@ -27,9 +26,6 @@
 *   power_mw     1.8 V x (5 mA + 0.1 V_IN,dc + 100 uA of IREF) = 9.180 mW
 *   bld_outn_mv  +7
 *   vout_dc      1.2 + 4 V_IN,dc
-* Headroom (mV): each device's Vds - Vdsat from the probe; over the tone, less the fall of
-* the nets' Vds, for XMB 2 x 9.9715 mV x cos 30 = 17.27 mV: -206.4 and -223.7 mV, the
-* least of the five.
 .subckt fx_cg IN GCG GCGC OUTP DCG VSS
 XMCG  DCG  GCG  IN  VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
 XMCGC OUTP GCGC DCG VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1

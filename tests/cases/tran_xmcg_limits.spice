@@ -1,6 +1,5 @@
-* Known-answer fixture for benches/tran.spice and benches/headroom.spice: the other way
-* round from tran_xmb_triode.spice: XMCG, the first signal-path device, sets a positive
-* headroom, and OUTP lags. Run by tests/test_benches.py with tests/cases/known.toml and
+* Known-answer fixture for benches/tran.spice: the other way
+* round from tran_xmb_triode.spice: OUTP lags. Run by tests/test_benches.py with tests/cases/known.toml and
 * tests/cases/vdsat_probe.spice.
 *
 * IN:   a noiseless 20 mS (VCCS) to VSS: v(IN) = 9.9715 mV at 1 GHz on V_IN,dc (probe).
@@ -21,8 +20,6 @@
 *   power_mw     1.8 V x (3 mA - 0.05 V_IN,dc + 100 uA) = 5.580 mW
 *   bld_outn_mv  -7
 *   vout_dc      1.2 + 2 V_IN,dc
-* Headroom (mV): XMCG's Vds - Vdsat from the probe, 246.4, and over the tone 9.97 mV
-* less, 236.4: positive and the least of the five.
 .subckt fx_cg IN GCG GCGC OUTP DCG VSS
 XMCG  DCG  GCG  IN  VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
 XMCGC OUTP GCGC DCG VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1

@@ -1,0 +1,34 @@
+* RAJAH-BALUN-LF core: the balun LNA with local-feedback gm boosting, SKY130, 1.8 V devices.
+* Hand-written level above the xschem leaves; the base macro's pins.
+*
+*   IN    single-ended RF input pin (50 ohm source; off-chip 470 nH choke to VSS)
+*   OUTP  CG output, in phase with IN, about 0.4 V above OUTN (AC-coupled mixer)
+*   OUTN  CS output, inverted        IREF  100 uA reference current in
+*
+* X drives the CG gate through C_F, so the CG's gm is boosted by 1 + A beta, with
+* A = |V(X)/V(IN)| and beta = |V(GCG)/V(X)|. Match and balance:
+*   (gm (1 + A beta) + gmb)_CG = alpha gm_CS / 2 = 1/Rs
+* The CS side, the loads and the cascodes' bias are the base macro's.
+
+.subckt rajah_balun_lf IN OUTP OUTN IREF VDD VSS
+xcg    IN GCG GCAS OUTP DCG VSS                 rb_cg_lf
+xcs    GCS GCAS OUTN BLD X VSS                  rb_cs
+xmir   IREF VBN VBC VBS NP VDD VSS              rb_mirror_lf
+xbias  IN X VBN VBC VBS GCF GCG GCS GCAS VSS    rb_bias_lf
+xload  VDD OUTP OUTN BLD VSS                    rb_load
+xwires IN GCS X DCG GCF GCG OUTP OUTN BLD VSS   rb_wires_lf
+.ends rajah_balun_lf
+
+* Estimated wire capacitance to the substrate, schematic view only, as rb_wires in the base
+* macro. GCF and GCG are short straps from C_F through R_G to the CG gate.
+.subckt rb_wires_lf IN GCS X DCG GCF GCG OUTP OUTN BLD VSS
+CW_IN   IN   VSS 60f   $ pin strap to the CG source and C_c bottom plate
+CW_GCS  GCS  VSS 15f   $ C_c top plate to the CS gate fingers
+CW_X    X    VSS 20f   $ CS drain to the split cascodes and C_F's bottom plate
+CW_DCG  DCG  VSS 8f    $ CG drain to its cascode, a third of the base's strap
+CW_GCF  GCF  VSS 5f    $ C_F top plate to R_G
+CW_GCG  GCG  VSS 8f    $ R_G to the CG gate fingers and R_B
+CW_OUTP OUTP VSS 25f   $ output strap to R_L and the port
+CW_OUTN OUTN VSS 25f   $ mirror image of OUTP
+CW_BLD  BLD  VSS 25f   $ mirror image of OUTN
+.ends rb_wires_lf

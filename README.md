@@ -131,11 +131,101 @@ against level at tt, ss_hot and ss_hot_rlow), `doc/mismatch-corners.md` (`make
 mismatch-corners`: the ac bench's 30 fixed-seed mismatch samples at tt, ss_hot_rlow, ss_cold
 and ff_cold), `doc/iip2-mismatch.md` (`make iip2-mismatch`: the iip2 bench's 30 fixed-seed
 mismatch samples at tt) and `doc/temperature.md` (`make temperature`: the ac and noise
-benches from -40 to 85 C at typical and slow process). The records on the schematic view are `doc/headroom.md` (`make headroom`:
-Vds - Vdsat of every device at every corner) and `doc/nf-search.md` (`make nf-search`: every
+benches from -40 to 85 C at typical and slow process). The records on the schematic view are `doc/headroom.md` and `doc/headroom-lf.md` (`make headroom`:
+Vds - Vdsat of every device at every corner, and gm_CG/g_L', for each macro), `doc/lf-budgets.md` (`make lf-budgets`: the LF's budgets against the base, both macros' rows in one go) and `doc/nf-search.md` (`make nf-search`: every
 point of the search over the sizes that set NF's band edges, misses too, taken on the leaves
 before the work of design notes 28 to 30, whose later changes the search undoes in each
 point's leaves).
+
+## RAJAH-BALUN-LF, the second macro
+
+RAJAH-BALUN-LF (`spice/rajah_balun_lf.spice`) is the specification's later work: the same
+balun with local-feedback gm boosting, from the reference "A Low Power Wideband Balun-LNA
+Employing Local Feedback, Modified Current-Bleeding Technique and Balanced Loads" (Section
+III). It has the base macro's pins and reuses its CS stage (`rb_cs`) and loads (`rb_load`)
+unchanged. X, the CS drain, drives the CG gate through C_F, so the CG's transconductance is
+boosted by 1 + A beta, with A = |V(X)/V(IN)| about 2.35 and beta = |V(GCG)/V(X)| about 0.89
+at tt. The match then needs gm_CG (1 + A beta) + gmb_CG = alpha gm_CS / 2, so M_CG is ten of
+the base's 32 fingers at the same density and draws about 0.47 mA against 1.58 mA. The CG's
+noise still cancels once the outputs balance, since the boosted CG current is still the
+current that the source delivers into IN.
+
+```
+   VDD ────────┬─────────────────┬─────────────────┐
+             R_L (rb_load)      R_L               R_L
+               │ OUTP             │ OUTN              │ BLD
+ GCAS ──── M_CGC (short)         M_L               M_B      rb_cs, as in the base macro
+   M_DUM (off) ┤ DCG              └────────┬────────┘
+ GCG ───── M_CG (10 fingers)               X ───────── C_F ── GCF ── R_G ──┐
+   │           │ (rb_cg_lf)             M_CS (gate GCS)                     │
+   R_B         │                                                           │
+   │ VBN       │                                                           │
+ IN ───────────┴──── C_c ── GCS                       GCG ─────────────────┘
+ 470 nH choke (off chip)         rb_bias_lf: R_B, C_F, R_G, and the base's R_BS, C_c,
+                                             R_BC, C_CAS (no bypass capacitor on GCG)
+                                 rb_mirror_lf: the base's mirror with its own VBN leg
+```
+
+| Cell | File | Ports |
+|---|---|---|
+| `rb_cg_lf` | `xschem/rb_cg_lf.sch` | IN GCG GCAS OUTP DCG VSS |
+| `rb_bias_lf` | `xschem/rb_bias_lf.sch` | IN X VBN VBC VBS GCF GCG GCS GCAS VSS |
+| `rb_mirror_lf` | `xschem/rb_mirror_lf.sch` | IREF VBN VBC VBS NP VDD VSS |
+| `rb_cs`, `rb_load` | the base macro's | as above |
+| `rajah_balun_lf` | `spice/rajah_balun_lf.spice` (schematic view, with `rb_wires_lf`) | IN OUTP OUTN IREF VDD VSS |
+
+M_CGC is short (L 0.15, four 4 um fingers) with no capacitor on DCG, so DCG's pole lies well
+above X's, and an off device M_DUM hangs its drain on OUTP to return the capacitance that the
+narrow cascode takes off it. C(OUTP) - C(OUTN) then stays within 5 fF at every corner. VBN is
+the LF's own, from a replica of five M_CG fingers under a cascode in `rb_mirror_lf`. R_B (about
+40 kohm) biases the gate, and R_G (about 100 ohm) in series with it damps the gate net and
+gives the loop bench a series branch to inject across.
+
+Note the pins. OUTP carries I_CG and OUTN I_CS/2, so OUTP sits about 0.41 V above OUTN at tt.
+The LF macro is therefore for a mixer that is AC-coupled to its outputs. The local loop (X to
+GCG to IN to GCS to X) is a feedback amplifier, and its stability is the `loop` bench's modulus
+margin, the least |1 + T| over 10 MHz to 10 GHz with the 50 ohm source and with the pin open
+on the choke alone.
+
+The LF's configuration, `signoff/rajah_balun_lf.toml`, holds every row of the specification
+on its schematic view (its core is not drawn yet), with the base's benches and own rows and
+the loop bench. The decks instantiate the macro as `rajah_balun`, and that configuration
+puts the LF in its place (`build/lf/rajah_balun.spice`, written by `make netlist`), so the
+same decks serve both macros. Its planted fault, `tests/faults/lf_feedback_from_outn.patch`,
+wires C_F from OUTN instead of X and is caught by the imbalance row.
+
+Its results beside the base macro's follow, each the worst over the band and the five
+corners unless stated. The LF column comes from `signoff run signoff/rajah_balun_lf.toml`
+(schematic view), the base's from `signoff run signoff/rajah_balun.toml` (extracted) and
+`signoff run config/schematic.toml --only spec` (schematic). Compare the LF with the base's
+schematic column, since the LF core is not drawn yet.
+
+| Figure | Base, extracted | Base, schematic | LF, schematic |
+|---|---|---|---|
+| Power at tt (tran) | 11.79 mW | 11.80 mW | 8.82 mW |
+| NF at 0.1 GHz, worst corner (noise) | 4.504 dB, ss_hot_rlow | 4.498 dB, ss_hot_rlow | 4.590 dB, ss_hot_rlow |
+| NF at 1.2 GHz, worst corner (noise) | 4.920 dB, ss_hot_rlow | 4.720 dB, ss_hot_rlow | 4.723 dB, ss_hot_rlow |
+| NF at 1.2 GHz, tt (noise) | 4.017 dB | 3.881 dB | 3.760 dB |
+| IIP3, worst corner (twotone) | 1.52 dBm, ss_cold | 2.01 dBm, ss_cold | -5.42 dBm, ss_cold |
+| IIP3 at tt (twotone) | 3.90 dBm | 4.50 dBm | -3.50 dBm |
+| Phase error, worst over band and corners (ac) | 3.33 deg, ss_hot_rlow | 1.66 deg, ss_hot_rlow | 4.73 deg, ss_hot |
+| Phase error at 1.2 GHz, tt (ac) | 1.77 deg | 0.70 deg | 3.59 deg |
+| Imbalance, worst corner (ac) | 0.249 dB, ss_hot_rlow | 0.245 dB, ss_cold | 0.416 dB, ss_hot |
+| Imbalance, spread over the corners (ac) | 0.187 dB | 0.206 dB | 0.266 dB |
+| Imbalance, worst of 30 samples at tt (ac) | 0.583 dB | 0.438 dB | 0.790 dB |
+| Loop modulus margin, worst corner (loop) | | | 0.878, ss_cold |
+
+Every binding row of the specification is met on the LF's schematic at every corner, with gain
+20.91 dB at worst (ss_hot_rlow), S11 -17.4 dB, K 52.6 and Delta 0.579, and `signoff run
+signoff/rajah_balun_lf.toml` ends SIGNOFF OPEN: its model_nf row waits for the model's
+feedback stamp. The boost saves 2.98 mW at tt, more than the 2.1 mW budget, because the
+LF's VBN replica runs at 235 uA against the base's 834 uA. NF at 1.2 GHz is lower than the
+base's at four corners and equal within 0.003 dB at ss_hot_rlow. IIP3 is 7 to 8 dB lower
+than the base's: C_F carries M_CS's distortion at X to OUTP (design note 36), and the
+post-distortion device that answers it is not built yet. The phase error at 1.2 GHz and
+the imbalance's spread are wider than the base's (design notes 33 and 34). `make
+lf-budgets` writes the budgets' comparison to `doc/lf-budgets.md`, and every missed budget
+stands in `signoff/pending`.
 
 ## Benches
 
@@ -157,6 +247,7 @@ headroom deck (`make headroom`) reads device parameters and runs on the schemati
 | | `bld_outn_mv` | operating-point V(BLD) - V(OUTN), the split's DC error |
 | | `c_load_ff` | one mixer input at 1 GHz, biased at V(OUTN) |
 | | `alpha` | \|V(GCS)/V(IN)\| at 1 GHz, the coupling divider |
+| | `a_x`, `beta` | \|V(X)/V(IN)\| and \|V(GCG)/V(X)\| at 1 GHz, the local loop's two factors (beta near zero in the base macro, whose GCG sits on C_G) |
 | | `c_outp_ff`, `c_outn_ff`, `c_bld_ff`, `c_outp_outn_ff` | each node's capacitance to ground at 1 GHz, Im(Y)/omega, and C(OUTP) - C(OUTN) |
 | | `imbalance_dcr0p5_db`, `imbalance_dcr4_db` | imbalance with the choke's DCR at 0.5 and 4 ohm |
 | | `supply_diff_db`, `supply_cm_db` | largest 20log10 \|V(OUTP) - V(OUTN)\| and 20log10 \|(V(OUTP) + V(OUTN))/2\| over 0.1-1.2 GHz with 1 V ac on VDD and the source quiet, so in dB relative to the ripple |
@@ -181,6 +272,9 @@ headroom deck (`make headroom`) reads device parameters and runs on the schemati
 | startup | `settle_ns` | from a 1 us supply ramp until VBN, VBC, VBS, OUTP and OUTN stay within 1 % |
 | | `vbn_final_v` | VBN after start-up |
 | | `step_overshoot_pct`, `step_settle_ns` | VBN's overshoot and settling after a 5 % step of I_REF |
+| loop (LF only) | `modulus_margin` | least \|1 + T\| over 10 MHz-10 GHz, the lesser of the 50 ohm source and the open pin, with T from Middlebrook's double injection at the CG gate, across R_G |
+| | `margin_source`, `f_source_mhz`, `margin_open`, `f_open_mhz` | each condition's least \|1 + T\| and its frequency; `loop_t.txt` in the run folder has T over frequency |
+| | `rg_ohm` | R_G at the corner, measured in place at DC |
 | model | `nf_sim_db` | NF at 1 GHz from `.noise` on the core, as the noise bench forms it |
 | | `nf_model_db`, `nf_error_db` | the model's NF at 1 GHz, and its distance from `nf_sim_db` |
 | | `imbalance_db`, `model_gain_db`, `model_phase_error_deg` | the model's band figures |
@@ -193,7 +287,7 @@ project's sign-off command, installed on the machine. The last line of `signoff 
 verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that every failure stands
 in `signoff/pending`).
 
-- Main job: `make` netlists the five leaves from xschem into `build/xschem/`, draws the core
+- Main job: `make` netlists the leaves of both macros from xschem into `build/xschem/`, draws the core
   into `build/layout/` and runs every bench once at the typical corner on the extraction.
 - Tests: `make test` builds from source, makes the Python venv (`build/venv`, the packages
   of `requirements.txt` from PyPI: numpy, scipy, scikit-rf, matplotlib and pytest), runs the
@@ -211,7 +305,7 @@ model --corner tt --out build/model`):
 The records, each a make target on the machine's tools and not run in CI: `make datasheet`
 (the curves and tables of `doc/datasheet.md`), `make headroom`, `make crossings`,
 `make iip3-sweep`, `make mismatch-corners`, `make iip2-mismatch`, `make temperature`,
-`make nf-search` and `make layout-png`. `make datasheet` reads the data of `make
+`make nf-search`, `make lf-budgets` and `make layout-png`. `make datasheet` reads the data of `make
 iip3-sweep`, `make mismatch-corners`, `make iip2-mismatch` and `make temperature`, and the
 values files of both views' signoff runs, so those run first.
 
@@ -223,10 +317,11 @@ schematic.
 
 - `xschem/` the leaves, `spice/` the core, `layout/` the core's Magic script, `benches/` the rig
   and the decks
-- `signoff/` the two configurations (`rajah_balun.toml`, every row on the extraction, and
-  `rajah_balun_core.toml`, the drawn core's DRC, LVS and own row), the locked limits (copies,
-  unchanged) and the pending list
-- `config/` the benches and the project's own rows shared by both views, and the schematic-view
+- `signoff/` the three configurations (`rajah_balun.toml`, every row on the extraction,
+  `rajah_balun_core.toml`, the drawn core's DRC, LVS and own row, and `rajah_balun_lf.toml`,
+  every row of the LF macro on its schematic), the locked limits (copies, unchanged) and the
+  pending list
+- `config/` the benches and the project's own rows shared by both macros and views (`project.toml`), and the schematic-view
   configurations for the records (not run in CI)
 - `model/` the Python model (`doc/model.md`), and `benches/model.py` with `benches/model/` the
   bench that writes its operating points
@@ -245,10 +340,15 @@ schematic.
   run the p1db and iip2 decks on ideal cores in the same way (a core whose input conductance
   moves with level checks that P1dB is referred to the source), and
   `tests/test_iip2_mismatch.py`, `tests/test_temperature.py` and
-  `tests/test_mismatch_corners.py` test those records' readers.
+  `tests/test_mismatch_corners.py` test those records' readers. `tests/test_loop.py` runs the
+  loop deck on ideal loops whose |1 + T| is worked out by hand (the open pin the worse in one
+  case, the source in another, and R_G at another value), and `tests/test_lf_budgets.py` the
+  budgets record on hand-made run folders.
 - `tests/faults/` planted faults, applied by signoff to a copy: `bleed_double` (M_B drawn with
   twice M_L's width in the schematic and the layout, caught by the imbalance row at 2.32 dB),
   `bleed_to_outn` (M_B's drain strap on OUTN, caught by LVS) and `cs_one_unit` (M_CS drawn as
-  one CG unit in the schematic and the layout, caught by the model's imbalance at 10.8 dB)
+  one CG unit in the schematic and the layout, caught by the model's imbalance at 10.8 dB), and
+  in the LF macro `lf_feedback_from_outn` (C_F wired from OUTN, caught by the imbalance row at
+  6.4 to 10.5 dB)
 - `doc/` the datasheet and its curves, the model's description, design notes, the review
   table, the records and the layout picture

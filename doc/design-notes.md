@@ -607,3 +607,60 @@ against its gm, and mismatch moves it by well under 1 dB.
 in the CS path, for example a complementary nMOS/pMOS CS stage, which was not tried. The
 figure is printed against the customary +20 dBm by the stretch row `iip2_stretch`, which
 gates nothing.
+
+## 33. The boosted balance follows X's conductance, not gm_CG alone
+
+*Seen:* the first cut of RAJAH-BALUN-LF (ten CG fingers, C_F 1 pF, the cascodes' own VBC)
+read +1.67 dB of imbalance at ss_hot against +0.95 dB at ss_hot_rlow, a spread of 0.72 dB
+over the corners, with gm_CG/(gm + gmb)_L within 5.6 % over the same corners (ac and an
+operating-point deck, `signoff sim signoff/rajah_balun_lf.toml`, schematic).
+*Cause:* about two thirds of OUTP comes through the boost, and the boost is A beta gm_CG with
+A = alpha gm_CS / g_X. X sees the two split cascodes through their loads,
+(gm + gmb + gds)/(1 + gds R_L) each, and at ss_hot OUTN sits at 0.99 V, so M_L's gds rises
+and R_L is at its highest. g_X falls 10 % against ss_hot_rlow, and A rises with it.
+*Tried:* the cascodes at L 0.35 and L 0.5 (with M_BC to match) widened the spread to 0.96
+and 0.79 dB, since their gds at ss_hot still rises and their lower gm lifts A everywhere.
+X lowered by 80 mV (R_C 3.5 um) gave M_L more room and a spread of 0.55 dB, but cost 0.15 dB
+of NF at both hot corners.
+*Fix:* the spread is held by centring instead. C_F and M_CG's fingers put the corners on
+both sides of zero (-0.37 to +0.42 dB over the band, ss_hot the loudest OUTP, 0.266 dB of spread in the
+row's figure against the base's 0.206 dB), and M_CGC is
+four 4 um fingers: narrower cascodes let M_CG's drain conductance take signal current, and
+W 6 um moved the balance by 1.2 dB. The residual spread stands as a missed budget in
+`signoff/pending`.
+
+## 34. OUTP lags in the boosted macro, so a capacitor on DCG makes it worse
+
+*Seen:* phase error 2.5 to 4.7 deg at 1.2 GHz on the LF against 0.2 to 1.7 deg on the
+base (schematic). On an early cut at tt, OUTP lagged IN by 43.2 deg and OUTN by 39.9 deg.
+*Cause:* the CG's drain current follows v_g - v_in with v_g = beta V(X), so two thirds of it
+carries X's lag (11.9 deg) and beta's own (4 deg, from M_CG's Cgs to IN), about 10.8 deg in
+all. DCG's pole then adds 6 deg more. OUTN carries X's lag alone. The base's C_D, which slowed
+DCG to match X, would be the wrong way here.
+*Tried:* 25 and 45 fF on DCG raised the phase error to 4.1 and 5.7 deg at tt, as expected.
+M_CGC at 6, 8 and 16 um moved it by under 0.5 deg. R_B at 100 kohm changed nothing at the
+band's top.
+*Fix:* none within this topology. The row (6 deg) holds at every corner. The budget, a phase
+error under the base's, stands as missed in `signoff/pending`.
+
+## 35. VBN overshoots when the replica's cascode sits on VBC
+
+*Seen:* with M_GC a copy of M_CGC gated from VBC, so that M_G's Vds copies M_CG's exactly,
+VBN overshot a 5 % step of the reference by 60 % at ff_cold and 27 % at tt (startup bench,
+schematic).
+*Cause:* the same as note 29. VBC's leg lags the reference step by about 200 ns, M_G at
+L 0.15 has a strong DIBL, and a late NG turns into VBN overshoot.
+*Fix:* M_GC is gated from VBR like every other cascode of the mirror, at M_BR's 2.1 uA/um,
+so NG sits at NB. Overshoot is 10 % at ff_cold. The ten-finger replica did not cut the
+overshoot and bought only 0.07 dB of mismatch margin, so M_G stays at five fingers.
+
+## 36. IIP3 of the boosted macro falls by 6 to 8 dB
+
+*Seen:* without post-distortion the LF reads -3.2 to -5.7 dBm against +2.0 to +4.5 dBm for
+the base (twotone, schematic).
+*Cause:* X's voltage carries M_CS's third-order current, and C_F now feeds it to the CG gate,
+so M_CS's distortion reaches OUTP as well as OUTN, in the differential sense: about
+1 + beta gm_CG/g_L, or +4.6 dB of IM3. The CG's own v_gs is also 1 + A beta, about 3 times
+v_in, so its cubic term grows by the square of that against its gm.
+*Fix:* this is what the post-distortion device at X is for (the reference's Section III-D).
+Its state is in `signoff/pending`.
