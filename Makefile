@@ -1,7 +1,7 @@
 # RAJAH-BALUN build.
 #   make           the leaves' netlists and the drawn core, then the whole LNA at the typical
 #                  corner: every bench once through signoff on the extraction, printing its
-#                  figures
+#                  figures, then every bench of RAJAH-BALUN-LF on its schematic
 #   make netlist   the leaves of both macros: xschem/NAME.sch -> build/xschem/NAME.spice, and the
 #                  LF macro under the benches' name, build/lf/rajah_balun.spice
 #   make layout    the drawn core: layout/rajah_balun.tcl -> build/layout/rajah_balun.gds (Magic)
@@ -11,7 +11,7 @@
 #                  tests (pytest), `signoff run` on every configuration in signoff/, then
 #                  the pending list
 #   make layout-png  doc/layout.png, drawn from the GDS by KLayout (scripts/layout_png.py)
-#   make headroom, make nf-search, make lf-budgets
+#   make headroom, make nf-search, make lf-budgets, make pd-sweep
 #                  records on the schematic view (config/), written to doc/; not in CI
 #   make iip3-sweep, make crossings, make mismatch-corners, make temperature,
 #   make iip2-mismatch
@@ -27,7 +27,7 @@ LEAVES   := rb_cg rb_cs rb_mirror rb_bias rb_load
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 # RAJAH-BALUN-LF's own leaves; it reuses rb_cs and rb_load.
-LF_LEAVES   := rb_cg_lf rb_mirror_lf rb_bias_lf
+LF_LEAVES   := rb_cg_lf rb_mirror_lf rb_bias_lf rb_pd
 LF_NETLISTS := $(LF_LEAVES:%=build/xschem/%.spice)
 
 # Each leaf's ports, in order: the .subckt line the core (spice/rajah_balun.spice) expects.
@@ -40,13 +40,15 @@ PORTS_rb_load   := VDD OUTP OUTN BLD VSS
 PORTS_rb_cg_lf     := IN GCG GCAS OUTP DCG VSS
 PORTS_rb_mirror_lf := IREF VBN VBC VBS NP VDD VSS
 PORTS_rb_bias_lf   := IN X VBN VBC VBS GCF GCG GCS GCAS VSS
+PORTS_rb_pd        := X NP VDD VSS
 
 .PHONY: all test netlist typical signoff benchtests layout lvs-schematic layout-png headroom venv \
         iip3-sweep crossings mismatch-corners temperature iip2-mismatch nf-search datasheet \
-        lf-budgets
+        lf-budgets pd-sweep
 .DELETE_ON_ERROR:
 
 BENCHES  := ac noise sp tran twotone startup p1db iip2 model
+LF_BENCHES := ac noise sp tran twotone startup p1db iip2 loop
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: typical
@@ -55,6 +57,7 @@ all: typical
 # samples, since a row holds ac at 30 samples).
 typical: netlist layout venv
 	@for b in $(BENCHES); do signoff sim signoff/rajah_balun.toml $$b --corner tt || exit 1; done
+	@for b in $(LF_BENCHES); do signoff sim signoff/rajah_balun_lf.toml $$b --corner tt || exit 1; done
 
 # The model, the model bench and the tests run in a venv of the build folder, with the
 # packages of requirements.txt from PyPI.
@@ -141,6 +144,11 @@ lf-budgets: netlist venv
 	signoff run config/schematic.toml --only spec -j $(JOBS) --out build/lf-budgets/base
 	signoff run signoff/rajah_balun_lf.toml --only spec -j $(JOBS) --out build/lf-budgets/lf
 	$(PYTHON) scripts/lf_budgets.py build/lf-budgets/base build/lf-budgets/lf doc/lf-budgets.md
+
+# IIP3 of RAJAH-BALUN-LF against the bias of its post-distortion device, beside the base
+# macro and the LF without it, on the schematic view.
+pd-sweep: netlist venv
+	$(PYTHON) scripts/pd_sweep.py --jobs $(JOBS) build/pd-sweep doc/pd-sweep.md
 
 # A bounded search over the sizes that set NF's band edges: noise, ac and headroom at the two
 # hot corners for each point, its best points at all five. Every point is in doc/nf-search.md.

@@ -257,11 +257,11 @@ records written to ``doc/``.
        current, puts DCG's pole at 2-3 GHz and 12-23 deg of phase error at 1.2 GHz.
      - high
      - M_CGC is short (L 0.15, four 4 um fingers) with no C_D, and the off device M_DUM
-       returns its missing drain capacitance to OUTP. OUTP still lags OUTN by 3 deg at
-       1.2 GHz, two thirds of the CG current carrying X's and beta's lag (design note 34).
-     - Row ``phase_error``: at most 4.73 deg (ss_hot), 3.59 deg at tt; ac ``c_outp_outn_ff``
-       -4.25 to +3.34 fF over the corners (schematic). ``make lf-budgets``: 3.59 deg at
-       1.2 GHz at tt against the base's 0.70.
+       returns its missing drain capacitance to OUTP. OUTP still lags, two thirds of the CG
+       current carrying X's and beta's lag; R_G cut to 20 ohm halved it (design note 34).
+     - Row ``phase_error``: at most 2.45 deg (ss_hot_rlow); ac ``c_outp_outn_ff`` -4.76 to
+       +3.04 fF over the corners (schematic). ``make lf-budgets``: 1.26 deg at 1.2 GHz at tt
+       against the base's 0.70.
      - row met; budget open
    * - D17
      - The boosted balance rests on gm_CG/g_L', which drifts over the corners with nothing
@@ -269,32 +269,35 @@ records written to ``doc/``.
      - high
      - The LF's own VBN replica (D30) and a balance centred over the corners. The drift is
        g_L''s: M_L's gds against R_L at ss_hot (design note 33).
-     - Row ``imbalance``: 0.15 to 0.42 dB over the corners; ``imbalance_mismatch`` 0.79 dB
-       at worst of 30 (schematic). ``make headroom``: gm_CG/g_L' 0.712 to 0.789 in
-       ``doc/headroom-lf.md``. Spread 0.266 dB against the base's 0.206 (``make lf-budgets``).
+     - Row ``imbalance``: 0.14 to 0.42 dB over the corners; ``imbalance_mismatch`` 0.76 dB
+       at worst of 30 (schematic). ``make headroom``: gm_CG/g_L' 0.745 to 0.825 in
+       ``doc/headroom-lf.md``. Spread 0.275 dB against the base's 0.206 (``make lf-budgets``).
      - row met; budget open
    * - D18
      - At k = 1/2 the boost leaves NF at low frequency unchanged, so the LF inherits the
        base's NF at the hot corners.
      - high
      - NF is held at every corner (D23) and compared with the base on the same view.
-     - Row ``nf``: 4.72 dB at worst (ss_hot_rlow, schematic). At 1.2 GHz under the base's at
-       four corners, and 0.002 dB over it at ss_hot_rlow (``make lf-budgets``).
+     - Row ``nf``: 4.80 dB at worst (ss_hot_rlow, schematic). At 1.2 GHz under the base's at
+       tt and both cold corners, and 0.04 and 0.08 dB over it at ss_hot and ss_hot_rlow,
+       about 0.07 dB of each M_A's (``make lf-budgets``).
      - row met; budget open
    * - D19
      - A fixed-bias post-distortion device cannot give +3 dB of IIP3 at every corner.
      - medium
-     - M_A at X with a bias leg that follows the CS stack's IM3, and IIP3 swept against its
-       bias at ss_hot and ss_cold before the sizes freeze.
-     - Not built in this first cut: IIP3 -3.1 to -5.4 dBm against the base's +2.0 to +4.5
-       (schematic, design note 36), in ``signoff/pending``.
-     - open
+     - M_A at X (``rb_pd``) with a fixed-current leg, whose a3 grows cold as the CS stack's
+       IM3 does, and IIP3 swept against its bias. The sweep shows that the LF's IM3 is the
+       boosted CG's own at IN, 18 dB above the base's, which M_A at X barely reaches
+       (design note 36).
+     - ``make pd-sweep`` at tt, ss_hot and ss_cold: -0.2 to +0.3 dB over 11 to 149 uA.
+       Row ``iip3``: -3.03 to -5.13 dBm (schematic), the budget against the base open.
+     - row met; budget open
    * - D20
      - The plan's power budget counted the mirror in the CG's saving.
      - medium
      - The budget became a difference (D23, D28); the ac bench prints A and beta.
-     - Row ``power``: 8.82 mW at tt (LF, schematic) against 11.80 mW for the base, a saving
-       of 2.98 mW (``make lf-budgets``). ac ``a_x`` 2.30-2.52 and ``beta`` 0.88-0.91.
+     - Row ``power``: 8.93 mW at tt (LF, schematic) against 11.80 mW for the base, a saving
+       of 2.87 mW (``make lf-budgets``). ac ``a_x`` 2.20-2.40 and ``beta`` 0.85-0.88.
      - met
    * - D21
      - No phase margin can be read from a loop whose gain never crosses unity.
@@ -302,8 +305,8 @@ records written to ``doc/``.
      - The ``loop`` bench prints the modulus margin, the least |1 + T| over 10 MHz-10 GHz,
        from Middlebrook's double injection across R_G, with the 50 ohm source and with the
        pin open.
-     - Row ``loop_margin``: 0.878 at worst (ss_cold, open pin, schematic). The planted
-       fault ``feedback_from_outn`` reads 0.27-0.47 there and 6.4-10.5 dB of imbalance.
+     - Row ``loop_margin``: 0.911 at worst (ss_hot, open pin, schematic). The planted
+       fault ``feedback_from_outn`` is caught by the imbalance row at 6.3-10.3 dB.
        ``tests/test_loop.py`` on ideal loops.
      - met
    * - D22
@@ -324,9 +327,9 @@ records written to ``doc/``.
      - medium
      - The second macro's budget is the base's tran power at tt in the same run less the CG's
        saving of 2.1 mW, and its NF is held at every corner like the base's.
-     - ``make lf-budgets``: 8.82 mW at tt for the LF against 11.80 mW for the base (both
-       schematic), NF at most 5.0 dB at every corner; NF at 1.2 GHz is open at
-       ss_hot_rlow (D18).
+     - ``make lf-budgets``: 8.93 mW at tt for the LF against 11.80 mW for the base (both
+       schematic), NF at most 5.0 dB at every corner; NF at 1.2 GHz is open at the
+       two hot corners (D18).
      - met; NF budget open
    * - D24
      - The balance drifted with temperature and process: 0.46 dB at both cold corners
@@ -346,8 +349,8 @@ records written to ``doc/``.
      - R_L 12 % shorter and the cascodes at L 0.25; X lowered instead lost IIP3 at
        ss_hot_rlow (design note 30).
      - Row ``iip3``: +2.21 dBm at ss_hot, +1.52 dBm at worst (ss_cold, extracted).
-       ``make iip3-sweep`` at tt, ss_hot and ss_hot_rlow on the extraction. In the LF the
-       sweep against M_A's bias is open with M_A (D19).
+       ``make iip3-sweep`` at tt, ss_hot and ss_hot_rlow on the extraction. In the LF, ``make
+       pd-sweep`` names the output that limits at ss_hot (D19).
      - met
    * - D26
      - The datasheet gave the mismatch tail at tt only, and nowhere the share of samples over
@@ -371,7 +374,7 @@ records written to ``doc/``.
      - medium
      - The second macro's budget is a difference, the base's tran power at tt in the same run
        less 2.1 mW.
-     - ``make lf-budgets``: 8.82 mW against 11.80 - 2.1 = 9.70 mW (schematic).
+     - ``make lf-budgets``: 8.93 mW against 11.80 - 2.1 = 9.70 mW (schematic).
      - met
    * - D29
      - Neither one L nor a temperature trim alone reaches 0.3 dB at the corners and 0.5 dB at
@@ -390,7 +393,7 @@ records written to ``doc/``.
      - The second macro takes its own VBN from a replica of its CG stack, five M_CG fingers
        under a cascode. That cascode is gated from VBR, since a copy of M_CGC on VBC let VBN
        overshoot 60 % (design note 35).
-     - Rows ``bias_startup`` (7.3 us at worst) and ``bias_step_overshoot`` (10.2 % at
+     - Rows ``bias_startup`` (7.3 us at worst) and ``bias_step_overshoot`` (9.3 % at
        ff_cold) on the LF at every corner (schematic).
      - met
    * - D31

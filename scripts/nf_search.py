@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import headroom as hr  # noqa: E402
-from runinfo import arguments, versions  # noqa: E402
+from runinfo import arguments, joined, versions  # noqa: E402
 
 LEAVES = ["rb_cg", "rb_cs", "rb_mirror", "rb_bias", "rb_load"]
 HOT = ["ss_hot_rlow", "ss_hot"]
@@ -71,16 +71,6 @@ def label(point):
 
 
 # ---------------------------------------------------------------- netlists
-
-def joined(text):
-    """A netlist with its continuation lines folded into the lines they continue."""
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
 
 
 def set_params(line, model=None, **params):

@@ -36,6 +36,17 @@ def ngspice_version(text):
     return ""
 
 
+def joined(text):
+    """A netlist's lines with their continuation lines folded into the lines they continue."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
 class LogError(Exception):
     """A run's log without a figure, with one printed twice, or with one that is not a number."""
 

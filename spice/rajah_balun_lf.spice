@@ -8,13 +8,15 @@
 * X drives the CG gate through C_F, so the CG's gm is boosted by 1 + A beta, with
 * A = |V(X)/V(IN)| and beta = |V(GCG)/V(X)|. Match and balance:
 *   (gm (1 + A beta) + gmb)_CG = alpha gm_CS / 2 = 1/Rs
-* The CS side, the loads and the cascodes' bias are the base macro's.
+* The CS side, the loads and the cascodes' bias are the base macro's. M_A (rb_pd) at X is
+* the post-distortion device.
 
 .subckt rajah_balun_lf IN OUTP OUTN IREF VDD VSS
 xcg    IN GCG GCAS OUTP DCG VSS                 rb_cg_lf
 xcs    GCS GCAS OUTN BLD X VSS                  rb_cs
 xmir   IREF VBN VBC VBS NP VDD VSS              rb_mirror_lf
 xbias  IN X VBN VBC VBS GCF GCG GCS GCAS VSS    rb_bias_lf
+xpd    X NP VDD VSS                             rb_pd
 xload  VDD OUTP OUTN BLD VSS                    rb_load
 xwires IN GCS X DCG GCF GCG OUTP OUTN BLD VSS   rb_wires_lf
 .ends rajah_balun_lf

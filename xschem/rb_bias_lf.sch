@@ -25,20 +25,44 @@ C {devices/lab_pin.sym} 100 -70 0 1 {name=l14 sig_type=std_logic lab=GCG}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 40 0 0 {name=CF
 model=cap_mim_m3_1
-W=19
-L=19
+W=17
+L=17
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 100 10 0 1 {name=l16 sig_type=std_logic lab=GCF}
 C {devices/lab_pin.sym} 100 70 0 1 {name=l17 sig_type=std_logic lab=X}
 C {sky130_fd_pr/res_high_po_5p73.sym} 100 180 0 0 {name=RG
-L=0.5
+L=0.1
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 100 150 0 1 {name=l18 sig_type=std_logic lab=GCF}
 C {devices/lab_pin.sym} 100 210 0 1 {name=l19 sig_type=std_logic lab=GCG}
 C {devices/lab_pin.sym} 80 180 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 200 180 0 0 {name=RG2
+L=0.1
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 150 0 1 {name=l31 sig_type=std_logic lab=GCF}
+C {devices/lab_pin.sym} 200 210 0 1 {name=l32 sig_type=std_logic lab=GCG}
+C {devices/lab_pin.sym} 180 180 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 180 0 0 {name=RG3
+L=0.1
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 150 0 1 {name=l34 sig_type=std_logic lab=GCF}
+C {devices/lab_pin.sym} 300 210 0 1 {name=l35 sig_type=std_logic lab=GCG}
+C {devices/lab_pin.sym} 280 180 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 400 180 0 0 {name=RG4
+L=0.1
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 400 150 0 1 {name=l37 sig_type=std_logic lab=GCF}
+C {devices/lab_pin.sym} 400 210 0 1 {name=l38 sig_type=std_logic lab=GCG}
+C {devices/lab_pin.sym} 380 180 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 550 -100 0 0 {name=RBS
 L=43
 model=res_high_po_0p35
@@ -73,9 +97,11 @@ C {devices/lab_pin.sym} 1000 10 0 1 {name=l29 sig_type=std_logic lab=GCAS}
 C {devices/lab_pin.sym} 1000 70 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {R_B: VBN to the CG gate, about 40 kohm. With C_F it sets
 the loop's high-pass corner near 6 MHz} 0 240 0 0 0.3 0.3 {}
-T {C_F: X to the CG gate, 0.7 pF, so beta is about 0.85.
+T {C_F: X to the CG gate, 0.6 pF, so beta is about 0.88.
 Sets the boost and so the balance.
 Top plate on GCF, bottom plate (and its parasitic) on X} 0 300 0 0 0.3 0.3 {}
-T {R_G: about 100 ohm in series with the CG gate. It damps the
-gate net, and the loop bench injects across it} 0 360 0 0 0.3 0.3 {}
+T {R_G: four segments in parallel, about 20 ohm, in series with
+the CG gate. The loop bench injects across it. As short as the
+kit allows: with the gate's capacitance it lags beta, and
+100 ohm cost 1.7 deg of phase error at 1.2 GHz} 0 360 0 0 0.3 0.3 {}
 T {R_BS, C_C, R_BC, C_CAS as in the base macro} 450 110 0 0 0.3 0.3 {}

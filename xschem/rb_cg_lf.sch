@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 420 -10 0 1 {name=l7 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 420 -40 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 120 0 0 {name=MDUM
 L=0.25
-W=37
+W=38
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -13,6 +13,9 @@ alpha x gm_CS / 2 = (gm + gmb)_CG, and its drain current divides equally between
 outputs carry equal loads R_L and identical cascodes, so their parasitics and poles match, and
 the CG device's noise and distortion cancel in OUTP - OUTN.
 
+A second macro with the same pins, RAJAH-BALUN-LF, adds local-feedback gm boosting and
+post-distortion to cut the CG's current (its own section below).
+
 ```
    VDD ────────┬─────────────────┬─────────────────┐
              R_L (rb_load)      R_L               R_L   bleed return BLD (equal third load)
@@ -132,7 +135,7 @@ mismatch-corners`: the ac bench's 30 fixed-seed mismatch samples at tt, ss_hot_r
 and ff_cold), `doc/iip2-mismatch.md` (`make iip2-mismatch`: the iip2 bench's 30 fixed-seed
 mismatch samples at tt) and `doc/temperature.md` (`make temperature`: the ac and noise
 benches from -40 to 85 C at typical and slow process). The records on the schematic view are `doc/headroom.md` and `doc/headroom-lf.md` (`make headroom`:
-Vds - Vdsat of every device at every corner, and gm_CG/g_L', for each macro), `doc/lf-budgets.md` (`make lf-budgets`: the LF's budgets against the base, both macros' rows in one go) and `doc/nf-search.md` (`make nf-search`: every
+Vds - Vdsat of every device at every corner, and gm_CG/g_L', for each macro), `doc/lf-budgets.md` (`make lf-budgets`: the LF's budgets against the base, both macros' rows in one go), `doc/pd-sweep.md` (`make pd-sweep`: the LF's IIP3 against the bias of its post-distortion device, at tt, ss_hot and ss_cold) and `doc/nf-search.md` (`make nf-search`: every
 point of the search over the sizes that set NF's band edges, misses too, taken on the leaves
 before the work of design notes 28 to 30, whose later changes the search undoes in each
 point's leaves).
@@ -144,7 +147,7 @@ balun with local-feedback gm boosting, from the reference "A Low Power Wideband 
 Employing Local Feedback, Modified Current-Bleeding Technique and Balanced Loads" (Section
 III). It has the base macro's pins and reuses its CS stage (`rb_cs`) and loads (`rb_load`)
 unchanged. X, the CS drain, drives the CG gate through C_F, so the CG's transconductance is
-boosted by 1 + A beta, with A = |V(X)/V(IN)| about 2.35 and beta = |V(GCG)/V(X)| about 0.89
+boosted by 1 + A beta, with A = |V(X)/V(IN)| about 2.24 and beta = |V(GCG)/V(X)| about 0.86
 at tt. The match then needs gm_CG (1 + A beta) + gmb_CG = alpha gm_CS / 2, so M_CG is ten of
 the base's 32 fingers at the same density and draws about 0.47 mA against 1.58 mA. The CG's
 noise still cancels once the outputs balance, since the boosted CG current is still the
@@ -164,6 +167,7 @@ current that the source delivers into IN.
  470 nH choke (off chip)         rb_bias_lf: R_B, C_F, R_G, and the base's R_BS, C_c,
                                              R_BC, C_CAS (no bypass capacitor on GCG)
                                  rb_mirror_lf: the base's mirror with its own VBN leg
+                                 rb_pd: M_A at X, gate coupled from X, biased from a leg off NP
 ```
 
 | Cell | File | Ports |
@@ -171,6 +175,7 @@ current that the source delivers into IN.
 | `rb_cg_lf` | `xschem/rb_cg_lf.sch` | IN GCG GCAS OUTP DCG VSS |
 | `rb_bias_lf` | `xschem/rb_bias_lf.sch` | IN X VBN VBC VBS GCF GCG GCS GCAS VSS |
 | `rb_mirror_lf` | `xschem/rb_mirror_lf.sch` | IREF VBN VBC VBS NP VDD VSS |
+| `rb_pd` | `xschem/rb_pd.sch` | X NP VDD VSS |
 | `rb_cs`, `rb_load` | the base macro's | as above |
 | `rajah_balun_lf` | `spice/rajah_balun_lf.spice` (schematic view, with `rb_wires_lf`) | IN OUTP OUTN IREF VDD VSS |
 
@@ -178,10 +183,14 @@ M_CGC is short (L 0.15, four 4 um fingers) with no capacitor on DCG, so DCG's po
 above X's, and an off device M_DUM hangs its drain on OUTP to return the capacitance that the
 narrow cascode takes off it. C(OUTP) - C(OUTN) then stays within 5 fF at every corner. VBN is
 the LF's own, from a replica of five M_CG fingers under a cascode in `rb_mirror_lf`. R_B (about
-40 kohm) biases the gate, and R_G (about 100 ohm) in series with it damps the gate net and
-gives the loop bench a series branch to inject across.
+40 kohm) biases the gate, and R_G (four short segments in parallel, about 20 ohm) in series
+with it gives the loop bench a series branch to inject across. R_G is as short as the kit
+allows, since with the gate's capacitance it lags beta and so OUTP (design note 34). M_A, the
+reference's post-distortion device (its Section III-D), hangs on X with its gate coupled
+from X and a fixed 40 uA from a leg off the mirror's pfet diode.
 
-Note the pins. OUTP carries I_CG and OUTN I_CS/2, so OUTP sits about 0.41 V above OUTN at tt.
+Note the pins. OUTP carries I_CG and OUTN I_CS/2, so OUTP sits about 0.42 V above OUTN at tt
+(0.38 to 0.50 V over the corners).
 The LF macro is therefore for a mixer that is AC-coupled to its outputs. The local loop (X to
 GCG to IN to GCS to X) is a feedback amplifier, and its stability is the `loop` bench's modulus
 margin, the least |1 + T| over 10 MHz to 10 GHz with the 50 ohm source and with the pin open
@@ -192,7 +201,7 @@ on its schematic view (its core is not drawn yet), with the base's benches and o
 the loop bench. The decks instantiate the macro as `rajah_balun`, and that configuration
 puts the LF in its place (`build/lf/rajah_balun.spice`, written by `make netlist`), so the
 same decks serve both macros. Its planted fault, `tests/faults/lf_feedback_from_outn.patch`,
-wires C_F from OUTN instead of X and is caught by the imbalance row.
+wires C_F from OUTN instead of X and is caught by the imbalance row (6.3 to 10.3 dB).
 
 Its results beside the base macro's follow, each the worst over the band and the five
 corners unless stated. The LF column comes from `signoff run signoff/rajah_balun_lf.toml`
@@ -202,30 +211,31 @@ schematic column, since the LF core is not drawn yet.
 
 | Figure | Base, extracted | Base, schematic | LF, schematic |
 |---|---|---|---|
-| Power at tt (tran) | 11.79 mW | 11.80 mW | 8.82 mW |
-| NF at 0.1 GHz, worst corner (noise) | 4.504 dB, ss_hot_rlow | 4.498 dB, ss_hot_rlow | 4.590 dB, ss_hot_rlow |
-| NF at 1.2 GHz, worst corner (noise) | 4.920 dB, ss_hot_rlow | 4.720 dB, ss_hot_rlow | 4.723 dB, ss_hot_rlow |
-| NF at 1.2 GHz, tt (noise) | 4.017 dB | 3.881 dB | 3.760 dB |
-| IIP3, worst corner (twotone) | 1.52 dBm, ss_cold | 2.01 dBm, ss_cold | -5.42 dBm, ss_cold |
-| IIP3 at tt (twotone) | 3.90 dBm | 4.50 dBm | -3.50 dBm |
-| Phase error, worst over band and corners (ac) | 3.33 deg, ss_hot_rlow | 1.66 deg, ss_hot_rlow | 4.73 deg, ss_hot |
-| Phase error at 1.2 GHz, tt (ac) | 1.77 deg | 0.70 deg | 3.59 deg |
-| Imbalance, worst corner (ac) | 0.249 dB, ss_hot_rlow | 0.245 dB, ss_cold | 0.416 dB, ss_hot |
-| Imbalance, spread over the corners (ac) | 0.187 dB | 0.206 dB | 0.266 dB |
-| Imbalance, worst of 30 samples at tt (ac) | 0.583 dB | 0.438 dB | 0.790 dB |
-| Loop modulus margin, worst corner (loop) | | | 0.878, ss_cold |
+| Power at tt (tran) | 11.79 mW | 11.80 mW | 8.93 mW |
+| NF at 0.1 GHz, worst corner (noise) | 4.504 dB, ss_hot_rlow | 4.498 dB, ss_hot_rlow | 4.646 dB, ss_hot_rlow |
+| NF at 1.2 GHz, worst corner (noise) | 4.920 dB, ss_hot_rlow | 4.720 dB, ss_hot_rlow | 4.798 dB, ss_hot_rlow |
+| NF at 1.2 GHz, tt (noise) | 4.017 dB | 3.881 dB | 3.815 dB |
+| IIP3, worst corner (twotone) | 1.52 dBm, ss_cold | 2.01 dBm, ss_cold | -5.13 dBm, ss_cold |
+| IIP3 at tt (twotone) | 3.90 dBm | 4.50 dBm | -3.28 dBm |
+| Phase error, worst over band and corners (ac) | 3.33 deg, ss_hot_rlow | 1.66 deg, ss_hot_rlow | 2.45 deg, ss_hot_rlow |
+| Phase error at 1.2 GHz, tt (ac) | 1.77 deg | 0.70 deg | 1.26 deg |
+| Imbalance, worst corner (ac) | 0.249 dB, ss_hot_rlow | 0.245 dB, ss_cold | 0.420 dB, ss_cold |
+| Imbalance, spread over the corners (ac) | 0.187 dB | 0.206 dB | 0.275 dB |
+| Imbalance, worst of 30 samples at tt (ac) | 0.583 dB | 0.438 dB | 0.757 dB |
+| Loop modulus margin, worst corner (loop) | | | 0.911, ss_hot |
 
-Every binding row of the specification is met on the LF's schematic at every corner, with gain
-20.91 dB at worst (ss_hot_rlow), S11 -17.4 dB, K 52.6 and Delta 0.579, and `signoff run
+Every binding row of the specification is met on the LF's schematic at every corner, with
+gain 20.47 dB at worst (ss_hot_rlow), S11 -17.8 dB, K 55.9 and Delta 0.577, and `signoff run
 signoff/rajah_balun_lf.toml` ends SIGNOFF OPEN: its model_nf row waits for the model's
-feedback stamp. The boost saves 2.98 mW at tt, more than the 2.1 mW budget, because the
-LF's VBN replica runs at 235 uA against the base's 834 uA. NF at 1.2 GHz is lower than the
-base's at four corners and equal within 0.003 dB at ss_hot_rlow. IIP3 is 7 to 8 dB lower
-than the base's: C_F carries M_CS's distortion at X to OUTP (design note 36), and the
-post-distortion device that answers it is not built yet. The phase error at 1.2 GHz and
-the imbalance's spread are wider than the base's (design notes 33 and 34). `make
-lf-budgets` writes the budgets' comparison to `doc/lf-budgets.md`, and every missed budget
-stands in `signoff/pending`.
+feedback stamp. The boost saves 2.87 mW at tt, more than the 2.1 mW budget, because the
+LF's VBN replica also runs at 235 uA against the base's 834 uA. NF at 1.2 GHz is lower than
+the base's at tt and at both cold corners, and 0.04 and 0.08 dB higher at ss_hot and
+ss_hot_rlow, where M_A costs about 0.07 dB.
+IIP3 is 7 to 8 dB under the base's. It is set by the boosted CG's own cubic term at IN, which
+the post-distortion device M_A at X barely reaches (design note 36, `make pd-sweep`). The
+phase error at 1.2 GHz and the imbalance's spread are wider than the base's (design notes 33
+and 34). `make lf-budgets` writes the budgets' comparison to `doc/lf-budgets.md`, and every
+missed budget stands in `signoff/pending`.
 
 ## Benches
 
@@ -288,7 +298,8 @@ verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that every 
 in `signoff/pending`).
 
 - Main job: `make` netlists the leaves of both macros from xschem into `build/xschem/`, draws the core
-  into `build/layout/` and runs every bench once at the typical corner on the extraction.
+  into `build/layout/` and runs every bench once at the typical corner on the extraction, then
+  every bench of RAJAH-BALUN-LF at the typical corner on its schematic.
 - Tests: `make test` builds from source, makes the Python venv (`build/venv`, the packages
   of `requirements.txt` from PyPI: numpy, scipy, scikit-rf, matplotlib and pytest), runs the
   known-answer tests in `tests/`, then `signoff run` on every configuration in `signoff/`,
@@ -305,7 +316,7 @@ model --corner tt --out build/model`):
 The records, each a make target on the machine's tools and not run in CI: `make datasheet`
 (the curves and tables of `doc/datasheet.md`), `make headroom`, `make crossings`,
 `make iip3-sweep`, `make mismatch-corners`, `make iip2-mismatch`, `make temperature`,
-`make nf-search`, `make lf-budgets` and `make layout-png`. `make datasheet` reads the data of `make
+`make nf-search`, `make lf-budgets`, `make pd-sweep` and `make layout-png`. `make datasheet` reads the data of `make
 iip3-sweep`, `make mismatch-corners`, `make iip2-mismatch` and `make temperature`, and the
 values files of both views' signoff runs, so those run first.
 
@@ -342,13 +353,14 @@ schematic.
   `tests/test_iip2_mismatch.py`, `tests/test_temperature.py` and
   `tests/test_mismatch_corners.py` test those records' readers. `tests/test_loop.py` runs the
   loop deck on ideal loops whose |1 + T| is worked out by hand (the open pin the worse in one
-  case, the source in another, and R_G at another value), and `tests/test_lf_budgets.py` the
-  budgets record on hand-made run folders.
+  case, the source in another, and R_G at another value), `tests/test_lf_budgets.py` the
+  budgets record on hand-made run folders, and `tests/test_pd_sweep.py` the post-distortion
+  sweep's readers and netlist edits.
 - `tests/faults/` planted faults, applied by signoff to a copy: `bleed_double` (M_B drawn with
   twice M_L's width in the schematic and the layout, caught by the imbalance row at 2.32 dB),
   `bleed_to_outn` (M_B's drain strap on OUTN, caught by LVS) and `cs_one_unit` (M_CS drawn as
   one CG unit in the schematic and the layout, caught by the model's imbalance at 10.8 dB), and
   in the LF macro `lf_feedback_from_outn` (C_F wired from OUTN, caught by the imbalance row at
-  6.4 to 10.5 dB)
+  6.3 to 10.3 dB)
 - `doc/` the datasheet and its curves, the model's description, design notes, the review
   table, the records and the layout picture

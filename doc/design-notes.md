@@ -640,8 +640,11 @@ DCG to match X, would be the wrong way here.
 *Tried:* 25 and 45 fF on DCG raised the phase error to 4.1 and 5.7 deg at tt, as expected.
 M_CGC at 6, 8 and 16 um moved it by under 0.5 deg. R_B at 100 kohm changed nothing at the
 band's top.
-*Fix:* none within this topology. The row (6 deg) holds at every corner. The budget, a phase
-error under the base's, stands as missed in `signoff/pending`.
+*Fix:* R_G, the series gate resistor across which the loop bench injects, lags beta with the
+gate's capacitance. At 100 ohm it cost 1.7 deg at tt, so it is now four short segments in
+parallel, about 20 ohm, and the phase error is 2.5 deg at worst. The rest needs DCG's pole
+far above what a real cascode gives, so the budget, a phase error under the base's, stands
+as missed in `signoff/pending`.
 
 ## 35. VBN overshoots when the replica's cascode sits on VBC
 
@@ -654,13 +657,24 @@ L 0.15 has a strong DIBL, and a late NG turns into VBN overshoot.
 so NG sits at NB. Overshoot is 10 % at ff_cold. The ten-finger replica did not cut the
 overshoot and bought only 0.07 dB of mismatch margin, so M_G stays at five fingers.
 
-## 36. IIP3 of the boosted macro falls by 6 to 8 dB
+## 36. IIP3 of the boosted macro is the CG's, and post-distortion at X cannot reach it
 
-*Seen:* without post-distortion the LF reads -3.2 to -5.7 dBm against +2.0 to +4.5 dBm for
-the base (twotone, schematic).
-*Cause:* X's voltage carries M_CS's third-order current, and C_F now feeds it to the CG gate,
-so M_CS's distortion reaches OUTP as well as OUTN, in the differential sense: about
-1 + beta gm_CG/g_L, or +4.6 dB of IM3. The CG's own v_gs is also 1 + A beta, about 3 times
-v_in, so its cubic term grows by the square of that against its gm.
-*Fix:* this is what the post-distortion device at X is for (the reference's Section III-D).
-Its state is in `signoff/pending`.
+*Seen:* without post-distortion the LF reads -3.0 to -5.4 dBm against +2.0 to +4.5 dBm for
+the base (twotone, schematic). The IM3 at IN itself is 18 dB above the base's at ss_hot
+(`make pd-sweep`).
+*Cause:* the boosted CG's gate-source swing is 1 + A beta, about three times v_in, so its
+third-order current grows by about the square of that against its gm, and it flows into IN.
+It reaches both outputs and cancels in their difference only as far as the boosted input
+conductance matches 1/Rs in phase as well, and that conductance carries X's lag (note 34).
+The two outputs' IM3 sit about 24 deg apart at 1 GHz.
+*Tried:* M_A, the reference's post-distortion device, at X with a fixed-current bias leg,
+swept from 11 to 149 uA: IIP3 moved by -0.2 to +0.3 dB at every corner, since M_A's product
+lies 60 to 120 deg away from the LF's residual. Less boost, with more CG fingers and a smaller
+C_F: A beta near 1 (16 fingers, C_F 8 um) gave -0.2 dBm at tt and -2.2 dBm at ss_cold for
+9.55 mW, and spread the balance to 0.61 dB. A beta near 0.2 (20 fingers) gave +2.5 and
++0.8 dBm but needed 10.0 mW, over the power budget, and still read under the base (ac,
+twotone and tran, `signoff sim signoff/rajah_balun_lf.toml`, schematic).
+*Fix:* none within the power budget, so IIP3 no worse than the base's stands as missed in
+`signoff/pending`. M_A stays in at 40 uA (`rb_pd`), the least bias within 0.1 dB of its best,
+where it lifts the cold corners by 0.2 to 0.3 dB and costs 0.3 dB of gain and 0.05 to 0.07 dB
+of NF. Getting IIP3 back needs the CG side: less boost, or a boost path whose phase matches.

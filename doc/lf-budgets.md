@@ -6,23 +6,23 @@ Both macros on the schematic view: the base from `build/lf-budgets/base` and the
 
 | Budget | Base | LF | Status |
 |---|---|---|---|
-| Power at tt (mW), at most the base's less 2.1 | 11.800 | 8.820 | met |
-| NF over the band at tt (dB), at most 5.0 | 3.881 | 3.760 | met |
-| NF at 1.2 GHz at tt (dB), under the base's | 3.881 | 3.760 | met |
-| IIP3 at tt (dBm), no worse than the base's | 4.497 | -3.497 | missed |
-| NF over the band at ss_hot (dB), at most 5.0 | 4.499 | 4.469 | met |
-| NF at 1.2 GHz at ss_hot (dB), under the base's | 4.499 | 4.469 | met |
-| IIP3 at ss_hot (dBm), no worse than the base's | 3.048 | -3.584 | missed |
-| NF over the band at ss_hot_rlow (dB), at most 5.0 | 4.720 | 4.723 | met |
-| NF at 1.2 GHz at ss_hot_rlow (dB), under the base's | 4.720 | 4.723 | missed |
-| IIP3 at ss_hot_rlow (dBm), no worse than the base's | 3.270 | -3.040 | missed |
-| NF over the band at ss_cold (dB), at most 5.0 | 3.098 | 2.830 | met |
-| NF at 1.2 GHz at ss_cold (dB), under the base's | 3.098 | 2.830 | met |
-| IIP3 at ss_cold (dBm), no worse than the base's | 2.015 | -5.418 | missed |
-| NF over the band at ff_cold (dB), at most 5.0 | 2.963 | 2.761 | met |
-| NF at 1.2 GHz at ff_cold (dB), under the base's | 2.963 | 2.761 | met |
-| IIP3 at ff_cold (dBm), no worse than the base's | 2.971 | -3.952 | missed |
-| Phase error at 1.2 GHz at tt (deg), under the base's | 0.704 | 3.586 | missed |
-| Imbalance's spread over the corners (dB), no wider than the base's | 0.206 | 0.266 | missed |
+| Power at tt (mW), at most the base's less 2.1 | 11.800 | 8.930 | met |
+| NF over the band at tt (dB), at most 5.0 | 3.881 | 3.815 | met |
+| NF at 1.2 GHz at tt (dB), under the base's | 3.881 | 3.815 | met |
+| IIP3 at tt (dBm), no worse than the base's | 4.497 | -3.282 | missed |
+| NF over the band at ss_hot (dB), at most 5.0 | 4.499 | 4.535 | met |
+| NF at 1.2 GHz at ss_hot (dB), under the base's | 4.499 | 4.535 | missed |
+| IIP3 at ss_hot (dBm), no worse than the base's | 3.048 | -3.592 | missed |
+| NF over the band at ss_hot_rlow (dB), at most 5.0 | 4.720 | 4.798 | met |
+| NF at 1.2 GHz at ss_hot_rlow (dB), under the base's | 4.720 | 4.798 | missed |
+| IIP3 at ss_hot_rlow (dBm), no worse than the base's | 3.270 | -3.028 | missed |
+| NF over the band at ss_cold (dB), at most 5.0 | 3.098 | 2.865 | met |
+| NF at 1.2 GHz at ss_cold (dB), under the base's | 3.098 | 2.865 | met |
+| IIP3 at ss_cold (dBm), no worse than the base's | 2.015 | -5.134 | missed |
+| NF over the band at ff_cold (dB), at most 5.0 | 2.963 | 2.795 | met |
+| NF at 1.2 GHz at ff_cold (dB), under the base's | 2.963 | 2.795 | met |
+| IIP3 at ff_cold (dBm), no worse than the base's | 2.971 | -3.524 | missed |
+| Phase error at 1.2 GHz at tt (deg), under the base's | 0.704 | 1.263 | missed |
+| Imbalance's spread over the corners (dB), no wider than the base's | 0.206 | 0.275 | missed |
 
-10 of 18 budgets are met. A missed budget stands in `signoff/pending`.
+9 of 18 budgets are met. A missed budget stands in `signoff/pending`.
