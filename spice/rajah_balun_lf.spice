@@ -1,15 +1,8 @@
-* RAJAH-BALUN-LF core: the balun LNA with local-feedback gm boosting, SKY130, 1.8 V devices.
-* Hand-written level above the xschem leaves; the base macro's pins.
+* RAJAH-BALUN-LF core: the balun LNA with local-feedback gm boosting, over the xschem leaves
 *
-*   IN    single-ended RF input pin (50 ohm source; off-chip 470 nH choke to VSS)
-*   OUTP  CG output, in phase with IN, about 0.4 V above OUTN (AC-coupled mixer)
-*   OUTN  CS output, inverted        IREF  100 uA reference current in
-*
-* X drives the CG gate through C_F, so the CG's gm is boosted by 1 + A beta, with
-* A = |V(X)/V(IN)| and beta = |V(GCG)/V(X)|. Match and balance:
-*   (gm (1 + A beta) + gmb)_CG = alpha gm_CS / 2 = 1/Rs
-* The CS side, the loads and the cascodes' bias are the base macro's. M_A (rb_pd) at X is
-* the post-distortion device.
+* X drives the CG gate through C_F, so the CG's gm is boosted by 1 + A beta. Match and balance
+* ask gm_CG (1 + A beta) + gmb_CG = alpha gm_CS / 2 = 1/Rs. OUTP carries I_CG and OUTN
+* I_CS/2, so OUTP sits about 0.4 V above OUTN, and the mixer must be AC-coupled.
 
 .subckt rajah_balun_lf IN OUTP OUTN IREF VDD VSS
 xcg    IN GCG GCAS OUTP DCG VSS                 rb_cg_lf

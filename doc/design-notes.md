@@ -623,23 +623,28 @@ and 0.79 dB, since their gds at ss_hot still rises and their lower gm lifts A ev
 X lowered by 80 mV (R_C 3.5 um) gave M_L more room and a spread of 0.55 dB, but cost 0.15 dB
 of NF at both hot corners.
 *Fix:* the spread is held by centring instead. C_F and M_CG's fingers put the corners on
-both sides of zero (-0.37 to +0.42 dB over the band, ss_hot the loudest OUTP, 0.266 dB of spread in the
-row's figure against the base's 0.206 dB), and M_CGC is
-four 4 um fingers: narrower cascodes let M_CG's drain conductance take signal current, and
-W 6 um moved the balance by 1.2 dB. The residual spread stands as a missed budget in
+both sides of zero, -0.42 to +0.40 dB over the band with ss_hot the loudest OUTP
+(`signoff run signoff/rajah_balun_lf.toml`, schematic). The row's figure then spreads by
+0.275 dB over the corners against the base's 0.206 dB. M_CGC is four 4 um fingers:
+narrower cascodes let M_CG's drain conductance take signal current, and W 6 um moved the
+balance by 1.2 dB. The residual spread stands as a missed budget in
 `signoff/pending`.
 
 ## 34. OUTP lags in the boosted macro, so a capacitor on DCG makes it worse
 
 *Seen:* phase error 2.5 to 4.7 deg at 1.2 GHz on the LF against 0.2 to 1.7 deg on the
-base (schematic). On an early cut at tt, OUTP lagged IN by 43.2 deg and OUTN by 39.9 deg.
+base (ac bench, `signoff sim signoff/rajah_balun_lf.toml` and `signoff run
+config/schematic.toml --only spec`, schematic). On an early cut at tt, an operating-point and
+ac deck on the same leaves found OUTP lagging IN by 43.2 deg and OUTN by 39.9 deg.
 *Cause:* the CG's drain current follows v_g - v_in with v_g = beta V(X), so two thirds of it
 carries X's lag (11.9 deg) and beta's own (4 deg, from M_CG's Cgs to IN), about 10.8 deg in
 all. DCG's pole then adds 6 deg more. OUTN carries X's lag alone. The base's C_D, which slowed
 DCG to match X, would be the wrong way here.
 *Tried:* 25 and 45 fF on DCG raised the phase error to 4.1 and 5.7 deg at tt, as expected.
 M_CGC at 6, 8 and 16 um moved it by under 0.5 deg. R_B at 100 kohm changed nothing at the
-band's top.
+band's top (ac bench at tt, ss_hot and ff_cold on patched copies of the leaves, schematic).
+The first R_G, a 0.35 um res_high_po of about 2.5 kohm, had given 40 deg of phase error and
+4.9 dB of imbalance at tt, since with the gate's capacitance it made a pole near 1 GHz.
 *Fix:* R_G, the series gate resistor across which the loop bench injects, lags beta with the
 gate's capacitance. At 100 ohm it cost 1.7 deg at tt, so it is now four short segments in
 parallel, about 20 ohm, and the phase error is 2.5 deg at worst. The rest needs DCG's pole
@@ -649,13 +654,15 @@ as missed in `signoff/pending`.
 ## 35. VBN overshoots when the replica's cascode sits on VBC
 
 *Seen:* with M_GC a copy of M_CGC gated from VBC, so that M_G's Vds copies M_CG's exactly,
-VBN overshot a 5 % step of the reference by 60 % at ff_cold and 27 % at tt (startup bench,
-schematic).
+VBN overshot a 5 % step of the reference by 60 % at ff_cold and 27 % at tt, and the ac
+bench's 30 mismatch samples at tt reached 1.55 dB of imbalance (`signoff run
+signoff/rajah_balun_lf.toml`, schematic).
 *Cause:* the same as note 29. VBC's leg lags the reference step by about 200 ns, M_G at
 L 0.15 has a strong DIBL, and a late NG turns into VBN overshoot.
 *Fix:* M_GC is gated from VBR like every other cascode of the mirror, at M_BR's 2.1 uA/um,
-so NG sits at NB. Overshoot is 10 % at ff_cold. The ten-finger replica did not cut the
-overshoot and bought only 0.07 dB of mismatch margin, so M_G stays at five fingers.
+so NG sits at NB. Overshoot is 10 % at ff_cold and the worst mismatch sample 0.77 dB (the
+same run). A ten-finger M_G bought only 0.07 dB more of mismatch margin for 0.42 mW, so M_G
+stays at five fingers.
 
 ## 36. IIP3 of the boosted macro is the CG's, and post-distortion at X cannot reach it
 
@@ -678,3 +685,12 @@ twotone and tran, `signoff sim signoff/rajah_balun_lf.toml`, schematic).
 `signoff/pending`. M_A stays in at 40 uA (`rb_pd`), the least bias within 0.1 dB of its best,
 where it lifts the cold corners by 0.2 to 0.3 dB and costs 0.3 dB of gain and 0.05 to 0.07 dB
 of NF. Getting IIP3 back needs the CG side: less boost, or a boost path whose phase matches.
+
+## 37. C(OUTP) - C(OUTN) passed 5 fF at ss_hot
+
+*Seen:* with M_DUM at W 32 um, C(OUTP) - C(OUTN) read -6.5 fF at ss_hot and +1.3 fF at
+ff_cold (ac bench's `c_outp_outn_ff`, `signoff run signoff/rajah_balun_lf.toml`, schematic).
+*Cause:* the spread over the corners is about 8 fF, since M_CGC's and M_L's drain junctions
+and overlaps move differently with the cap corner and with their own Vds, and the dummy had
+been sized at tt.
+*Fix:* M_DUM at W 38 um centres the spread: -4.8 to +3.0 fF over the corners (same run).
