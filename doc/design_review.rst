@@ -7,8 +7,8 @@ corners and layout stage was read against that circuit and the sign-off command 
 D11). The drawn core and the model were read from their netlists, extracted loads and
 results (D12 to D15). The core that the NF search left was then read with its model sweeps,
 and the plan for its balance and output room against the second macro's (D23 to D31).
-Findings D16 to D21 and D33 concern the second macro, RAJAH-BALUN-LF, and are listed with its first
-cut, whose figures come from ``signoff run signoff/rajah_balun_lf.toml`` (its schematic view,
+Findings D16 to D21 and D33 concern the second macro, RAJAH-BALUN-LF, and are listed with its
+first cut, whose figures come from ``signoff run signoff/rajah_balun_lf.toml`` (its schematic view,
 all five corners) and ``make lf-budgets`` (both macros on the schematic). D22 and D32 came
 with the datasheet's further views. Each finding is listed with its failing case, a severity, the fix or
 the reason for none, and the test or run that covers it.

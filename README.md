@@ -226,8 +226,8 @@ schematic column, since the LF core is not drawn yet.
 
 The LF's imbalance and phase error are taken with the rig's mixer switches DC-coupled to OUTP
 and OUTN. OUTP's higher level gives its switches less junction capacitance, which offsets part
-of the LF's own imbalance and phase error, so both figures are expected to be larger with the AC-coupled
-mixer that the LF needs. No run of the LF with an AC-coupled mixer has been made.
+of the LF's own imbalance and phase error, so both figures are expected to be larger with the
+AC-coupled mixer that the LF needs. No run of the LF with an AC-coupled mixer has been made.
 
 Every binding row of the specification is met on the LF's schematic at every corner, with
 gain 20.47 dB at worst (ss_hot_rlow), S11 -17.8 dB, K 55.9 and Delta 0.577, and `signoff run
